@@ -1,0 +1,35 @@
+# OLVA build, characterisation and sign-off
+
+CONFIG := signoff/olva_1v8.toml
+OLVA := target/release/olva
+
+.PHONY: all build demo lib samples test signoff check clean
+
+all: build
+
+build:
+	cargo build --release
+
+# Characterise olva_inv_svt at the reduced supply and print its delay tables
+demo: build
+	$(OLVA) char $(CONFIG) --corner tt_025C_1v20 --cell olva_inv_svt --out build/demo --table
+
+# Characterise every cell at every corner afresh
+lib: build
+	$(OLVA) char $(CONFIG) --out build/lib
+
+# Renew the committed Liberty samples from a fresh build
+samples: lib
+	cp build/lib/olva_1v8__*.lib lib/
+
+test:
+	cargo test --release
+
+signoff:
+	signoff run $(CONFIG)
+
+check:
+	@bash scripts/check.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,193 @@
+Design review
+=============
+
+The plan was reviewed once, before any design work, by reviewers who had no
+part in it. They worked concrete cases through it with sky130 layer values and
+real loads, and the architecture was changed for every finding. No requirement
+was eased.
+
+The table gives each failing case with its severity, the fix, and the test or
+run that covers it. Where that test comes with a part that is not built yet,
+the cell names the part's row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - On ``fork_li1`` (20 um li1 trunk, 10 um and 200 um branches, 4 fF
+       pins) the near sink has k = 0.196 and n = 0.608, and its 50% step
+       delay is 7.18 ps against 12.88 ps exact (-44%). With 2.3 kohm of
+       driver resistance it still misses by -22%, and the Elmore-ratio rule
+       no longer calls it near.
+     - High
+     - Near-driver sinks are defined on the wire alone, and only pin nodes
+       are gated. h-gamma cannot meet the bound at these sinks, so its
+       classes list every miss under ``olva:miss:`` rather than widen the
+       bound, and the default mode sends nets with a sink outside the
+       validated region to the reference solver.
+     - The fork and bus cases of the h-gamma study and the shipped-mode class
+       against ngspice come with later parts, pending as
+       ``olva:todo:hgamma-study``, ``olva:todo:proof:hgamma-step-near`` and
+       ``olva:todo:proof:shipped-mode``.
+   * - 2
+     - For ``olva_inv_svt`` falling at ``tt_025C_1v20`` with a 50 ps input
+       and 20 to 250 fF loads, a resistor's slew grows 2.0 times as fast with
+       load as its delay, a transistor's about 1.25 to 1.35 times. One ramp
+       and one resistor per input slew then miss delay or slew by about 20% at
+       large loads.
+     - High
+     - t0, tr and Rd are solved at every (input slew, load) point from the
+       20%, 50% and 80% crossings and interpolated at the net's total
+       capacitance. A driver that misses at a corner is left out of the SDF
+       there.
+     - Driver model playback at off-grid loads and the driver-plus-net class
+       come with later parts, pending as ``olva:todo:driver-playback``,
+       ``olva:todo:proof:driver-playback`` and
+       ``olva:todo:proof:driver-plus-net``.
+   * - 3
+     - The library at ``tt_025C_1v20`` would copy ``nom_voltage : 1.8`` from
+       the only 25 C kit header beside 1.2 V operating conditions, and both
+       ``olva_5v0`` libraries would do the same.
+     - High
+     - Units, thresholds and slew derate come from the kit header.
+       ``nom_*``, ``operating_conditions`` and ``voltage_map`` come from the
+       corner.
+     - The unit test ``liberty::tests::nom_voltage_from_corner`` (the writer
+       at ``tt_025C_1v20`` writes ``nom_voltage`` 1.2) and the liberty check
+       of ``signoff run signoff/olva_1v8.toml`` at ``tt_025C_1v80`` and
+       ``tt_025C_1v20``. The 5 V corners come with
+       ``olva:todo:olva_inv_5v``.
+   * - 4
+     - The reference check judges only kit cells at corners the kit ships,
+       and the libraries held only ``olva_inv_*`` cells, so the check had
+       nothing to judge.
+     - High
+     - ``sky130_fd_sc_hd__inv_1``, ``__inv_2`` and ``__inv_4`` are
+       characterised from the kit's SPICE by the same code into ``olva_1v8``.
+       The kit ships no table at 1.2 V, 3.3 V or 5.0 V.
+     - The reference check of ``signoff run signoff/olva_1v8.toml``, which
+       judges the three kit inverters characterised by ``olva char`` at
+       ``tt_025C_1v80``.
+   * - 5
+     - A step has tr = 0 and the source node has an Elmore delay of 0, so the
+       solver's first step is 0 and every step run ends at the 2,000,000-step
+       limit. The source node's moments are all 0, so mu = 0/0.
+     - Medium
+     - The first step comes from the smallest positive value among tr and
+       the Elmore delays of nodes other than the source. The source node is
+       left out of fits, invariants and classes, and a non-finite mu, mu2, n,
+       lambda or l is an error naming the node.
+     - Solver unit tests on the single-pole net with a step and a wire-only
+       case with the source as driver pin come with later parts, pending as
+       ``olva:todo:reference-solver`` and ``olva:todo:fit``.
+   * - 6
+     - In the 50% step table on a 0.025 grid, 534 cells miss 0.05%, the worst
+       by 3.7% at k = 0.61, n = 1.04. The slope there has no jump, so a jump
+       test flags nothing, and a finer grid adds misses.
+     - Medium
+     - Every cell is compared with the direct solve at its centre and edge
+       midpoints, and a cell that misses 0.05% sends its nodes to the direct
+       route. The grid size is fixed and ``build.rs`` runs at
+       ``opt-level = 3``.
+     - The count of flagged cells from the table build and the off-grid
+       interpolation tests come with ``olva:todo:tables``.
+   * - 7
+     - Benches ran twice, faults re-ran whole benches, and ramps of 0.2, 1
+       and 5 times each node's Elmore delay were separate runs (about 40,000
+       per engine). CI took more than 60 minutes on two cores.
+     - Medium
+     - Each net is simulated once with a step in both engines and every ramp
+       is formed by superposition. Benches run only under ``signoff run``,
+       and each fault checks only the net or cell that its patch affects.
+       The budget is 45 minutes.
+     - The CI log of ``.ci/run`` prints each step's time. The benches and the
+       remaining faults are not built yet, pending as ``olva:todo:bench``,
+       the ``olva:todo:proof:*`` rows and ``olva:todo:fault:n_mu_over_mu2``,
+       ``olva:todo:fault:l_sign`` and ``olva:todo:fault:kohm_as_ohm``.
+   * - 8
+     - An ``olva_5v0`` path at ``tt_025C_5v00`` on ``line_li1`` carried
+       ``*L`` loads of ``olva_inv_svt`` at 1.8 V (about 4 fF) while the 5 V
+       gate is about 10 fF, so the far-end delay was about 31% low.
+     - High
+     - Each sink's load is the pin capacitance of its ``*D`` cell in the
+       Liberty of the corner being run, and a ``*L`` that differs from it by
+       more than 1% is refused.
+     - The ``olva_5v0`` path cases and a unit test with a mismatched ``*L``
+       come with later parts, pending as ``olva:todo:spef-reader``,
+       ``olva:todo:olva_inv_5v`` and ``olva:todo:proof:whole-paths``.
+   * - 9
+     - ``olva_inv_hvt`` misses an arc at ``tt_025C_1v20`` and is left out of
+       that library, but the configuration still names it. Listed under
+       ``olva:miss:``, the verdict is FAIL, not OPEN.
+     - Medium
+     - Left-out cells and corners are listed under the sign-off tool's own
+       keys, ``NAME:liberty:CELL/CORNER/present`` and
+       ``NAME:liberty:CORNER/present``, with the measured error.
+     - The tests of the pending-list check in ``src/pending.rs`` (one case
+       for each kind of row) and ``olva pending signoff/pending``, run by
+       ``make check``.
+
+Second review of the plan
+-------------------------
+
+Four more cases were found later by reading the plan. Nothing was simulated
+for them, and none of the parts they concern is built yet. The Fix column
+therefore gives the rule that the part will follow, and each case is held open
+by its pending row. The severity is this project's own rating, because the
+cases were filed without one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - k, n and l are dimensionless, so scaling every capacitance by 5 keeps
+       a (k, l) bin validated by the 2 ps allowance on fast seed-1 sinks while
+       the scaled net misses by 9 ps. Slower nets in such bins miss by 20% or
+       more.
+     - High
+     - Bins are validated on relative error alone (5%), and copies of the
+       seed-2 nets with R or C scaled up are added to the check.
+     - Not built, pending as ``olva:todo:case:bin-2ps-allowance`` with
+       ``olva:todo:hgamma-study``.
+   * - 2
+     - The transistor sees about 8 fF near the driver while OLVA reads tr at
+       the total of 16 fF, an 8 ps error on resistive nets. A driver missing
+       for that reason would drop out of the SDF while sign-off passes.
+     - High
+     - The source parameters are looked up at a capacitance iterated to match
+       the charge that the RC network draws during the transition, and CI
+       fails if a required driver is absent from the SDF.
+     - Not built, pending as ``olva:todo:case:source-at-total-cap`` with
+       ``olva:todo:driver-model`` and ``olva:todo:sdf``.
+   * - 3
+     - The validated region is measured only at l = 0, 0.2, 1 and 5, while
+       real nets use every l. A sink at l = 0.5 misses by -7% in a bin
+       validated at l = 1.
+     - Medium
+     - The study sweeps l densely from 0 to above 10, bin edges included,
+       seed 2 is checked at other l values, and empty bins are treated as
+       outside the region.
+     - Not built, pending as ``olva:todo:case:sparse-l`` with
+       ``olva:todo:hgamma-study``.
+   * - 4
+     - No row compares h-gamma itself with transistor-level driver-plus-net
+       runs, because the default mode sends such nets to the reference
+       solver.
+     - High
+     - A driver-plus-net row is run with ``--model hgamma`` against the same
+       ngspice results at 5% or 2 ps, with each miss listed by name. The
+       default-mode row stays.
+     - Not built, pending as ``olva:todo:case:hgamma-vs-ngspice`` and
+       ``olva:todo:proof:driver-plus-net-hgamma``.

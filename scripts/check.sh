@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# make check: tests, fresh characterisation, sign-off and the pending list
+set -euo pipefail
+
+step() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    echo "== $name"
+    "$@"
+    echo "== $name: $((SECONDS - start)) s"
+}
+
+step "cargo test" cargo test --release
+step "characterise" make --no-print-directory lib
+
+# Run sign-off whole; its last line is the verdict
+status=0
+step "signoff run signoff/olva_1v8.toml" signoff run signoff/olva_1v8.toml || status=$?
+
+echo "== signoff/pending"
+cat signoff/pending
+step "olva pending" target/release/olva pending signoff/pending
+
+if [ "$status" -ne 0 ]; then
+    echo "signoff run failed with status $status"
+    exit "$status"
+fi

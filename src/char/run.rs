@@ -1,0 +1,70 @@
+// ngspice worker pool
+
+use std::path::PathBuf;
+use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+
+/// One ngspice batch run in a folder of its own.
+pub struct Job {
+    pub dir: PathBuf,
+    pub deck: String,
+    pub label: String,
+}
+
+/// The `.spiceinit` of every run: one thread and a fixed seed, so runs share the cores evenly.
+pub const SPICEINIT: &str = "\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set rndseed=1
+";
+
+/// Run one job and return its log.
+pub fn run(job: &Job) -> Result<String, String> {
+    std::fs::create_dir_all(&job.dir).map_err(|e| format!("{}: {e}", job.dir.display()))?;
+    std::fs::write(job.dir.join(".spiceinit"), SPICEINIT).map_err(|e| format!("{}: {e}", job.label))?;
+    std::fs::write(job.dir.join("deck.sp"), &job.deck).map_err(|e| format!("{}: {e}", job.label))?;
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(&job.dir)
+        .output()
+        .map_err(|e| format!("{}: cannot start ngspice: {e}", job.label))?;
+    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
+    log.push_str(&String::from_utf8_lossy(&output.stderr));
+    std::fs::write(job.dir.join("run.log"), &log).map_err(|e| format!("{}: {e}", job.label))?;
+    if !output.status.success() {
+        return Err(format!("{}: ngspice exited with {} (log in {})", job.label, output.status, job.dir.display()));
+    }
+    Ok(log)
+}
+
+/// Run every job on `workers` threads; results come back in job order.
+pub fn run_all(jobs: &[Job], workers: usize) -> Vec<Result<String, String>> {
+    let next = AtomicUsize::new(0);
+    let results: Vec<Mutex<Option<Result<String, String>>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1).min(jobs.len().max(1)) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(job) = jobs.get(index) else { break };
+                eprintln!("olva: ngspice {}", job.label);
+                let result = run(job);
+                *results[index].lock().unwrap() = Some(result);
+            });
+        }
+    });
+    results
+        .into_iter()
+        .map(|slot| slot.into_inner().unwrap().unwrap_or_else(|| Err("job never ran".to_string())))
+        .collect()
+}
+
+/// Worker count: OLVA_JOBS when set, else the machine's cores.
+pub fn workers() -> usize {
+    std::env::var("OLVA_JOBS")
+        .ok()
+        .and_then(|v| v.parse().ok())
+        .filter(|&n: &usize| n > 0)
+        .unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2))
+}

@@ -1,0 +1,366 @@
+// sky130 kit data
+
+use std::path::{Path, PathBuf};
+
+/// Units, thresholds and derate of the kit's standard-cell library.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Header {
+    pub source: String,
+    pub time_unit: String,
+    pub voltage_unit: String,
+    pub current_unit: String,
+    pub pulling_resistance_unit: String,
+    pub leakage_power_unit: String,
+    pub capacitive_load_unit: (f64, String),
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+}
+
+impl Header {
+    /// Seconds in one time unit.
+    pub fn time_scale(&self) -> Result<f64, String> {
+        unit_scale(&self.time_unit, "s")
+    }
+
+    /// Farads in one capacitance unit.
+    pub fn capacitance_scale(&self) -> Result<f64, String> {
+        let (count, unit) = &self.capacitive_load_unit;
+        Ok(count * unit_scale(&format!("1{unit}"), "f")?)
+    }
+
+    /// Watts in one leakage power unit.
+    pub fn leakage_scale(&self) -> Result<f64, String> {
+        unit_scale(&self.leakage_power_unit, "w")
+    }
+
+    /// Volts in one voltage unit.
+    pub fn voltage_scale(&self) -> Result<f64, String> {
+        unit_scale(&self.voltage_unit, "v")
+    }
+
+    /// Joules in one internal energy unit, which Liberty derives from capacitance and voltage.
+    pub fn energy_scale(&self) -> Result<f64, String> {
+        Ok(self.capacitance_scale()? * self.voltage_scale()?.powi(2))
+    }
+
+    /// Full 0 to 100% time of a straight ramp whose table slew is `slew`.
+    pub fn ramp_time(&self, slew: f64, rising: bool) -> f64 {
+        let span = if rising {
+            self.slew_upper_threshold_pct_rise - self.slew_lower_threshold_pct_rise
+        } else {
+            self.slew_upper_threshold_pct_fall - self.slew_lower_threshold_pct_fall
+        };
+        slew * self.slew_derate_from_library * 100.0 / span
+    }
+}
+
+/// Scale of a unit string such as "1ns", "1pf", "1nW" or "1kohm" against its base unit.
+pub fn unit_scale(text: &str, base: &str) -> Result<f64, String> {
+    let lower = text.trim().to_ascii_lowercase();
+    let digits: String = lower.chars().take_while(|c| c.is_ascii_digit() || *c == '.').collect();
+    let count: f64 = digits
+        .parse()
+        .map_err(|_| format!("unit '{text}' has no leading number"))?;
+    let rest = &lower[digits.len()..];
+    let base = base.to_ascii_lowercase();
+    let prefix = rest
+        .strip_suffix(&base)
+        .ok_or_else(|| format!("unit '{text}' is not a unit of {base}"))?;
+    let factor = match prefix {
+        "" => 1.0,
+        "k" => 1e3,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        "a" => 1e-18,
+        _ => return Err(format!("unit '{text}' has an unknown prefix '{prefix}'")),
+    };
+    Ok(count * factor)
+}
+
+/// Read the library-level attributes that stand before the first cell.
+pub fn parse_header(text: &str, source: &str) -> Result<Header, String> {
+    let head = match text.find("cell (").or_else(|| text.find("cell(")) {
+        Some(end) => &text[..end],
+        None => text,
+    };
+    let mut values = std::collections::HashMap::new();
+    let mut capacitive = None;
+    for line in head.lines() {
+        let line = line.trim();
+        if let Some(rest) = line.strip_prefix("capacitive_load_unit") {
+            let inner = rest.trim().trim_start_matches('(').trim_end_matches(';').trim_end_matches(')');
+            let mut parts = inner.split(',');
+            let count = parts.next().and_then(|c| c.trim().parse::<f64>().ok());
+            let unit = parts.next().map(|u| u.trim().trim_matches('"').to_string());
+            match (count, unit) {
+                (Some(count), Some(unit)) if !unit.is_empty() => capacitive = Some((count, unit)),
+                _ => return Err(format!("{source}: garbled capacitive_load_unit: {line}")),
+            }
+            continue;
+        }
+        if let Some((name, value)) = line.split_once(':') {
+            let name = name.trim();
+            let value = value.trim().trim_end_matches(';').trim().trim_matches('"');
+            values.insert(name.to_string(), value.to_string());
+        }
+    }
+
+    let text_of = |name: &str| -> Result<String, String> {
+        values
+            .get(name)
+            .cloned()
+            .ok_or_else(|| format!("{source}: the kit header lacks {name}"))
+    };
+    let number_of = |name: &str| -> Result<f64, String> {
+        let text = text_of(name)?;
+        let value: f64 = text
+            .parse()
+            .map_err(|_| format!("{source}: {name} is not a number: '{text}'"))?;
+        if !value.is_finite() || value <= 0.0 {
+            return Err(format!("{source}: {name} must be positive and finite, not {value}"));
+        }
+        Ok(value)
+    };
+
+    let header = Header {
+        source: source.to_string(),
+        time_unit: text_of("time_unit")?,
+        voltage_unit: text_of("voltage_unit")?,
+        current_unit: text_of("current_unit")?,
+        pulling_resistance_unit: text_of("pulling_resistance_unit")?,
+        leakage_power_unit: text_of("leakage_power_unit")?,
+        capacitive_load_unit: capacitive
+            .ok_or_else(|| format!("{source}: the kit header lacks capacitive_load_unit"))?,
+        input_threshold_pct_rise: number_of("input_threshold_pct_rise")?,
+        input_threshold_pct_fall: number_of("input_threshold_pct_fall")?,
+        output_threshold_pct_rise: number_of("output_threshold_pct_rise")?,
+        output_threshold_pct_fall: number_of("output_threshold_pct_fall")?,
+        slew_lower_threshold_pct_rise: number_of("slew_lower_threshold_pct_rise")?,
+        slew_lower_threshold_pct_fall: number_of("slew_lower_threshold_pct_fall")?,
+        slew_upper_threshold_pct_rise: number_of("slew_upper_threshold_pct_rise")?,
+        slew_upper_threshold_pct_fall: number_of("slew_upper_threshold_pct_fall")?,
+        slew_derate_from_library: number_of("slew_derate_from_library")?,
+    };
+
+    // Refuse thresholds that cannot describe a slew
+    for (lower, upper, edge) in [
+        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, "rise"),
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall, "fall"),
+    ] {
+        if !(lower < upper && upper < 100.0) {
+            return Err(format!("{source}: slew thresholds of {edge} are {lower}% and {upper}%"));
+        }
+    }
+    header.time_scale()?;
+    header.capacitance_scale()?;
+    header.leakage_scale()?;
+    header.voltage_scale()?;
+    Ok(header)
+}
+
+/// The kit's installation, found through $PDK_ROOT.
+#[derive(Clone, Debug)]
+pub struct Kit {
+    pub root: PathBuf,
+}
+
+impl Kit {
+    pub fn from_env() -> Result<Kit, String> {
+        let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+        let kit = Kit { root: PathBuf::from(root).join("sky130A") };
+        for path in [kit.models(), kit.cell_spice(), kit.header_liberty(), kit.cell_lef()] {
+            if !path.is_file() {
+                return Err(format!("kit file {} is missing", path.display()));
+            }
+        }
+        Ok(kit)
+    }
+
+    pub fn models(&self) -> PathBuf {
+        self.root.join("libs.tech/combined/sky130.lib.spice")
+    }
+
+    pub fn cell_spice(&self) -> PathBuf {
+        self.root.join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    }
+
+    pub fn header_liberty(&self) -> PathBuf {
+        self.root.join("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+    }
+
+    pub fn cell_lef(&self) -> PathBuf {
+        self.root.join("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
+    }
+
+    pub fn header(&self) -> Result<Header, String> {
+        let path = self.header_liberty();
+        let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        parse_header(&text, "sky130_fd_sc_hd tt_025C_1v80 Liberty")
+    }
+
+    /// Whether a cell belongs to the kit's standard-cell library.
+    pub fn is_kit_cell(name: &str) -> bool {
+        name.starts_with("sky130_fd_sc_hd__")
+    }
+
+    /// Area from the SIZE statement of the cell's MACRO in the kit LEF.
+    pub fn cell_area(&self, cell: &str) -> Result<f64, String> {
+        let path = self.cell_lef();
+        let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        lef_area(&text, cell).ok_or_else(|| format!("{}: no SIZE for MACRO {cell}", path.display()))
+    }
+}
+
+/// Width times height of one MACRO's SIZE statement.
+pub fn lef_area(text: &str, cell: &str) -> Option<f64> {
+    let start = text.find(&format!("MACRO {cell}\n"))?;
+    let body = &text[start..];
+    let end = body.find(&format!("END {cell}")).unwrap_or(body.len());
+    for line in body[..end].lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 4 && words[0] == "SIZE" && words[2] == "BY" {
+            let width: f64 = words[1].parse().ok()?;
+            let height: f64 = words[3].trim_end_matches(';').parse().ok()?;
+            return Some(width * height);
+        }
+    }
+    None
+}
+
+/// Port names of a subcircuit, in order, from its `.subckt` line.
+pub fn subckt_ports(text: &str, cell: &str) -> Option<Vec<String>> {
+    let mut lines = text.lines().peekable();
+    while let Some(line) = lines.next() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+            let mut ports: Vec<String> = words[2..].iter().map(|w| w.to_string()).collect();
+            while let Some(next) = lines.peek() {
+                match next.trim_start().strip_prefix('+') {
+                    Some(rest) => {
+                        ports.extend(rest.split_whitespace().map(|w| w.to_string()));
+                        lines.next();
+                    }
+                    None => break,
+                }
+            }
+            ports.retain(|p| !p.contains('='));
+            return Some(ports);
+        }
+    }
+    None
+}
+
+/// Ports of `cell` in the netlist file at `path`.
+pub fn netlist_ports(path: &Path, cell: &str) -> Result<Vec<String>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    subckt_ports(&text, cell).ok_or_else(|| format!("{}: no .subckt {cell}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const HEADER: &str = r#"library ("nokit_tt") {
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall :  80.00000000;
+    slew_upper_threshold_pct_rise :  80.00000000;
+    cell ("nokit_inv") {
+        slew_derate_from_library : 0.5;
+    }
+"#;
+
+    #[test]
+    fn header_reads_units_and_thresholds() {
+        let header = parse_header(HEADER, "test").unwrap();
+        assert_eq!(header.time_unit, "1ns");
+        assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
+        assert_eq!(header.slew_lower_threshold_pct_rise, 20.0);
+        assert_eq!(header.slew_upper_threshold_pct_fall, 80.0);
+        assert_eq!(header.slew_derate_from_library, 1.0);
+        assert_eq!(header.time_scale().unwrap(), 1e-9);
+        assert!((header.capacitance_scale().unwrap() - 1e-12).abs() < 1e-24);
+        assert_eq!(header.leakage_scale().unwrap(), 1e-9);
+    }
+
+    #[test]
+    fn missing_threshold_fails() {
+        for name in [
+            "slew_upper_threshold_pct_rise",
+            "input_threshold_pct_fall",
+            "slew_derate_from_library",
+            "time_unit",
+        ] {
+            let text: String = HEADER
+                .lines()
+                .filter(|line| !line.trim_start().starts_with(name))
+                .map(|line| format!("{line}\n"))
+                .collect();
+            let error = parse_header(&text, "test").unwrap_err();
+            assert!(error.contains(name), "{error}");
+        }
+    }
+
+    #[test]
+    fn garbled_threshold_fails() {
+        let text = HEADER.replace("output_threshold_pct_rise : 50.000000000", "output_threshold_pct_rise : fifty");
+        assert!(parse_header(&text, "test").unwrap_err().contains("output_threshold_pct_rise"));
+        let text = HEADER.replace("slew_upper_threshold_pct_rise :  80.00000000", "slew_upper_threshold_pct_rise : 10");
+        assert!(parse_header(&text, "test").unwrap_err().contains("rise"));
+    }
+
+    #[test]
+    fn ramp_time_follows_thresholds_and_derate() {
+        let mut header = parse_header(HEADER, "test").unwrap();
+        assert!((header.ramp_time(0.06, true) - 0.1).abs() < 1e-15);
+        header.slew_derate_from_library = 0.6;
+        assert!((header.ramp_time(0.1, false) - 0.1).abs() < 1e-15);
+    }
+
+    #[test]
+    fn unit_scales() {
+        assert_eq!(unit_scale("1ps", "s").unwrap(), 1e-12);
+        assert_eq!(unit_scale("1kohm", "ohm").unwrap(), 1e3);
+        assert!(unit_scale("1nokit", "s").is_err());
+        assert!(unit_scale("ns", "s").is_err());
+    }
+
+    #[test]
+    fn subckt_ports_follow_continuations() {
+        let text = ".subckt nokit_inv A VGND\n+ VNB VPB VPWR Y\nX0 Y A VGND VNB n w=1 l=0.15\n.ends\n";
+        assert_eq!(
+            subckt_ports(text, "nokit_inv").unwrap(),
+            ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+        );
+        assert!(subckt_ports(text, "nokit_buf").is_none());
+    }
+
+    #[test]
+    fn lef_area_from_size() {
+        let text = "MACRO nokit_inv\n  CLASS CORE ;\n  SIZE 1.380000 BY 2.720000 ;\nEND nokit_inv\n";
+        assert!((lef_area(text, "nokit_inv").unwrap() - 3.7536).abs() < 1e-12);
+        assert!(lef_area(text, "nokit_buf").is_none());
+    }
+}
