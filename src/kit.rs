@@ -64,7 +64,10 @@ impl Header {
 /// Scale of a unit string such as "1ns", "1pf", "1nW" or "1kohm" against its base unit.
 pub fn unit_scale(text: &str, base: &str) -> Result<f64, String> {
     let lower = text.trim().to_ascii_lowercase();
-    let digits: String = lower.chars().take_while(|c| c.is_ascii_digit() || *c == '.').collect();
+    let digits: String = lower
+        .chars()
+        .take_while(|c| c.is_ascii_digit() || *c == '.')
+        .collect();
     let count: f64 = digits
         .parse()
         .map_err(|_| format!("unit '{text}' has no leading number"))?;
@@ -98,7 +101,11 @@ pub fn parse_header(text: &str, source: &str) -> Result<Header, String> {
     for line in head.lines() {
         let line = line.trim();
         if let Some(rest) = line.strip_prefix("capacitive_load_unit") {
-            let inner = rest.trim().trim_start_matches('(').trim_end_matches(';').trim_end_matches(')');
+            let inner = rest
+                .trim()
+                .trim_start_matches('(')
+                .trim_end_matches(';')
+                .trim_end_matches(')');
             let mut parts = inner.split(',');
             let count = parts.next().and_then(|c| c.trim().parse::<f64>().ok());
             let unit = parts.next().map(|u| u.trim().trim_matches('"').to_string());
@@ -127,7 +134,9 @@ pub fn parse_header(text: &str, source: &str) -> Result<Header, String> {
             .parse()
             .map_err(|_| format!("{source}: {name} is not a number: '{text}'"))?;
         if !value.is_finite() || value <= 0.0 {
-            return Err(format!("{source}: {name} must be positive and finite, not {value}"));
+            return Err(format!(
+                "{source}: {name} must be positive and finite, not {value}"
+            ));
         }
         Ok(value)
     };
@@ -154,11 +163,21 @@ pub fn parse_header(text: &str, source: &str) -> Result<Header, String> {
 
     // Refuse thresholds that cannot describe a slew
     for (lower, upper, edge) in [
-        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, "rise"),
-        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall, "fall"),
+        (
+            header.slew_lower_threshold_pct_rise,
+            header.slew_upper_threshold_pct_rise,
+            "rise",
+        ),
+        (
+            header.slew_lower_threshold_pct_fall,
+            header.slew_upper_threshold_pct_fall,
+            "fall",
+        ),
     ] {
         if !(lower < upper && upper < 100.0) {
-            return Err(format!("{source}: slew thresholds of {edge} are {lower}% and {upper}%"));
+            return Err(format!(
+                "{source}: slew thresholds of {edge} are {lower}% and {upper}%"
+            ));
         }
     }
     header.time_scale()?;
@@ -177,8 +196,15 @@ pub struct Kit {
 impl Kit {
     pub fn from_env() -> Result<Kit, String> {
         let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
-        let kit = Kit { root: PathBuf::from(root).join("sky130A") };
-        for path in [kit.models(), kit.cell_spice(), kit.header_liberty(), kit.cell_lef()] {
+        let kit = Kit {
+            root: PathBuf::from(root).join("sky130A"),
+        };
+        for path in [
+            kit.models(),
+            kit.cell_spice(),
+            kit.header_liberty(),
+            kit.cell_lef(),
+        ] {
             if !path.is_file() {
                 return Err(format!("kit file {} is missing", path.display()));
             }
@@ -191,20 +217,24 @@ impl Kit {
     }
 
     pub fn cell_spice(&self) -> PathBuf {
-        self.root.join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        self.root
+            .join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     }
 
     pub fn header_liberty(&self) -> PathBuf {
-        self.root.join("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+        self.root
+            .join("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
     }
 
     pub fn cell_lef(&self) -> PathBuf {
-        self.root.join("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
+        self.root
+            .join("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
     }
 
     pub fn header(&self) -> Result<Header, String> {
         let path = self.header_liberty();
-        let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        let text =
+            std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
         parse_header(&text, "sky130_fd_sc_hd tt_025C_1v80 Liberty")
     }
 
@@ -216,7 +246,8 @@ impl Kit {
     /// Area from the SIZE statement of the cell's MACRO in the kit LEF.
     pub fn cell_area(&self, cell: &str) -> Result<f64, String> {
         let path = self.cell_lef();
-        let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        let text =
+            std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
         lef_area(&text, cell).ok_or_else(|| format!("{}: no SIZE for MACRO {cell}", path.display()))
     }
 }
@@ -325,9 +356,17 @@ mod tests {
 
     #[test]
     fn garbled_threshold_fails() {
-        let text = HEADER.replace("output_threshold_pct_rise : 50.000000000", "output_threshold_pct_rise : fifty");
-        assert!(parse_header(&text, "test").unwrap_err().contains("output_threshold_pct_rise"));
-        let text = HEADER.replace("slew_upper_threshold_pct_rise :  80.00000000", "slew_upper_threshold_pct_rise : 10");
+        let text = HEADER.replace(
+            "output_threshold_pct_rise : 50.000000000",
+            "output_threshold_pct_rise : fifty",
+        );
+        assert!(parse_header(&text, "test")
+            .unwrap_err()
+            .contains("output_threshold_pct_rise"));
+        let text = HEADER.replace(
+            "slew_upper_threshold_pct_rise :  80.00000000",
+            "slew_upper_threshold_pct_rise : 10",
+        );
         assert!(parse_header(&text, "test").unwrap_err().contains("rise"));
     }
 
@@ -349,7 +388,8 @@ mod tests {
 
     #[test]
     fn subckt_ports_follow_continuations() {
-        let text = ".subckt nokit_inv A VGND\n+ VNB VPB VPWR Y\nX0 Y A VGND VNB n w=1 l=0.15\n.ends\n";
+        let text =
+            ".subckt nokit_inv A VGND\n+ VNB VPB VPWR Y\nX0 Y A VGND VNB n w=1 l=0.15\n.ends\n";
         assert_eq!(
             subckt_ports(text, "nokit_inv").unwrap(),
             ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -359,7 +399,8 @@ mod tests {
 
     #[test]
     fn lef_area_from_size() {
-        let text = "MACRO nokit_inv\n  CLASS CORE ;\n  SIZE 1.380000 BY 2.720000 ;\nEND nokit_inv\n";
+        let text =
+            "MACRO nokit_inv\n  CLASS CORE ;\n  SIZE 1.380000 BY 2.720000 ;\nEND nokit_inv\n";
         assert!((lef_area(text, "nokit_inv").unwrap() - 3.7536).abs() < 1e-12);
         assert!(lef_area(text, "nokit_buf").is_none());
     }

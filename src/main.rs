@@ -32,7 +32,10 @@ fn main() -> ExitCode {
 }
 
 fn pending_command(args: &[String]) -> Result<(), String> {
-    let path = args.first().map(String::as_str).unwrap_or("signoff/pending");
+    let path = args
+        .first()
+        .map(String::as_str)
+        .unwrap_or("signoff/pending");
     let summary = olva::pending::check_file(Path::new(path))?;
     println!("{path}: {summary}");
     Ok(())
@@ -58,7 +61,12 @@ fn parse_char_args(args: &[String]) -> Result<CharArgs, String> {
     };
     let mut words = args.iter();
     while let Some(word) = words.next() {
-        let mut value = || words.next().cloned().ok_or_else(|| format!("{word} needs a value\n{USAGE}"));
+        let mut value = || {
+            words
+                .next()
+                .cloned()
+                .ok_or_else(|| format!("{word} needs a value\n{USAGE}"))
+        };
         match word.as_str() {
             "--corner" => parsed.corners.push(value()?),
             "--cell" => parsed.cells.push(value()?),
@@ -72,16 +80,13 @@ fn parse_char_args(args: &[String]) -> Result<CharArgs, String> {
     Ok(parsed)
 }
 
-/// Cells and corners that `signoff/pending` leaves out of a library, as `CELL/CORNER` and `CORNER`.
-fn left_out(library: &str) -> Vec<String> {
-    let Ok(text) = std::fs::read_to_string("signoff/pending") else { return Vec::new() };
-    let prefix = format!("{library}:liberty:");
-    text.lines()
-        .filter_map(|line| line.split_whitespace().next())
-        .filter_map(|key| key.strip_prefix(&prefix))
-        .filter_map(|item| item.strip_suffix("/present"))
-        .map(str::to_string)
-        .collect()
+/// Cells and corners that `signoff/pending` leaves out of a library.
+fn left_out(library: &str) -> Result<Vec<String>, String> {
+    match std::fs::read_to_string("signoff/pending") {
+        Ok(text) => Ok(olva::pending::left_out(&text, library)),
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => Ok(Vec::new()),
+        Err(e) => Err(format!("signoff/pending: {e}")),
+    }
 }
 
 fn char_command(args: &[String]) -> Result<(), String> {
@@ -92,13 +97,32 @@ fn char_command(args: &[String]) -> Result<(), String> {
     let library = config::load(&args.config, &root, &kit)?;
 
     // Select cells and corners
-    let pick = |wanted: &[String], name: &str| wanted.is_empty() || wanted.iter().any(|w| w == name);
-    let corners: Vec<_> = library.corners.iter().filter(|c| pick(&args.corners, &c.name)).cloned().collect();
-    let cells: Vec<_> = library.cells.iter().filter(|c| pick(&args.cells, &c.name)).cloned().collect();
-    for wanted in args.corners.iter().filter(|w| !corners.iter().any(|c| &&c.name == w)) {
+    let pick =
+        |wanted: &[String], name: &str| wanted.is_empty() || wanted.iter().any(|w| w == name);
+    let corners: Vec<_> = library
+        .corners
+        .iter()
+        .filter(|c| pick(&args.corners, &c.name))
+        .cloned()
+        .collect();
+    let cells: Vec<_> = library
+        .cells
+        .iter()
+        .filter(|c| pick(&args.cells, &c.name))
+        .cloned()
+        .collect();
+    if let Some(wanted) = args
+        .corners
+        .iter()
+        .find(|w| !corners.iter().any(|c| &&c.name == w))
+    {
         return Err(format!("{}: no corner {wanted}", args.config.display()));
     }
-    for wanted in args.cells.iter().filter(|w| !cells.iter().any(|c| &&c.name == w)) {
+    if let Some(wanted) = args
+        .cells
+        .iter()
+        .find(|w| !cells.iter().any(|c| &&c.name == w))
+    {
         return Err(format!("{}: no cell {wanted}", args.config.display()));
     }
 
@@ -119,10 +143,13 @@ fn char_command(args: &[String]) -> Result<(), String> {
 
     // Write one library per corner, leaving out what signoff/pending lists
     std::fs::create_dir_all(&args.out).map_err(|e| format!("{}: {e}", args.out.display()))?;
-    let omitted = left_out(&library.name);
+    let omitted = left_out(&library.name)?;
     for (corner, models) in &results {
         if omitted.contains(&corner.name) {
-            eprintln!("olva: {} left out of {}: listed in signoff/pending", corner.name, library.name);
+            eprintln!(
+                "olva: {} left out of {}: listed in signoff/pending",
+                corner.name, library.name
+            );
             continue;
         }
         let kept: Vec<CellModel> = models
@@ -130,7 +157,10 @@ fn char_command(args: &[String]) -> Result<(), String> {
             .filter(|m| {
                 let gone = omitted.contains(&format!("{}/{}", m.name, corner.name));
                 if gone {
-                    eprintln!("olva: {} left out of {} at {}: listed in signoff/pending", m.name, library.name, corner.name);
+                    eprintln!(
+                        "olva: {} left out of {} at {}: listed in signoff/pending",
+                        m.name, library.name, corner.name
+                    );
                 }
                 !gone
             })
@@ -138,7 +168,11 @@ fn char_command(args: &[String]) -> Result<(), String> {
             .collect();
         let name = liberty::library_name(&library.name, corner);
         let provenance = vec![
-            format!("{name}: written by olva char {} from {}.", env!("CARGO_PKG_VERSION"), args.config.display()),
+            format!(
+                "{name}: written by olva char {} from {}.",
+                env!("CARGO_PKG_VERSION"),
+                args.config.display()
+            ),
             format!(
                 "Run: olva char {} --out {}, ngspice decks in {}/{}/{}.",
                 args.config.display(),
@@ -147,8 +181,12 @@ fn char_command(args: &[String]) -> Result<(), String> {
                 library.name,
                 corner.name
             ),
-            format!("Models: sky130 libs.tech/combined, section {}.", corner.process),
-            "Units, thresholds and slew derate: sky130_fd_sc_hd tt_025C_1v80 Liberty header.".to_string(),
+            format!(
+                "Models: sky130 libs.tech/combined, section {}.",
+                corner.process
+            ),
+            "Units, thresholds and slew derate: sky130_fd_sc_hd tt_025C_1v80 Liberty header."
+                .to_string(),
         ];
         let text = liberty::write(&name, &setup.header, corner, &kept, &provenance)?;
         let path = args.out.join(format!("{name}.lib"));
@@ -167,8 +205,14 @@ fn char_command(args: &[String]) -> Result<(), String> {
 }
 
 fn print_table(model: &CellModel, corner: &config::Corner) {
-    for (title, table) in [("cell_rise", &model.cell_rise), ("cell_fall", &model.cell_fall)] {
-        println!("\n{} at {}: {title} (ps), input slew down, load across", model.name, corner.name);
+    for (title, table) in [
+        ("cell_rise", &model.cell_rise),
+        ("cell_fall", &model.cell_fall),
+    ] {
+        println!(
+            "\n{} at {}: {title} (ps), input slew down, load across",
+            model.name, corner.name
+        );
         print!("{:>10}", "slew\\fF");
         for load in &model.loads {
             print!("{:>9.1}", load * 1e15);

@@ -86,6 +86,18 @@ pub fn check_file(path: &Path) -> Result<Summary, String> {
     check(&text)
 }
 
+/// Cells and corners that the list leaves out of `library`, as `CELL/CORNER` and `CORNER`.
+pub fn left_out(text: &str, library: &str) -> Vec<String> {
+    let prefix = format!("{library}:liberty:");
+    text.lines()
+        .filter(|line| !line.trim_start().starts_with('#'))
+        .filter_map(|line| line.split_whitespace().next())
+        .filter_map(|key| key.strip_prefix(&prefix))
+        .filter_map(|item| item.strip_suffix("/present"))
+        .map(str::to_string)
+        .collect()
+}
+
 fn classify(key: &str, reason: &str) -> Result<Kind, String> {
     let key = parse_key(key)
         .ok_or_else(|| "is garbled, since a key is NAME:CHECK or NAME:CHECK:ITEM".to_string())?;
@@ -465,5 +477,19 @@ mod tests {
             assert!(keys.contains(&key), "no row for {key}");
         }
         assert_eq!(summary.todo + summary.next, AGREED_KEYS.len());
+    }
+
+    #[test]
+    fn left_out_names_cells_and_corners_of_one_library() {
+        let text = "# olva_1v8:liberty:olva_inv_svt/tt_025C_1v80/present  commented out\n\
+                    olva_1v8:liberty:olva_inv_hvt/tt_025C_1v20/present  misses by 7.1%\n\
+                    olva_1v8:liberty:tt_025C_1v80/present  misses by 6 ps\n\
+                    olva_5v0:liberty:olva_inv_5v/tt_025C_3v30/present  misses by 9%\n\
+                    olva:todo:sdf  not built yet here\n";
+        assert_eq!(
+            left_out(text, "olva_1v8"),
+            ["olva_inv_hvt/tt_025C_1v20", "tt_025C_1v80"]
+        );
+        assert!(left_out(text, "nokit").is_empty());
     }
 }

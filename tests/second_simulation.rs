@@ -18,7 +18,8 @@ fn root() -> PathBuf {
 fn setup(runs: &str) -> (Setup, Library) {
     let kit = Kit::from_env().expect("kit");
     let header = kit.header().expect("kit header");
-    let library = config::load(&root().join("signoff/olva_1v8.toml"), &root(), &kit).expect("library");
+    let library =
+        config::load(&root().join("signoff/olva_1v8.toml"), &root(), &kit).expect("library");
     let setup = Setup {
         kit,
         header,
@@ -30,7 +31,12 @@ fn setup(runs: &str) -> (Setup, Library) {
 }
 
 fn corner(library: &Library) -> Corner {
-    library.corners.iter().find(|c| c.name == CORNER).expect("corner").clone()
+    library
+        .corners
+        .iter()
+        .find(|c| c.name == CORNER)
+        .expect("corner")
+        .clone()
 }
 
 /// The characterised model of the cell, made once for all tests.
@@ -38,39 +44,46 @@ fn model() -> &'static CellModel {
     static MODEL: OnceLock<CellModel> = OnceLock::new();
     MODEL.get_or_init(|| {
         let (setup, library) = setup("characterise");
-        let cell = library.cells.iter().find(|c| c.name == CELL).expect("cell").clone();
+        let cell = library
+            .cells
+            .iter()
+            .find(|c| c.name == CELL)
+            .expect("cell")
+            .clone();
         let corner = corner(&library);
         eprintln!("characterising {CELL} at {CORNER}");
-        let results = char::characterise(&setup, &library, &[cell], &[corner]).expect("characterisation");
+        let results =
+            char::characterise(&setup, &library, &[cell], &[corner]).expect("characterisation");
         results[0].1[0].clone()
     })
 }
 
 /// Run a deck template once and return its printed values.
-fn simulate(setup: &Setup, template: &Path, globals: &Values, points: &[Values], folder: &str) -> std::collections::HashMap<String, f64> {
-    let deck = Template::read(template).unwrap().render(globals, points).unwrap();
-    let job = run::Job { dir: setup.runs.join(folder), deck, label: folder.to_string() };
+fn simulate(
+    setup: &Setup,
+    template: &Path,
+    globals: &Values,
+    points: &[Values],
+    folder: &str,
+) -> std::collections::HashMap<String, f64> {
+    let deck = Template::read(template)
+        .unwrap()
+        .render(globals, points)
+        .unwrap();
+    let job = run::Job {
+        dir: setup.runs.join(folder),
+        deck,
+        label: folder.to_string(),
+    };
     eprintln!("simulating {folder}");
     let log = run::run(&job).expect("ngspice run");
-    measure::parse(folder, &log).expect("measurements")
+    measure::parse(folder, &log, &|name| name.to_string()).expect("measurements")
 }
 
-fn fields(setup: &Setup, corner: &Corner) -> Values {
-    let mut values = Values::new();
-    for (key, value) in [
-        ("cell", CELL.to_string()),
-        ("corner", corner.name.clone()),
-        ("models", setup.kit.models().display().to_string()),
-        ("process", corner.process.clone()),
-        ("netlist", root().join(format!("cells/{CELL}.spice")).display().to_string()),
-        ("temp", corner.temp.to_string()),
-        ("options", "reltol=1e-4".to_string()),
-        ("vdd", corner.vdd.to_string()),
-        ("ports", "a{point} y{point} s{point} 0 s{point} 0".to_string()),
-        ("frequency", "1e6".to_string()),
-    ] {
-        values.insert(key.to_string(), value);
-    }
+fn fields(setup: &Setup, library: &Library, corner: &Corner) -> Values {
+    let cell = library.cells.iter().find(|c| c.name == CELL).expect("cell");
+    let mut values = char::globals(setup, cell, corner).expect("deck fields");
+    values.insert("frequency".into(), "1e6".into());
     values
 }
 
@@ -85,16 +98,36 @@ fn pin_capacitance_matches_small_signal_integral() {
         .map(|k| {
             let mut point = Values::new();
             point.insert("point".into(), k.to_string());
-            point.insert("input".into(), format!("{:e}", corner.vdd * k as f64 / steps as f64));
+            point.insert(
+                "input".into(),
+                format!("{:e}", corner.vdd * k as f64 / steps as f64),
+            );
             point
         })
         .collect();
-    let values = simulate(&setup, &root().join("decks/pincap_ac.sp"), &fields(&setup, &corner), &points, "pincap_ac");
+    let values = simulate(
+        &setup,
+        &root().join("decks/pincap_ac.sp"),
+        &fields(&setup, &library, &corner),
+        &points,
+        "pincap_ac",
+    );
     let capacitance: Vec<f64> = (0..=steps)
-        .map(|k| measure::take(&values, "pincap_ac.sp", &format!("input_capacitance_{k}"), "bias").unwrap())
+        .map(|k| {
+            measure::take(
+                &values,
+                "pincap_ac.sp",
+                &format!("input_capacitance_{k}"),
+                "bias",
+            )
+            .unwrap()
+        })
         .collect();
     let step = corner.vdd / steps as f64;
-    let charge: f64 = capacitance.windows(2).map(|pair| (pair[0] + pair[1]) / 2.0 * step).sum();
+    let charge: f64 = capacitance
+        .windows(2)
+        .map(|pair| (pair[0] + pair[1]) / 2.0 * step)
+        .sum();
     let small_signal = charge / corner.vdd;
 
     let model = model();
@@ -104,9 +137,16 @@ fn pin_capacitance_matches_small_signal_integral() {
         model.fall_capacitance * 1e15,
         small_signal * 1e15
     );
-    for (edge, value) in [("rise", model.rise_capacitance), ("fall", model.fall_capacitance)] {
+    for (edge, value) in [
+        ("rise", model.rise_capacitance),
+        ("fall", model.fall_capacitance),
+    ] {
         let error = (value - small_signal).abs() / small_signal;
-        assert!(error < 0.01, "{edge} capacitance {value:e} F against {small_signal:e} F ({:.1}%)", error * 100.0);
+        assert!(
+            error < 0.01,
+            "{edge} capacitance {value:e} F against {small_signal:e} F ({:.1}%)",
+            error * 100.0
+        );
     }
 }
 
@@ -114,9 +154,17 @@ fn pin_capacitance_matches_small_signal_integral() {
 fn leakage_matches_lone_devices() {
     let (setup, library) = setup("leakage_devices");
     let corner = corner(&library);
-    let values = simulate(&setup, &root().join("tests/cases/leakage_devices.sp"), &fields(&setup, &corner), &[], "leakage_devices");
-    let pull_down = corner.vdd * measure::take(&values, "leakage_devices.sp", "pull_down_off", "lone nfet").unwrap();
-    let pull_up = corner.vdd * measure::take(&values, "leakage_devices.sp", "pull_up_off", "lone pfet").unwrap();
+    let values = simulate(
+        &setup,
+        &root().join("tests/cases/leakage_devices.sp"),
+        &fields(&setup, &library, &corner),
+        &[],
+        "leakage_devices",
+    );
+    let pull_down = corner.vdd
+        * measure::take(&values, "leakage_devices.sp", "pull_down_off", "lone nfet").unwrap();
+    let pull_up = corner.vdd
+        * measure::take(&values, "leakage_devices.sp", "pull_up_off", "lone pfet").unwrap();
 
     // Input low leaves the pull-down off, and input high the pull-up
     let model = model();
@@ -127,9 +175,15 @@ fn leakage_matches_lone_devices() {
         model.leakage_high * 1e12,
         pull_up * 1e12
     );
-    for (state, cell, device) in [("A low", model.leakage_low, pull_down), ("A high", model.leakage_high, pull_up)] {
+    for (state, cell, device) in [
+        ("A low", model.leakage_low, pull_down),
+        ("A high", model.leakage_high, pull_up),
+    ] {
         let error = (cell - device).abs() / device;
-        assert!(error < 0.01, "{state}: cell {cell:e} W against lone device {device:e} W");
+        assert!(
+            error < 0.01,
+            "{state}: cell {cell:e} W against lone device {device:e} W"
+        );
     }
 }
 
@@ -152,7 +206,17 @@ fn energy_at_largest_load_is_the_load_charge() {
         rise * 1e15,
         fall * 1e15
     );
-    assert!(rise > 0.0 && rise < 0.1 * load_energy, "rise energy {rise:e} J against C V^2 {load_energy:e} J");
-    assert!(fall.abs() < 0.1 * load_energy, "fall energy {fall:e} J against C V^2 {load_energy:e} J");
-    assert!(rise + fall > 0.0, "rise plus fall energy {:e} J", rise + fall);
+    assert!(
+        rise > 0.0 && rise < 0.1 * load_energy,
+        "rise energy {rise:e} J against C V^2 {load_energy:e} J"
+    );
+    assert!(
+        fall.abs() < 0.1 * load_energy,
+        "fall energy {fall:e} J against C V^2 {load_energy:e} J"
+    );
+    assert!(
+        rise + fall > 0.0,
+        "rise plus fall energy {:e} J",
+        rise + fall
+    );
 }

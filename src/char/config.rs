@@ -69,8 +69,11 @@ struct CellEntry {
 
 fn read_toml(path: &Path) -> Result<File, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let value: toml::Value = toml::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))?;
-    value.try_into().map_err(|e| format!("{}: {e}", path.display()))
+    let value: toml::Value =
+        toml::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+    value
+        .try_into()
+        .map_err(|e| format!("{}: {e}", path.display()))
 }
 
 /// Read a library from its sign-off configuration and the locked limits file that it includes.
@@ -96,7 +99,8 @@ pub fn load(config: &Path, root: &Path, kit: &Kit) -> Result<Library, String> {
             }
             continue;
         }
-        let missing = |what: &str| format!("{}: corner {} has no {what}", config.display(), entry.name);
+        let missing =
+            |what: &str| format!("{}: corner {} has no {what}", config.display(), entry.name);
         merged.push(Corner {
             name: entry.name.clone(),
             process: entry.process.clone().ok_or_else(|| missing("process"))?,
@@ -122,14 +126,25 @@ pub fn load(config: &Path, root: &Path, kit: &Kit) -> Result<Library, String> {
                 name,
                 kit: false,
             },
-            None if Kit::is_kit_cell(&name) => Cell { name, netlist: kit.cell_spice(), kit: true },
+            None if Kit::is_kit_cell(&name) => Cell {
+                name,
+                netlist: kit.cell_spice(),
+                kit: true,
+            },
             None => return Err(format!("{}: cell {name} has no netlist", config.display())),
         };
         cells.push(cell);
     }
 
     let name = file.name.unwrap_or_else(|| {
-        config.file_stem().map(|s| s.to_string_lossy().into_owned()).unwrap_or_default()
+        config
+            .file_stem()
+            .map(|s| s.to_string_lossy().into_owned())
+            .unwrap_or_default()
     });
-    Ok(Library { name, corners: merged, cells })
+    Ok(Library {
+        name,
+        corners: merged,
+        cells,
+    })
 }

@@ -34,7 +34,11 @@ impl Template {
                     return Err(format!("{name}:{}: unbalanced '{marker}'", number + 1));
                 }
                 let body = std::mem::take(&mut current);
-                segments.push(if inside { Segment::Point(body) } else { Segment::Text(body) });
+                segments.push(if inside {
+                    Segment::Point(body)
+                } else {
+                    Segment::Text(body)
+                });
                 inside = opening;
                 continue;
             }
@@ -45,7 +49,10 @@ impl Template {
             return Err(format!("{name}: '*@begin point' is never closed"));
         }
         segments.push(Segment::Text(current));
-        Ok(Template { name: name.to_string(), segments })
+        Ok(Template {
+            name: name.to_string(),
+            segments,
+        })
     }
 
     /// Fill the template; every field must have a value.
@@ -91,7 +98,10 @@ mod tests {
     use super::*;
 
     fn values(pairs: &[(&str, &str)]) -> Values {
-        pairs.iter().map(|(k, v)| (k.to_string(), v.to_string())).collect()
+        pairs
+            .iter()
+            .map(|(k, v)| (k.to_string(), v.to_string()))
+            .collect()
     }
 
     #[test]
@@ -112,7 +122,10 @@ mod tests {
     #[test]
     fn missing_field_fails() {
         let template = Template::parse("test", "V1 a 0 {vdd}\n").unwrap();
-        assert!(template.render(&Values::new(), &[]).unwrap_err().contains("{vdd}"));
+        assert!(template
+            .render(&Values::new(), &[])
+            .unwrap_err()
+            .contains("{vdd}"));
     }
 
     #[test]

@@ -23,8 +23,10 @@ set rndseed=1
 /// Run one job and return its log.
 pub fn run(job: &Job) -> Result<String, String> {
     std::fs::create_dir_all(&job.dir).map_err(|e| format!("{}: {e}", job.dir.display()))?;
-    std::fs::write(job.dir.join(".spiceinit"), SPICEINIT).map_err(|e| format!("{}: {e}", job.label))?;
-    std::fs::write(job.dir.join("deck.sp"), &job.deck).map_err(|e| format!("{}: {e}", job.label))?;
+    std::fs::write(job.dir.join(".spiceinit"), SPICEINIT)
+        .map_err(|e| format!("{}: {e}", job.label))?;
+    std::fs::write(job.dir.join("deck.sp"), &job.deck)
+        .map_err(|e| format!("{}: {e}", job.label))?;
     let output = Command::new("ngspice")
         .args(["-b", "deck.sp"])
         .current_dir(&job.dir)
@@ -34,7 +36,12 @@ pub fn run(job: &Job) -> Result<String, String> {
     log.push_str(&String::from_utf8_lossy(&output.stderr));
     std::fs::write(job.dir.join("run.log"), &log).map_err(|e| format!("{}: {e}", job.label))?;
     if !output.status.success() {
-        return Err(format!("{}: ngspice exited with {} (log in {})", job.label, output.status, job.dir.display()));
+        return Err(format!(
+            "{}: ngspice exited with {} (log in {})",
+            job.label,
+            output.status,
+            job.dir.display()
+        ));
     }
     Ok(log)
 }
@@ -42,7 +49,8 @@ pub fn run(job: &Job) -> Result<String, String> {
 /// Run every job on `workers` threads; results come back in job order.
 pub fn run_all(jobs: &[Job], workers: usize) -> Vec<Result<String, String>> {
     let next = AtomicUsize::new(0);
-    let results: Vec<Mutex<Option<Result<String, String>>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
+    let results: Vec<Mutex<Option<Result<String, String>>>> =
+        jobs.iter().map(|_| Mutex::new(None)).collect();
     std::thread::scope(|scope| {
         for _ in 0..workers.max(1).min(jobs.len().max(1)) {
             scope.spawn(|| loop {
@@ -56,7 +64,11 @@ pub fn run_all(jobs: &[Job], workers: usize) -> Vec<Result<String, String>> {
     });
     results
         .into_iter()
-        .map(|slot| slot.into_inner().unwrap().unwrap_or_else(|| Err("job never ran".to_string())))
+        .map(|slot| {
+            slot.into_inner()
+                .unwrap()
+                .unwrap_or_else(|| Err("job never ran".to_string()))
+        })
         .collect()
 }
 
@@ -66,5 +78,9 @@ pub fn workers() -> usize {
         .ok()
         .and_then(|v| v.parse().ok())
         .filter(|&n: &usize| n > 0)
-        .unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2))
+        .unwrap_or_else(|| {
+            std::thread::available_parallelism()
+                .map(|n| n.get())
+                .unwrap_or(2)
+        })
 }

@@ -6,9 +6,6 @@ use crate::char::config::Corner;
 use crate::char::CellModel;
 use crate::kit::Header;
 
-const DELAY_TEMPLATE: &str = "olva_delay_7x7";
-const ENERGY_TEMPLATE: &str = "olva_energy_7x7";
-
 /// A number with six significant digits in plain notation.
 pub fn number(value: f64) -> String {
     if value == 0.0 || !value.is_finite() {
@@ -20,12 +17,21 @@ pub fn number(value: f64) -> String {
 }
 
 fn list(values: &[f64], scale: f64) -> String {
-    values.iter().map(|v| number(v / scale)).collect::<Vec<_>>().join(", ")
+    values
+        .iter()
+        .map(|v| number(v / scale))
+        .collect::<Vec<_>>()
+        .join(", ")
 }
 
 /// Library name for a corner, as in `olva_1v8__tt_025C_1v80`.
 pub fn library_name(library: &str, corner: &Corner) -> String {
     format!("{library}__{}", corner.name)
+}
+
+struct Templates {
+    delay: String,
+    energy: String,
 }
 
 struct Scales {
@@ -35,12 +41,35 @@ struct Scales {
     energy: f64,
 }
 
-fn table(out: &mut String, kind: &str, template: &str, model: &CellModel, values: &[Vec<f64>], value_scale: f64, scales: &Scales) {
+fn table(
+    out: &mut String,
+    kind: &str,
+    template: &str,
+    model: &CellModel,
+    values: &[Vec<f64>],
+    value_scale: f64,
+    scales: &Scales,
+) {
     let _ = writeln!(out, "                {kind} (\"{template}\") {{");
-    let _ = writeln!(out, "                    index_1 (\"{}\");", list(&model.slews, scales.time));
-    let _ = writeln!(out, "                    index_2 (\"{}\");", list(&model.loads, scales.capacitance));
-    let rows: Vec<String> = values.iter().map(|row| format!("\"{}\"", list(row, value_scale))).collect();
-    let _ = writeln!(out, "                    values ({});", rows.join(", \\\n                        "));
+    let _ = writeln!(
+        out,
+        "                    index_1 (\"{}\");",
+        list(&model.slews, scales.time)
+    );
+    let _ = writeln!(
+        out,
+        "                    index_2 (\"{}\");",
+        list(&model.loads, scales.capacitance)
+    );
+    let rows: Vec<String> = values
+        .iter()
+        .map(|row| format!("\"{}\"", list(row, value_scale)))
+        .collect();
+    let _ = writeln!(
+        out,
+        "                    values ({});",
+        rows.join(", \\\n                        ")
+    );
     let _ = writeln!(out, "                }}");
 }
 
@@ -48,7 +77,13 @@ fn table(out: &mut String, kind: &str, template: &str, model: &CellModel, values
 ///
 /// Units, thresholds and slew derate are the kit header's. The nominal point, operating
 /// conditions and voltage map are the corner's, because the kit has no header at reduced supplies.
-pub fn write(name: &str, header: &Header, corner: &Corner, models: &[CellModel], provenance: &[String]) -> Result<String, String> {
+pub fn write(
+    name: &str,
+    header: &Header,
+    corner: &Corner,
+    models: &[CellModel],
+    provenance: &[String],
+) -> Result<String, String> {
     let scales = Scales {
         time: header.time_scale()?,
         capacitance: header.capacitance_scale()?,
@@ -73,78 +108,164 @@ pub fn write(name: &str, header: &Header, corner: &Corner, models: &[CellModel],
     let _ = writeln!(out, "    time_unit : \"{}\";", header.time_unit);
     let _ = writeln!(out, "    voltage_unit : \"{}\";", header.voltage_unit);
     let _ = writeln!(out, "    current_unit : \"{}\";", header.current_unit);
-    let _ = writeln!(out, "    pulling_resistance_unit : \"{}\";", header.pulling_resistance_unit);
-    let _ = writeln!(out, "    leakage_power_unit : \"{}\";", header.leakage_power_unit);
+    let _ = writeln!(
+        out,
+        "    pulling_resistance_unit : \"{}\";",
+        header.pulling_resistance_unit
+    );
+    let _ = writeln!(
+        out,
+        "    leakage_power_unit : \"{}\";",
+        header.leakage_power_unit
+    );
     let (count, unit) = &header.capacitive_load_unit;
-    let _ = writeln!(out, "    capacitive_load_unit ({}, \"{unit}\");", number(*count));
+    let _ = writeln!(
+        out,
+        "    capacitive_load_unit ({}, \"{unit}\");",
+        number(*count)
+    );
     for (attribute, value) in [
         ("input_threshold_pct_rise", header.input_threshold_pct_rise),
         ("input_threshold_pct_fall", header.input_threshold_pct_fall),
-        ("output_threshold_pct_rise", header.output_threshold_pct_rise),
-        ("output_threshold_pct_fall", header.output_threshold_pct_fall),
-        ("slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise),
-        ("slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall),
-        ("slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise),
-        ("slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall),
+        (
+            "output_threshold_pct_rise",
+            header.output_threshold_pct_rise,
+        ),
+        (
+            "output_threshold_pct_fall",
+            header.output_threshold_pct_fall,
+        ),
+        (
+            "slew_lower_threshold_pct_rise",
+            header.slew_lower_threshold_pct_rise,
+        ),
+        (
+            "slew_lower_threshold_pct_fall",
+            header.slew_lower_threshold_pct_fall,
+        ),
+        (
+            "slew_upper_threshold_pct_rise",
+            header.slew_upper_threshold_pct_rise,
+        ),
+        (
+            "slew_upper_threshold_pct_fall",
+            header.slew_upper_threshold_pct_fall,
+        ),
         ("slew_derate_from_library", header.slew_derate_from_library),
     ] {
         let _ = writeln!(out, "    {attribute} : {};", number(value));
     }
-    let _ = writeln!(out, "    nom_process : {};", number(corner.process_number()));
+    let _ = writeln!(
+        out,
+        "    nom_process : {};",
+        number(corner.process_number())
+    );
     let _ = writeln!(out, "    nom_temperature : {};", number(corner.temp));
     let _ = writeln!(out, "    nom_voltage : {vdd};");
     let _ = writeln!(out, "    operating_conditions (\"{}\") {{", corner.name);
-    let _ = writeln!(out, "        process : {};", number(corner.process_number()));
+    let _ = writeln!(
+        out,
+        "        process : {};",
+        number(corner.process_number())
+    );
     let _ = writeln!(out, "        temperature : {};", number(corner.temp));
     let _ = writeln!(out, "        voltage : {vdd};");
     let _ = writeln!(out, "        tree_type : \"balanced_tree\";");
     let _ = writeln!(out, "    }}");
-    let _ = writeln!(out, "    default_operating_conditions : \"{}\";", corner.name);
-    for (supply, level) in [("VPWR", vdd.as_str()), ("VGND", "0"), ("VPB", vdd.as_str()), ("VNB", "0")] {
+    let _ = writeln!(
+        out,
+        "    default_operating_conditions : \"{}\";",
+        corner.name
+    );
+    for (supply, level) in [
+        ("VPWR", vdd.as_str()),
+        ("VGND", "0"),
+        ("VPB", vdd.as_str()),
+        ("VNB", "0"),
+    ] {
         let _ = writeln!(out, "    voltage_map (\"{supply}\", {level});");
     }
 
     // Table templates
-    let first = models.first().ok_or_else(|| format!("{name}: no cell to write"))?;
-    let indices = |out: &mut String| {
-        let _ = writeln!(out, "        index_1 (\"{}\");", list(&first.slews, scales.time));
-        let _ = writeln!(out, "        index_2 (\"{}\");", list(&first.loads, scales.capacitance));
+    let first = models
+        .first()
+        .ok_or_else(|| format!("{name}: no cell to write"))?;
+    let size = format!("{}x{}", first.slews.len(), first.loads.len());
+    let templates = Templates {
+        delay: format!("olva_delay_{size}"),
+        energy: format!("olva_energy_{size}"),
     };
-    let _ = writeln!(out, "    lu_table_template (\"{DELAY_TEMPLATE}\") {{");
+    let indices = |out: &mut String| {
+        let _ = writeln!(
+            out,
+            "        index_1 (\"{}\");",
+            list(&first.slews, scales.time)
+        );
+        let _ = writeln!(
+            out,
+            "        index_2 (\"{}\");",
+            list(&first.loads, scales.capacitance)
+        );
+    };
+    let _ = writeln!(out, "    lu_table_template (\"{}\") {{", templates.delay);
     let _ = writeln!(out, "        variable_1 : input_net_transition;");
     let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
     indices(&mut out);
     let _ = writeln!(out, "    }}");
-    let _ = writeln!(out, "    power_lut_template (\"{ENERGY_TEMPLATE}\") {{");
+    let _ = writeln!(out, "    power_lut_template (\"{}\") {{", templates.energy);
     let _ = writeln!(out, "        variable_1 : input_transition_time;");
     let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
     indices(&mut out);
     let _ = writeln!(out, "    }}");
 
     for model in models {
-        if model.slews != first.slews || model.loads != first.loads {
-            return Err(format!("{name}: {} has another grid than {}", model.name, first.name));
+        for (axis, values) in [("slew", &model.slews), ("load", &model.loads)] {
+            if values.windows(2).any(|pair| pair[1] <= pair[0]) {
+                return Err(format!(
+                    "{name}: {}'s {axis} axis does not increase: {values:?}",
+                    model.name
+                ));
+            }
         }
-        write_cell(&mut out, model, &scales);
+        if model.slews != first.slews || model.loads != first.loads {
+            return Err(format!(
+                "{name}: {} has another grid than {}",
+                model.name, first.name
+            ));
+        }
+        write_cell(&mut out, model, &scales, &templates);
     }
     out.push_str("}\n");
     Ok(out)
 }
 
-fn write_cell(out: &mut String, model: &CellModel, scales: &Scales) {
+fn write_cell(out: &mut String, model: &CellModel, scales: &Scales, templates: &Templates) {
     let _ = writeln!(out, "\n    cell (\"{}\") {{", model.name);
     if let Some(area) = model.area {
         let _ = writeln!(out, "        area : {};", number(area));
     }
     let average = (model.leakage_low + model.leakage_high) / 2.0;
-    let _ = writeln!(out, "        cell_leakage_power : {};", number(average / scales.leakage));
+    let _ = writeln!(
+        out,
+        "        cell_leakage_power : {};",
+        number(average / scales.leakage)
+    );
     for (when, value) in [("!A", model.leakage_low), ("A", model.leakage_high)] {
         let _ = writeln!(out, "        leakage_power () {{");
         let _ = writeln!(out, "            when : \"{when}\";");
-        let _ = writeln!(out, "            value : {};", number(value / scales.leakage));
+        let _ = writeln!(
+            out,
+            "            value : {};",
+            number(value / scales.leakage)
+        );
         let _ = writeln!(out, "        }}");
     }
-    for (pin, kind) in [("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")] {
+    for (pin, kind) in [
+        ("VPWR", "primary_power"),
+        ("VGND", "primary_ground"),
+        ("VPB", "nwell"),
+        ("VNB", "pwell"),
+    ] {
         let _ = writeln!(out, "        pg_pin (\"{pin}\") {{");
         let _ = writeln!(out, "            pg_type : {kind};");
         let _ = writeln!(out, "            voltage_name : \"{pin}\";");
@@ -160,32 +281,96 @@ fn write_cell(out: &mut String, model: &CellModel, scales: &Scales) {
     let _ = writeln!(out, "            direction : input;");
     let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
     let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
-    let _ = writeln!(out, "            capacitance : {};", number(capacitance / scales.capacitance));
-    let _ = writeln!(out, "            rise_capacitance : {};", number(model.rise_capacitance / scales.capacitance));
-    let _ = writeln!(out, "            fall_capacitance : {};", number(model.fall_capacitance / scales.capacitance));
+    let _ = writeln!(
+        out,
+        "            capacitance : {};",
+        number(capacitance / scales.capacitance)
+    );
+    let _ = writeln!(
+        out,
+        "            rise_capacitance : {};",
+        number(model.rise_capacitance / scales.capacitance)
+    );
+    let _ = writeln!(
+        out,
+        "            fall_capacitance : {};",
+        number(model.fall_capacitance / scales.capacitance)
+    );
     let _ = writeln!(out, "        }}");
 
     // Output pin with its arc and internal energy
-    let largest = model.loads.iter().cloned().fold(0.0, f64::max);
+    let largest = model.loads[model.loads.len() - 1];
     let _ = writeln!(out, "        pin (\"Y\") {{");
     let _ = writeln!(out, "            direction : output;");
     let _ = writeln!(out, "            function : \"(!A)\";");
     let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
     let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
-    let _ = writeln!(out, "            max_capacitance : {};", number(largest / scales.capacitance));
+    let _ = writeln!(
+        out,
+        "            max_capacitance : {};",
+        number(largest / scales.capacitance)
+    );
     let _ = writeln!(out, "            timing () {{");
     let _ = writeln!(out, "                related_pin : \"A\";");
     let _ = writeln!(out, "                timing_sense : negative_unate;");
     let _ = writeln!(out, "                timing_type : combinational;");
-    table(out, "cell_rise", DELAY_TEMPLATE, model, &model.cell_rise, scales.time, scales);
-    table(out, "rise_transition", DELAY_TEMPLATE, model, &model.rise_transition, scales.time, scales);
-    table(out, "cell_fall", DELAY_TEMPLATE, model, &model.cell_fall, scales.time, scales);
-    table(out, "fall_transition", DELAY_TEMPLATE, model, &model.fall_transition, scales.time, scales);
+    table(
+        out,
+        "cell_rise",
+        &templates.delay,
+        model,
+        &model.cell_rise,
+        scales.time,
+        scales,
+    );
+    table(
+        out,
+        "rise_transition",
+        &templates.delay,
+        model,
+        &model.rise_transition,
+        scales.time,
+        scales,
+    );
+    table(
+        out,
+        "cell_fall",
+        &templates.delay,
+        model,
+        &model.cell_fall,
+        scales.time,
+        scales,
+    );
+    table(
+        out,
+        "fall_transition",
+        &templates.delay,
+        model,
+        &model.fall_transition,
+        scales.time,
+        scales,
+    );
     let _ = writeln!(out, "            }}");
     let _ = writeln!(out, "            internal_power () {{");
     let _ = writeln!(out, "                related_pin : \"A\";");
-    table(out, "rise_power", ENERGY_TEMPLATE, model, &model.rise_energy, scales.energy, scales);
-    table(out, "fall_power", ENERGY_TEMPLATE, model, &model.fall_energy, scales.energy, scales);
+    table(
+        out,
+        "rise_power",
+        &templates.energy,
+        model,
+        &model.rise_energy,
+        scales.energy,
+        scales,
+    );
+    table(
+        out,
+        "fall_power",
+        &templates.energy,
+        model,
+        &model.fall_energy,
+        scales.energy,
+        scales,
+    );
     let _ = writeln!(out, "            }}");
     let _ = writeln!(out, "        }}");
     let _ = writeln!(out, "    }}");
@@ -236,7 +421,12 @@ mod tests {
     }
 
     fn reduced() -> Corner {
-        Corner { name: "tt_025C_1v20".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 }
+        Corner {
+            name: "tt_025C_1v20".into(),
+            process: "tt".into(),
+            vdd: 1.2,
+            temp: 25.0,
+        }
     }
 
     fn attribute(text: &str, name: &str) -> String {
@@ -244,13 +434,26 @@ mod tests {
             .lines()
             .find(|l| l.trim_start().starts_with(&format!("{name} :")))
             .unwrap_or_else(|| panic!("{name} missing"));
-        line.split(':').nth(1).unwrap().trim().trim_end_matches(';').trim_matches('"').to_string()
+        line.split(':')
+            .nth(1)
+            .unwrap()
+            .trim()
+            .trim_end_matches(';')
+            .trim_matches('"')
+            .to_string()
     }
 
     #[test]
     fn nom_voltage_from_corner() {
         let header = parse_header(HEADER, "test").unwrap();
-        let text = write("olva_1v8__tt_025C_1v20", &header, &reduced(), &[model()], &[]).unwrap();
+        let text = write(
+            "olva_1v8__tt_025C_1v20",
+            &header,
+            &reduced(),
+            &[model()],
+            &[],
+        )
+        .unwrap();
         assert_eq!(attribute(&text, "nom_voltage"), "1.20000");
         assert_eq!(attribute(&text, "voltage"), "1.20000");
         assert!(text.contains("voltage_map (\"VPWR\", 1.20000);"));
@@ -261,7 +464,14 @@ mod tests {
     #[test]
     fn thresholds_equal_the_kit_header() {
         let header = parse_header(HEADER, "test").unwrap();
-        let text = write("olva_1v8__tt_025C_1v20", &header, &reduced(), &[model()], &[]).unwrap();
+        let text = write(
+            "olva_1v8__tt_025C_1v20",
+            &header,
+            &reduced(),
+            &[model()],
+            &[],
+        )
+        .unwrap();
         for (name, kit) in [
             ("slew_lower_threshold_pct_rise", 30.0),
             ("slew_upper_threshold_pct_rise", 70.0),
@@ -271,7 +481,11 @@ mod tests {
             ("output_threshold_pct_fall", 50.0),
             ("slew_derate_from_library", 1.0),
         ] {
-            assert_eq!(attribute(&text, name).parse::<f64>().unwrap(), kit, "{name}");
+            assert_eq!(
+                attribute(&text, name).parse::<f64>().unwrap(),
+                kit,
+                "{name}"
+            );
         }
         assert_eq!(attribute(&text, "time_unit"), "1ns");
         assert!(text.contains("capacitive_load_unit (1.00000, \"pf\");"));
@@ -280,7 +494,14 @@ mod tests {
     #[test]
     fn values_in_kit_units() {
         let header = parse_header(HEADER, "test").unwrap();
-        let text = write("olva_1v8__tt_025C_1v20", &header, &reduced(), &[model()], &[]).unwrap();
+        let text = write(
+            "olva_1v8__tt_025C_1v20",
+            &header,
+            &reduced(),
+            &[model()],
+            &[],
+        )
+        .unwrap();
         assert!(text.contains("index_1 (\"0.0100000, 0.100000\");"));
         assert!(text.contains("index_2 (\"0.00100000, 0.0100000\");"));
         assert_eq!(attribute(&text, "rise_capacitance"), "0.00210000");
@@ -295,5 +516,37 @@ mod tests {
         assert_eq!(number(1.5), "1.50000");
         assert_eq!(number(-2.5e-4), "-0.000250000");
         assert_eq!(number(0.0), "0");
+    }
+
+    #[test]
+    fn axes_must_increase() {
+        let header = parse_header(HEADER, "test").unwrap();
+        let mut falling = model();
+        falling.loads = vec![1e-14, 1e-15];
+        let error = write(
+            "olva_1v8__tt_025C_1v20",
+            &header,
+            &reduced(),
+            &[falling],
+            &[],
+        )
+        .unwrap_err();
+        assert!(error.contains("load axis"), "{error}");
+        let mut flat = model();
+        flat.slews = vec![1e-11, 1e-11];
+        assert!(
+            write("olva_1v8__tt_025C_1v20", &header, &reduced(), &[flat], &[])
+                .unwrap_err()
+                .contains("slew axis")
+        );
+        let text = write(
+            "olva_1v8__tt_025C_1v20",
+            &header,
+            &reduced(),
+            &[model()],
+            &[],
+        )
+        .unwrap();
+        assert_eq!(attribute(&text, "max_capacitance"), "0.0100000");
     }
 }

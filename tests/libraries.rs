@@ -1,0 +1,135 @@
+// Committed libraries against the kit header and the corners
+
+use std::path::PathBuf;
+
+use olva::char::config;
+use olva::kit::Kit;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// The value of a simple `name : value;` attribute of the library group.
+fn attribute(text: &str, name: &str) -> String {
+    let head = &text[..text.find("cell (").unwrap_or(text.len())];
+    let line = head
+        .lines()
+        .find(|line| line.trim_start().starts_with(&format!("{name} :")))
+        .unwrap_or_else(|| panic!("{name} is missing"));
+    line.split_once(':')
+        .unwrap()
+        .1
+        .trim()
+        .trim_end_matches(';')
+        .trim()
+        .trim_matches('"')
+        .to_string()
+}
+
+#[test]
+fn committed_libraries_match_kit_header_and_corner() {
+    let kit = Kit::from_env().expect("kit");
+    let header = kit.header().expect("kit header");
+    let library =
+        config::load(&root().join("signoff/olva_1v8.toml"), &root(), &kit).expect("library");
+    let pending = std::fs::read_to_string(root().join("signoff/pending")).expect("signoff/pending");
+    let omitted = olva::pending::left_out(&pending, &library.name);
+    for corner in &library.corners {
+        if omitted.contains(&corner.name) {
+            eprintln!("{} is left out by signoff/pending", corner.name);
+            continue;
+        }
+        let path = root().join(format!("lib/{}__{}.lib", library.name, corner.name));
+        eprintln!("reading {}", path.display());
+        let text = std::fs::read_to_string(&path).expect("committed library");
+
+        // Thresholds, derate and units as in the kit header
+        for (name, kit_value) in [
+            ("input_threshold_pct_rise", header.input_threshold_pct_rise),
+            ("input_threshold_pct_fall", header.input_threshold_pct_fall),
+            (
+                "output_threshold_pct_rise",
+                header.output_threshold_pct_rise,
+            ),
+            (
+                "output_threshold_pct_fall",
+                header.output_threshold_pct_fall,
+            ),
+            (
+                "slew_lower_threshold_pct_rise",
+                header.slew_lower_threshold_pct_rise,
+            ),
+            (
+                "slew_lower_threshold_pct_fall",
+                header.slew_lower_threshold_pct_fall,
+            ),
+            (
+                "slew_upper_threshold_pct_rise",
+                header.slew_upper_threshold_pct_rise,
+            ),
+            (
+                "slew_upper_threshold_pct_fall",
+                header.slew_upper_threshold_pct_fall,
+            ),
+            ("slew_derate_from_library", header.slew_derate_from_library),
+        ] {
+            let written: f64 = attribute(&text, name).parse().unwrap();
+            assert_eq!(written, kit_value, "{}: {name}", corner.name);
+        }
+        for (name, kit_value) in [
+            ("time_unit", &header.time_unit),
+            ("voltage_unit", &header.voltage_unit),
+            ("current_unit", &header.current_unit),
+            ("pulling_resistance_unit", &header.pulling_resistance_unit),
+            ("leakage_power_unit", &header.leakage_power_unit),
+        ] {
+            assert_eq!(
+                &attribute(&text, name),
+                kit_value,
+                "{}: {name}",
+                corner.name
+            );
+        }
+
+        // Nominal point and supplies from the corner
+        assert_eq!(
+            attribute(&text, "nom_voltage").parse::<f64>().unwrap(),
+            corner.vdd,
+            "{}",
+            corner.name
+        );
+        assert_eq!(
+            attribute(&text, "nom_temperature").parse::<f64>().unwrap(),
+            corner.temp,
+            "{}",
+            corner.name
+        );
+        assert_eq!(
+            attribute(&text, "default_operating_conditions"),
+            corner.name
+        );
+        assert!(text.contains(&format!(
+            "voltage_map (\"VPWR\", {});",
+            olva::liberty::number(corner.vdd)
+        )));
+
+        // Every configured cell is present unless signoff/pending leaves it out
+        for cell in &library.cells {
+            if omitted.contains(&format!("{}/{}", cell.name, corner.name)) {
+                assert!(
+                    !text.contains(&format!("cell (\"{}\")", cell.name)),
+                    "{}: {} is listed as left out",
+                    corner.name,
+                    cell.name
+                );
+                continue;
+            }
+            assert!(
+                text.contains(&format!("cell (\"{}\")", cell.name)),
+                "{}: {} missing",
+                corner.name,
+                cell.name
+            );
+        }
+    }
+}

@@ -32,7 +32,7 @@ The corners come from the locked limits file `signoff/olva_1v8.limits.toml`: `tt
 
 | Deck | Measures |
 |---|---|
-| `delay.sp` | delay and transition for 7 input slews by 7 loads, both output edges, and the internal energy of each edge from the instance's own supply |
+| `delay.sp` | delay and transition for 8 input slews by 8 loads, both output edges, and the internal energy of each edge from the instance's own supply |
 | `pincap.sp` | input capacitance, rise and fall, as the charge drawn from the input source over a full swing divided by the swing |
 | `leakage.sp` | supply current with A low and A high, from an operating point |
 | `pincap_ac.sp` | small-signal input capacitance over the input swing, used by the tests as a second simulation |
@@ -45,10 +45,10 @@ The grid is:
 
 | Axis | Points |
 |---|---|
-| input slew (ns) | 0.01, 0.03, 0.07, 0.15, 0.3, 0.55, 0.9 |
-| load (pF) | 0.0005, 0.0015, 0.0035, 0.007, 0.014, 0.035, 0.08 |
+| input slew (ns) | 0.01, 0.03, 0.07, 0.15, 0.3, 0.5, 0.7, 0.9 |
+| load (pF) | 0.0005, 0.0012, 0.0025, 0.005, 0.01, 0.02, 0.04, 0.08 |
 
-The slew axis is denser towards its top than a geometric series because the fall delay at small loads bends there, and the sign-off arcs check compares the tables with ngspice between grid points too.
+The tables are read between grid points, so each axis has eight points rather than seven. With seven, the fall delay of the kit's inv_1, inv_4 and of `olva_inv_hvt` at 1.8 V missed 5% or 2 ps at the centre of grid cells with slow inputs (0.55 to 0.9 ns), where the fall delay bends most. These centres were simulated in a separate ngspice run for this choice, which is not part of the project.
 
 ## Libraries
 
