@@ -50,6 +50,44 @@ impl Header {
         Ok(self.capacitance_scale()? * self.voltage_scale()?.powi(2))
     }
 
+    /// Threshold and derate attributes by their Liberty names.
+    pub fn thresholds(&self) -> [(&'static str, f64); 9] {
+        [
+            ("input_threshold_pct_rise", self.input_threshold_pct_rise),
+            ("input_threshold_pct_fall", self.input_threshold_pct_fall),
+            ("output_threshold_pct_rise", self.output_threshold_pct_rise),
+            ("output_threshold_pct_fall", self.output_threshold_pct_fall),
+            (
+                "slew_lower_threshold_pct_rise",
+                self.slew_lower_threshold_pct_rise,
+            ),
+            (
+                "slew_lower_threshold_pct_fall",
+                self.slew_lower_threshold_pct_fall,
+            ),
+            (
+                "slew_upper_threshold_pct_rise",
+                self.slew_upper_threshold_pct_rise,
+            ),
+            (
+                "slew_upper_threshold_pct_fall",
+                self.slew_upper_threshold_pct_fall,
+            ),
+            ("slew_derate_from_library", self.slew_derate_from_library),
+        ]
+    }
+
+    /// Unit attributes by their Liberty names.
+    pub fn units(&self) -> [(&'static str, &str); 5] {
+        [
+            ("time_unit", &self.time_unit),
+            ("voltage_unit", &self.voltage_unit),
+            ("current_unit", &self.current_unit),
+            ("pulling_resistance_unit", &self.pulling_resistance_unit),
+            ("leakage_power_unit", &self.leakage_power_unit),
+        ]
+    }
+
     /// Full 0 to 100% time of a straight ramp whose table slew is `slew`.
     pub fn ramp_time(&self, slew: f64, rising: bool) -> f64 {
         let span = if rising {
@@ -297,11 +335,9 @@ pub fn netlist_ports(path: &Path, cell: &str) -> Result<Vec<String>, String> {
     subckt_ports(&text, cell).ok_or_else(|| format!("{}: no .subckt {cell}", path.display()))
 }
 
+/// A kit-like header for unit tests.
 #[cfg(test)]
-mod tests {
-    use super::*;
-
-    const HEADER: &str = r#"library ("nokit_tt") {
+pub(crate) const SAMPLE_HEADER: &str = r#"library ("nokit_tt") {
     time_unit : "1ns";
     voltage_unit : "1V";
     leakage_power_unit : "1nW";
@@ -322,6 +358,12 @@ mod tests {
         slew_derate_from_library : 0.5;
     }
 "#;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const HEADER: &str = SAMPLE_HEADER;
 
     #[test]
     fn header_reads_units_and_thresholds() {

@@ -44,51 +44,12 @@ fn committed_libraries_match_kit_header_and_corner() {
         let text = std::fs::read_to_string(&path).expect("committed library");
 
         // Thresholds, derate and units as in the kit header
-        for (name, kit_value) in [
-            ("input_threshold_pct_rise", header.input_threshold_pct_rise),
-            ("input_threshold_pct_fall", header.input_threshold_pct_fall),
-            (
-                "output_threshold_pct_rise",
-                header.output_threshold_pct_rise,
-            ),
-            (
-                "output_threshold_pct_fall",
-                header.output_threshold_pct_fall,
-            ),
-            (
-                "slew_lower_threshold_pct_rise",
-                header.slew_lower_threshold_pct_rise,
-            ),
-            (
-                "slew_lower_threshold_pct_fall",
-                header.slew_lower_threshold_pct_fall,
-            ),
-            (
-                "slew_upper_threshold_pct_rise",
-                header.slew_upper_threshold_pct_rise,
-            ),
-            (
-                "slew_upper_threshold_pct_fall",
-                header.slew_upper_threshold_pct_fall,
-            ),
-            ("slew_derate_from_library", header.slew_derate_from_library),
-        ] {
+        for (name, kit_value) in header.thresholds() {
             let written: f64 = attribute(&text, name).parse().unwrap();
             assert_eq!(written, kit_value, "{}: {name}", corner.name);
         }
-        for (name, kit_value) in [
-            ("time_unit", &header.time_unit),
-            ("voltage_unit", &header.voltage_unit),
-            ("current_unit", &header.current_unit),
-            ("pulling_resistance_unit", &header.pulling_resistance_unit),
-            ("leakage_power_unit", &header.leakage_power_unit),
-        ] {
-            assert_eq!(
-                &attribute(&text, name),
-                kit_value,
-                "{}: {name}",
-                corner.name
-            );
+        for (name, kit_value) in header.units() {
+            assert_eq!(attribute(&text, name), kit_value, "{}: {name}", corner.name);
         }
 
         // Nominal point and supplies from the corner

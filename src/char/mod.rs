@@ -458,16 +458,11 @@ mod tests {
     const LEAKAGE: f64 = 1e-12;
 
     fn setup() -> Setup {
-        let header = "time_unit : \"1ns\";\nvoltage_unit : \"1V\";\nleakage_power_unit : \"1nW\";\n\
-            current_unit : \"1mA\";\npulling_resistance_unit : \"1kohm\";\ncapacitive_load_unit(1, \"pf\");\n\
-            input_threshold_pct_rise : 50;\ninput_threshold_pct_fall : 50;\noutput_threshold_pct_rise : 50;\n\
-            output_threshold_pct_fall : 50;\nslew_lower_threshold_pct_rise : 20;\nslew_lower_threshold_pct_fall : 20;\n\
-            slew_upper_threshold_pct_rise : 80;\nslew_upper_threshold_pct_fall : 80;\nslew_derate_from_library : 1;\n";
         Setup {
             kit: Kit {
                 root: PathBuf::from("nokit"),
             },
-            header: kit::parse_header(header, "test").unwrap(),
+            header: kit::parse_header(kit::SAMPLE_HEADER, "test").unwrap(),
             decks: PathBuf::from("decks"),
             runs: PathBuf::from("runs"),
             workers: 1,

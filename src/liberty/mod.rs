@@ -24,6 +24,19 @@ fn list(values: &[f64], scale: f64) -> String {
         .join(", ")
 }
 
+fn indices(out: &mut String, indent: &str, model: &CellModel, scales: &Scales) {
+    let _ = writeln!(
+        out,
+        "{indent}index_1 (\"{}\");",
+        list(&model.slews, scales.time)
+    );
+    let _ = writeln!(
+        out,
+        "{indent}index_2 (\"{}\");",
+        list(&model.loads, scales.capacitance)
+    );
+}
+
 /// Library name for a corner, as in `olva_1v8__tt_025C_1v80`.
 pub fn library_name(library: &str, corner: &Corner) -> String {
     format!("{library}__{}", corner.name)
@@ -51,16 +64,7 @@ fn table(
     scales: &Scales,
 ) {
     let _ = writeln!(out, "                {kind} (\"{template}\") {{");
-    let _ = writeln!(
-        out,
-        "                    index_1 (\"{}\");",
-        list(&model.slews, scales.time)
-    );
-    let _ = writeln!(
-        out,
-        "                    index_2 (\"{}\");",
-        list(&model.loads, scales.capacitance)
-    );
+    indices(out, "                    ", model, scales);
     let rows: Vec<String> = values
         .iter()
         .map(|row| format!("\"{}\"", list(row, value_scale)))
@@ -105,54 +109,16 @@ pub fn write(
     let _ = writeln!(out, "library (\"{name}\") {{");
     let _ = writeln!(out, "    technology (\"cmos\");");
     let _ = writeln!(out, "    delay_model : \"table_lookup\";");
-    let _ = writeln!(out, "    time_unit : \"{}\";", header.time_unit);
-    let _ = writeln!(out, "    voltage_unit : \"{}\";", header.voltage_unit);
-    let _ = writeln!(out, "    current_unit : \"{}\";", header.current_unit);
-    let _ = writeln!(
-        out,
-        "    pulling_resistance_unit : \"{}\";",
-        header.pulling_resistance_unit
-    );
-    let _ = writeln!(
-        out,
-        "    leakage_power_unit : \"{}\";",
-        header.leakage_power_unit
-    );
+    for (attribute, value) in header.units() {
+        let _ = writeln!(out, "    {attribute} : \"{value}\";");
+    }
     let (count, unit) = &header.capacitive_load_unit;
     let _ = writeln!(
         out,
         "    capacitive_load_unit ({}, \"{unit}\");",
         number(*count)
     );
-    for (attribute, value) in [
-        ("input_threshold_pct_rise", header.input_threshold_pct_rise),
-        ("input_threshold_pct_fall", header.input_threshold_pct_fall),
-        (
-            "output_threshold_pct_rise",
-            header.output_threshold_pct_rise,
-        ),
-        (
-            "output_threshold_pct_fall",
-            header.output_threshold_pct_fall,
-        ),
-        (
-            "slew_lower_threshold_pct_rise",
-            header.slew_lower_threshold_pct_rise,
-        ),
-        (
-            "slew_lower_threshold_pct_fall",
-            header.slew_lower_threshold_pct_fall,
-        ),
-        (
-            "slew_upper_threshold_pct_rise",
-            header.slew_upper_threshold_pct_rise,
-        ),
-        (
-            "slew_upper_threshold_pct_fall",
-            header.slew_upper_threshold_pct_fall,
-        ),
-        ("slew_derate_from_library", header.slew_derate_from_library),
-    ] {
+    for (attribute, value) in header.thresholds() {
         let _ = writeln!(out, "    {attribute} : {};", number(value));
     }
     let _ = writeln!(
@@ -195,27 +161,15 @@ pub fn write(
         delay: format!("olva_delay_{size}"),
         energy: format!("olva_energy_{size}"),
     };
-    let indices = |out: &mut String| {
-        let _ = writeln!(
-            out,
-            "        index_1 (\"{}\");",
-            list(&first.slews, scales.time)
-        );
-        let _ = writeln!(
-            out,
-            "        index_2 (\"{}\");",
-            list(&first.loads, scales.capacitance)
-        );
-    };
     let _ = writeln!(out, "    lu_table_template (\"{}\") {{", templates.delay);
     let _ = writeln!(out, "        variable_1 : input_net_transition;");
     let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
-    indices(&mut out);
+    indices(&mut out, "        ", first, &scales);
     let _ = writeln!(out, "    }}");
     let _ = writeln!(out, "    power_lut_template (\"{}\") {{", templates.energy);
     let _ = writeln!(out, "        variable_1 : input_transition_time;");
     let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
-    indices(&mut out);
+    indices(&mut out, "        ", first, &scales);
     let _ = writeln!(out, "    }}");
 
     for model in models {
@@ -381,24 +335,19 @@ mod tests {
     use super::*;
     use crate::kit::parse_header;
 
-    const HEADER: &str = r#"library ("nokit") {
-    time_unit : "1ns";
-    voltage_unit : "1V";
-    leakage_power_unit : "1nW";
-    current_unit : "1mA";
-    pulling_resistance_unit : "1kohm";
-    capacitive_load_unit(1.0000000000, "pf");
-    input_threshold_pct_fall : 50.0;
-    input_threshold_pct_rise : 50.0;
-    nom_voltage : 1.8;
-    output_threshold_pct_fall : 50.0;
-    output_threshold_pct_rise : 50.0;
-    slew_derate_from_library : 1.0;
-    slew_lower_threshold_pct_fall : 20.0;
-    slew_lower_threshold_pct_rise : 30.0;
-    slew_upper_threshold_pct_fall : 80.0;
-    slew_upper_threshold_pct_rise : 70.0;
-"#;
+    /// The sample header with rise slew thresholds unlike the fall ones.
+    fn header() -> Header {
+        let text = crate::kit::SAMPLE_HEADER
+            .replace(
+                "slew_lower_threshold_pct_rise : 20.000000000",
+                "slew_lower_threshold_pct_rise : 30.0",
+            )
+            .replace(
+                "slew_upper_threshold_pct_rise :  80.00000000",
+                "slew_upper_threshold_pct_rise : 70.0",
+            );
+        parse_header(&text, "test").unwrap()
+    }
 
     fn model() -> CellModel {
         let table = vec![vec![1e-11, 2e-11], vec![3e-11, 4e-11]];
@@ -418,6 +367,17 @@ mod tests {
             leakage_low: 1e-11,
             leakage_high: 3e-11,
         }
+    }
+
+    fn written() -> String {
+        write(
+            "olva_1v8__tt_025C_1v20",
+            &header(),
+            &reduced(),
+            &[model()],
+            &[],
+        )
+        .unwrap()
     }
 
     fn reduced() -> Corner {
@@ -445,15 +405,7 @@ mod tests {
 
     #[test]
     fn nom_voltage_from_corner() {
-        let header = parse_header(HEADER, "test").unwrap();
-        let text = write(
-            "olva_1v8__tt_025C_1v20",
-            &header,
-            &reduced(),
-            &[model()],
-            &[],
-        )
-        .unwrap();
+        let text = written();
         assert_eq!(attribute(&text, "nom_voltage"), "1.20000");
         assert_eq!(attribute(&text, "voltage"), "1.20000");
         assert!(text.contains("voltage_map (\"VPWR\", 1.20000);"));
@@ -463,15 +415,7 @@ mod tests {
 
     #[test]
     fn thresholds_equal_the_kit_header() {
-        let header = parse_header(HEADER, "test").unwrap();
-        let text = write(
-            "olva_1v8__tt_025C_1v20",
-            &header,
-            &reduced(),
-            &[model()],
-            &[],
-        )
-        .unwrap();
+        let text = written();
         for (name, kit) in [
             ("slew_lower_threshold_pct_rise", 30.0),
             ("slew_upper_threshold_pct_rise", 70.0),
@@ -493,15 +437,7 @@ mod tests {
 
     #[test]
     fn values_in_kit_units() {
-        let header = parse_header(HEADER, "test").unwrap();
-        let text = write(
-            "olva_1v8__tt_025C_1v20",
-            &header,
-            &reduced(),
-            &[model()],
-            &[],
-        )
-        .unwrap();
+        let text = written();
         assert!(text.contains("index_1 (\"0.0100000, 0.100000\");"));
         assert!(text.contains("index_2 (\"0.00100000, 0.0100000\");"));
         assert_eq!(attribute(&text, "rise_capacitance"), "0.00210000");
@@ -520,7 +456,7 @@ mod tests {
 
     #[test]
     fn axes_must_increase() {
-        let header = parse_header(HEADER, "test").unwrap();
+        let header = header();
         let mut falling = model();
         falling.loads = vec![1e-14, 1e-15];
         let error = write(
