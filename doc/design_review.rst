@@ -136,8 +136,10 @@ the cell names the part's row in ``signoff/pending``.
 Second review of the plan
 -------------------------
 
-Four more cases were found later by reading the plan. Nothing was simulated
-for them, and none of the parts they concern is built yet. The Fix column
+Four more cases were found later by reading the plan. None of the parts they
+concern is built yet, so only case 2 could be looked at in simulation, with
+one ngspice run of the driver alone (its figures are in the case's pending
+row). The Fix column
 therefore gives the rule that the part will follow, and each case is held open
 by its pending row. The severity is this project's own rating, because the
 cases were filed without one.

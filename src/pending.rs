@@ -19,7 +19,7 @@ impl fmt::Display for Summary {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         write!(
             f,
-            "pending: {} todo, {} next, {} miss, {} present, {} tool",
+            "{} todo, {} next, {} miss, {} present, {} tool",
             self.todo, self.next, self.miss, self.present, self.tool
         )
     }
@@ -336,7 +336,7 @@ mod tests {
         assert_eq!(summary.tool, 1);
         assert_eq!(
             summary.to_string(),
-            "pending: 0 todo, 0 next, 0 miss, 0 present, 1 tool"
+            "0 todo, 0 next, 0 miss, 0 present, 1 tool"
         );
     }
 

@@ -136,15 +136,96 @@ pub fn load(config: &Path, root: &Path, kit: &Kit) -> Result<Library, String> {
         cells.push(cell);
     }
 
-    let name = file.name.unwrap_or_else(|| {
-        config
+    // Name the library as the sign-off tool names the configuration
+    let name = match file.name {
+        Some(name) => name,
+        None => config
             .file_stem()
             .map(|s| s.to_string_lossy().into_owned())
-            .unwrap_or_default()
-    });
+            .ok_or_else(|| format!("{}: no library name", config.display()))?,
+    };
     Ok(Library {
         name,
         corners: merged,
         cells,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LIMITS: &str = "kind = \"models\"\nkit = \"sky130\"\n\n[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 25\n\n[[corner]]\nname = \"tt_025C_1v20\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n";
+
+    /// A project folder holding a limits file and the given configuration.
+    fn project(test: &str, config: &str) -> PathBuf {
+        let root = std::env::temp_dir().join(format!("olva-config-{}-{test}", std::process::id()));
+        std::fs::create_dir_all(root.join("signoff")).unwrap();
+        std::fs::write(root.join("signoff/lib.limits.toml"), LIMITS).unwrap();
+        std::fs::write(root.join("signoff/olva_1v8.toml"), config).unwrap();
+        root
+    }
+
+    fn load_in(root: &Path) -> Result<Library, String> {
+        load(
+            &root.join("signoff/olva_1v8.toml"),
+            root,
+            &Kit {
+                root: PathBuf::from("nokit"),
+            },
+        )
+    }
+
+    const CONFIG: &str = "include = \"signoff/lib.limits.toml\"\n\n[[corner]]\nname = \"tt_025C_1v20\"\nlib = [\"build/lib/x.lib\"]\n\n[library]\ncells = [\"olva_inv_svt\", \"sky130_fd_sc_hd__inv_1\"]\n\n[[cell]]\nname = \"olva_inv_svt\"\nnetlist = \"cells/{cell}.spice\"\n";
+
+    #[test]
+    fn corners_come_from_the_included_limits() {
+        let root = project("corners", CONFIG);
+        let library = load_in(&root).unwrap();
+        assert_eq!(library.name, "olva_1v8");
+        let names: Vec<&str> = library.corners.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, ["tt_025C_1v80", "tt_025C_1v20"]);
+        assert_eq!(library.corners[1].vdd, 1.2);
+        assert_eq!(
+            library.cells[0].netlist,
+            root.join("cells/olva_inv_svt.spice")
+        );
+        assert!(library.cells[1].kit);
+        assert_eq!(
+            library.cells[1].netlist,
+            PathBuf::from("nokit/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        );
+    }
+
+    #[test]
+    fn own_cell_without_netlist_fails() {
+        let config = CONFIG.replace("\"olva_inv_svt\", ", "\"olva_inv_svt\", \"olva_inv_lvt\", ");
+        let error = load_in(&project("netlist", &config)).unwrap_err();
+        assert!(error.contains("olva_inv_lvt has no netlist"), "{error}");
+    }
+
+    #[test]
+    fn corner_without_supply_fails() {
+        let root = project(
+            "supply",
+            &CONFIG.replace("name = \"tt_025C_1v20\"", "name = \"tt_025C_1v00\""),
+        );
+        let error = load_in(&root).unwrap_err();
+        assert!(error.contains("tt_025C_1v00 has no process"), "{error}");
+    }
+
+    #[test]
+    fn garbled_or_missing_configuration_fails() {
+        assert!(load_in(&project(
+            "garbled",
+            "include = \"signoff/lib.limits.toml\"\n[library\n"
+        ))
+        .is_err());
+        let root = project("missing", CONFIG);
+        std::fs::remove_file(root.join("signoff/lib.limits.toml")).unwrap();
+        assert!(load_in(&root).unwrap_err().contains("lib.limits.toml"));
+        let error =
+            load_in(&project("empty", "include = \"signoff/lib.limits.toml\"\n")).unwrap_err();
+        assert!(error.contains("names no cell"), "{error}");
+    }
 }
