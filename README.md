@@ -62,7 +62,7 @@ The tables are read between grid points, so each axis has eight points rather th
 
 ## Tests
 
-`cargo test --release` runs the unit tests and `tests/second_simulation.rs`. The latter compares, for `olva_inv_svt` at `tt_025C_1v80`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2.
+`cargo test --release` runs the unit tests, `tests/libraries.rs` and `tests/second_simulation.rs`. `tests/libraries.rs` reads the committed libraries and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2.
 
 ## Layout
 
