@@ -1,6 +1,12 @@
 //! OLVA wire-delay calculator
 
+pub mod cases;
 pub mod char;
+pub mod hgamma;
 pub mod kit;
 pub mod liberty;
+pub mod moments;
+pub mod net;
 pub mod pending;
+pub mod report;
+pub mod spef;

@@ -1,5 +1,7 @@
 // NLDM Liberty writer
 
+pub mod read;
+
 use std::fmt::Write;
 
 use crate::char::config::Corner;

@@ -1,0 +1,3 @@
+// Moment engine throughput
+
+fn main() {}

@@ -1,0 +1,1 @@
+// h-gamma fit

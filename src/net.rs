@@ -1,0 +1,155 @@
+// Parasitic nets
+
+/// Direction of a pin as SPEF gives it in `*CONN`.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Bidirectional,
+}
+
+/// One `*CONN` entry: an instance pin (`*I`) or a port (`*P`).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub node: usize,
+    pub direction: Direction,
+    pub port: bool,
+    /// Cell type from `*D`
+    pub cell: Option<String>,
+    /// Load from `*L`, in farads
+    pub load: Option<f64>,
+    /// Line of the entry in its file
+    pub line: usize,
+}
+
+impl Pin {
+    /// Whether the pin drives the net: an output of an instance, or an input port of the design.
+    pub fn drives(&self) -> bool {
+        match (self.port, self.direction) {
+            (false, Direction::Output) => true,
+            (true, Direction::Input) => true,
+            _ => false,
+        }
+    }
+
+    /// Pin name after the instance and delimiter, such as `A` of `s1:A`.
+    pub fn pin_name(&self, delimiter: char) -> &str {
+        match self.name.rsplit_once(delimiter) {
+            Some((_, pin)) if !self.port => pin,
+            _ => &self.name,
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Resistor {
+    pub a: usize,
+    pub b: usize,
+    pub ohms: f64,
+    pub line: usize,
+}
+
+/// An RC net as read: node names, grounded wire capacitance, resistors and pins.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Net {
+    pub name: String,
+    /// Line of the `*D_NET` statement
+    pub line: usize,
+    pub nodes: Vec<String>,
+    /// Wire capacitance to ground at each node, in farads, with coupling capacitors grounded
+    pub cap: Vec<f64>,
+    pub resistors: Vec<Resistor>,
+    pub pins: Vec<Pin>,
+    /// Index into `pins` of the one pin that drives the net
+    pub driver: usize,
+    /// Coupling capacitors that were grounded
+    pub coupling: usize,
+}
+
+/// Kind of a node in reports.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum NodeKind {
+    Driver,
+    Sink,
+    Internal,
+}
+
+impl NodeKind {
+    pub fn label(self) -> &'static str {
+        match self {
+            NodeKind::Driver => "driver",
+            NodeKind::Sink => "sink",
+            NodeKind::Internal => "internal",
+        }
+    }
+}
+
+impl Net {
+    pub fn driver_node(&self) -> usize {
+        self.pins[self.driver].node
+    }
+
+    pub fn node_kind(&self, node: usize) -> NodeKind {
+        if node == self.driver_node() {
+            return NodeKind::Driver;
+        }
+        if self.pins.iter().any(|pin| pin.node == node) {
+            NodeKind::Sink
+        } else {
+            NodeKind::Internal
+        }
+    }
+
+    /// Pins other than the driver.
+    pub fn sinks(&self) -> impl Iterator<Item = &Pin> {
+        let driver = self.driver;
+        self.pins
+            .iter()
+            .enumerate()
+            .filter(move |(index, _)| *index != driver)
+            .map(|(_, pin)| pin)
+    }
+
+    /// A tree has one resistor fewer than nodes once every node is connected.
+    pub fn is_tree(&self) -> bool {
+        self.resistors.len() + 1 == self.nodes.len()
+    }
+
+    /// The RC network that the moment engines take, with each sink's pin load added to its node.
+    pub fn network(&self, loads: &[f64]) -> Network {
+        let mut cap = self.cap.clone();
+        for (node, load) in loads.iter().enumerate() {
+            cap[node] += load;
+        }
+        Network {
+            root: self.driver_node(),
+            cap,
+            resistors: self
+                .resistors
+                .iter()
+                .map(|r| (r.a, r.b, r.ohms))
+                .collect(),
+        }
+    }
+}
+
+/// A grounded RC network driven at `root`, in SI units.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Network {
+    pub root: usize,
+    /// Total capacitance to ground at each node
+    pub cap: Vec<f64>,
+    /// Resistors as (node, node, ohms)
+    pub resistors: Vec<(usize, usize, f64)>,
+}
+
+impl Network {
+    pub fn node_count(&self) -> usize {
+        self.cap.len()
+    }
+
+    pub fn is_tree(&self) -> bool {
+        self.resistors.len() + 1 == self.cap.len()
+    }
+}
