@@ -242,6 +242,7 @@ impl Kit {
             kit.cell_spice(),
             kit.header_liberty(),
             kit.cell_lef(),
+            kit.tech_lef(),
         ] {
             if !path.is_file() {
                 return Err(format!("kit file {} is missing", path.display()));
@@ -262,6 +263,12 @@ impl Kit {
     pub fn header_liberty(&self) -> PathBuf {
         self.root
             .join("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+    }
+
+    /// The nominal technology LEF, source of every wire's R and C.
+    pub fn tech_lef(&self) -> PathBuf {
+        self.root
+            .join("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
     }
 
     pub fn cell_lef(&self) -> PathBuf {

@@ -3,24 +3,92 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use clap::{Args, Parser, Subcommand};
+
 use olva::char::{self, config, CellModel, Setup};
 use olva::kit::Kit;
 use olva::liberty;
 
-const USAGE: &str = "\
-usage:
-  olva char [CONFIG] [--corner NAME]... [--cell NAME]... [--out DIR] [--runs DIR] [--table]
-      characterise the library of CONFIG (default signoff/olva_1v8.toml) and write
-      DIR/LIBRARY__CORNER.lib (default DIR build/lib)
-  olva pending [FILE]
-      check the list of unmet figures (default signoff/pending)";
+#[derive(Parser)]
+#[command(
+    name = "olva",
+    version,
+    about = "Wire delays with the h-gamma metric, and the Liberty of their drivers"
+)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Characterise the cells of a sign-off configuration in ngspice and write their Liberty files
+    Char(CharArgs),
+    /// Check the list of unmet figures
+    Pending {
+        #[arg(default_value = "signoff/pending")]
+        file: PathBuf,
+    },
+    /// Write the generated nets of tests/cases from the technology LEF, or check them
+    Cases(CasesArgs),
+}
+
+#[derive(Args)]
+struct CharArgs {
+    /// Sign-off configuration that names the cells and corners
+    #[arg(default_value = "signoff/olva_1v8.toml")]
+    config: PathBuf,
+    /// Characterise only this corner (repeatable)
+    #[arg(long = "corner", value_name = "NAME")]
+    corners: Vec<String>,
+    /// Characterise only this cell (repeatable)
+    #[arg(long = "cell", value_name = "NAME")]
+    cells: Vec<String>,
+    /// Folder of the written Liberty files
+    #[arg(long, default_value = "build/lib")]
+    out: PathBuf,
+    /// Folder of the ngspice runs
+    #[arg(long, default_value = "build/runs")]
+    runs: PathBuf,
+    /// Print the delay tables
+    #[arg(long)]
+    table: bool,
+}
+
+#[derive(Args)]
+#[command(args_conflicts_with_subcommands = true)]
+struct CasesArgs {
+    #[command(subcommand)]
+    action: Option<CasesAction>,
+    /// Folder to write the cases to
+    #[arg(long, default_value = "tests/cases")]
+    out: PathBuf,
+    /// Technology LEF (default: the kit's sky130_fd_sc_hd nominal one)
+    #[arg(long)]
+    lef: Option<PathBuf>,
+}
+
+#[derive(Subcommand)]
+enum CasesAction {
+    /// Recompute every resistor and capacitor of the cases from the technology LEF
+    Check {
+        /// Only these cases, by name
+        cases: Vec<String>,
+        /// Folder of the cases and their index
+        #[arg(long, default_value = "tests/cases")]
+        dir: PathBuf,
+        /// Technology LEF (default: the kit's sky130_fd_sc_hd nominal one)
+        #[arg(long)]
+        lef: Option<PathBuf>,
+    },
+}
 
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let result = match args.first().map(String::as_str) {
-        Some("char") => char_command(&args[1..]),
-        Some("pending") => pending_command(&args[1..]),
-        _ => Err(USAGE.to_string()),
+    let cli = Cli::parse();
+    let result = match cli.command {
+        Command::Char(args) => char_command(args),
+        Command::Pending { file } => pending_command(&file),
+        Command::Cases(args) => cases_command(args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -31,53 +99,51 @@ fn main() -> ExitCode {
     }
 }
 
-fn pending_command(args: &[String]) -> Result<(), String> {
-    let path = args
-        .first()
-        .map(String::as_str)
-        .unwrap_or("signoff/pending");
-    let summary = olva::pending::check_file(Path::new(path))?;
-    println!("{path}: {summary}");
+fn pending_command(path: &Path) -> Result<(), String> {
+    let summary = olva::pending::check_file(path)?;
+    println!("{}: {summary}", path.display());
     Ok(())
 }
 
-struct CharArgs {
-    config: PathBuf,
-    corners: Vec<String>,
-    cells: Vec<String>,
-    out: PathBuf,
-    runs: PathBuf,
-    table: bool,
+fn technology_lef(given: Option<PathBuf>) -> Result<PathBuf, String> {
+    match given {
+        Some(path) => Ok(path),
+        None => Ok(Kit::from_env()?.tech_lef()),
+    }
 }
 
-fn parse_char_args(args: &[String]) -> Result<CharArgs, String> {
-    let mut parsed = CharArgs {
-        config: PathBuf::from("signoff/olva_1v8.toml"),
-        corners: Vec::new(),
-        cells: Vec::new(),
-        out: PathBuf::from("build/lib"),
-        runs: PathBuf::from("build/runs"),
-        table: false,
+fn cases_command(args: CasesArgs) -> Result<(), String> {
+    let Some(CasesAction::Check { cases, dir, lef }) = args.action else {
+        let lef = technology_lef(args.lef)?;
+        let made = olva::cases::generate(&lef, &args.out)?;
+        println!(
+            "olva cases: wrote {} cases ({} resistors, {} capacitors) to {}",
+            made.cases,
+            made.resistors,
+            made.capacitors,
+            args.out.display()
+        );
+        return Ok(());
     };
-    let mut words = args.iter();
-    while let Some(word) = words.next() {
-        let mut value = || {
-            words
-                .next()
-                .cloned()
-                .ok_or_else(|| format!("{word} needs a value\n{USAGE}"))
-        };
-        match word.as_str() {
-            "--corner" => parsed.corners.push(value()?),
-            "--cell" => parsed.cells.push(value()?),
-            "--out" => parsed.out = PathBuf::from(value()?),
-            "--runs" => parsed.runs = PathBuf::from(value()?),
-            "--table" => parsed.table = true,
-            other if !other.starts_with('-') => parsed.config = PathBuf::from(other),
-            other => return Err(format!("unknown option {other}\n{USAGE}")),
+
+    let lef = technology_lef(lef)?;
+    match olva::cases::check(&lef, &dir, &cases) {
+        Ok(checked) => {
+            println!(
+                "olva cases check: {} cases, {} elements agree with {}",
+                checked.cases,
+                checked.elements,
+                lef.display()
+            );
+            Ok(())
+        }
+        Err(faults) => {
+            for fault in &faults {
+                eprintln!("olva cases check: {fault}");
+            }
+            Err(format!("{} differences from the technology LEF", faults.len()))
         }
     }
-    Ok(parsed)
 }
 
 /// Cells and corners that `signoff/pending` leaves out of a library.
@@ -89,8 +155,7 @@ fn left_out(library: &str) -> Result<Vec<String>, String> {
     }
 }
 
-fn char_command(args: &[String]) -> Result<(), String> {
-    let args = parse_char_args(args)?;
+fn char_command(args: CharArgs) -> Result<(), String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
     let kit = Kit::from_env()?;
     let header = kit.header()?;

@@ -42,11 +42,23 @@ impl Pin {
     }
 }
 
+/// One `*RES` entry.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Resistor {
+    pub id: String,
     pub a: usize,
     pub b: usize,
     pub ohms: f64,
+    pub line: usize,
+}
+
+/// One `*CAP` entry, grounded at `node`; a coupling capacitor keeps the other net's node name.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Capacitor {
+    pub id: String,
+    pub node: usize,
+    pub farads: f64,
+    pub coupled_to: Option<String>,
     pub line: usize,
 }
 
@@ -60,11 +72,10 @@ pub struct Net {
     /// Wire capacitance to ground at each node, in farads, with coupling capacitors grounded
     pub cap: Vec<f64>,
     pub resistors: Vec<Resistor>,
+    pub capacitors: Vec<Capacitor>,
     pub pins: Vec<Pin>,
     /// Index into `pins` of the one pin that drives the net
     pub driver: usize,
-    /// Coupling capacitors that were grounded
-    pub coupling: usize,
 }
 
 /// Kind of a node in reports.
@@ -86,6 +97,14 @@ impl NodeKind {
 }
 
 impl Net {
+    /// Coupling capacitors that were grounded.
+    pub fn coupling(&self) -> usize {
+        self.capacitors
+            .iter()
+            .filter(|c| c.coupled_to.is_some())
+            .count()
+    }
+
     pub fn driver_node(&self) -> usize {
         self.pins[self.driver].node
     }
