@@ -141,7 +141,10 @@ fn cases_command(args: CasesArgs) -> Result<(), String> {
             for fault in &faults {
                 eprintln!("olva cases check: {fault}");
             }
-            Err(format!("{} differences from the technology LEF", faults.len()))
+            Err(format!(
+                "{} differences from the technology LEF",
+                faults.len()
+            ))
         }
     }
 }

@@ -144,11 +144,7 @@ impl Net {
         Network {
             root: self.driver_node(),
             cap,
-            resistors: self
-                .resistors
-                .iter()
-                .map(|r| (r.a, r.b, r.ohms))
-                .collect(),
+            resistors: self.resistors.iter().map(|r| (r.a, r.b, r.ohms)).collect(),
         }
     }
 }
