@@ -1,1 +1,433 @@
 // Moment engines
+
+use nalgebra::{DMatrix, DVector};
+use nalgebra_sparse::factorization::CscCholesky;
+use nalgebra_sparse::{CooMatrix, CscMatrix};
+
+use crate::net::Network;
+
+/// Systems of up to this many unknowns are solved by dense LU, larger ones by sparse Cholesky.
+pub const DENSE_LIMIT: usize = 2000;
+
+const REFINEMENT_STEPS: usize = 1;
+
+/// Largest componentwise backward error accepted from a matrix solve.
+///
+/// A sound factorisation of these M-matrices leaves about 1e-16, so a larger value means the
+/// factorisation lost the problem (conductances too far apart) and the result is refused.
+const BACKWARD_ERROR_LIMIT: f64 = 1e-12;
+
+const NONE: usize = usize::MAX;
+
+/// Coefficients of s, s^2 and s^3 in the transfer function from the source to each node.
+///
+/// The vectors are indexed by `Network` node, in seconds to the power of the order. The
+/// source holds 0 at every order, and without a driver resistance the source is the root.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Moments {
+    pub m1: Vec<f64>,
+    pub m2: Vec<f64>,
+    pub m3: Vec<f64>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Engine {
+    PathTracing,
+    Dense,
+    Sparse,
+}
+
+/// Moments of a tree by path tracing, in time linear in the node count.
+///
+/// With `rd` the driver resistance joins a source node to the root; without it the root is
+/// the source. A network with a loop is refused; use `matrix_solve` for a mesh.
+pub fn path_tracing(network: &Network, rd: Option<f64>) -> Result<Moments, String> {
+    check(network, rd)?;
+    let walk = Walk::new(network, true)?;
+    let nodes = network.node_count();
+
+    let mut orders = Vec::with_capacity(3);
+    let mut previous = vec![1.0; nodes];
+    let mut downstream = vec![0.0; nodes];
+    for _ in 0..3 {
+        // Sum charge below each node
+        for &node in &walk.order {
+            downstream[node] = network.cap[node] * previous[node];
+        }
+        for &node in walk.order.iter().rev() {
+            let parent = walk.parent[node];
+            if parent != NONE {
+                downstream[parent] += downstream[node];
+            }
+        }
+
+        // Step down from the source
+        let mut current = vec![0.0; nodes];
+        for &node in &walk.order {
+            current[node] = match walk.parent[node] {
+                NONE => rd.map_or(0.0, |ohms| -ohms * downstream[node]),
+                parent => current[parent] - network.resistors[walk.via[node]].2 * downstream[node],
+            };
+        }
+        orders.push(current.clone());
+        previous = current;
+    }
+    finish(orders)
+}
+
+/// Moments of a tree or mesh by matrix solve: dense LU up to `DENSE_LIMIT` unknowns, sparse
+/// Cholesky above it.
+pub fn matrix_solve(network: &Network, rd: Option<f64>) -> Result<(Moments, Engine), String> {
+    let system = System::new(network, rd)?;
+    if system.nodes.len() <= DENSE_LIMIT {
+        Ok((system.dense()?, Engine::Dense))
+    } else {
+        Ok((system.sparse()?, Engine::Sparse))
+    }
+}
+
+/// Moments by dense LU, whatever the size.
+pub fn dense_solve(network: &Network, rd: Option<f64>) -> Result<Moments, String> {
+    System::new(network, rd)?.dense()
+}
+
+/// Moments by sparse Cholesky, whatever the size.
+pub fn sparse_solve(network: &Network, rd: Option<f64>) -> Result<Moments, String> {
+    System::new(network, rd)?.sparse()
+}
+
+fn check(network: &Network, rd: Option<f64>) -> Result<(), String> {
+    let nodes = network.node_count();
+    if network.root >= nodes {
+        return Err(format!(
+            "root node {} is out of range, as the network has {nodes} nodes",
+            network.root
+        ));
+    }
+    for (node, &farads) in network.cap.iter().enumerate() {
+        if !farads.is_finite() || farads < 0.0 {
+            return Err(format!(
+                "node {node} has capacitance {farads} F, which must be finite and not negative"
+            ));
+        }
+    }
+    for (index, &(a, b, ohms)) in network.resistors.iter().enumerate() {
+        if a >= nodes || b >= nodes {
+            return Err(format!(
+                "resistor {index} joins node {a} to node {b}, but the network has {nodes} nodes"
+            ));
+        }
+        if a == b {
+            return Err(format!("resistor {index} joins node {a} to itself"));
+        }
+        if !usable(ohms) {
+            return Err(format!(
+                "resistor {index} (node {a} to node {b}) has {ohms} ohms, which must be finite and positive"
+            ));
+        }
+    }
+    if let Some(ohms) = rd {
+        if !usable(ohms) {
+            return Err(format!(
+                "driver resistance {ohms} ohms must be finite and positive"
+            ));
+        }
+    }
+    Ok(())
+}
+
+/// A resistance whose conductance is finite too.
+fn usable(ohms: f64) -> bool {
+    ohms.is_finite() && ohms > 0.0 && (1.0 / ohms).is_finite()
+}
+
+/// Refuse the first non-finite value of one order, named by its node.
+fn finite(order: usize, values: &[f64], node: impl Fn(usize) -> usize) -> Result<(), String> {
+    match values.iter().position(|value| !value.is_finite()) {
+        Some(index) => Err(format!(
+            "moment m{order} at node {} is {}, not a finite number",
+            node(index),
+            values[index]
+        )),
+        None => Ok(()),
+    }
+}
+
+/// Gather the three orders and refuse any non-finite value.
+fn finish(mut orders: Vec<Vec<f64>>) -> Result<Moments, String> {
+    for (index, values) in orders.iter().enumerate() {
+        finite(index + 1, values, |node| node)?;
+    }
+    let m3 = orders.pop().unwrap_or_default();
+    let m2 = orders.pop().unwrap_or_default();
+    let m1 = orders.pop().unwrap_or_default();
+    Ok(Moments { m1, m2, m3 })
+}
+
+/// Breadth-first walk from the root, with the parent and the resistor that reached each node.
+struct Walk {
+    order: Vec<usize>,
+    parent: Vec<usize>,
+    via: Vec<usize>,
+}
+
+impl Walk {
+    fn new(network: &Network, tree: bool) -> Result<Walk, String> {
+        let nodes = network.node_count();
+
+        // List the resistors at each node
+        let mut start = vec![0; nodes + 1];
+        for &(a, b, _) in &network.resistors {
+            start[a + 1] += 1;
+            start[b + 1] += 1;
+        }
+        for node in 0..nodes {
+            start[node + 1] += start[node];
+        }
+        let mut fill = start.clone();
+        let mut links = vec![(0, 0); start[nodes]];
+        for (index, &(a, b, _)) in network.resistors.iter().enumerate() {
+            links[fill[a]] = (b, index);
+            fill[a] += 1;
+            links[fill[b]] = (a, index);
+            fill[b] += 1;
+        }
+
+        // Walk out from the root
+        let root = network.root;
+        let mut order = Vec::with_capacity(nodes);
+        let mut parent = vec![NONE; nodes];
+        let mut via = vec![NONE; nodes];
+        let mut seen = vec![false; nodes];
+        seen[root] = true;
+        order.push(root);
+        let mut head = 0;
+        while head < order.len() {
+            let node = order[head];
+            head += 1;
+            for &(next, index) in &links[start[node]..start[node + 1]] {
+                if index == via[node] {
+                    continue;
+                }
+                if seen[next] {
+                    if tree {
+                        return Err(format!(
+                            "resistor {index} (node {node} to node {next}) closes a loop, so the network is not a tree"
+                        ));
+                    }
+                    continue;
+                }
+                seen[next] = true;
+                parent[next] = node;
+                via[next] = index;
+                order.push(next);
+            }
+        }
+
+        // Refuse nodes the root cannot reach
+        if order.len() < nodes {
+            let first = seen.iter().position(|&reached| !reached).unwrap_or(0);
+            let others = match nodes - order.len() - 1 {
+                0 => String::new(),
+                1 => ", nor is 1 other node".to_string(),
+                count => format!(", nor are {count} other nodes"),
+            };
+            return Err(format!(
+                "node {first} is not connected to the root (node {root}){others}"
+            ));
+        }
+        Ok(Walk { order, parent, via })
+    }
+}
+
+/// Conductance system G m = -C m' over every node but the source.
+///
+/// The unknowns run in reverse walk order, children before parents, so that Cholesky
+/// elimination of a tree makes no fill.
+struct System {
+    network_nodes: usize,
+    nodes: Vec<usize>,
+    cap: Vec<f64>,
+    /// Conductance from each unknown straight to the source
+    source: Vec<f64>,
+    /// Resistors between two unknowns, as (unknown, unknown, siemens)
+    links: Vec<(usize, usize, f64)>,
+}
+
+impl System {
+    fn new(network: &Network, rd: Option<f64>) -> Result<System, String> {
+        check(network, rd)?;
+        let walk = Walk::new(network, false)?;
+
+        // Number the unknowns
+        let mut nodes: Vec<usize> = walk.order.iter().rev().copied().collect();
+        if rd.is_none() {
+            nodes.pop();
+        }
+        let mut unknown = vec![NONE; network.node_count()];
+        for (index, &node) in nodes.iter().enumerate() {
+            unknown[node] = index;
+        }
+
+        // Sort the resistors into links and paths to the source
+        let mut source = vec![0.0; nodes.len()];
+        let mut links = Vec::with_capacity(network.resistors.len());
+        for &(a, b, ohms) in &network.resistors {
+            let siemens = 1.0 / ohms;
+            match (unknown[a], unknown[b]) {
+                (NONE, j) => source[j] += siemens,
+                (i, NONE) => source[i] += siemens,
+                (i, j) => links.push((i, j, siemens)),
+            }
+        }
+        if let Some(ohms) = rd {
+            source[unknown[network.root]] += 1.0 / ohms;
+        }
+
+        let cap = nodes.iter().map(|&node| network.cap[node]).collect();
+        Ok(System {
+            network_nodes: network.node_count(),
+            nodes,
+            cap,
+            source,
+            links,
+        })
+    }
+
+    fn diagonal(&self) -> Vec<f64> {
+        let mut diagonal = self.source.clone();
+        for &(i, j, siemens) in &self.links {
+            diagonal[i] += siemens;
+            diagonal[j] += siemens;
+        }
+        diagonal
+    }
+
+    fn dense(&self) -> Result<Moments, String> {
+        let size = self.nodes.len();
+        if size == 0 {
+            return self.solve(|_| Ok(Vec::new()));
+        }
+
+        // Factor G
+        let mut matrix = DMatrix::<f64>::zeros(size, size);
+        for (i, siemens) in self.diagonal().into_iter().enumerate() {
+            matrix[(i, i)] = siemens;
+        }
+        for &(i, j, siemens) in &self.links {
+            matrix[(i, j)] -= siemens;
+            matrix[(j, i)] -= siemens;
+        }
+        let lu = matrix.lu();
+
+        self.solve(|rhs| {
+            lu.solve(&DVector::from_column_slice(rhs))
+                .map(|x| x.as_slice().to_vec())
+                .ok_or_else(|| {
+                    format!("dense LU found the conductance matrix of {size} unknowns singular")
+                })
+        })
+    }
+
+    fn sparse(&self) -> Result<Moments, String> {
+        let size = self.nodes.len();
+        if size == 0 {
+            return self.solve(|_| Ok(Vec::new()));
+        }
+
+        // Factor G, with parallel resistors summed by the conversion
+        let mut triplets = CooMatrix::new(size, size);
+        for (i, siemens) in self.diagonal().into_iter().enumerate() {
+            triplets.push(i, i, siemens);
+        }
+        for &(i, j, siemens) in &self.links {
+            triplets.push(i, j, -siemens);
+            triplets.push(j, i, -siemens);
+        }
+        let matrix = CscMatrix::from(&triplets);
+        let cholesky = CscCholesky::factor(&matrix).map_err(|error| {
+            format!("sparse Cholesky of the conductance matrix of {size} unknowns failed: {error}")
+        })?;
+
+        self.solve(|rhs| {
+            let x = cholesky.solve(&DMatrix::from_column_slice(size, 1, rhs));
+            Ok(x.as_slice().to_vec())
+        })
+    }
+
+    /// Run the three orders through one factorisation, given as `solve`.
+    fn solve(&self, solve: impl Fn(&[f64]) -> Result<Vec<f64>, String>) -> Result<Moments, String> {
+        let size = self.nodes.len();
+        let mut orders = Vec::with_capacity(3);
+        let mut previous = vec![1.0; size];
+        for order in 1..=3 {
+            let rhs: Vec<f64> = (0..size).map(|i| -self.cap[i] * previous[i]).collect();
+            let mut x = solve(&rhs)?;
+            finite(order, &x, |index| self.nodes[index])?;
+
+            // Refine once against the residual. Plain LU or Cholesky loses about 2e-8
+            // relative on a stiff 2000-node line, and one step brings it to about 1e-15.
+            for _ in 0..REFINEMENT_STEPS {
+                let (residual, _) = self.residual(&x, &rhs);
+                let step = solve(&residual)?;
+                for (value, delta) in x.iter_mut().zip(&step) {
+                    *value += delta;
+                }
+            }
+            finite(order, &x, |index| self.nodes[index])?;
+
+            // Refuse a solve that lost the problem
+            let (_, backward) = self.residual(&x, &rhs);
+            if backward.is_nan() || backward > BACKWARD_ERROR_LIMIT {
+                return Err(format!(
+                    "matrix solve of m{order} over {size} unknowns failed, with backward error {backward:.3e}"
+                ));
+            }
+
+            let mut values = vec![0.0; self.network_nodes];
+            for (i, &node) in self.nodes.iter().enumerate() {
+                values[node] = x[i];
+            }
+            orders.push(values);
+            previous = x;
+        }
+        finish(orders)
+    }
+
+    /// Residual b - G x and the componentwise backward error max |r| / (|G| |x| + |b|).
+    ///
+    /// G x is summed as resistor currents g (x_i - x_j) rather than along the rows of G.
+    /// Across a via the two node values nearly cancel, and the row form would bury the
+    /// residual in the rounding of the large diagonal terms.
+    fn residual(&self, x: &[f64], rhs: &[f64]) -> (Vec<f64>, f64) {
+        let mut residual = rhs.to_vec();
+        let mut scale: Vec<f64> = rhs.iter().map(|value| value.abs()).collect();
+        for (i, &siemens) in self.source.iter().enumerate() {
+            residual[i] -= siemens * x[i];
+            scale[i] += siemens * x[i].abs();
+        }
+        for &(i, j, siemens) in &self.links {
+            let current = siemens * (x[i] - x[j]);
+            residual[i] -= current;
+            residual[j] += current;
+            let size = siemens * (x[i].abs() + x[j].abs());
+            scale[i] += size;
+            scale[j] += size;
+        }
+        let mut backward: f64 = 0.0;
+        for (r, s) in residual.iter().zip(&scale) {
+            let error = if *s > 0.0 {
+                r.abs() / s
+            } else if *r == 0.0 {
+                0.0
+            } else {
+                f64::INFINITY
+            };
+            if error.is_nan() {
+                return (residual, f64::NAN);
+            }
+            backward = backward.max(error);
+        }
+        (residual, backward)
+    }
+}
