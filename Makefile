@@ -3,7 +3,7 @@
 CONFIG := signoff/olva_1v8.toml
 OLVA := target/release/olva
 
-.PHONY: all build demo lib samples test signoff check clean
+.PHONY: all build demo lib samples cases cases-check bench test signoff check clean
 
 all: build
 
@@ -21,6 +21,18 @@ lib: build
 # Renew the committed Liberty samples from a fresh build
 samples: lib
 	cp build/lib/olva_1v8__*.lib lib/
+
+# Write the generated nets of tests/cases afresh from the technology LEF
+cases: build
+	$(OLVA) cases
+
+# Recompute every resistor and capacitor of tests/cases from the technology LEF
+cases-check: build
+	$(OLVA) cases check
+
+# Throughput of the moment engines, as ratios in one run
+bench:
+	cargo bench --bench moments
 
 test:
 	cargo test --release

@@ -12,6 +12,7 @@ step() {
 }
 
 step "cargo test" cargo test --release
+step "olva cases check" target/release/olva cases check
 step "characterise" make --no-print-directory lib
 
 # Run sign-off whole; its last line is the verdict

@@ -8,6 +8,7 @@ use clap::{Args, Parser, Subcommand};
 use olva::char::{self, config, CellModel, Setup};
 use olva::kit::Kit;
 use olva::liberty;
+use olva::report;
 
 #[derive(Parser)]
 #[command(
@@ -31,6 +32,57 @@ enum Command {
     },
     /// Write the generated nets of tests/cases from the technology LEF, or check them
     Cases(CasesArgs),
+    /// Write the per-node report of moments and h-gamma fit for every net of SPEF files
+    Net(NetArgs),
+}
+
+#[derive(Args)]
+struct NetArgs {
+    /// SPEF files, read net by net
+    #[arg(required = true, value_name = "SPEF")]
+    spef: Vec<PathBuf>,
+    /// Liberty of the corner being run, which gives each sink's load through its *D cell
+    #[arg(long)]
+    lib: PathBuf,
+    /// Driver cell, which must be in the Liberty (default: each driver pin's *D cell)
+    #[arg(long)]
+    driver: Option<String>,
+    /// Input slew between the kit's slew thresholds, with its unit (50ps, 0.05ns), or 0 for a step
+    #[arg(long, value_parser = parse_time)]
+    slew: f64,
+    /// Threshold of the crossing columns, as a share of the swing
+    #[arg(long, default_value_t = 0.5, value_parser = parse_alpha)]
+    alpha: f64,
+    /// Driver resistance in ohms between an ideal source and the driver pin (default: the driver pin is the source)
+    #[arg(long)]
+    rd: Option<f64>,
+    /// Moment engine
+    #[arg(long, value_enum, default_value = "auto")]
+    engine: report::EngineChoice,
+    /// CSV file to write (default: standard output)
+    #[arg(long)]
+    out: Option<PathBuf>,
+}
+
+fn parse_time(text: &str) -> Result<f64, String> {
+    if text.trim() == "0" {
+        return Ok(0.0);
+    }
+    let seconds = olva::kit::unit_scale(text, "s")?;
+    if seconds.is_finite() && seconds >= 0.0 {
+        Ok(seconds)
+    } else {
+        Err(format!("'{text}' is not a time"))
+    }
+}
+
+fn parse_alpha(text: &str) -> Result<f64, String> {
+    match text.parse::<f64>() {
+        Ok(alpha) if alpha > 0.0 && alpha < 1.0 => Ok(alpha),
+        _ => Err(format!(
+            "'{text}' is not a share of the swing between 0 and 1"
+        )),
+    }
 }
 
 #[derive(Args)]
@@ -89,6 +141,18 @@ fn main() -> ExitCode {
         Command::Char(args) => char_command(args),
         Command::Pending { file } => pending_command(&file),
         Command::Cases(args) => cases_command(args),
+        Command::Net(args) => match net_command(args) {
+            // Refused nets exit with status 2, as a refused file does
+            Ok(0) => Ok(()),
+            Ok(refused) => {
+                eprintln!("olva net: {refused} nets refused, nothing written for them");
+                return ExitCode::from(2);
+            }
+            Err(message) => {
+                eprintln!("olva: {message}");
+                return ExitCode::from(2);
+            }
+        },
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -147,6 +211,134 @@ fn cases_command(args: CasesArgs) -> Result<(), String> {
             ))
         }
     }
+}
+
+/// Write the report of every net; returns the number of refused nets.
+fn net_command(args: NetArgs) -> Result<usize, String> {
+    use rayon::prelude::*;
+    use std::io::Write;
+
+    let kit = Kit::from_env()?;
+    let header = kit.header()?;
+    let library = olva::liberty::read::PinCapacitances::read(&args.lib)?;
+    if let Some(driver) = &args.driver {
+        if !library.has_cell(driver) {
+            return Err(format!("driver {driver} is not in {}", args.lib.display()));
+        }
+    }
+    if let Some(rd) = args.rd {
+        if !(rd.is_finite() && rd > 0.0) {
+            return Err(format!("--rd {rd} is not a positive resistance"));
+        }
+    }
+    let options = report::Options {
+        tr: header.ramp_time(args.slew, true),
+        rd: args.rd,
+        engine: args.engine,
+    };
+
+    let mut out: Box<dyn Write> = match &args.out {
+        Some(path) => Box::new(std::io::BufWriter::new(
+            std::fs::File::create(path).map_err(|e| format!("{}: {e}", path.display()))?,
+        )),
+        None => Box::new(std::io::BufWriter::new(std::io::stdout().lock())),
+    };
+    let write_error = |e: std::io::Error| format!("cannot write the report: {e}");
+    writeln!(out, "{}", report::HEADER).map_err(write_error)?;
+
+    // Read net by net in chunks, so memory follows the chunk and not the design
+    const CHUNK: usize = 256;
+    let mut refused = 0;
+    let mut written = 0;
+    let mut nodes = 0;
+    let mut range = [
+        f64::INFINITY,
+        f64::NEG_INFINITY,
+        f64::INFINITY,
+        f64::NEG_INFINITY,
+    ];
+    for path in &args.spef {
+        let file = path.display().to_string();
+        let mut reader = match olva::spef::Reader::open(path) {
+            Ok(reader) => reader,
+            Err(refusal) => {
+                eprintln!("olva net: {refusal}");
+                refused += 1;
+                continue;
+            }
+        };
+        let delimiter = reader.header().delimiter;
+        loop {
+            let chunk: Vec<_> = reader.by_ref().take(CHUNK).collect();
+            if chunk.is_empty() {
+                break;
+            }
+            let results: Vec<_> = chunk
+                .into_par_iter()
+                .map(|read| {
+                    let net = read?;
+                    let loads = olva::spef::sink_loads(&net, delimiter, &library, &file)?;
+                    report::analyse(&net, &loads, &options).map_err(|reason| {
+                        vec![olva::spef::Refusal {
+                            file: file.clone(),
+                            line: net.line,
+                            net: Some(net.name.clone()),
+                            reason,
+                        }]
+                    })
+                })
+                .collect();
+            for result in results {
+                match result {
+                    Ok(net_report) => {
+                        report::write_rows(&mut out, &net_report).map_err(write_error)?;
+                        written += 1;
+                        nodes += net_report.rows.len();
+                        for fit in net_report.rows.iter().filter_map(|row| row.fit) {
+                            range = [
+                                range[0].min(fit.k),
+                                range[1].max(fit.k),
+                                range[2].min(fit.n),
+                                range[3].max(fit.n),
+                            ];
+                        }
+                    }
+                    Err(refusals) => {
+                        refused += 1;
+                        for refusal in refusals {
+                            eprintln!("olva net: {refusal}");
+                        }
+                    }
+                }
+            }
+        }
+    }
+    out.flush().map_err(write_error)?;
+
+    if range[0] <= range[1] {
+        eprintln!(
+            "olva net: {written} nets, {nodes} nodes written; k from {:.4} to {:.4}, n from {:.4} to {:.4}",
+            range[0], range[1], range[2], range[3]
+        );
+    } else {
+        eprintln!("olva net: {written} nets, {nodes} nodes written");
+    }
+    let source = match (args.rd, &args.driver) {
+        (Some(rd), _) => format!("an ideal ramp behind {rd} ohm"),
+        (None, Some(driver)) => {
+            format!("the driver pin, because the source model of {driver} is not built yet")
+        }
+        (None, None) => "the driver pin".to_string(),
+    };
+    eprintln!(
+        "olva net: source is {source}; input ramp {:.4} ps full swing; crossings at alpha = {} are not in this report yet",
+        options.tr * 1e12,
+        args.alpha
+    );
+    if written == 0 && refused == 0 {
+        return Err("no nets in the SPEF files".into());
+    }
+    Ok(refused)
 }
 
 /// Cells and corners that `signoff/pending` leaves out of a library.

@@ -15,6 +15,7 @@ use nom::number::complete::double;
 use nom::sequence::{delimited, preceded};
 use nom::{IResult, Parser};
 
+use crate::liberty::read::PinCapacitances;
 use crate::net::{Capacitor, Direction, Net, Pin, Resistor};
 
 /// A net or file that the reader refuses, with where and why.
@@ -619,6 +620,69 @@ pub fn read_file(path: &Path) -> Result<Vec<Result<Net, Vec<Refusal>>>, Refusal>
 /// Every net of SPEF text, for tests and small inputs.
 pub fn read_str(file: &str, text: &str) -> Result<Vec<Result<Net, Vec<Refusal>>>, Refusal> {
     Ok(Reader::new(file, text.as_bytes())?.collect())
+}
+
+/// A `*L` may differ from the Liberty's pin capacitance by this share and no more.
+pub const LOAD_TOLERANCE: f64 = 0.01;
+
+/// Pin load at every node of a net: each sink's input capacitance in the Liberty of the run.
+///
+/// An output port has no cell, so its load is its `*L`, or nothing.
+pub fn sink_loads(
+    net: &Net,
+    delimiter: char,
+    library: &PinCapacitances,
+    file: &str,
+) -> Result<Vec<f64>, Vec<Refusal>> {
+    let mut loads = vec![0.0; net.nodes.len()];
+    let mut refusals = Vec::new();
+    for pin in net.sinks() {
+        let refuse = |reason: String| Refusal {
+            file: file.to_string(),
+            line: pin.line,
+            net: Some(net.name.clone()),
+            reason,
+        };
+        if pin.port {
+            loads[pin.node] += pin.load.unwrap_or(0.0);
+            continue;
+        }
+        let Some(cell) = &pin.cell else {
+            refusals.push(refuse(format!(
+                "sink {} names no cell (*D), so its load is unknown",
+                pin.name
+            )));
+            continue;
+        };
+        let capacitance = match library.capacitance(cell, pin.pin_name(delimiter)) {
+            Ok(capacitance) => capacitance,
+            Err(reason) => {
+                refusals.push(refuse(format!("sink {}: {reason}", pin.name)));
+                continue;
+            }
+        };
+        if let Some(given) = pin.load {
+            let share = (given - capacitance).abs() / capacitance;
+            if !(share <= LOAD_TOLERANCE) {
+                refusals.push(refuse(format!(
+                    "sink {} has *L {:.4} fF but {} gives {:.4} fF for {cell}, {:.2}% apart (more than {}%)",
+                    pin.name,
+                    given * 1e15,
+                    library.library,
+                    capacitance * 1e15,
+                    share * 100.0,
+                    LOAD_TOLERANCE * 100.0
+                )));
+                continue;
+            }
+        }
+        loads[pin.node] += capacitance;
+    }
+    if refusals.is_empty() {
+        Ok(loads)
+    } else {
+        Err(refusals)
+    }
 }
 
 /// Collects one net's entries and checks it when `*END` is reached.

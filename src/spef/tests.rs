@@ -345,3 +345,87 @@ fn reads_meshes() {
     assert!(!net.is_tree());
     assert_eq!(net.resistors.len(), 3);
 }
+
+fn library() -> PinCapacitances {
+    let text = r#"library (nokit_tt) {
+        capacitive_load_unit (1, pf);
+        cell (olva_inv_svt) { pin (A) { capacitance : 0.004; } pin (Y) { } }
+    }"#;
+    PinCapacitances::from_group(
+        &crate::liberty::read::parse(text, "nokit.lib").unwrap(),
+        "nokit.lib",
+    )
+    .unwrap()
+}
+
+fn loads_with(star_l: &str) -> Result<Vec<f64>, Vec<Refusal>> {
+    let text = format!("{HEAD}{NET}").replace("*L 3.78", star_l);
+    let net = one(&text);
+    sink_loads(&net, ':', &library(), "demo.spef")
+}
+
+#[test]
+fn sink_loads_come_from_the_liberty() {
+    let loads = loads_with("").unwrap();
+    assert_eq!(loads.len(), 3);
+    assert_eq!(loads[0], 0.0);
+    assert!(close(loads[1], 4e-15));
+    assert_eq!(loads[2], 0.0);
+}
+
+#[test]
+fn star_l_just_past_one_percent_is_refused() {
+    for (star_l, accepted) in [
+        ("*L 4.0396", true),
+        ("*L 4.0404", false),
+        ("*L 3.9604", true),
+        ("*L 3.9596", false),
+        ("*L 3.78", false),
+    ] {
+        let result = loads_with(star_l);
+        assert_eq!(result.is_ok(), accepted, "{star_l}: {result:?}");
+        if let Ok(loads) = result {
+            // The Liberty's value is used, not *L
+            assert!(close(loads[1], 4e-15));
+        } else {
+            let refusals = result.unwrap_err();
+            assert!(refusals[0].reason.contains("*L"), "{refusals:?}");
+            assert_eq!(refusals[0].line, 30);
+        }
+    }
+}
+
+#[test]
+fn sink_without_a_known_cell_is_refused() {
+    let text = format!("{HEAD}{NET}").replace("*L 3.78 *D olva_inv_svt", "");
+    let net = one(&text);
+    let refusals = sink_loads(&net, ':', &library(), "demo.spef").unwrap_err();
+    assert!(refusals[0].reason.contains("names no cell"), "{refusals:?}");
+
+    let text = format!("{HEAD}{NET}").replace("*L 3.78 *D olva_inv_svt", "*D nokit_inv");
+    let net = one(&text);
+    let refusals = sink_loads(&net, ':', &library(), "demo.spef").unwrap_err();
+    assert!(
+        refusals[0]
+            .reason
+            .contains("nokit_inv is not in library nokit_tt"),
+        "{refusals:?}"
+    );
+
+    let text = format!("{HEAD}{NET}").replace("*3:A I *L 3.78", "*3:Y I");
+    let net = one(&text.replace("*3:A", "*3:Y"));
+    let refusals = sink_loads(&net, ':', &library(), "demo.spef").unwrap_err();
+    assert!(
+        refusals[0].reason.contains("has no capacitance"),
+        "{refusals:?}"
+    );
+}
+
+#[test]
+fn output_port_load_is_its_star_l() {
+    let text =
+        format!("{HEAD}{NET}").replace("*I *3:A I *L 3.78 *D olva_inv_svt", "*P out O *L 2.5");
+    let net = one(&text.replace("*3:A", "out"));
+    let loads = sink_loads(&net, ':', &library(), "demo.spef").unwrap();
+    assert!(close(loads[1], 2.5e-15));
+}
