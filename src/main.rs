@@ -205,10 +205,11 @@ fn cases_command(args: CasesArgs) -> Result<(), String> {
             for fault in &faults {
                 eprintln!("olva cases check: {fault}");
             }
-            Err(format!(
-                "{} differences from the technology LEF",
-                faults.len()
-            ))
+            let count = match faults.len() {
+                1 => "1 fault".to_string(),
+                many => format!("{many} faults"),
+            };
+            Err(format!("{count} found against the technology LEF"))
         }
     }
 }
