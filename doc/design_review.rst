@@ -83,9 +83,14 @@ the cell names the part's row in ``signoff/pending``.
        the Elmore delays of nodes other than the source. The source node is
        left out of fits, invariants and classes, and a non-finite mu, mu2, n,
        lambda or l is an error naming the node.
-     - Solver unit tests on the single-pole net with a step and a wire-only
-       case with the source as driver pin come with later parts, pending as
-       ``olva:todo:reference-solver`` and ``olva:todo:fit``.
+     - ``invariants::wire_only_runs_leave_the_driver_pin_out`` on
+       ``fork_li1`` (the driver pin, which is the source, has zero moments and
+       no fit, and every other node has a finite one),
+       ``invariants::n_and_lambda_are_positive_on_every_tree_and_mesh``
+       (every node but the source of all 615 cases), and
+       ``hgamma::tests::refuses_what_no_rc_net_gives`` (zero moments are
+       refused as mu = NaN). The solver's first step comes with
+       ``olva:todo:reference-solver``.
    * - 6
      - In the 50% step table on a 0.025 grid, 534 cells miss 0.05%, the worst
        by 3.7% at k = 0.61, n = 1.04. The slope there has no jump, so a jump
@@ -106,10 +111,11 @@ the cell names the part's row in ``signoff/pending``.
        is formed by superposition. Benches run only under ``signoff run``,
        and each fault checks only the net or cell that its patch affects.
        The budget is 45 minutes.
-     - The CI log of ``.ci/run`` prints each step's time. The benches and the
-       remaining faults are not built yet, pending as ``olva:todo:bench``,
-       the ``olva:todo:proof:*`` rows and ``olva:todo:fault:n_mu_over_mu2``,
-       ``olva:todo:fault:l_sign`` and ``olva:todo:fault:kohm_as_ohm``.
+     - The CI log of ``.ci/run`` prints each step's time. The faults
+       ``n_mu_over_mu2`` and ``l_sign`` each run one test on ``single_pole``,
+       and ``kohm_as_ohm`` checks ``line_li1`` alone. The benches are not
+       built yet, pending as ``olva:todo:bench`` and the
+       ``olva:todo:proof:*`` rows.
    * - 8
      - An ``olva_5v0`` path at ``tt_025C_5v00`` on ``line_li1`` carried
        ``*L`` loads of ``olva_inv_svt`` at 1.8 V (about 4 fF) while the 5 V
@@ -118,9 +124,12 @@ the cell names the part's row in ``signoff/pending``.
      - Each sink's load is the pin capacitance of its ``*D`` cell in the
        Liberty of the corner being run, and a ``*L`` that differs from it by
        more than 1% is refused.
-     - The ``olva_5v0`` path cases and a unit test with a mismatched ``*L``
-       come with later parts, pending as ``olva:todo:spef-reader``,
-       ``olva:todo:olva_inv_5v`` and ``olva:todo:proof:whole-paths``.
+     - ``spef::tests::star_l_just_past_one_percent_is_refused`` (a ``*L``
+       1.01% above or below the Liberty is refused, 0.99% is not, and the
+       Liberty's value is used), ``spef::tests::sink_loads_come_from_the_liberty``
+       and ``net_command::refused_nets_exit_with_status_two``. The
+       ``olva_5v0`` path cases come with ``olva:todo:olva_inv_5v`` and
+       ``olva:todo:proof:whole-paths``.
    * - 9
      - ``olva_inv_hvt`` misses an arc at ``tt_025C_1v20`` and is left out of
        that library, but the configuration still names it. Listed under
