@@ -26,11 +26,10 @@ pub struct Pin {
 impl Pin {
     /// Whether the pin drives the net: an output of an instance, or an input port of the design.
     pub fn drives(&self) -> bool {
-        match (self.port, self.direction) {
-            (false, Direction::Output) => true,
-            (true, Direction::Input) => true,
-            _ => false,
-        }
+        matches!(
+            (self.port, self.direction),
+            (false, Direction::Output) | (true, Direction::Input)
+        )
     }
 
     /// Pin name after the instance and delimiter, such as `A` of `s1:A`.
