@@ -252,12 +252,7 @@ fn net_command(args: NetArgs) -> Result<usize, String> {
     let mut refused = 0;
     let mut written = 0;
     let mut nodes = 0;
-    let mut range = [
-        f64::INFINITY,
-        f64::NEG_INFINITY,
-        f64::INFINITY,
-        f64::NEG_INFINITY,
-    ];
+    let mut range = report::FitRange::default();
     for path in &args.spef {
         let file = path.display().to_string();
         let mut reader = match olva::spef::Reader::open(path) {
@@ -296,12 +291,7 @@ fn net_command(args: NetArgs) -> Result<usize, String> {
                         written += 1;
                         nodes += net_report.rows.len();
                         for fit in net_report.rows.iter().filter_map(|row| row.fit) {
-                            range = [
-                                range[0].min(fit.k),
-                                range[1].max(fit.k),
-                                range[2].min(fit.n),
-                                range[3].max(fit.n),
-                            ];
+                            range.add(&fit);
                         }
                     }
                     Err(refusals) => {
@@ -316,13 +306,11 @@ fn net_command(args: NetArgs) -> Result<usize, String> {
     }
     out.flush().map_err(write_error)?;
 
-    if range[0] <= range[1] {
-        eprintln!(
-            "olva net: {written} nets, {nodes} nodes written; k from {:.4} to {:.4}, n from {:.4} to {:.4}",
-            range[0], range[1], range[2], range[3]
-        );
-    } else {
-        eprintln!("olva net: {written} nets, {nodes} nodes written");
+    match (range.k, range.n) {
+        (Some((k_low, k_high)), Some((n_low, n_high))) => eprintln!(
+            "olva net: {written} nets, {nodes} nodes written; k from {k_low:.4} to {k_high:.4}, n from {n_low:.4} to {n_high:.4}"
+        ),
+        _ => eprintln!("olva net: {written} nets, {nodes} nodes written"),
     }
     let source = match (args.rd, &args.driver) {
         (Some(rd), _) => format!("an ideal ramp behind {rd} ohm"),

@@ -46,6 +46,24 @@ pub struct NetReport {
     pub rows: Vec<Row>,
 }
 
+/// Least and greatest k and n over the fitted nodes.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct FitRange {
+    pub k: Option<(f64, f64)>,
+    pub n: Option<(f64, f64)>,
+}
+
+impl FitRange {
+    pub fn add(&mut self, fit: &Fit) {
+        let widen = |range: Option<(f64, f64)>, value: f64| match range {
+            Some((low, high)) => Some((low.min(value), high.max(value))),
+            None => Some((value, value)),
+        };
+        self.k = widen(self.k, fit.k);
+        self.n = widen(self.n, fit.n);
+    }
+}
+
 pub const HEADER: &str =
     "net,node,kind,cell,m1_s,m2_s2,m3_s3,mu_s,mu2_s2,k,n,lambda_per_s,l,elmore_s";
 
@@ -138,4 +156,75 @@ pub fn write_rows(out: &mut impl Write, report: &NetReport) -> io::Result<()> {
         )?;
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn fit(k: f64, n: f64) -> Fit {
+        Fit {
+            mu: 1e-12,
+            mu2: 1e-24,
+            n,
+            lambda: 1e12,
+            k,
+            l: 0.0,
+        }
+    }
+
+    #[test]
+    fn fit_range_is_the_same_in_both_orders() {
+        let (a, b, c) = (fit(0.3, 1.2), fit(1.7, 0.4), fit(0.9, 0.8));
+        for order in [[&a, &b, &c], [&c, &b, &a], [&b, &a, &c]] {
+            let mut range = FitRange::default();
+            for fit in order {
+                range.add(fit);
+            }
+            assert_eq!(range.k, Some((0.3, 1.7)));
+            assert_eq!(range.n, Some((0.4, 1.2)));
+        }
+        assert_eq!(FitRange::default().k, None);
+    }
+
+    #[test]
+    fn rows_carry_the_fit_and_leave_the_source_blank() {
+        let report = NetReport {
+            net: "nokit,net".into(),
+            engine: Engine::PathTracing,
+            mesh: false,
+            rows: vec![
+                Row {
+                    node: "drv:Y".into(),
+                    kind: NodeKind::Driver,
+                    cell: Some("olva_inv_svt".into()),
+                    m1: 0.0,
+                    m2: 0.0,
+                    m3: -0.0,
+                    fit: None,
+                },
+                Row {
+                    node: "s1:A".into(),
+                    kind: NodeKind::Sink,
+                    cell: None,
+                    m1: -2e-12,
+                    m2: 3e-24,
+                    m3: -4e-36,
+                    fit: Some(fit(0.5, 0.75)),
+                },
+            ],
+        };
+        let mut text = Vec::new();
+        write_rows(&mut text, &report).unwrap();
+        let text = String::from_utf8(text).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 2);
+        assert!(lines[0].starts_with("\"nokit,net\",drv:Y,driver,olva_inv_svt,"));
+        assert!(lines[0].ends_with(",,,,,,0.000000000e0"), "{}", lines[0]);
+        let fields: Vec<&str> = lines[1].split(',').skip(1).collect();
+        assert_eq!(fields.len(), HEADER.split(',').count());
+        assert_eq!(fields[9], "5.000000000e-1");
+        assert_eq!(fields[10], "7.500000000e-1");
+        assert_eq!(fields[13], "2.000000000e-12");
+    }
 }
