@@ -238,11 +238,7 @@ mod tests {
 
     const COMMITTED: &str = include_str!("../signoff/pending");
 
-    const AGREED_KEYS: [&str; 45] = [
-        "olva:todo:cases",
-        "olva:todo:spef-reader",
-        "olva:todo:moments",
-        "olva:todo:fit",
+    const AGREED_KEYS: [&str; 36] = [
         "olva:todo:tables",
         "olva:todo:direct-solve",
         "olva:todo:routes",
@@ -258,12 +254,10 @@ mod tests {
         "olva:todo:sta-read",
         "olva:todo:yosys-map",
         "olva:todo:bench",
-        "olva:todo:invariant:n-lambda-positive",
         "olva:todo:invariant:step-below-elmore",
         "olva:todo:invariant:single-pole",
         "olva:todo:invariant:step-route",
         "olva:todo:invariant:direct-fallback",
-        "olva:todo:invariant:path-equals-lu",
         "olva:todo:proof:hgamma-ramp",
         "olva:todo:proof:hgamma-step-far",
         "olva:todo:proof:hgamma-step-near",
@@ -273,9 +267,6 @@ mod tests {
         "olva:todo:proof:driver-plus-net",
         "olva:todo:proof:driver-plus-net-hgamma",
         "olva:todo:proof:whole-paths",
-        "olva:todo:fault:n_mu_over_mu2",
-        "olva:todo:fault:l_sign",
-        "olva:todo:fault:kohm_as_ohm",
         "olva:todo:case:bin-2ps-allowance",
         "olva:todo:case:source-at-total-cap",
         "olva:todo:case:sparse-l",
