@@ -46,10 +46,10 @@ pub fn path_tracing(network: &Network, rd: Option<f64>) -> Result<Moments, Strin
     let walk = Walk::new(network, true)?;
     let nodes = network.node_count();
 
-    let mut orders = Vec::with_capacity(3);
+    let mut orders: [Vec<f64>; 3] = Default::default();
     let mut previous = vec![1.0; nodes];
     let mut downstream = vec![0.0; nodes];
-    for _ in 0..3 {
+    for slot in &mut orders {
         // Sum charge below each node
         for &node in &walk.order {
             downstream[node] = network.cap[node] * previous[node];
@@ -69,7 +69,7 @@ pub fn path_tracing(network: &Network, rd: Option<f64>) -> Result<Moments, Strin
                 parent => current[parent] - network.resistors[walk.via[node]].2 * downstream[node],
             };
         }
-        orders.push(current.clone());
+        *slot = current.clone();
         previous = current;
     }
     finish(orders)
@@ -154,13 +154,11 @@ fn finite(order: usize, values: &[f64], node: impl Fn(usize) -> usize) -> Result
 }
 
 /// Gather the three orders and refuse any non-finite value.
-fn finish(mut orders: Vec<Vec<f64>>) -> Result<Moments, String> {
+fn finish(orders: [Vec<f64>; 3]) -> Result<Moments, String> {
     for (index, values) in orders.iter().enumerate() {
         finite(index + 1, values, |node| node)?;
     }
-    let m3 = orders.pop().unwrap_or_default();
-    let m2 = orders.pop().unwrap_or_default();
-    let m1 = orders.pop().unwrap_or_default();
+    let [m1, m2, m3] = orders;
     Ok(Moments { m1, m2, m3 })
 }
 
@@ -225,8 +223,7 @@ impl Walk {
         }
 
         // Refuse nodes the root cannot reach
-        if order.len() < nodes {
-            let first = seen.iter().position(|&reached| !reached).unwrap_or(0);
+        if let Some(first) = seen.iter().position(|&reached| !reached) {
             let others = match nodes - order.len() - 1 {
                 0 => String::new(),
                 1 => ", nor is 1 other node".to_string(),
@@ -358,9 +355,9 @@ impl System {
     /// Run the three orders through one factorisation, given as `solve`.
     fn solve(&self, solve: impl Fn(&[f64]) -> Result<Vec<f64>, String>) -> Result<Moments, String> {
         let size = self.nodes.len();
-        let mut orders = Vec::with_capacity(3);
+        let mut orders: [Vec<f64>; 3] = Default::default();
         let mut previous = vec![1.0; size];
-        for order in 1..=3 {
+        for (slot, order) in orders.iter_mut().zip(1..) {
             let rhs: Vec<f64> = (0..size).map(|i| -self.cap[i] * previous[i]).collect();
             let mut x = solve(&rhs)?;
             finite(order, &x, |index| self.nodes[index])?;
@@ -388,7 +385,7 @@ impl System {
             for (i, &node) in self.nodes.iter().enumerate() {
                 values[node] = x[i];
             }
-            orders.push(values);
+            *slot = values;
             previous = x;
         }
         finish(orders)

@@ -627,7 +627,7 @@ pub const LOAD_TOLERANCE: f64 = 0.01;
 
 /// Pin load at every node of a net: each sink's input capacitance in the Liberty of the run.
 ///
-/// An output port has no cell, so its load is its `*L`, or nothing.
+/// An output port has no cell, so its load is its `*L`, which it must have.
 pub fn sink_loads(
     net: &Net,
     delimiter: char,
@@ -644,7 +644,13 @@ pub fn sink_loads(
             reason,
         };
         if pin.port {
-            loads[pin.node] += pin.load.unwrap_or(0.0);
+            match pin.load {
+                Some(load) => loads[pin.node] += load,
+                None => refusals.push(refuse(format!(
+                    "output port {} has no *L, so its load is unknown",
+                    pin.name
+                ))),
+            }
             continue;
         }
         let Some(cell) = &pin.cell else {

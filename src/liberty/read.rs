@@ -200,8 +200,12 @@ impl PinCapacitances {
             }
             pins.insert(name.clone(), cell_pins);
         }
+        let name = library
+            .args
+            .first()
+            .ok_or_else(|| format!("{source}: the library group has no name"))?;
         Ok(PinCapacitances {
-            library: library.args.first().cloned().unwrap_or_default(),
+            library: name.clone(),
             pins,
         })
     }
@@ -339,7 +343,11 @@ library ("nokit_tt") {
         assert!(PinCapacitances::from_group(&group, "nokit.lib")
             .unwrap_err()
             .contains("capacitive_load_unit"));
-        assert!(PinCapacitances::read(Path::new("/nonexistent/nokit.lib")).is_err());
+        assert!(PinCapacitances::read(Path::new("nokit/nokit.lib")).is_err());
+        let group = parse("library () { capacitive_load_unit (1, pf); }", "nokit.lib").unwrap();
+        assert!(PinCapacitances::from_group(&group, "nokit.lib")
+            .unwrap_err()
+            .contains("no name"));
     }
 
     #[test]

@@ -321,9 +321,7 @@ fn refuses_files_that_are_not_spef() {
         .unwrap_err()
         .reason
         .contains("unknown statement *NOKIT"));
-    let error = Reader::open(Path::new("/nonexistent/nokit.spef"))
-        .err()
-        .unwrap();
+    let error = Reader::open(Path::new("nokit/nokit.spef")).err().unwrap();
     assert!(error.reason.contains("cannot open"));
 }
 
@@ -428,4 +426,13 @@ fn output_port_load_is_its_star_l() {
     let net = one(&text.replace("*3:A", "out"));
     let loads = sink_loads(&net, ':', &library(), "demo.spef").unwrap();
     assert!(close(loads[1], 2.5e-15));
+
+    // Without *L the port's load is unknown
+    let text = format!("{HEAD}{NET}").replace("*I *3:A I *L 3.78 *D olva_inv_svt", "*P out O");
+    let net = one(&text.replace("*3:A", "out"));
+    let refusals = sink_loads(&net, ':', &library(), "demo.spef").unwrap_err();
+    assert!(
+        refusals[0].reason.contains("output port out has no *L"),
+        "{refusals:?}"
+    );
 }

@@ -83,7 +83,7 @@ Every net is driven by `drv:Y` and loads `s1:A`, `s2:A` and so on, all `olva_inv
 olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --out fork_li1.csv
 ```
 
-Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--driver CELL` names a driver cell, which must be in the Liberty. Its source model is not built yet, so it does not change the report.
+Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. An output port has no cell, so its `*L` is its load, and a port without one refuses the net. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--driver CELL` names a driver cell, which must be in the Liberty. Its source model is not built yet, so it does not change the report.
 
 | Column | Meaning |
 |---|---|
