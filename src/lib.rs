@@ -2,6 +2,8 @@
 
 pub mod cases;
 pub mod char;
+pub mod gamma;
+pub mod grid;
 pub mod hgamma;
 pub mod kit;
 pub mod liberty;
@@ -10,3 +12,4 @@ pub mod net;
 pub mod pending;
 pub mod report;
 pub mod spef;
+pub mod tables;

@@ -1,0 +1,311 @@
+// Gamma step and ramp models
+
+// Also compiled into build.rs, so this file uses only std and statrs.
+
+use statrs::function::gamma::{checked_gamma_lr, ln_gamma};
+
+/// Most steps that one root solve or one bracket search may take.
+pub const BISECTION_LIMIT: usize = 200;
+
+/// Last crossing of a threshold by a model, in x = lambda t.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Crossing {
+    At(f64),
+    /// The step model stays above the threshold for every x > 0
+    Above,
+}
+
+impl Crossing {
+    /// Crossing point, with 0 for a model that stays above.
+    pub fn x(self) -> f64 {
+        match self {
+            Crossing::At(x) => x,
+            Crossing::Above => 0.0,
+        }
+    }
+}
+
+/// Regularised lower incomplete gamma function P(n, x).
+pub fn lower_regularised(n: f64, x: f64) -> f64 {
+    if x <= 0.0 {
+        0.0
+    } else if x == f64::INFINITY {
+        1.0
+    } else {
+        checked_gamma_lr(n, x).unwrap_or(f64::NAN)
+    }
+}
+
+/// Natural logarithm of k x^(n-1) e^(-x) / Gamma(n).
+fn log_weight(k: f64, n: f64, x: f64) -> f64 {
+    k.ln() + (n - 1.0) * x.ln() - x - ln_gamma(n)
+}
+
+/// Gamma density x^(n-1) e^(-x) / Gamma(n).
+fn density(n: f64, x: f64) -> f64 {
+    if x <= 0.0 {
+        return if n < 1.0 {
+            f64::INFINITY
+        } else if n == 1.0 {
+            1.0
+        } else {
+            0.0
+        };
+    }
+    log_weight(1.0, n, x).exp()
+}
+
+/// Step model y(x) = 1 - k x^(n-1) e^(-x) / Gamma(n) (h-gamma, Equation 29).
+pub fn step(k: f64, n: f64, x: f64) -> f64 {
+    1.0 - k * density(n, x)
+}
+
+/// Ramp model in the closed form of h-gamma, Equation 33, for a ramp of l times the Elmore delay.
+pub fn ramp(k: f64, n: f64, l: f64, x: f64) -> f64 {
+    let width = k * l;
+    if x <= width {
+        (x - k * lower_regularised(n, x)) / width
+    } else {
+        1.0 - (lower_regularised(n, x) - lower_regularised(n, x - width)) / l
+    }
+}
+
+/// Slope of the ramp model in x.
+fn ramp_slope(k: f64, n: f64, l: f64, x: f64) -> f64 {
+    let width = k * l;
+    if x <= width {
+        step(k, n, x) / width
+    } else {
+        (density(n, x - width) - density(n, x)) / l
+    }
+}
+
+fn check_shape(k: f64, n: f64, alpha: f64) -> Result<(), String> {
+    if !(k.is_finite() && k > 0.0 && n.is_finite() && n > 0.0) {
+        return Err(format!("k = {k:e} and n = {n:e} are not both finite and positive"));
+    }
+    if !(alpha > 0.0 && alpha < 1.0) {
+        return Err(format!("threshold {alpha} is not between 0 and 1"));
+    }
+    Ok(())
+}
+
+/// Root of an increasing function between a bracket, by Newton steps that fall back to bisection.
+///
+/// `f` returns the value and the slope. The bracket must hold f(low) <= 0 <= f(high).
+fn solve_increasing(
+    f: impl Fn(f64) -> (f64, f64),
+    mut low: f64,
+    mut high: f64,
+) -> Result<f64, String> {
+    let mut x = 0.5 * (low + high);
+    for _ in 0..BISECTION_LIMIT {
+        let (value, slope) = f(x);
+        if value == 0.0 {
+            return Ok(x);
+        }
+        if value < 0.0 {
+            low = x;
+        } else {
+            high = x;
+        }
+
+        // Stop once the bracket holds no float between its ends
+        let middle = 0.5 * (low + high);
+        if middle <= low || middle >= high {
+            return Ok(if f(low).0.abs() <= f(high).0.abs() {
+                low
+            } else {
+                high
+            });
+        }
+
+        // Take the Newton step when it lands inside the bracket, and stop once it is below rounding
+        let newton = x - value / slope;
+        if slope.is_finite() && slope > 0.0 && newton > low && newton < high {
+            if (newton - x).abs() <= 4.0 * f64::EPSILON * x.abs() {
+                return Ok(newton);
+            }
+            x = newton;
+        } else {
+            x = middle;
+        }
+    }
+    Err(format!(
+        "no root between {low:e} and {high:e} within {BISECTION_LIMIT} steps"
+    ))
+}
+
+/// Whether k x^(n-1) e^(-x) / Gamma(n) stays below `level` for every x > 0.
+fn unreached(k: f64, n: f64, level: f64) -> bool {
+    if n > 1.0 {
+        log_weight(k, n, n - 1.0) < level.ln()
+    } else {
+        n == 1.0 && k <= level
+    }
+}
+
+/// Whether the step model stays above `alpha` for every x > 0, so that its crossing is x = 0.
+pub fn step_stays_above(k: f64, n: f64, alpha: f64) -> bool {
+    unreached(k, n, 1.0 - alpha)
+}
+
+/// Roots of k x^(n-1) e^(-x) / Gamma(n) = level, the left one on the rising side and the right one on the falling side.
+///
+/// For n <= 1 the density only falls, so only the right root exists. Solved in u = ln x, where the
+/// left side of the equation is concave.
+fn level_roots(k: f64, n: f64, level: f64) -> Result<(Option<f64>, Option<f64>), String> {
+    let target = level.ln();
+    let h = |u: f64| log_weight(k, n, u.exp()) - target;
+    let slope = |u: f64| (n - 1.0) - u.exp();
+
+    if unreached(k, n, level) {
+        return Ok((None, None));
+    }
+    let peak = if n > 1.0 { Some((n - 1.0).ln()) } else { None };
+
+    // Bracket the right root by stepping u up until h falls below zero
+    let start = peak.unwrap_or(0.0);
+    let mut low = start;
+    let mut high = start;
+    let mut width = 1.0;
+    let mut steps = 0;
+    while h(high) >= 0.0 {
+        low = high;
+        high = start + width;
+        width *= 2.0;
+        steps += 1;
+        if steps > BISECTION_LIMIT {
+            return Err("cannot bracket the last crossing of the step model".into());
+        }
+    }
+    if peak.is_none() {
+        // Step u down until h is positive, since there is no peak to start from
+        let mut width = 1.0;
+        while h(low) < 0.0 {
+            high = low;
+            low = start - width;
+            width *= 2.0;
+            steps += 1;
+            if steps > BISECTION_LIMIT {
+                return Err("cannot bracket the last crossing of the step model".into());
+            }
+        }
+    }
+    let right = solve_increasing(|u| (-h(u), -slope(u)), low, high)?.exp();
+
+    // Bracket the left root below the peak the same way
+    let left = match peak {
+        Some(peak) => {
+            let mut low = peak;
+            let mut high = peak;
+            let mut width = 1.0;
+            let mut steps = 0;
+            while h(low) >= 0.0 {
+                high = low;
+                low = peak - width;
+                width *= 2.0;
+                steps += 1;
+                if steps > BISECTION_LIMIT {
+                    return Err("cannot bracket the first root of the step model".into());
+                }
+            }
+            Some(solve_increasing(|u| (h(u), slope(u)), low, high)?.exp())
+        }
+        None => None,
+    };
+    Ok((left, Some(right)))
+}
+
+/// Last crossing of the step model (h-gamma, Equation 29) at threshold `alpha`.
+pub fn step_crossing(k: f64, n: f64, alpha: f64) -> Result<Crossing, String> {
+    check_shape(k, n, alpha)?;
+    match level_roots(k, n, 1.0 - alpha)? {
+        (_, Some(right)) => Ok(Crossing::At(right)),
+        _ => Ok(Crossing::Above),
+    }
+}
+
+/// Last crossing of the ramp model (h-gamma, Equation 33) at threshold `alpha`.
+///
+/// The model is monotonic between its turning points, which are known in closed form or as roots
+/// of the density, so the pieces are searched from the right and the first one that spans
+/// `alpha` holds the last crossing.
+pub fn ramp_crossing(k: f64, n: f64, l: f64, alpha: f64) -> Result<f64, String> {
+    check_shape(k, n, alpha)?;
+    if !(l.is_finite() && l > 0.0) {
+        return Err(format!("l = {l:e} is not finite and positive"));
+    }
+    let width = k * l;
+
+    // Collect the turning points: where the step model is zero within the ramp, its end, and the
+    // minimum after it for n > 1
+    let mut edges = vec![0.0];
+    let (left, right) = level_roots(k, n, 1.0)?;
+    for root in [left, right].into_iter().flatten() {
+        if root > 0.0 && root < width {
+            edges.push(root);
+        }
+    }
+    edges.push(width);
+    if n > 1.0 {
+        edges.push(width / -(-width / (n - 1.0)).exp_m1());
+    }
+    edges.sort_by(f64::total_cmp);
+    edges.dedup();
+
+    let f = |x: f64| (ramp(k, n, l, x) - alpha, ramp_slope(k, n, l, x));
+
+    // Search the last piece, which rises towards 1
+    let last = *edges.last().unwrap();
+    if f(last).0 <= 0.0 {
+        let mut high = last.max(1.0);
+        let mut steps = 0;
+        while f(high).0 <= 0.0 {
+            high *= 2.0;
+            steps += 1;
+            if steps > BISECTION_LIMIT {
+                return Err("cannot bracket the last crossing of the ramp model".into());
+            }
+        }
+        return solve_increasing(f, last, high);
+    }
+
+    // Then the pieces between turning points, from the right
+    for pair in edges.windows(2).rev() {
+        let (low, high) = (pair[0], pair[1]);
+        let (at_low, at_high) = (f(low).0, f(high).0);
+        if at_low <= 0.0 && at_high >= 0.0 {
+            return solve_increasing(f, low, high);
+        }
+        if at_low >= 0.0 && at_high <= 0.0 {
+            let falling = |x: f64| {
+                let (value, slope) = f(x);
+                (-value, -slope)
+            };
+            return solve_increasing(falling, low, high);
+        }
+    }
+    Err("the ramp model never crosses the threshold".into())
+}
+
+/// Crossing time of a single pole with time constant `tau`, driven by a ramp of full time `tr`
+/// (0 for a step), in the time of the input's start.
+pub fn single_pole_crossing(tau: f64, alpha: f64, tr: f64) -> Result<f64, String> {
+    if !(tau.is_finite() && tau > 0.0 && tr.is_finite() && tr >= 0.0) {
+        return Err(format!("tau = {tau:e} s and tr = {tr:e} s are not a single pole and a ramp"));
+    }
+    check_shape(1.0, 1.0, alpha)?;
+    if tr == 0.0 {
+        return Ok(-tau * (-alpha).ln_1p());
+    }
+
+    // Past the ramp's end the response is 1 - e^(-t/tau) (e^L - 1) / L, with L = tr / tau
+    let ramp_ratio = tr / tau;
+    let at_end = 1.0 + (-ramp_ratio).exp_m1() / ramp_ratio;
+    if alpha >= at_end {
+        let log_gain = ramp_ratio + (-(-ramp_ratio).exp_m1() / ramp_ratio).ln();
+        return Ok(tau * (log_gain - (-alpha).ln_1p()));
+    }
+    Ok(tau * ramp_crossing(1.0, 1.0, ramp_ratio, alpha)?)
+}
