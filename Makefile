@@ -3,15 +3,20 @@
 CONFIG := signoff/olva_1v8.toml
 OLVA := target/release/olva
 
-.PHONY: all build demo lib samples cases cases-check bench test signoff check clean
+.PHONY: all build demo demo-char lib samples cases cases-check bench test signoff check clean
 
 all: build
 
 build:
 	cargo build --release
 
-# Characterise olva_inv_svt at the reduced supply and print its delay tables
+# Print the wire delays and slews of a committed case under a 50 ps input
 demo: build
+	mkdir -p build/demo
+	$(OLVA) net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --out build/demo/fork_li1.csv
+
+# Characterise olva_inv_svt at the reduced supply and print its delay tables
+demo-char: build
 	$(OLVA) char $(CONFIG) --corner tt_025C_1v20 --cell olva_inv_svt --out build/demo --table
 
 # Characterise every cell at every corner afresh

@@ -98,9 +98,18 @@ fn solve_increasing(
     mut low: f64,
     mut high: f64,
 ) -> Result<f64, String> {
+    let (at_low, at_high) = (f(low).0, f(high).0);
+    if !(at_low <= 0.0 && at_high >= 0.0 && low <= high) {
+        return Err(format!(
+            "cannot bracket the crossing: the model less the threshold is {at_low:e} at x = {low:e} and {at_high:e} at x = {high:e}"
+        ));
+    }
     let mut x = 0.5 * (low + high);
     for _ in 0..BISECTION_LIMIT {
         let (value, slope) = f(x);
+        if value.is_nan() {
+            return Err(format!("the model is not a number at x = {x:e}"));
+        }
         if value == 0.0 {
             return Ok(x);
         }

@@ -32,7 +32,7 @@ enum Command {
     },
     /// Write the generated nets of tests/cases from the technology LEF, or check them
     Cases(CasesArgs),
-    /// Write the per-node report of moments and h-gamma fit for every net of SPEF files
+    /// Print the delay and slew of every pin of SPEF nets, and write the per-node report
     Net(NetArgs),
 }
 
@@ -50,16 +50,16 @@ struct NetArgs {
     /// Input slew between the kit's slew thresholds, with its unit (50ps, 0.05ns), or 0 for a step
     #[arg(long, value_parser = parse_time)]
     slew: f64,
-    /// Threshold of the crossing columns, as a share of the swing
-    #[arg(long, default_value_t = 0.5, value_parser = parse_alpha)]
-    alpha: f64,
+    /// One more threshold for the crossing columns, as a share of the swing (the kit header's are always there)
+    #[arg(long, value_parser = parse_alpha)]
+    alpha: Option<f64>,
     /// Driver resistance in ohms between an ideal source and the driver pin (default: the driver pin is the source)
     #[arg(long)]
     rd: Option<f64>,
     /// Moment engine
     #[arg(long, value_enum, default_value = "auto")]
     engine: report::EngineChoice,
-    /// CSV file to write (default: standard output)
+    /// Per-node CSV report to write, one row for each node and threshold
     #[arg(long)]
     out: Option<PathBuf>,
 }
@@ -142,10 +142,15 @@ fn main() -> ExitCode {
         Command::Pending { file } => pending_command(&file),
         Command::Cases(args) => cases_command(args),
         Command::Net(args) => match net_command(args) {
-            // Refused nets exit with status 2, as a refused file does
-            Ok(0) => Ok(()),
-            Ok(refused) => {
-                eprintln!("olva net: {refused} nets refused, nothing written for them");
+            // Refused nets and failed crossings exit with status 2, as a refused file does
+            Ok((0, 0)) => Ok(()),
+            Ok((refused, failed)) => {
+                if refused > 0 {
+                    eprintln!("olva net: {refused} nets refused, nothing written for them");
+                }
+                if failed > 0 {
+                    eprintln!("olva net: {failed} crossings failed and are written as failed");
+                }
                 return ExitCode::from(2);
             }
             Err(message) => {
@@ -215,12 +220,14 @@ fn cases_command(args: CasesArgs) -> Result<(), String> {
 }
 
 /// Write the report of every net; returns the number of refused nets.
-fn net_command(args: NetArgs) -> Result<usize, String> {
+fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
     use rayon::prelude::*;
     use std::io::Write;
 
     let kit = Kit::from_env()?;
     let header = kit.header()?;
+    let mut thresholds = report::Thresholds::from_header(&header)?;
+    thresholds.extra = args.alpha;
     let library = olva::liberty::read::PinCapacitances::read(&args.lib)?;
     if let Some(driver) = &args.driver {
         if !library.has_cell(driver) {
@@ -236,23 +243,38 @@ fn net_command(args: NetArgs) -> Result<usize, String> {
         tr: header.ramp_time(args.slew, true),
         rd: args.rd,
         engine: args.engine,
+        thresholds,
     };
 
-    let mut out: Box<dyn Write> = match &args.out {
-        Some(path) => Box::new(std::io::BufWriter::new(
+    let mut csv: Option<Box<dyn Write>> = match &args.out {
+        Some(path) => Some(Box::new(std::io::BufWriter::new(
             std::fs::File::create(path).map_err(|e| format!("{}: {e}", path.display()))?,
-        )),
-        None => Box::new(std::io::BufWriter::new(std::io::stdout().lock())),
+        ))),
+        None => None,
     };
     let write_error = |e: std::io::Error| format!("cannot write the report: {e}");
-    writeln!(out, "{}", report::HEADER).map_err(write_error)?;
+    if let Some(csv) = csv.as_mut() {
+        writeln!(csv, "{}", report::HEADER).map_err(write_error)?;
+    }
+    let mut stdout = std::io::stdout().lock();
+    let widths = [16, 16, 14, 12, 12, 12, 12, 18];
+    let print_line = |out: &mut dyn Write, fields: &[&str]| -> std::io::Result<()> {
+        let mut line = String::new();
+        for (field, width) in fields.iter().zip(widths) {
+            line.push_str(&format!("{field:<width$} "));
+        }
+        writeln!(out, "{}", line.trim_end())
+    };
+    print_line(&mut stdout, &report::PIN_HEADER).map_err(write_error)?;
 
     // Read net by net in chunks, so memory follows the chunk and not the design
     const CHUNK: usize = 256;
     let mut refused = 0;
+    let mut failed = 0;
     let mut written = 0;
     let mut nodes = 0;
     let mut range = report::FitRange::default();
+    let mut routes: std::collections::BTreeMap<&str, usize> = Default::default();
     for path in &args.spef {
         let file = path.display().to_string();
         let mut reader = match olva::spef::Reader::open(path) {
@@ -287,11 +309,29 @@ fn net_command(args: NetArgs) -> Result<usize, String> {
             for result in results {
                 match result {
                     Ok(net_report) => {
-                        report::write_rows(&mut out, &net_report).map_err(write_error)?;
+                        if let Some(csv) = csv.as_mut() {
+                            report::write_rows(csv, &net_report, &options).map_err(write_error)?;
+                        }
+                        for line in report::pin_lines(&net_report, &options) {
+                            let fields: Vec<&str> = line.iter().map(String::as_str).collect();
+                            print_line(&mut stdout, &fields).map_err(write_error)?;
+                        }
                         written += 1;
                         nodes += net_report.rows.len();
-                        for fit in net_report.rows.iter().filter_map(|row| row.fit) {
-                            range.add(&fit);
+                        for row in &net_report.rows {
+                            if let Some(fit) = &row.fit {
+                                range.add(fit);
+                            }
+                            for point in &row.points {
+                                *routes.entry(point.outcome.label()).or_default() += 1;
+                            }
+                            for (alpha, reason) in row.failures() {
+                                failed += 1;
+                                eprintln!(
+                                    "olva net: {file}: net {}, node {}, threshold {alpha}: {reason}",
+                                    net_report.net, row.node
+                                );
+                            }
                         }
                     }
                     Err(refusals) => {
@@ -304,14 +344,22 @@ fn net_command(args: NetArgs) -> Result<usize, String> {
             }
         }
     }
-    out.flush().map_err(write_error)?;
+    stdout.flush().map_err(write_error)?;
+    if let Some(csv) = csv.as_mut() {
+        csv.flush().map_err(write_error)?;
+    }
 
     match (range.k, range.n) {
         (Some((k_low, k_high)), Some((n_low, n_high))) => eprintln!(
-            "olva net: {written} nets, {nodes} nodes written; k from {k_low:.4} to {k_high:.4}, n from {n_low:.4} to {n_high:.4}"
+            "olva net: {written} nets, {nodes} nodes; k from {k_low:.4} to {k_high:.4}, n from {n_low:.4} to {n_high:.4}"
         ),
-        _ => eprintln!("olva net: {written} nets, {nodes} nodes written"),
+        _ => eprintln!("olva net: {written} nets, {nodes} nodes"),
     }
+    let routes: Vec<String> = routes
+        .iter()
+        .map(|(route, count)| format!("{route} {count}"))
+        .collect();
+    eprintln!("olva net: crossings by route: {}", routes.join(", "));
     let source = match (args.rd, &args.driver) {
         (Some(rd), _) => format!("an ideal ramp behind {rd} ohm"),
         (None, Some(driver)) => {
@@ -319,15 +367,21 @@ fn net_command(args: NetArgs) -> Result<usize, String> {
         }
         (None, None) => "the driver pin".to_string(),
     };
+    let shares: Vec<String> = options
+        .thresholds
+        .all()
+        .iter()
+        .map(|alpha| format!("{}%", alpha * 100.0))
+        .collect();
     eprintln!(
-        "olva net: source is {source}; input ramp {:.4} ps full swing; crossings at alpha = {} are not in this report yet",
+        "olva net: source is {source}; input ramp {:.4} ps full swing; thresholds {}",
         options.tr * 1e12,
-        args.alpha
+        shares.join(", ")
     );
     if written == 0 && refused == 0 {
         return Err("no nets in the SPEF files".into());
     }
-    Ok(refused)
+    Ok((refused, failed))
 }
 
 /// Cells and corners that `signoff/pending` leaves out of a library.

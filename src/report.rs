@@ -2,9 +2,12 @@
 
 use std::io::{self, Write};
 
+use crate::gamma;
 use crate::hgamma::{self, Fit};
+use crate::kit::Header;
 use crate::moments::{self, Engine, Moments};
 use crate::net::{Net, NodeKind};
+use crate::tables::{self, Route};
 
 /// Which moment engine a net takes.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, clap::ValueEnum)]
@@ -17,6 +20,74 @@ pub enum EngineChoice {
     Matrix,
 }
 
+/// Thresholds and derate of the library header, as shares of the swing.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Thresholds {
+    /// Input crossing that a delay is measured from
+    pub input: f64,
+    /// Output crossing that a delay is measured to
+    pub output: f64,
+    pub slew_lower: f64,
+    pub slew_upper: f64,
+    pub derate: f64,
+    /// One more threshold asked for on the command line
+    pub extra: Option<f64>,
+}
+
+impl Thresholds {
+    /// Rising thresholds of a Liberty header, which must equal its falling ones.
+    ///
+    /// An RC net is linear, so a falling edge crosses p% of the supply when the rising edge
+    /// crosses 100 - p%; with equal rise and fall thresholds one set of crossings serves both.
+    pub fn from_header(header: &Header) -> Result<Thresholds, String> {
+        let pairs = [
+            ("input_threshold_pct", header.input_threshold_pct_rise, header.input_threshold_pct_fall),
+            ("output_threshold_pct", header.output_threshold_pct_rise, header.output_threshold_pct_fall),
+            ("slew_lower_threshold_pct", header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall),
+            ("slew_upper_threshold_pct", header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall),
+        ];
+        for (name, rise, fall) in pairs {
+            if rise != fall {
+                return Err(format!(
+                    "{}: {name}_rise is {rise} but {name}_fall is {fall}, and the report takes one set of thresholds",
+                    header.source
+                ));
+            }
+            if !(rise > 0.0 && rise < 100.0) {
+                return Err(format!("{}: {name}_rise is {rise}, not between 0 and 100", header.source));
+            }
+        }
+        let derate = header.slew_derate_from_library;
+        if !(derate.is_finite() && derate > 0.0) {
+            return Err(format!("{}: slew_derate_from_library is {derate}", header.source));
+        }
+        let thresholds = Thresholds {
+            input: header.input_threshold_pct_rise / 100.0,
+            output: header.output_threshold_pct_rise / 100.0,
+            slew_lower: header.slew_lower_threshold_pct_rise / 100.0,
+            slew_upper: header.slew_upper_threshold_pct_rise / 100.0,
+            derate,
+            extra: None,
+        };
+        if thresholds.slew_lower >= thresholds.slew_upper {
+            return Err(format!(
+                "{}: the lower slew threshold is not below the upper one",
+                header.source
+            ));
+        }
+        Ok(thresholds)
+    }
+
+    /// Every threshold of the report, rising.
+    pub fn all(&self) -> Vec<f64> {
+        let mut all = vec![self.slew_lower, self.output, self.slew_upper];
+        all.extend(self.extra);
+        all.sort_by(f64::total_cmp);
+        all.dedup();
+        all
+    }
+}
+
 #[derive(Clone, Copy, Debug)]
 pub struct Options {
     /// Full 0 to 100% time of the input ramp, in seconds
@@ -24,6 +95,37 @@ pub struct Options {
     /// Driver resistance between the ideal source and the driver pin
     pub rd: Option<f64>,
     pub engine: EngineChoice,
+    pub thresholds: Thresholds,
+}
+
+/// How a node's crossing of one threshold was found.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Outcome {
+    /// The source carries the input ramp itself
+    Source,
+    Route(Route),
+    /// No crossing: the reason names what failed
+    Failed(String),
+}
+
+impl Outcome {
+    pub fn label(&self) -> &'static str {
+        match self {
+            Outcome::Source => "source",
+            Outcome::Route(route) => route.label(),
+            Outcome::Failed(_) => "failed",
+        }
+    }
+}
+
+/// Crossings of one threshold at one node, in seconds after the input starts.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub alpha: f64,
+    pub outcome: Outcome,
+    pub crossing: Option<f64>,
+    /// Crossing of a single pole at -1/m1 driven by the same input
+    pub dominant_pole: Option<f64>,
 }
 
 /// One node of a net with its moments, and its fit unless it is the source.
@@ -36,6 +138,48 @@ pub struct Row {
     pub m2: f64,
     pub m3: f64,
     pub fit: Option<Fit>,
+    pub points: Vec<Point>,
+}
+
+impl Row {
+    fn point(&self, alpha: f64) -> Option<&Point> {
+        self.points.iter().find(|p| p.alpha == alpha)
+    }
+
+    /// Elmore delay, -m1, which is 0 at the source.
+    pub fn elmore(&self) -> f64 {
+        -self.m1 + 0.0
+    }
+
+    /// h-gamma delay from the input's crossing of the input threshold to the node's crossing of the output one.
+    pub fn delay(&self, thresholds: &Thresholds, tr: f64) -> Option<f64> {
+        Some(self.point(thresholds.output)?.crossing? - thresholds.input * tr)
+    }
+
+    /// h-gamma slew between the slew thresholds, in library units of the derate.
+    pub fn slew(&self, thresholds: &Thresholds) -> Option<f64> {
+        let upper = self.point(thresholds.slew_upper)?.crossing?;
+        let lower = self.point(thresholds.slew_lower)?.crossing?;
+        Some((upper - lower) / thresholds.derate)
+    }
+
+    pub fn dominant_pole_delay(&self, thresholds: &Thresholds, tr: f64) -> Option<f64> {
+        Some(self.point(thresholds.output)?.dominant_pole? - thresholds.input * tr)
+    }
+
+    pub fn dominant_pole_slew(&self, thresholds: &Thresholds) -> Option<f64> {
+        let upper = self.point(thresholds.slew_upper)?.dominant_pole?;
+        let lower = self.point(thresholds.slew_lower)?.dominant_pole?;
+        Some((upper - lower) / thresholds.derate)
+    }
+
+    /// Thresholds at which no crossing was found, with the reason.
+    pub fn failures(&self) -> impl Iterator<Item = (f64, &str)> {
+        self.points.iter().filter_map(|p| match &p.outcome {
+            Outcome::Failed(reason) => Some((p.alpha, reason.as_str())),
+            _ => None,
+        })
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -64,8 +208,48 @@ impl FitRange {
     }
 }
 
-pub const HEADER: &str =
-    "net,node,kind,cell,m1_s,m2_s2,m3_s3,mu_s,mu2_s2,k,n,lambda_per_s,l,elmore_s";
+pub const HEADER: &str = "net,node,kind,cell,m1_s,m2_s2,m3_s3,mu_s,mu2_s2,k,n,lambda_per_s,l,elmore_s,\
+threshold,route,crossing_s,elmore_crossing_s,dominant_pole_crossing_s,delay_s,slew_s,\
+dominant_pole_delay_s,dominant_pole_slew_s";
+
+/// Crossings of every threshold at one node.
+fn points(fit: Option<&Fit>, m1: f64, options: &Options) -> Vec<Point> {
+    let tr = options.tr;
+    options
+        .thresholds
+        .all()
+        .into_iter()
+        .map(|alpha| match fit {
+            None => Point {
+                alpha,
+                outcome: Outcome::Source,
+                crossing: Some(alpha * tr),
+                dominant_pole: Some(alpha * tr),
+            },
+            Some(fit) => {
+                let found = tables::crossing(fit, alpha, tr).and_then(|(route, time)| {
+                    let pole = gamma::single_pole_crossing(-m1, alpha, tr)
+                        .map_err(|reason| format!("dominant pole: {reason}"))?;
+                    Ok((route, time, pole))
+                });
+                match found {
+                    Ok((route, time, pole)) => Point {
+                        alpha,
+                        outcome: Outcome::Route(route),
+                        crossing: Some(time),
+                        dominant_pole: Some(pole),
+                    },
+                    Err(reason) => Point {
+                        alpha,
+                        outcome: Outcome::Failed(reason),
+                        crossing: None,
+                        dominant_pole: None,
+                    },
+                }
+            }
+        })
+        .collect()
+}
 
 /// Moments and fit at every node of one net with its sink loads.
 pub fn analyse(net: &Net, loads: &[f64], options: &Options) -> Result<NetReport, String> {
@@ -102,6 +286,7 @@ pub fn analyse(net: &Net, loads: &[f64], options: &Options) -> Result<NetReport,
                     .map_err(|reason| format!("node {name}: {reason}"))?,
             )
         };
+        let points = points(fit.as_ref(), m1, options);
         rows.push(Row {
             node: name.clone(),
             kind: net.node_kind(node),
@@ -114,6 +299,7 @@ pub fn analyse(net: &Net, loads: &[f64], options: &Options) -> Result<NetReport,
             m2,
             m3,
             fit,
+            points,
         });
     }
     Ok(NetReport {
@@ -133,7 +319,15 @@ fn field(text: &str) -> String {
     }
 }
 
-pub fn write_rows(out: &mut impl Write, report: &NetReport) -> io::Result<()> {
+/// A number in the report's format, or an empty field.
+fn number(value: Option<f64>) -> String {
+    value.map(|v| format!("{:.9e}", v + 0.0)).unwrap_or_default()
+}
+
+/// One row for each node and threshold.
+pub fn write_rows(out: &mut impl Write, report: &NetReport, options: &Options) -> io::Result<()> {
+    let thresholds = &options.thresholds;
+    let tr = options.tr;
     for row in &report.rows {
         let fitted = match &row.fit {
             Some(fit) => format!(
@@ -142,20 +336,85 @@ pub fn write_rows(out: &mut impl Write, report: &NetReport) -> io::Result<()> {
             ),
             None => ",,,,,".to_string(),
         };
-        writeln!(
-            out,
-            "{},{},{},{},{:.9e},{:.9e},{:.9e},{fitted},{:.9e}",
-            field(&report.net),
-            field(&row.node),
-            row.kind.label(),
-            field(row.cell.as_deref().unwrap_or("")),
-            row.m1,
-            row.m2,
-            row.m3,
-            -row.m1 + 0.0
-        )?;
+        let delay = number(row.delay(thresholds, tr));
+        let slew = number(row.slew(thresholds));
+        let pole_delay = number(row.dominant_pole_delay(thresholds, tr));
+        let pole_slew = number(row.dominant_pole_slew(thresholds));
+        for point in &row.points {
+            let elmore_crossing = if point.alpha == thresholds.output {
+                Some(thresholds.input * tr + row.elmore())
+            } else {
+                None
+            };
+            let point_delay = number(point.crossing.map(|t| t - point.alpha * tr));
+            let pole_point_delay = number(point.dominant_pole.map(|t| t - point.alpha * tr));
+            let (delay, slew, pole_delay, pole_slew) = if point.alpha == thresholds.output {
+                (delay.as_str(), slew.as_str(), pole_delay.as_str(), pole_slew.as_str())
+            } else {
+                (point_delay.as_str(), "", pole_point_delay.as_str(), "")
+            };
+            writeln!(
+                out,
+                "{},{},{},{},{:.9e},{:.9e},{:.9e},{fitted},{:.9e},{},{},{},{},{},{delay},{slew},{pole_delay},{pole_slew}",
+                field(&report.net),
+                field(&row.node),
+                row.kind.label(),
+                field(row.cell.as_deref().unwrap_or("")),
+                row.m1,
+                row.m2,
+                row.m3,
+                row.elmore(),
+                point.alpha,
+                point.outcome.label(),
+                number(point.crossing),
+                number(elmore_crossing),
+                number(point.dominant_pole),
+            )?;
+        }
     }
     Ok(())
+}
+
+pub const PIN_HEADER: [&str; 8] = [
+    "net",
+    "pin",
+    "cell",
+    "route",
+    "delay (ps)",
+    "slew (ps)",
+    "Elmore (ps)",
+    "dominant pole (ps)",
+];
+
+/// Delay and slew at the driver pin and every sink, one line each, in picoseconds.
+pub fn pin_lines(report: &NetReport, options: &Options) -> Vec<[String; 8]> {
+    let thresholds = &options.thresholds;
+    let ps = |value: Option<f64>| {
+        value
+            .map(|v| format!("{:.3}", v * 1e12 + 0.0))
+            .unwrap_or_else(|| "failed".into())
+    };
+    report
+        .rows
+        .iter()
+        .filter(|row| matches!(row.kind, NodeKind::Driver | NodeKind::Sink))
+        .map(|row| {
+            let route = row
+                .point(thresholds.output)
+                .map(|p| p.outcome.label())
+                .unwrap_or("failed");
+            [
+                report.net.clone(),
+                row.node.clone(),
+                row.cell.clone().unwrap_or_default(),
+                route.to_string(),
+                ps(row.delay(thresholds, options.tr)),
+                ps(row.slew(thresholds)),
+                ps(Some(row.elmore())),
+                ps(row.dominant_pole_delay(thresholds, options.tr)),
+            ]
+        })
+        .collect()
 }
 
 #[cfg(test)]
@@ -187,9 +446,20 @@ mod tests {
         assert_eq!(FitRange::default().k, None);
     }
 
-    #[test]
-    fn rows_carry_the_fit_and_leave_the_source_blank() {
-        let report = NetReport {
+    fn sample_options(tr: f64) -> Options {
+        let header = crate::kit::parse_header(crate::kit::SAMPLE_HEADER, "sample").unwrap();
+        Options {
+            tr,
+            rd: None,
+            engine: EngineChoice::Auto,
+            thresholds: Thresholds::from_header(&header).unwrap(),
+        }
+    }
+
+    fn sample_report(options: &Options) -> NetReport {
+        let tau = 2e-12;
+        let sink = hgamma::fit(-tau, tau * tau, -tau * tau * tau, options.tr).unwrap();
+        NetReport {
             net: "nokit,net".into(),
             engine: Engine::PathTracing,
             mesh: false,
@@ -202,29 +472,131 @@ mod tests {
                     m2: 0.0,
                     m3: -0.0,
                     fit: None,
+                    points: points(None, 0.0, options),
                 },
                 Row {
                     node: "s1:A".into(),
                     kind: NodeKind::Sink,
                     cell: None,
-                    m1: -2e-12,
-                    m2: 3e-24,
-                    m3: -4e-36,
-                    fit: Some(fit(0.5, 0.75)),
+                    m1: -tau,
+                    m2: tau * tau,
+                    m3: -tau * tau * tau,
+                    fit: Some(sink),
+                    points: points(Some(&sink), -tau, options),
                 },
             ],
-        };
+        }
+    }
+
+    #[test]
+    fn rows_carry_the_fit_and_leave_the_source_blank() {
+        let options = sample_options(0.0);
         let mut text = Vec::new();
-        write_rows(&mut text, &report).unwrap();
+        write_rows(&mut text, &sample_report(&options), &options).unwrap();
         let text = String::from_utf8(text).unwrap();
         let lines: Vec<&str> = text.lines().collect();
-        assert_eq!(lines.len(), 2);
+        assert_eq!(lines.len(), 6, "two nodes at three thresholds");
         assert!(lines[0].starts_with("\"nokit,net\",drv:Y,driver,olva_inv_svt,"));
-        assert!(lines[0].ends_with(",,,,,,0.000000000e0"), "{}", lines[0]);
-        let fields: Vec<&str> = lines[1].split(',').skip(1).collect();
+        assert!(
+            lines[1].contains(",,,,,,0.000000000e0,0.5,source,0.000000000e0,"),
+            "{}",
+            lines[1]
+        );
+
+        // Single pole of 2 ps at 50%: k = n = 1 and every estimate is 2 ps ln 2 but Elmore's; the
+        // quoted net name splits in two, so field i is column i
+        let fields: Vec<&str> = lines[4].split(',').skip(1).collect();
         assert_eq!(fields.len(), HEADER.split(',').count());
-        assert_eq!(fields[9], "5.000000000e-1");
-        assert_eq!(fields[10], "7.500000000e-1");
+        assert_eq!(fields[9], "1.000000000e0");
+        assert_eq!(fields[10], "1.000000000e0");
         assert_eq!(fields[13], "2.000000000e-12");
+        assert_eq!(fields[14], "0.5");
+        assert_eq!(fields[15], "step_table");
+        assert_eq!(fields[17], "2.000000000e-12");
+        let delay: f64 = fields[19].parse().unwrap();
+        assert!((delay - 2e-12 * 2f64.ln()).abs() < 1e-9 * 2e-12, "{delay:e}");
+        let pole: f64 = fields[18].parse().unwrap();
+        assert!((pole - 2e-12 * 2f64.ln()).abs() < 1e-9 * 2e-12);
+    }
+
+    #[test]
+    fn slew_is_between_the_slew_thresholds_over_the_derate() {
+        // A ramp whose slew reads 30 ps under derate 0.5 runs 20% to 80% in 15 ps
+        let mut options = sample_options(0.0);
+        options.thresholds.derate = 0.5;
+        options.tr = 30e-12 * 0.5 / 0.6;
+        let report = sample_report(&options);
+        let source = &report.rows[0];
+        let slew = source.slew(&options.thresholds).unwrap();
+        assert!((slew - 30e-12).abs() < 1e-24, "{slew:e}");
+        assert_eq!(source.delay(&options.thresholds, options.tr), Some(0.0));
+
+        // Single pole under a step: ln 4 tau between 20% and 80%, over the derate
+        options.tr = 0.0;
+        let report = sample_report(&options);
+        let slew = report.rows[1].dominant_pole_slew(&options.thresholds).unwrap();
+        assert!((slew - 2e-12 * 4f64.ln() / 0.5).abs() < 1e-24, "{slew:e}");
+    }
+
+    #[test]
+    fn unequal_rise_and_fall_thresholds_are_refused() {
+        let text = crate::kit::SAMPLE_HEADER.replace(
+            "output_threshold_pct_fall : 50.000000000",
+            "output_threshold_pct_fall : 40.000000000",
+        );
+        let header = crate::kit::parse_header(&text, "sample").unwrap();
+        let error = Thresholds::from_header(&header).unwrap_err();
+        assert!(error.contains("output_threshold_pct_fall is 40"), "{error}");
+
+        let mut header = crate::kit::parse_header(crate::kit::SAMPLE_HEADER, "sample").unwrap();
+        header.slew_lower_threshold_pct_rise = 80.0;
+        header.slew_lower_threshold_pct_fall = 80.0;
+        assert!(Thresholds::from_header(&header).is_err());
+        header.slew_lower_threshold_pct_rise = 0.0;
+        header.slew_lower_threshold_pct_fall = 0.0;
+        assert!(Thresholds::from_header(&header).is_err());
+    }
+
+    #[test]
+    fn thresholds_are_listed_once_in_order() {
+        let mut thresholds = sample_options(0.0).thresholds;
+        assert_eq!(thresholds.all(), vec![0.2, 0.5, 0.8]);
+        thresholds.extra = Some(0.5);
+        assert_eq!(thresholds.all(), vec![0.2, 0.5, 0.8]);
+        thresholds.extra = Some(0.1);
+        assert_eq!(thresholds.all(), vec![0.1, 0.2, 0.5, 0.8]);
+    }
+
+    #[test]
+    fn a_crossing_that_cannot_be_solved_is_written_as_failed() {
+        let options = sample_options(0.0);
+        let mut report = sample_report(&options);
+
+        // A fit that no RC net gives
+        let broken = Fit {
+            n: f64::NAN,
+            ..report.rows[1].fit.unwrap()
+        };
+        report.rows[1].points = points(Some(&broken), report.rows[1].m1, &options);
+        let failures: Vec<_> = report.rows[1].failures().collect();
+        assert_eq!(failures.len(), 3, "{failures:?}");
+        assert!(report.rows[1].delay(&options.thresholds, 0.0).is_none());
+
+        let mut text = Vec::new();
+        write_rows(&mut text, &report, &options).unwrap();
+        let text = String::from_utf8(text).unwrap();
+        let row = text.lines().nth(4).unwrap();
+        assert!(row.contains(",0.5,failed,,2.000000000e-12,,,,,"), "{row}");
+        assert_eq!(pin_lines(&report, &options)[1][4], "failed");
+    }
+
+    #[test]
+    fn pin_lines_print_the_driver_and_sinks_in_picoseconds() {
+        let options = sample_options(0.0);
+        let lines = pin_lines(&sample_report(&options), &options);
+        assert_eq!(lines.len(), 2);
+        assert_eq!(lines[0][3], "source");
+        assert_eq!(lines[1][4], format!("{:.3}", 2.0 * 2f64.ln()));
+        assert_eq!(lines[1][6], "2.000");
     }
 }

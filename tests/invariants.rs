@@ -6,7 +6,7 @@ use olva::hgamma;
 use olva::liberty::read::PinCapacitances;
 use olva::moments::{self, Moments};
 use olva::net::{Net, Network};
-use olva::report::{self, EngineChoice, Options};
+use olva::report::{self, EngineChoice, Options, Thresholds};
 use serde::Deserialize;
 
 #[derive(Deserialize)]
@@ -28,6 +28,13 @@ fn root() -> PathBuf {
 fn library() -> PinCapacitances {
     PinCapacitances::read(&root().join("lib/olva_1v8__tt_025C_1v80.lib"))
         .expect("committed library")
+}
+
+fn thresholds() -> Thresholds {
+    let header = olva::kit::Kit::from_env()
+        .and_then(|kit| kit.header())
+        .unwrap_or_else(|e| panic!("{e}"));
+    Thresholds::from_header(&header).unwrap_or_else(|e| panic!("{e}"))
 }
 
 fn cases() -> Vec<Case> {
@@ -116,6 +123,7 @@ fn n_and_lambda_are_positive_on_every_tree_and_mesh() {
         tr: 0.0,
         rd: None,
         engine: EngineChoice::Auto,
+        thresholds: thresholds(),
     };
     let (mut nodes, mut meshes) = (0, 0);
     for case in cases() {
@@ -194,6 +202,7 @@ fn wire_only_runs_leave_the_driver_pin_out() {
         tr: 10e-12,
         rd: None,
         engine: EngineChoice::Auto,
+        thresholds: thresholds(),
     };
     let report = report::analyse(&net, &loads, &wire_only).unwrap();
     let driver = &report.rows[net.driver_node()];

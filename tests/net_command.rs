@@ -55,34 +55,47 @@ fn olva(args: &[&str]) -> Output {
     output
 }
 
-fn net(spef: &Path, slew: &str, extra: &[&str]) -> Output {
-    let spef = spef.to_str().unwrap();
+/// Run olva net with the CSV report written beside the SPEF.
+fn net(spef: &Path, slew: &str, extra: &[&str]) -> (Output, String) {
+    let csv = spef.with_extension("csv");
+    let _ = std::fs::remove_file(&csv);
     let mut args = vec![
         "net",
-        spef,
+        spef.to_str().unwrap(),
         "--lib",
         "lib/olva_1v8__tt_025C_1v80.lib",
         "--slew",
         slew,
+        "--out",
+        csv.to_str().unwrap(),
     ];
     args.extend_from_slice(extra);
-    olva(&args)
+    let output = olva(&args);
+    let report = std::fs::read_to_string(&csv).unwrap_or_default();
+    (output, report)
 }
 
 fn text(bytes: &[u8]) -> String {
     String::from_utf8_lossy(bytes).into_owned()
 }
 
-/// Columns of the report row of one node.
-fn row(output: &Output, node: &str) -> Vec<String> {
-    let stdout = text(&output.stdout);
-    let mut lines = stdout.lines();
+/// Columns of the report row of one node at one threshold.
+fn row(report: &str, node: &str, threshold: &str) -> Vec<String> {
+    let mut lines = report.lines();
     let header: Vec<&str> = lines.next().expect("header").split(',').collect();
     assert_eq!(header, olva::report::HEADER.split(',').collect::<Vec<_>>());
     lines
         .map(|line| line.split(',').map(str::to_string).collect::<Vec<_>>())
-        .find(|fields| fields[1] == node)
-        .unwrap_or_else(|| panic!("no row for {node} in\n{stdout}"))
+        .find(|fields| fields[1] == node && fields[14] == threshold)
+        .unwrap_or_else(|| panic!("no row for {node} at {threshold} in\n{report}"))
+}
+
+/// Column of the report by its header name.
+fn column(name: &str) -> usize {
+    olva::report::HEADER
+        .split(',')
+        .position(|c| c == name)
+        .unwrap_or_else(|| panic!("no column {name}"))
 }
 
 fn number(field: &str) -> f64 {
@@ -93,11 +106,11 @@ fn number(field: &str) -> f64 {
 
 #[test]
 fn ladder_moments_match_the_hand_values() {
-    let output = net(&scratch("ladder.spef", LADDER), "0", &[]);
+    let (output, report) = net(&scratch("ladder.spef", LADDER), "0", &[]);
     assert!(output.status.success(), "{}", text(&output.stderr));
 
     // Far node: m1 -30 ps, m2 800 ps^2, m3 -21000 ps^3, Elmore 30 ps
-    let far = row(&output, "s1:A");
+    let far = row(&report, "s1:A", "0.5");
     for (column, hand) in [(4, -30e-12), (5, 800e-24), (6, -21000e-36), (13, 30e-12)] {
         let value = number(&far[column]);
         assert!(
@@ -109,8 +122,9 @@ fn ladder_moments_match_the_hand_values() {
     assert_eq!(far[3], "olva_inv_svt");
 
     // The source has moments of zero and no fit
-    let source = row(&output, "drv:Y");
+    let source = row(&report, "drv:Y", "0.5");
     assert_eq!(source[2], "driver");
+    assert_eq!(source[15], "source");
     assert!(
         source[7..13].iter().all(|field| field.is_empty()),
         "{source:?}"
@@ -118,39 +132,119 @@ fn ladder_moments_match_the_hand_values() {
 }
 
 #[test]
+fn ladder_delays_match_a_second_calculation() {
+    let within = |field: &str, hand: f64, tolerance: f64| {
+        let value = number(field);
+        assert!(
+            ((value - hand) / hand).abs() < tolerance,
+            "{value:e} against {hand:e}"
+        );
+    };
+    let close = |field: &str, hand: f64| within(field, hand, 1e-6);
+
+    // Hold a table route to the tables' own tolerance, and a direct solve to 1e-6
+    let hgamma = |row: &[String], name: &str, hand: f64| {
+        let tolerance = if row[15].ends_with("_table") { 5e-4 } else { 1e-6 };
+        within(&row[column(name)], hand, tolerance);
+    };
+
+    // Step: h-gamma 22.0983 ps, solved from the hand moments with mpmath.findroot on Equation 29;
+    // dominant pole 30 ln 2 = 20.7944 ps; Elmore 30 ps
+    let (output, report) = net(&scratch("ladder_delays.spef", LADDER), "0", &[]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    let far = row(&report, "s1:A", "0.5");
+    hgamma(&far, "delay_s", 22.0983120703763e-12);
+    close(&far[column("dominant_pole_delay_s")], 20.7944154167984e-12);
+    close(&far[column("elmore_crossing_s")], 30e-12);
+
+    // Ramp of 30 ps (l = 1): h-gamma crossings 23.4735, 38.4038 and 62.7826 ps from Equation 33
+    // in mpmath, so the delay is 38.4038 - 15 ps and the slew 62.7826 - 23.4735 ps
+    let (output, report) = net(&scratch("ladder_ramp_delays.spef", LADDER), "18ps", &[]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    let far = row(&report, "s1:A", "0.5");
+    hgamma(&far, "delay_s", 23.4038091246961e-12);
+    hgamma(&far, "slew_s", 62.7825942388018e-12 - 23.4734842112058e-12);
+    hgamma(&row(&report, "s1:A", "0.2"), "crossing_s", 23.4734842112058e-12);
+    close(&far[column("elmore_crossing_s")], 45e-12);
+
+    // The pin table names the route and prints the same delay in picoseconds
+    let stdout = text(&output.stdout);
+    let line = stdout
+        .lines()
+        .find(|line| line.contains("s1:A"))
+        .unwrap_or_else(|| panic!("no pin line for s1:A in\n{stdout}"));
+    let fields: Vec<&str> = line.split_whitespace().collect();
+    assert_eq!(fields[..4], ["ladder", "s1:A", "olva_inv_svt", far[15].as_str()]);
+    within(fields[4], 23.404, 5e-4);
+    close(fields[6], 30.0);
+}
+
+#[test]
 fn slew_sets_l_through_the_kit_thresholds() {
     // 18 ps between 20% and 80% is a 30 ps ramp, so l = 30 / 30 at the far node
-    let output = net(&scratch("ladder_ramp.spef", LADDER), "18ps", &[]);
+    let (output, report) = net(&scratch("ladder_ramp.spef", LADDER), "18ps", &[]);
     assert!(output.status.success(), "{}", text(&output.stderr));
-    let l = number(&row(&output, "s1:A")[12]);
+    let l = number(&row(&report, "s1:A", "0.5")[12]);
     assert!((l - 1.0).abs() < 1e-6, "l = {l}");
+
+    // The source carries the input ramp, so its slew is the input slew
+    let source = row(&report, "drv:Y", "0.5");
+    assert!((number(&source[column("slew_s")]) - 18e-12).abs() < 1e-18);
+    assert_eq!(number(&source[column("delay_s")]), 0.0);
+}
+
+#[test]
+fn the_report_names_the_route_of_every_crossing() {
+    // A 600 ps slew is a 1 ns ramp, l = 33 at the far node: past the ramp table
+    let (output, report) = net(&scratch("ladder_long.spef", LADDER), "600ps", &[]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    for threshold in ["0.2", "0.5", "0.8"] {
+        assert_eq!(row(&report, "s1:A", threshold)[15], "direct");
+    }
+
+    // A step at the far node (k = 1.16, n = 1.03) is inside the step table
+    let (_, report) = net(&scratch("ladder_step.spef", LADDER), "0", &[]);
+    let routes: Vec<String> = ["0.2", "0.5", "0.8"]
+        .iter()
+        .map(|threshold| row(&report, "s1:A", threshold)[15].clone())
+        .collect();
+    println!("far node routes under a step: {routes:?}");
+    assert!(routes.iter().all(|r| r == "step_table" || r == "direct" || r == "step_above"));
+    assert_eq!(routes[1], "step_table");
+}
+
+#[test]
+fn an_extra_threshold_adds_rows() {
+    let (output, report) = net(&scratch("ladder_alpha.spef", LADDER), "0", &["--alpha", "0.9"]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    let far = row(&report, "s1:A", "0.9");
+    assert_eq!(far[15], "direct", "0.9 has no table");
+    assert!(number(&far[16]) > number(&row(&report, "s1:A", "0.8")[16]));
+    assert_eq!(report.lines().count(), 1 + 3 * 4, "three nodes, four thresholds");
 }
 
 #[test]
 fn refused_nets_exit_with_status_two() {
     let bad = LADDER.replace("2 ladder:1 s1:A 1", "2 ladder:1 s1:A 0");
-    let output = net(&scratch("zero.spef", &bad), "0", &[]);
+    let (output, report) = net(&scratch("zero.spef", &bad), "0", &[]);
     assert_eq!(output.status.code(), Some(2));
     let stderr = text(&output.stderr);
     assert!(
         stderr.contains("zero.spef:25: net ladder refused: resistor 2 has zero resistance"),
         "{stderr}"
     );
-    assert_eq!(
-        text(&output.stdout).lines().count(),
-        1,
-        "only the header is written"
-    );
+    assert_eq!(report.lines().count(), 1, "only the header is written");
+    assert_eq!(text(&output.stdout).lines().count(), 1, "only the header is printed");
 
     // A truncated file
     let cut = &LADDER[..LADDER.find("*RES").unwrap()];
-    let output = net(&scratch("cut.spef", cut), "0", &[]);
+    let (output, _) = net(&scratch("cut.spef", cut), "0", &[]);
     assert_eq!(output.status.code(), Some(2));
     assert!(text(&output.stderr).contains("ends inside net ladder"));
 
     // A *L more than 1% from the Liberty
     let loaded = LADDER.replace("*I s1:A I *D", "*I s1:A I *L 4.2 *D");
-    let output = net(&scratch("loaded.spef", &loaded), "0", &[]);
+    let (output, _) = net(&scratch("loaded.spef", &loaded), "0", &[]);
     assert_eq!(output.status.code(), Some(2));
     assert!(text(&output.stderr).contains("*L 4.2000 fF"));
 }

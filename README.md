@@ -1,6 +1,6 @@
 # OLVA
 
-OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node and fits the gamma distribution of h-gamma to each. The h-gamma tables, the crossing times, SDF and the reference solver are being built part by part, and `signoff/pending` lists every part that is not built yet.
+OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. SDF, the driver model and the reference solver are being built part by part, and `signoff/pending` lists every part that is not built yet.
 
 ## Set-up
 
@@ -8,7 +8,8 @@ You need Rust (cargo), ngspice, the sky130A kit under `$PDK_ROOT`, and the sign-
 
 | Command | What it does |
 |---|---|
-| `make demo` | characterises `olva_inv_svt` at `tt_025C_1v20` and prints its delay tables |
+| `make demo` | prints the wire delays and slews of the committed case `fork_li1` under a 50 ps input |
+| `make demo-char` | characterises `olva_inv_svt` at `tt_025C_1v20` and prints its delay tables |
 | `make check` | runs the tests, checks the generated nets against the technology LEF, characterises every cell at every corner afresh, runs `signoff run signoff/olva_1v8.toml`, prints `signoff/pending` and checks it |
 | `make bench` | prints the throughput of the moment engines and how memory grows with the design |
 
@@ -77,11 +78,17 @@ Every net is driven by `drv:Y` and loads `s1:A`, `s2:A` and so on, all `olva_inv
 
 ## Wire delays
 
-`olva net` writes the per-node report of every net in one or more SPEF files:
+`olva net` prints the delay and slew of the driver pin and every sink of each net in one or more SPEF files, and `--out` writes the per-node report:
 
 ```
-olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --out fork_li1.csv
+$ olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --out fork_li1.csv
+net              pin              cell           route        delay (ps)   slew (ps)    Elmore (ps)  dominant pole (ps)
+fork_li1         drv:Y            olva_inv_svt   source       0.000        50.000       0.000        0.000
+fork_li1         s1:A             olva_inv_svt   direct       20.107       65.701       43.615       36.319
+fork_li1         s2:A             olva_inv_svt   ramp_table   174.516      265.720      229.421      160.282
 ```
+
+The delay runs from the input's crossing of the kit header's input threshold to the pin's crossing of its output threshold, and the slew is the time between the slew thresholds divided by the slew derate, so the driver pin shows the input slew itself. The thresholds and derate are read from the sky130_fd_sc_hd `tt_025C_1v80` Liberty header under `$PDK_ROOT` at run time. Its rising and falling thresholds must be equal, because a linear net crosses p% falling when it crosses 100 - p% rising. `--alpha SHARE` adds one more threshold to the report.
 
 Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. An output port has no cell, so its `*L` is its load, and a port without one refuses the net. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--driver CELL` names a driver cell, which must be in the Liberty. Its source model is not built yet, so it does not change the report.
 
@@ -92,10 +99,47 @@ Each sink's load is the input capacitance of its `*D` cell in the Liberty given 
 | `mu_s`, `mu2_s2` | mean and variance of the normalised homogeneous response (h-gamma, Equation 23) |
 | `k`, `n`, `lambda_per_s`, `l` | the gamma fit (h-gamma, Equations 25, 28 and 32); l is 0 for a step |
 | `elmore_s` | Elmore estimate of the 50% delay |
+| `threshold` | the row's threshold as a share of the swing; every node has one row for each |
+| `route` | how the crossing was found (see below), `source` at the source and `failed` where no crossing was found |
+| `crossing_s` | h-gamma crossing time after the start of the input ramp |
+| `elmore_crossing_s` | the input's crossing plus the Elmore delay, on the delay threshold's row only |
+| `dominant_pole_crossing_s` | exact crossing of a single pole at -1/m1 driven by the same input |
+| `delay_s`, `dominant_pole_delay_s` | crossing less the input's crossing of the same threshold; on the delay threshold's row, from the input threshold to the output threshold |
+| `slew_s`, `dominant_pole_slew_s` | on the delay threshold's row, the time between the slew thresholds over the derate |
+
+Each crossing takes one of these routes, which depend on l, the input's full ramp time over the node's Elmore delay:
+
+| Route | Condition | Crossing |
+|---|---|---|
+| `step_above` | l < 0.1, and the step model of h-gamma, Equation 29 stays above the threshold | tr / 2 |
+| `step_table` | l < 0.1, (k, n) inside the step table and its cell not flagged | x / lambda + tr / 2 |
+| `ramp_table` | 0.1 <= l <= 10, (k, l, n) inside the ramp table and its cell not flagged | x / lambda |
+| `direct` | l > 10, or outside the tables, or in a flagged cell | last root of Equation 29 (l < 0.1) or Equation 33 |
+
+The step model starts at 1 and dips for n above 1 and starts at minus infinity for n below 1, and the ramp model of Equation 33 can rise, fall and rise again, so the crossing is the last one, the largest x at which the model equals the threshold. The direct solve finds the model's turning points from the gamma density, searches the monotonic pieces between them from the right, and takes Newton steps that fall back to bisection. A solve that cannot bracket the last crossing within 200 steps is written as `failed`, printed with the net, node and threshold, and makes `olva net` exit with status 2. No value is substituted. The regularised lower incomplete gamma function comes from statrs.
+
+`build.rs` solves the tables at compile time with the same module (`src/gamma.rs`) that the direct route uses, for the kit header's 20%, 50% and 80% thresholds:
+
+| Axis | Range | Points |
+|---|---|---|
+| k | 0.2 to 2.5 | 93, at 0.025, with k = 1 on a grid line |
+| n | 0.3 to 3.0 | 109, at 0.025, with n = 1 on a grid line |
+| l | 0.1 to 10 | 21, ten to a decade |
+
+Interpolation is bilinear on the step table (k, n) and trilinear on the ramp table (k, l, n), linear in l within a cell, which missed the direct solve half as often as interpolation in log l. After the build solves a table, it compares the interpolated value with the direct solve at the centre of every cell and the midpoint of every cell edge, and flags every cell in which one of them differs by more than 0.05%. A flagged cell sends its nodes to the direct route. The build prints, for each table, its points, checks and flagged cells and its worst check, then the tables' size and its own time:
+
+| Table | 20% | 50% | 80% |
+|---|---|---|---|
+| step, flagged of 9,936 cells | 1,263 | 963 | 717 |
+| ramp, flagged of 198,720 cells | 121,728 | 95,288 | 58,003 |
+
+The step table's flagged cells lie where the dip of the step model just reaches the threshold, and where n is just below 1 and the crossing is vanishingly small. The ramp table's l axis is too coarse for 0.05% at ten points to a decade, so about half of its cells are flagged, and those nodes take the direct route, which is exact and only slower. The tables take 5,978,304 bytes in the binary, and the build took 8.0 s on two cores (`taskset -c 0,1 cargo build --release` after a change to `src/grid.rs`).
 
 The moments of a tree come from path tracing, two passes per order in linear time. A mesh takes the matrix solve G m_j = -C m_(j-1), with one dense LU factorisation up to 2,000 unknowns and a sparse Cholesky factorisation above, each followed by one step of iterative refinement. `--engine path` or `--engine matrix` forces one engine. Nets are read one at a time and solved in parallel chunks, so memory follows the largest net.
 
 The reader accepts IEEE 1481 SPEF with `*NAME_MAP`, `*PORTS`, `*CONN` (`*P`, `*I`, `*D`, `*L`), `*CAP` and `*RES`. Coupling capacitors are grounded and counted. It refuses, with file, line and reason, a net with no driver or two, a resistance that is zero, negative or not finite, a negative capacitance, a node that no resistor reaches from the driver, a loop of zero resistance, inductors, reduced nets, min:typ:max triplets and an unknown unit. A fit quantity that is not finite and positive refuses the net with the node named. Nothing is written for a refused net, and `olva net` exits with status 2.
+
+On the 615 committed cases, wire-only under a step, 369 of the 2,417 sinks have k or n outside the tables (k down to 0.0060 and n down to 0.047), and their crossings take the direct route.
 
 ## Sign-off
 
@@ -119,7 +163,7 @@ The reader accepts IEEE 1481 SPEF with `*NAME_MAP`, `*PORTS`, `*CONN` (`*P`, `*I
 | `invariants.rs` | path tracing equals the dense and sparse matrix solves to 1e-9 on every tree in `tests/cases`; n and lambda are positive at every fitted node of every tree and mesh; `single_pole` gives k = n = 1 to 1e-12 and l = 1 at a ramp of RC; a wire-only run leaves the driver pin out of the fit |
 | `moments.rs` | the engines against hand values of a two- and a three-section ladder and a single pole, against each other on random stiff trees and meshes and above the dense limit, and their refusals |
 | `cases_index.rs` | every case in the index is tracked by git and every case file is listed; `olva cases` repeats the committed files byte for byte; the check passes, and fails on planted edits |
-| `net_command.rs` | `olva net` on a two-section ladder against its hand moments, l through the kit thresholds, refused nets with status 2, and misspelt or missing arguments |
+| `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
 
 `tests/libraries.rs` reads the committed libraries and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2.
@@ -132,7 +176,10 @@ The reader accepts IEEE 1481 SPEF with `*NAME_MAP`, `*PORTS`, `*CONN` (`*P`, `*I
 | `src/spef.rs` | the SPEF reader and the sink loads from the Liberty |
 | `src/moments.rs` | path tracing and the matrix solves |
 | `src/hgamma.rs` | the gamma fit |
-| `src/report.rs` | the per-node report |
+| `src/gamma.rs` | the step and ramp models and their last-crossing solves, shared with `build.rs` |
+| `src/grid.rs` | the table axes, interpolation and the flagging of cells, shared with `build.rs` |
+| `src/tables.rs` | the tables that `build.rs` writes, and the routes |
+| `src/report.rs` | the per-node report and the pin table |
 | `src/char/` | configuration, deck filling, the ngspice worker pool and log reading |
 | `src/kit.rs` | the kit header, netlist and LEF look-ups |
 | `src/liberty/` | the Liberty writer, and a reader of pin capacitances |
