@@ -309,3 +309,52 @@ pub fn single_pole_crossing(tau: f64, alpha: f64, tr: f64) -> Result<f64, String
     }
     Ok(tau * ramp_crossing(1.0, 1.0, ramp_ratio, alpha)?)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn level_roots_are_both_branches_of_lambert_w() {
+        // python3 -c "import mpmath; mpmath.mp.dps=30; print(-mpmath.lambertw(-0.25,0), -mpmath.lambertw(-0.25,-1))"
+        const LEFT: f64 = 0.357402956181388903068811104056;
+        const RIGHT: f64 = 2.15329236411034964916909915009;
+        let (left, right) = level_roots(2.0, 2.0, 0.5).unwrap();
+        assert!((left.unwrap() / LEFT - 1.0).abs() <= 1e-12, "{left:?}");
+        assert!((right.unwrap() / RIGHT - 1.0).abs() <= 1e-12, "{right:?}");
+
+        // Check a level above the peak 2 / e, and the one root below n of 1
+        assert_eq!(level_roots(2.0, 2.0, 0.8), Ok((None, None)));
+        let (left, right) = level_roots(1.5, 0.6, 0.5).unwrap();
+        assert!(left.is_none());
+        assert!((step(1.5, 0.6, right.unwrap()) - 0.5).abs() <= 1e-12);
+        println!("level roots at k = n = 2: {LEFT} and {RIGHT}");
+    }
+
+    #[test]
+    fn ramp_slope_matches_a_central_difference() {
+        let h = 1e-6;
+        for (k, n, l) in [(1.0, 2.0, 1.0), (1.5, 0.6, 0.5), (0.7, 2.7, 3.0)] {
+            for x in [0.3, 0.9, 1.7, 4.0] {
+                let difference = (ramp(k, n, l, x + h) - ramp(k, n, l, x - h)) / (2.0 * h);
+                let slope = ramp_slope(k, n, l, x);
+                assert!(
+                    (slope - difference).abs() <= 1e-6 * (1.0 + slope.abs()),
+                    "k = {k}, n = {n}, l = {l}, x = {x}: {slope} against {difference}"
+                );
+            }
+        }
+        println!("ramp slope matches a central difference at 12 points");
+    }
+
+    #[test]
+    fn solve_increasing_with_and_without_newton_steps() {
+        let root = solve_increasing(|x| (x * x * x - 2.0, 3.0 * x * x), 0.0, 2.0).unwrap();
+        assert!((root - 2f64.cbrt()).abs() <= 4.0 * f64::EPSILON);
+
+        // Bisect alone where the slope is of no use
+        let root = solve_increasing(|x| (x - 0.3, 0.0), 0.0, 1.0).unwrap();
+        assert!((root - 0.3).abs() <= f64::EPSILON);
+        println!("cube root of 2 by Newton steps, 0.3 by bisection");
+    }
+}

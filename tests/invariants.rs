@@ -7,6 +7,7 @@ use olva::liberty::read::PinCapacitances;
 use olva::moments::{self, Moments};
 use olva::net::{Net, Network};
 use olva::report::{self, EngineChoice, Options};
+use olva::tables;
 use serde::Deserialize;
 
 #[derive(Deserialize)]
@@ -212,4 +213,74 @@ fn wire_only_runs_leave_the_driver_pin_out() {
         .fit
         .expect("driver pin fitted behind Rd");
     assert!(fit.k.is_finite() && fit.n > 0.0);
+}
+
+/// Nodes whose 50% step delay exceeds Elmore, as (case, node, delay over Elmore).
+const ELMORE_MISSES: &[(&str, &str, f64)] = &[];
+
+#[test]
+fn half_step_delay_never_exceeds_elmore_on_every_tree() {
+    let library = library();
+    let trees: Vec<Case> = cases().into_iter().filter(|c| !c.mesh).collect();
+    let mut nodes = 0;
+    let mut misses = Vec::new();
+    let mut closest = (0.0, String::new());
+    for (done, case) in trees.iter().enumerate() {
+        let (net, loads) = read(&root().join("tests/cases").join(&case.spef), &library);
+        let network = net.network(&loads);
+        let moments = moments::path_tracing(&network, None).unwrap();
+        for node in (0..network.node_count()).filter(|&node| node != network.root) {
+            let (m1, m2, m3) = (moments.m1[node], moments.m2[node], moments.m3[node]);
+            let fit = hgamma::fit(m1, m2, m3, 0.0)
+                .unwrap_or_else(|reason| panic!("{}: {}: {reason}", case.name, net.nodes[node]));
+            let (route, delay) = tables::crossing(&fit, 0.5, 0.0)
+                .unwrap_or_else(|reason| panic!("{}: {}: {reason}", case.name, net.nodes[node]));
+            let ratio = delay / -m1;
+            if ratio > closest.0 {
+                closest = (ratio, format!("{}: {}", case.name, net.nodes[node]));
+            }
+            if delay > -m1 {
+                println!(
+                    "{}: {}: delay {delay:e} s over Elmore {:e} s, ratio {ratio:.9}, k {}, n {}, {}",
+                    case.name,
+                    net.nodes[node],
+                    -m1,
+                    fit.k,
+                    fit.n,
+                    route.label()
+                );
+                misses.push((case.name.clone(), net.nodes[node].clone(), ratio));
+            }
+            nodes += 1;
+        }
+        if (done + 1) % 50 == 0 {
+            println!("{} of {} trees checked", done + 1, trees.len());
+        }
+    }
+    println!(
+        "{nodes} nodes on {} trees, {} over Elmore; closest {} at {:.6} of Elmore",
+        trees.len(),
+        misses.len(),
+        closest.1,
+        closest.0
+    );
+
+    // Compare with the known misses both ways
+    for (case, node, ratio) in &misses {
+        let known = ELMORE_MISSES
+            .iter()
+            .find(|(c, n, _)| c == case && n == node)
+            .unwrap_or_else(|| panic!("{case}: {node}: delay is {ratio:.9} times Elmore"));
+        assert!(
+            *ratio <= known.2 * (1.0 + 1e-6),
+            "{case}: {node}: ratio {ratio:.9} grew from {:.9}",
+            known.2
+        );
+    }
+    for (case, node, _) in ELMORE_MISSES {
+        assert!(
+            misses.iter().any(|(c, n, _)| c == case && n == node),
+            "{case}: {node} no longer exceeds Elmore; drop it from the known misses"
+        );
+    }
 }
