@@ -100,8 +100,19 @@ the cell names the part's row in ``signoff/pending``.
        midpoints, and a cell that misses 0.05% sends its nodes to the direct
        route. The grid size is fixed and ``build.rs`` runs at
        ``opt-level = 3``.
-     - The count of flagged cells from the table build and the off-grid
-       interpolation tests come with ``olva:todo:tables``.
+     - ``build.rs`` prints the flagged cells of every table on each build:
+       963 of 9,936 step cells at 50% (1,263 at 20%, 717 at 80%), which
+       counts the dip band, the cells where the step model stays above the
+       threshold at some corners, and the cells with n just below 1 where the
+       crossing is vanishingly small. ``grid::build`` is the check, and
+       ``grid::tests::a_miss_is_judged_on_the_share_of_the_direct_value``
+       holds its limit just inside and just past 0.05%.
+       ``routes::a_flagged_cell_takes_the_direct_solve`` sends a node in a
+       flagged step cell and one in a flagged ramp cell to the direct route,
+       and ``routes::bilinear_reproduces_a_bilinear_function_off_the_grid``,
+       ``routes::trilinear_reproduces_a_trilinear_function_off_the_grid`` and
+       ``routes::a_swapped_corner_shows_in_the_interpolation`` test the
+       interpolation off the grid and in the last interval of every axis.
    * - 7
      - Benches ran twice, faults re-ran whole benches, and ramps of 0.2, 1
        and 5 times each node's Elmore delay were separate runs (about 40,000
@@ -141,6 +152,41 @@ the cell names the part's row in ``signoff/pending``.
      - The tests of the pending-list check in ``src/pending.rs`` (one case
        for each kind of row) and ``olva pending signoff/pending``, run by
        ``make check``.
+
+Found while building the tables
+-------------------------------
+
+One more case was found by the table build itself. It has no fix in the
+architecture's terms, because the grid is fixed by number, so the table
+gives the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The ramp table's l axis, ten points to a decade, is too coarse for
+       0.05%. At k = 1, n = 1, 50% the crossing at the geometric middle of
+       l = 1 to 1.259 is 1.3061, and interpolation in log l gives 1.3111
+       (0.39%). Of the ramp cells, 121,728 of 198,720 are flagged at 20%,
+       95,288 at 50% and 58,003 at 80%.
+     - Low
+     - Interpolation is linear in l within a cell. On the l edges of every
+       fourth k and n point (13,440 midpoints for each threshold) this cut
+       the misses from 13,300 to 7,068 at 20%, from 12,841 to 5,360 at 50%
+       and from 11,066 to 3,085 at 80%. The rest take the direct route,
+       which is exact and costs only time, and ``olva net`` on all 615 cases
+       takes under a second. A denser l axis was not adopted, because 40
+       points to a decade still left 1,597, 713 and 774 of 53,760 midpoints
+       missing. These samples were measured by a probe program that is not
+       part of the project.
+     - The table build's counts on every build, and
+       ``routes::a_flagged_cell_takes_the_direct_solve``.
 
 Second review of the plan
 -------------------------

@@ -238,10 +238,8 @@ mod tests {
 
     const COMMITTED: &str = include_str!("../signoff/pending");
 
-    const AGREED_KEYS: [&str; 36] = [
-        "olva:todo:tables",
-        "olva:todo:direct-solve",
-        "olva:todo:routes",
+    const AGREED_KEYS: [&str; 30] = [
+        "olva:todo:exact-route",
         "olva:todo:reference-solver",
         "olva:todo:reference-solver-ngspice",
         "olva:todo:hgamma-study",
@@ -254,10 +252,6 @@ mod tests {
         "olva:todo:sta-read",
         "olva:todo:yosys-map",
         "olva:todo:bench",
-        "olva:todo:invariant:step-below-elmore",
-        "olva:todo:invariant:single-pole",
-        "olva:todo:invariant:step-route",
-        "olva:todo:invariant:direct-fallback",
         "olva:todo:proof:hgamma-ramp",
         "olva:todo:proof:hgamma-step-far",
         "olva:todo:proof:hgamma-step-near",

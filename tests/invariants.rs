@@ -224,8 +224,29 @@ fn wire_only_runs_leave_the_driver_pin_out() {
     assert!(fit.k.is_finite() && fit.n > 0.0);
 }
 
-/// Nodes whose 50% step delay exceeds Elmore, as (case, node, delay over Elmore).
-const ELMORE_MISSES: &[(&str, &str, f64)] = &[];
+/// Listed misses of the Elmore invariant in signoff/pending, as (case, node, delay over Elmore).
+///
+/// A row reads `olva:miss:step-below-elmore/CASE/NODE  ... ratio R ...`.
+fn elmore_misses() -> Vec<(String, String, f64)> {
+    let path = root().join("signoff/pending");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    text.lines()
+        .filter_map(|line| line.strip_prefix("olva:miss:step-below-elmore/"))
+        .map(|row| {
+            let (key, reason) = row.split_once(char::is_whitespace).unwrap_or((row, ""));
+            let (case, node) = key
+                .split_once('/')
+                .unwrap_or_else(|| panic!("garbled row {row}"));
+            let ratio = reason
+                .split_whitespace()
+                .skip_while(|word| *word != "ratio")
+                .nth(1)
+                .and_then(|word| word.trim_end_matches([',', '.', ';']).parse().ok())
+                .unwrap_or_else(|| panic!("row {row} gives no ratio"));
+            (case.to_string(), node.to_string(), ratio)
+        })
+        .collect()
+}
 
 #[test]
 fn half_step_delay_never_exceeds_elmore_on_every_tree() {
@@ -274,9 +295,10 @@ fn half_step_delay_never_exceeds_elmore_on_every_tree() {
         closest.0
     );
 
-    // Compare with the known misses both ways
+    // Compare with the listed misses both ways
+    let listed = elmore_misses();
     for (case, node, ratio) in &misses {
-        let known = ELMORE_MISSES
+        let known = listed
             .iter()
             .find(|(c, n, _)| c == case && n == node)
             .unwrap_or_else(|| panic!("{case}: {node}: delay is {ratio:.9} times Elmore"));
@@ -286,7 +308,7 @@ fn half_step_delay_never_exceeds_elmore_on_every_tree() {
             known.2
         );
     }
-    for (case, node, _) in ELMORE_MISSES {
+    for (case, node, _) in &listed {
         assert!(
             misses.iter().any(|(c, n, _)| c == case && n == node),
             "{case}: {node} no longer exceeds Elmore; drop it from the known misses"
