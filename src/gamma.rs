@@ -366,4 +366,19 @@ mod tests {
         assert!((root - 0.3).abs() <= f64::EPSILON);
         println!("cube root of 2 by Newton steps, 0.3 by bisection");
     }
+
+    #[test]
+    fn a_solve_past_the_step_limit_fails() {
+        // Bisection alone closes a bracket of 2^146 on 0.3 within the limit, and 2^147 just past it
+        let root = solve_increasing(|x| (x - 0.3, 0.0), 0.0, 2f64.powi(146)).unwrap();
+        assert!((root - 0.3).abs() <= f64::EPSILON);
+        let error = solve_increasing(|x| (x - 0.3, 0.0), 0.0, 2f64.powi(147)).unwrap_err();
+        assert!(error.contains("within 200 steps"), "{error}");
+
+        // A bracket that holds no root is refused before any step
+        let error = solve_increasing(|x| (x - 3.0, 1.0), 0.0, 1.0).unwrap_err();
+        assert!(error.contains("cannot bracket"), "{error}");
+        assert!(solve_increasing(|x| (f64::NAN * x, 1.0), 0.0, 1.0).is_err());
+        println!("a solve past 200 steps and a bracket without a root both fail");
+    }
 }
