@@ -159,6 +159,24 @@ pub fn step_stays_above(k: f64, n: f64, alpha: f64) -> bool {
     unreached(k, n, 1.0 - alpha)
 }
 
+/// Step from `start` by 1, 2, 4 and so on in `direction` while `inside` holds, and return the
+/// last point where it held (or `start`) and the first where it failed.
+fn step_out(start: f64, direction: f64, inside: impl Fn(f64) -> bool) -> Result<(f64, f64), String> {
+    let mut last = start;
+    let mut width = 1.0;
+    for _ in 0..BISECTION_LIMIT {
+        let next = start + direction * width;
+        if !inside(next) {
+            return Ok((last, next));
+        }
+        last = next;
+        width *= 2.0;
+    }
+    Err(format!(
+        "cannot bracket the crossing within {BISECTION_LIMIT} steps from {start:e}"
+    ))
+}
+
 /// Roots of k x^(n-1) e^(-x) / Gamma(n) = level, the left one on the rising side and the right one on the falling side.
 ///
 /// For n <= 1 the density only falls, so only the right root exists. Solved in u = ln x, where the
@@ -173,52 +191,27 @@ fn level_roots(k: f64, n: f64, level: f64) -> Result<(Option<f64>, Option<f64>),
     }
     let peak = if n > 1.0 { Some((n - 1.0).ln()) } else { None };
 
-    // Bracket the right root by stepping u up until h falls below zero
+    // Take a peak that rounding puts just below the level as a double root
+    if let Some(peak) = peak {
+        if h(peak) <= 0.0 {
+            return Ok((Some(peak.exp()), Some(peak.exp())));
+        }
+    }
+
+    // Bracket the right root, where h falls below zero, from the peak or from u = 0
     let start = peak.unwrap_or(0.0);
-    let mut low = start;
-    let mut high = start;
-    let mut width = 1.0;
-    let mut steps = 0;
-    while h(high) >= 0.0 {
-        low = high;
-        high = start + width;
-        width *= 2.0;
-        steps += 1;
-        if steps > BISECTION_LIMIT {
-            return Err("cannot bracket the last crossing of the step model".into());
-        }
-    }
-    if peak.is_none() {
-        // Step u down until h is positive, since there is no peak to start from
-        let mut width = 1.0;
-        while h(low) < 0.0 {
-            high = low;
-            low = start - width;
-            width *= 2.0;
-            steps += 1;
-            if steps > BISECTION_LIMIT {
-                return Err("cannot bracket the last crossing of the step model".into());
-            }
-        }
-    }
+    let (low, high) = if h(start) >= 0.0 {
+        step_out(start, 1.0, |u| h(u) >= 0.0)?
+    } else {
+        let (high, low) = step_out(start, -1.0, |u| h(u) < 0.0)?;
+        (low, high)
+    };
     let right = solve_increasing(|u| (-h(u), -slope(u)), low, high)?.exp();
 
-    // Bracket the left root below the peak the same way
+    // Bracket the left root below the peak, where h rises through zero
     let left = match peak {
         Some(peak) => {
-            let mut low = peak;
-            let mut high = peak;
-            let mut width = 1.0;
-            let mut steps = 0;
-            while h(low) >= 0.0 {
-                high = low;
-                low = peak - width;
-                width *= 2.0;
-                steps += 1;
-                if steps > BISECTION_LIMIT {
-                    return Err("cannot bracket the first root of the step model".into());
-                }
-            }
+            let (high, low) = step_out(peak, -1.0, |u| h(u) >= 0.0)?;
             Some(solve_increasing(|u| (h(u), slope(u)), low, high)?.exp())
         }
         None => None,
@@ -268,16 +261,8 @@ pub fn ramp_crossing(k: f64, n: f64, l: f64, alpha: f64) -> Result<f64, String> 
     // Search the last piece, which rises towards 1
     let last = *edges.last().unwrap();
     if f(last).0 <= 0.0 {
-        let mut high = last.max(1.0);
-        let mut steps = 0;
-        while f(high).0 <= 0.0 {
-            high *= 2.0;
-            steps += 1;
-            if steps > BISECTION_LIMIT {
-                return Err("cannot bracket the last crossing of the ramp model".into());
-            }
-        }
-        return solve_increasing(f, last, high);
+        let (low, high) = step_out(last, 1.0, |x| f(x).0 <= 0.0)?;
+        return solve_increasing(f, low, high);
     }
 
     // Then the pieces between turning points, from the right
