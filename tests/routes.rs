@@ -74,6 +74,20 @@ fn trilinear(at: &[f64]) -> f64 {
     0.7 + 1.3 * k + 0.37 * l + 2.9 * n + 0.53 * k * l + 4.1 * k * n + 1.7 * l * n + 0.23 * k * l * n
 }
 
+/// Interpolate at one point, in the expected cell when one is given, against the function itself.
+fn check_point(table: &Table, at: &[f64], cell: Option<&[usize]>, f: fn(&[f64]) -> f64) {
+    let location = table.locate(at).unwrap();
+    if let Some(cell) = cell {
+        assert_eq!(location.cell, cell, "{at:?}");
+    }
+    let value = table.interpolate(&location);
+    assert!(
+        relative(value, f(at)) <= 1e-12,
+        "{at:?}: {value} against {}",
+        f(at)
+    );
+}
+
 // Interpolation off the grid
 
 #[test]
@@ -93,16 +107,7 @@ fn bilinear_reproduces_a_bilinear_function_off_the_grid() {
         ([0.2, 0.3], Some([0, 0])),
     ];
     for (at, cell) in points {
-        let location = table.locate(&at).unwrap();
-        if let Some(cell) = cell {
-            assert_eq!(location.cell, cell, "{at:?}");
-        }
-        let value = table.interpolate(&location);
-        assert!(
-            relative(value, bilinear(&at)) <= 1e-12,
-            "{at:?}: {value} against {}",
-            bilinear(&at)
-        );
+        check_point(&table, &at, cell.as_ref().map(|c| &c[..]), bilinear);
     }
     let location = table.locate(&[1.2345, 0.777]).unwrap();
     assert!(location.fraction.iter().all(|&f| f > 0.0 && f < 1.0));
@@ -134,16 +139,7 @@ fn trilinear_reproduces_a_trilinear_function_off_the_grid() {
         ([0.2, 0.1, 0.3], Some([0, 0, 0])),
     ];
     for (at, cell) in points {
-        let location = table.locate(&at).unwrap();
-        if let Some(cell) = cell {
-            assert_eq!(location.cell, cell, "{at:?}");
-        }
-        let value = table.interpolate(&location);
-        assert!(
-            relative(value, trilinear(&at)) <= 1e-12,
-            "{at:?}: {value} against {}",
-            trilinear(&at)
-        );
+        check_point(&table, &at, cell.as_ref().map(|c| &c[..]), trilinear);
     }
     let location = table.locate(&[1.2345, 0.37, 0.777]).unwrap();
     assert!(location.fraction.iter().all(|&f| f > 0.0 && f < 1.0));
