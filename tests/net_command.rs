@@ -71,7 +71,8 @@ fn net(spef: &Path, slew: &str, extra: &[&str]) -> (Output, String) {
     ];
     args.extend_from_slice(extra);
     let output = olva(&args);
-    let report = std::fs::read_to_string(&csv).unwrap_or_default();
+    let report = std::fs::read_to_string(&csv)
+        .unwrap_or_else(|e| panic!("olva net wrote no report {}: {e}", csv.display()));
     (output, report)
 }
 
