@@ -93,7 +93,7 @@ fn check_shape(k: f64, n: f64, alpha: f64) -> Result<(), String> {
 /// Root of an increasing function between a bracket, by Newton steps that fall back to bisection.
 ///
 /// `f` returns the value and the slope. The bracket must hold f(low) <= 0 <= f(high).
-fn solve_increasing(
+pub(crate) fn solve_increasing(
     f: impl Fn(f64) -> (f64, f64),
     mut low: f64,
     mut high: f64,

@@ -13,3 +13,4 @@ pub mod pending;
 pub mod report;
 pub mod spef;
 pub mod tables;
+pub mod transient;

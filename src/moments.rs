@@ -79,21 +79,18 @@ pub fn path_tracing(network: &Network, rd: Option<f64>) -> Result<Moments, Strin
 /// Cholesky above it.
 pub fn matrix_solve(network: &Network, rd: Option<f64>) -> Result<(Moments, Engine), String> {
     let system = System::new(network, rd)?;
-    if system.nodes.len() <= DENSE_LIMIT {
-        Ok((system.dense()?, Engine::Dense))
-    } else {
-        Ok((system.sparse()?, Engine::Sparse))
-    }
+    let engine = system.engine();
+    Ok((system.moments(engine)?, engine))
 }
 
 /// Moments by dense LU, whatever the size.
 pub fn dense_solve(network: &Network, rd: Option<f64>) -> Result<Moments, String> {
-    System::new(network, rd)?.dense()
+    System::new(network, rd)?.moments(Engine::Dense)
 }
 
 /// Moments by sparse Cholesky, whatever the size.
 pub fn sparse_solve(network: &Network, rd: Option<f64>) -> Result<Moments, String> {
-    System::new(network, rd)?.sparse()
+    System::new(network, rd)?.moments(Engine::Sparse)
 }
 
 fn check(network: &Network, rd: Option<f64>) -> Result<(), String> {
@@ -141,13 +138,12 @@ fn usable(ohms: f64) -> bool {
     ohms.is_finite() && ohms > 0.0 && (1.0 / ohms).is_finite()
 }
 
-/// Refuse the first non-finite value of one order, named by its node.
-fn finite(order: usize, values: &[f64], node: impl Fn(usize) -> usize) -> Result<(), String> {
+/// Refuse the first non-finite value of one order.
+fn finite(order: usize, values: &[f64]) -> Result<(), String> {
     match values.iter().position(|value| !value.is_finite()) {
-        Some(index) => Err(format!(
-            "moment m{order} at node {} is {}, not a finite number",
-            node(index),
-            values[index]
+        Some(node) => Err(format!(
+            "moment m{order} at node {node} is {}, not a finite number",
+            values[node]
         )),
         None => Ok(()),
     }
@@ -156,7 +152,7 @@ fn finite(order: usize, values: &[f64], node: impl Fn(usize) -> usize) -> Result
 /// Gather the three orders and refuse any non-finite value.
 fn finish(orders: [Vec<f64>; 3]) -> Result<Moments, String> {
     for (index, values) in orders.iter().enumerate() {
-        finite(index + 1, values, |node| node)?;
+        finite(index + 1, values)?;
     }
     let [m1, m2, m3] = orders;
     Ok(Moments { m1, m2, m3 })
@@ -240,19 +236,46 @@ impl Walk {
 /// Conductance system G m = -C m' over every node but the source.
 ///
 /// The unknowns run in reverse walk order, children before parents, so that Cholesky
-/// elimination of a tree makes no fill.
-struct System {
-    network_nodes: usize,
-    nodes: Vec<usize>,
-    cap: Vec<f64>,
+/// elimination of a tree makes no fill. The transient solver factors the same system with
+/// the capacitances added on the diagonal.
+pub(crate) struct System {
+    pub(crate) network_nodes: usize,
+    /// Network node of each unknown
+    pub(crate) nodes: Vec<usize>,
+    pub(crate) cap: Vec<f64>,
     /// Conductance from each unknown straight to the source
-    source: Vec<f64>,
+    pub(crate) source: Vec<f64>,
     /// Resistors between two unknowns, as (unknown, unknown, siemens)
     links: Vec<(usize, usize, f64)>,
 }
 
+/// One factorisation of G + shift C.
+pub(crate) enum Factor {
+    Empty,
+    Dense(nalgebra::LU<f64, nalgebra::Dyn, nalgebra::Dyn>),
+    Sparse(CscCholesky<f64>),
+}
+
+impl Factor {
+    pub(crate) fn solve(&self, rhs: &[f64]) -> Result<Vec<f64>, String> {
+        match self {
+            Factor::Empty => Ok(Vec::new()),
+            Factor::Dense(lu) => lu
+                .solve(&DVector::from_column_slice(rhs))
+                .map(|x| x.as_slice().to_vec())
+                .ok_or_else(|| {
+                    format!("dense LU found the matrix of {} unknowns singular", rhs.len())
+                }),
+            Factor::Sparse(cholesky) => {
+                let x = cholesky.solve(&DMatrix::from_column_slice(rhs.len(), 1, rhs));
+                Ok(x.as_slice().to_vec())
+            }
+        }
+    }
+}
+
 impl System {
-    fn new(network: &Network, rd: Option<f64>) -> Result<System, String> {
+    pub(crate) fn new(network: &Network, rd: Option<f64>) -> Result<System, String> {
         check(network, rd)?;
         let walk = Walk::new(network, false)?;
 
@@ -291,8 +314,20 @@ impl System {
         })
     }
 
-    fn diagonal(&self) -> Vec<f64> {
+    /// Dense LU up to `DENSE_LIMIT` unknowns, sparse Cholesky above it.
+    pub(crate) fn engine(&self) -> Engine {
+        if self.nodes.len() <= DENSE_LIMIT {
+            Engine::Dense
+        } else {
+            Engine::Sparse
+        }
+    }
+
+    fn diagonal(&self, shift: f64) -> Vec<f64> {
         let mut diagonal = self.source.clone();
+        for (value, farads) in diagonal.iter_mut().zip(&self.cap) {
+            *value += shift * farads;
+        }
         for &(i, j, siemens) in &self.links {
             diagonal[i] += siemens;
             diagonal[j] += siemens;
@@ -300,86 +335,52 @@ impl System {
         diagonal
     }
 
-    fn dense(&self) -> Result<Moments, String> {
+    /// Factor G + shift C by dense LU or sparse Cholesky.
+    pub(crate) fn factor(&self, shift: f64, engine: Engine) -> Result<Factor, String> {
         let size = self.nodes.len();
         if size == 0 {
-            return self.solve(|_| Ok(Vec::new()));
+            return Ok(Factor::Empty);
         }
-
-        // Factor G
-        let mut matrix = DMatrix::<f64>::zeros(size, size);
-        for (i, siemens) in self.diagonal().into_iter().enumerate() {
-            matrix[(i, i)] = siemens;
+        match engine {
+            Engine::Sparse => {
+                // Parallel resistors are summed by the conversion
+                let mut triplets = CooMatrix::new(size, size);
+                for (i, siemens) in self.diagonal(shift).into_iter().enumerate() {
+                    triplets.push(i, i, siemens);
+                }
+                for &(i, j, siemens) in &self.links {
+                    triplets.push(i, j, -siemens);
+                    triplets.push(j, i, -siemens);
+                }
+                let matrix = CscMatrix::from(&triplets);
+                let cholesky = CscCholesky::factor(&matrix).map_err(|error| {
+                    format!("sparse Cholesky of the matrix of {size} unknowns failed: {error}")
+                })?;
+                Ok(Factor::Sparse(cholesky))
+            }
+            _ => {
+                let mut matrix = DMatrix::<f64>::zeros(size, size);
+                for (i, siemens) in self.diagonal(shift).into_iter().enumerate() {
+                    matrix[(i, i)] = siemens;
+                }
+                for &(i, j, siemens) in &self.links {
+                    matrix[(i, j)] -= siemens;
+                    matrix[(j, i)] -= siemens;
+                }
+                Ok(Factor::Dense(matrix.lu()))
+            }
         }
-        for &(i, j, siemens) in &self.links {
-            matrix[(i, j)] -= siemens;
-            matrix[(j, i)] -= siemens;
-        }
-        let lu = matrix.lu();
-
-        self.solve(|rhs| {
-            lu.solve(&DVector::from_column_slice(rhs))
-                .map(|x| x.as_slice().to_vec())
-                .ok_or_else(|| {
-                    format!("dense LU found the conductance matrix of {size} unknowns singular")
-                })
-        })
     }
 
-    fn sparse(&self) -> Result<Moments, String> {
-        let size = self.nodes.len();
-        if size == 0 {
-            return self.solve(|_| Ok(Vec::new()));
-        }
-
-        // Factor G, with parallel resistors summed by the conversion
-        let mut triplets = CooMatrix::new(size, size);
-        for (i, siemens) in self.diagonal().into_iter().enumerate() {
-            triplets.push(i, i, siemens);
-        }
-        for &(i, j, siemens) in &self.links {
-            triplets.push(i, j, -siemens);
-            triplets.push(j, i, -siemens);
-        }
-        let matrix = CscMatrix::from(&triplets);
-        let cholesky = CscCholesky::factor(&matrix).map_err(|error| {
-            format!("sparse Cholesky of the conductance matrix of {size} unknowns failed: {error}")
-        })?;
-
-        self.solve(|rhs| {
-            let x = cholesky.solve(&DMatrix::from_column_slice(size, 1, rhs));
-            Ok(x.as_slice().to_vec())
-        })
-    }
-
-    /// Run the three orders through one factorisation, given as `solve`.
-    fn solve(&self, solve: impl Fn(&[f64]) -> Result<Vec<f64>, String>) -> Result<Moments, String> {
+    /// Run the three orders through one factorisation of G.
+    fn moments(&self, engine: Engine) -> Result<Moments, String> {
+        let factor = self.factor(0.0, engine)?;
         let size = self.nodes.len();
         let mut orders: [Vec<f64>; 3] = Default::default();
         let mut previous = vec![1.0; size];
         for (slot, order) in orders.iter_mut().zip(1..) {
             let rhs: Vec<f64> = (0..size).map(|i| -self.cap[i] * previous[i]).collect();
-            let mut x = solve(&rhs)?;
-            finite(order, &x, |index| self.nodes[index])?;
-
-            // Refine once against the residual. Plain LU or Cholesky loses about 2e-8
-            // relative on a stiff 2000-node line, and one step brings it to about 1e-15.
-            for _ in 0..REFINEMENT_STEPS {
-                let (residual, _) = self.residual(&x, &rhs);
-                let step = solve(&residual)?;
-                for (value, delta) in x.iter_mut().zip(&step) {
-                    *value += delta;
-                }
-            }
-            finite(order, &x, |index| self.nodes[index])?;
-
-            // Refuse a solve that lost the problem
-            let (_, backward) = self.residual(&x, &rhs);
-            if backward.is_nan() || backward > BACKWARD_ERROR_LIMIT {
-                return Err(format!(
-                    "matrix solve of m{order} over {size} unknowns failed, with backward error {backward:.3e}"
-                ));
-            }
+            let x = self.refined(&factor, 0.0, &rhs, &format!("moment m{order}"))?;
 
             let mut values = vec![0.0; self.network_nodes];
             for (i, &node) in self.nodes.iter().enumerate() {
@@ -391,17 +392,61 @@ impl System {
         finish(orders)
     }
 
-    /// Residual b - G x and the componentwise backward error max |r| / (|G| |x| + |b|).
+    /// Solve (G + shift C) x = rhs and refine the result once against its residual.
+    ///
+    /// Plain LU or Cholesky loses about 2e-8 relative on a stiff 2000-node line, and one
+    /// refinement step brings it to about 1e-15. A result whose backward error stays above
+    /// the limit is refused, and so is one that is not finite, named by its node.
+    pub(crate) fn refined(
+        &self,
+        factor: &Factor,
+        shift: f64,
+        rhs: &[f64],
+        what: &str,
+    ) -> Result<Vec<f64>, String> {
+        let size = self.nodes.len();
+        let mut x = factor.solve(rhs)?;
+        self.finite(what, &x)?;
+        for _ in 0..REFINEMENT_STEPS {
+            let (residual, _) = self.residual(&x, shift, rhs);
+            let step = factor.solve(&residual)?;
+            for (value, delta) in x.iter_mut().zip(&step) {
+                *value += delta;
+            }
+        }
+        self.finite(what, &x)?;
+        let (_, backward) = self.residual(&x, shift, rhs);
+        if backward.is_nan() || backward > BACKWARD_ERROR_LIMIT {
+            return Err(format!(
+                "matrix solve of {what} over {size} unknowns failed, with backward error {backward:.3e}"
+            ));
+        }
+        Ok(x)
+    }
+
+    /// Refuse the first value that is not finite, named by its node.
+    fn finite(&self, what: &str, x: &[f64]) -> Result<(), String> {
+        match x.iter().position(|value| !value.is_finite()) {
+            Some(index) => Err(format!(
+                "{what} at node {} is {}, not a finite number",
+                self.nodes[index], x[index]
+            )),
+            None => Ok(()),
+        }
+    }
+
+    /// Residual b - (G + shift C) x and the componentwise backward error max |r| / (|G + shift C| |x| + |b|).
     ///
     /// G x is summed as resistor currents g (x_i - x_j) rather than along the rows of G.
     /// Across a via the two node values nearly cancel, and the row form would bury the
     /// residual in the rounding of the large diagonal terms.
-    fn residual(&self, x: &[f64], rhs: &[f64]) -> (Vec<f64>, f64) {
+    fn residual(&self, x: &[f64], shift: f64, rhs: &[f64]) -> (Vec<f64>, f64) {
         let mut residual = rhs.to_vec();
         let mut scale: Vec<f64> = rhs.iter().map(|value| value.abs()).collect();
-        for (i, &siemens) in self.source.iter().enumerate() {
-            residual[i] -= siemens * x[i];
-            scale[i] += siemens * x[i].abs();
+        for (i, (&siemens, &farads)) in self.source.iter().zip(&self.cap).enumerate() {
+            let own = siemens + shift * farads;
+            residual[i] -= own * x[i];
+            scale[i] += own * x[i].abs();
         }
         for &(i, j, siemens) in &self.links {
             let current = siemens * (x[i] - x[j]);
