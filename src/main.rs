@@ -62,6 +62,9 @@ struct NetArgs {
     /// Per-node CSV report to write, one row for each node and threshold
     #[arg(long)]
     out: Option<PathBuf>,
+    /// Add the own transient solver's crossings for the step, the input and ramps of 0.2, 1 and 5 Elmore delays
+    #[arg(long)]
+    reference: bool,
 }
 
 fn parse_time(text: &str) -> Result<f64, String> {
@@ -244,6 +247,7 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
         rd: args.rd,
         engine: args.engine,
         thresholds,
+        reference: args.reference,
     };
 
     let mut csv: Option<Box<dyn Write>> = match &args.out {
@@ -254,10 +258,10 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
     };
     let write_error = |e: std::io::Error| format!("cannot write the report: {e}");
     if let Some(csv) = csv.as_mut() {
-        writeln!(csv, "{}", report::HEADER).map_err(write_error)?;
+        writeln!(csv, "{}", report::header(&options)).map_err(write_error)?;
     }
     let mut stdout = std::io::stdout().lock();
-    let widths = [16, 16, 14, 12, 12, 12, 12, 18];
+    let widths = [16, 16, 14, 12, 12, 12, 12, 18, 20, 20];
     let print_line = |out: &mut dyn Write, fields: &[&str]| -> std::io::Result<()> {
         let mut line = String::new();
         for (field, width) in fields.iter().zip(widths) {
@@ -265,7 +269,7 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
         }
         writeln!(out, "{}", line.trim_end())
     };
-    print_line(&mut stdout, &report::PIN_HEADER).map_err(write_error)?;
+    print_line(&mut stdout, &report::pin_header(&options)).map_err(write_error)?;
 
     // Read net by net in chunks, so memory follows the chunk and not the design
     const CHUNK: usize = 256;

@@ -8,6 +8,7 @@ use crate::kit::Header;
 use crate::moments::{self, Engine, Moments};
 use crate::net::{Net, NodeKind};
 use crate::tables::{self, Route};
+use crate::transient::{self, Settings};
 
 /// Which moment engine a net takes.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, clap::ValueEnum)]
@@ -96,6 +97,21 @@ pub struct Options {
     pub rd: Option<f64>,
     pub engine: EngineChoice,
     pub thresholds: Thresholds,
+    /// Add the crossings of the own transient solver
+    pub reference: bool,
+}
+
+/// Ramps of the reference columns, as multiples of each node's Elmore delay.
+pub const ELMORE_RAMPS: [f64; 3] = [0.2, 1.0, 5.0];
+
+/// Crossings of one threshold by the own transient solver, in seconds after the input starts.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Reference {
+    /// Under the run's own input
+    pub input: f64,
+    pub step: f64,
+    /// Under ramps of `ELMORE_RAMPS` times the node's Elmore delay
+    pub ramps: [f64; 3],
 }
 
 /// How a node's crossing of one threshold was found.
@@ -126,6 +142,7 @@ pub struct Point {
     pub crossing: Option<f64>,
     /// Crossing of a single pole at -1/m1 driven by the same input
     pub dominant_pole: Option<f64>,
+    pub reference: Option<Reference>,
 }
 
 /// One node of a net with its moments, and its fit unless it is the source.
@@ -173,6 +190,16 @@ impl Row {
         Some((upper - lower) / thresholds.derate)
     }
 
+    pub fn reference_delay(&self, thresholds: &Thresholds, tr: f64) -> Option<f64> {
+        Some(self.point(thresholds.output)?.reference.as_ref()?.input - thresholds.input * tr)
+    }
+
+    pub fn reference_slew(&self, thresholds: &Thresholds) -> Option<f64> {
+        let upper = self.point(thresholds.slew_upper)?.reference.as_ref()?.input;
+        let lower = self.point(thresholds.slew_lower)?.reference.as_ref()?.input;
+        Some((upper - lower) / thresholds.derate)
+    }
+
     /// Thresholds at which no crossing was found, with the reason.
     pub fn failures(&self) -> impl Iterator<Item = (f64, &str)> {
         self.points.iter().filter_map(|p| match &p.outcome {
@@ -212,6 +239,19 @@ pub const HEADER: &str = "net,node,kind,cell,m1_s,m2_s2,m3_s3,mu_s,mu2_s2,k,n,la
 threshold,route,crossing_s,elmore_crossing_s,dominant_pole_crossing_s,delay_s,slew_s,\
 dominant_pole_delay_s,dominant_pole_slew_s";
 
+/// Columns that `--reference` adds to `HEADER`.
+pub const REFERENCE_HEADER: &str = "reference_crossing_s,reference_delay_s,reference_slew_s,\
+reference_step_crossing_s,reference_crossing_0.2_elmore_s,reference_crossing_1_elmore_s,reference_crossing_5_elmore_s";
+
+/// Header of the per-node report.
+pub fn header(options: &Options) -> String {
+    if options.reference {
+        format!("{HEADER},{REFERENCE_HEADER}")
+    } else {
+        HEADER.to_string()
+    }
+}
+
 /// Crossings of every threshold at one node.
 fn points(fit: Option<&Fit>, m1: f64, options: &Options) -> Vec<Point> {
     let tr = options.tr;
@@ -225,6 +265,7 @@ fn points(fit: Option<&Fit>, m1: f64, options: &Options) -> Vec<Point> {
                 outcome: Outcome::Source,
                 crossing: Some(alpha * tr),
                 dominant_pole: Some(alpha * tr),
+                reference: None,
             },
             Some(fit) => {
                 let found = tables::crossing(fit, alpha, tr).and_then(|(route, time)| {
@@ -238,12 +279,14 @@ fn points(fit: Option<&Fit>, m1: f64, options: &Options) -> Vec<Point> {
                         outcome: Outcome::Route(route),
                         crossing: Some(time),
                         dominant_pole: Some(pole),
+                        reference: None,
                     },
                     Err(reason) => Point {
                         alpha,
                         outcome: Outcome::Failed(reason),
                         crossing: None,
                         dominant_pole: None,
+                        reference: None,
                     },
                 }
             }
@@ -302,12 +345,45 @@ pub fn analyse(net: &Net, loads: &[f64], options: &Options) -> Result<NetReport,
             points,
         });
     }
+    if options.reference {
+        add_reference(net, loads, options, &mut rows)?;
+    }
     Ok(NetReport {
         net: net.name.clone(),
         engine,
         mesh: !network.is_tree(),
         rows,
     })
+}
+
+/// Simulate the net once with a step and add every reference crossing.
+fn add_reference(net: &Net, loads: &[f64], options: &Options, rows: &mut [Row]) -> Result<(), String> {
+    let largest = rows.iter().map(Row::elmore).fold(0.0, f64::max);
+    let longest = options.tr.max(ELMORE_RAMPS[2] * largest);
+    let settings = Settings::until(longest + 10.0 * largest);
+    let response = transient::simulate(net, loads, options.rd, settings)
+        .map_err(|reason| format!("reference solver: {reason}"))?;
+    for (node, row) in rows.iter_mut().enumerate() {
+        let elmore = row.elmore();
+        for point in &mut row.points {
+            let alpha = point.alpha;
+            let crossing = |tr: f64| {
+                response.ramp_crossing(node, alpha, tr).map_err(|reason| {
+                    format!("reference solver: node {}: {reason}", row.node)
+                })
+            };
+            point.reference = Some(Reference {
+                input: crossing(options.tr)?,
+                step: crossing(0.0)?,
+                ramps: [
+                    crossing(ELMORE_RAMPS[0] * elmore)?,
+                    crossing(ELMORE_RAMPS[1] * elmore)?,
+                    crossing(ELMORE_RAMPS[2] * elmore)?,
+                ],
+            });
+        }
+    }
+    Ok(())
 }
 
 /// Quote a CSV field when it needs it.
@@ -340,6 +416,8 @@ pub fn write_rows(out: &mut impl Write, report: &NetReport, options: &Options) -
         let slew = number(row.slew(thresholds));
         let pole_delay = number(row.dominant_pole_delay(thresholds, tr));
         let pole_slew = number(row.dominant_pole_slew(thresholds));
+        let reference_delay = number(row.reference_delay(thresholds, tr));
+        let reference_slew = number(row.reference_slew(thresholds));
         for point in &row.points {
             let elmore_crossing = if point.alpha == thresholds.output {
                 Some(thresholds.input * tr + row.elmore())
@@ -353,9 +431,28 @@ pub fn write_rows(out: &mut impl Write, report: &NetReport, options: &Options) -
             } else {
                 (point_delay.as_str(), "", pole_point_delay.as_str(), "")
             };
+            let reference = match (&point.reference, options.reference) {
+                (_, false) => String::new(),
+                (None, true) => ",,,,,,,".to_string(),
+                (Some(found), true) => {
+                    let (delay, slew) = if point.alpha == thresholds.output {
+                        (reference_delay.clone(), reference_slew.clone())
+                    } else {
+                        (number(Some(found.input - point.alpha * tr)), String::new())
+                    };
+                    format!(
+                        ",{},{delay},{slew},{},{},{},{}",
+                        number(Some(found.input)),
+                        number(Some(found.step)),
+                        number(Some(found.ramps[0])),
+                        number(Some(found.ramps[1])),
+                        number(Some(found.ramps[2])),
+                    )
+                }
+            };
             writeln!(
                 out,
-                "{},{},{},{},{:.9e},{:.9e},{:.9e},{fitted},{:.9e},{},{},{},{},{},{delay},{slew},{pole_delay},{pole_slew}",
+                "{},{},{},{},{:.9e},{:.9e},{:.9e},{fitted},{:.9e},{},{},{},{},{},{delay},{slew},{pole_delay},{pole_slew}{reference}",
                 field(&report.net),
                 field(&row.node),
                 row.kind.label(),
@@ -386,8 +483,17 @@ pub const PIN_HEADER: [&str; 8] = [
     "dominant pole (ps)",
 ];
 
+/// Columns of the pin table, with the reference delay and slew under `--reference`.
+pub fn pin_header(options: &Options) -> Vec<&'static str> {
+    let mut header = PIN_HEADER.to_vec();
+    if options.reference {
+        header.extend(["reference delay (ps)", "reference slew (ps)"]);
+    }
+    header
+}
+
 /// Delay and slew at the driver pin and every sink, one line each, in picoseconds.
-pub fn pin_lines(report: &NetReport, options: &Options) -> Vec<[String; 8]> {
+pub fn pin_lines(report: &NetReport, options: &Options) -> Vec<Vec<String>> {
     let thresholds = &options.thresholds;
     let ps = |value: Option<f64>| {
         value
@@ -403,7 +509,7 @@ pub fn pin_lines(report: &NetReport, options: &Options) -> Vec<[String; 8]> {
                 .point(thresholds.output)
                 .map(|p| p.outcome.label())
                 .unwrap_or("failed");
-            [
+            let mut line = vec![
                 report.net.clone(),
                 row.node.clone(),
                 row.cell.clone().unwrap_or_default(),
@@ -412,7 +518,12 @@ pub fn pin_lines(report: &NetReport, options: &Options) -> Vec<[String; 8]> {
                 ps(row.slew(thresholds)),
                 ps(Some(row.elmore())),
                 ps(row.dominant_pole_delay(thresholds, options.tr)),
-            ]
+            ];
+            if options.reference {
+                line.push(ps(row.reference_delay(thresholds, options.tr)));
+                line.push(ps(row.reference_slew(thresholds)));
+            }
+            line
         })
         .collect()
 }
@@ -453,6 +564,7 @@ mod tests {
             rd: None,
             engine: EngineChoice::Auto,
             thresholds: Thresholds::from_header(&header).unwrap(),
+            reference: false,
         }
     }
 

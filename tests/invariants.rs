@@ -125,6 +125,7 @@ fn n_and_lambda_are_positive_on_every_tree_and_mesh() {
         rd: None,
         engine: EngineChoice::Auto,
         thresholds: thresholds(),
+        reference: false,
     };
     let (mut nodes, mut meshes) = (0, 0);
     for case in cases() {
@@ -204,6 +205,7 @@ fn wire_only_runs_leave_the_driver_pin_out() {
         rd: None,
         engine: EngineChoice::Auto,
         thresholds: thresholds(),
+        reference: false,
     };
     let report = report::analyse(&net, &loads, &wire_only).unwrap();
     let driver = &report.rows[net.driver_node()];

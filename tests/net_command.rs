@@ -84,7 +84,8 @@ fn text(bytes: &[u8]) -> String {
 fn row(report: &str, node: &str, threshold: &str) -> Vec<String> {
     let mut lines = report.lines();
     let header: Vec<&str> = lines.next().expect("header").split(',').collect();
-    assert_eq!(header, olva::report::HEADER.split(',').collect::<Vec<_>>());
+    let base: Vec<&str> = olva::report::HEADER.split(',').collect();
+    assert_eq!(header[..base.len()], base);
     lines
         .map(|line| line.split(',').map(str::to_string).collect::<Vec<_>>())
         .find(|fields| fields[1] == node && fields[14] == threshold)
@@ -93,7 +94,7 @@ fn row(report: &str, node: &str, threshold: &str) -> Vec<String> {
 
 /// Column of the report by its header name.
 fn column(name: &str) -> usize {
-    olva::report::HEADER
+    format!("{},{}", olva::report::HEADER, olva::report::REFERENCE_HEADER)
         .split(',')
         .position(|c| c == name)
         .unwrap_or_else(|| panic!("no column {name}"))
@@ -178,6 +179,42 @@ fn ladder_delays_match_a_second_calculation() {
     assert_eq!(fields[..4], ["ladder", "s1:A", "olva_inv_svt", far[15].as_str()]);
     within(fields[4], 23.404, 5e-4);
     close(fields[6], 30.0);
+}
+
+#[test]
+fn reference_columns_match_hand_values() {
+    let close = |field: &str, hand: f64| {
+        let value = number(field);
+        assert!(((value - hand) / hand).abs() < 1e-6, "{value:e} against {hand:e}");
+    };
+
+    // Step: 22.2492 ps at the far node from mpmath's expm of the two-node system
+    let (output, report) = net(&scratch("ladder_reference.spef", LADDER), "18ps", &["--reference"]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    let header = report.lines().next().unwrap();
+    assert_eq!(header, format!("{},{}", olva::report::HEADER, olva::report::REFERENCE_HEADER));
+    let far = row(&report, "s1:A", "0.5");
+    close(&far[column("reference_step_crossing_s")], 22.2491916272872e-12);
+
+    // Ramp of 30 ps, which is the far node's Elmore delay: crossings 23.5178, 38.5722 and
+    // 62.6809 ps from (S(t) - S(t - tr)) / tr with S the integral of the exact step response
+    close(&far[column("reference_crossing_s")], 38.5722102304815e-12);
+    close(&far[column("reference_crossing_1_elmore_s")], 38.5722102304815e-12);
+    close(&far[column("reference_delay_s")], 38.5722102304815e-12 - 15e-12);
+    close(&far[column("reference_slew_s")], 62.6808643910792e-12 - 23.5178227080582e-12);
+    close(&row(&report, "s1:A", "0.2")[column("reference_crossing_s")], 23.5178227080582e-12);
+    assert!(number(&far[column("reference_crossing_0.2_elmore_s")]) < number(&far[column("reference_crossing_1_elmore_s")]));
+    assert!(number(&far[column("reference_crossing_5_elmore_s")]) > number(&far[column("reference_crossing_1_elmore_s")]));
+
+    // The source follows the input
+    let source = row(&report, "drv:Y", "0.5");
+    close(&source[column("reference_crossing_s")], 15e-12);
+
+    // The pin table adds the reference delay and slew, to a thousandth of a picosecond
+    let stdout = text(&output.stdout);
+    let line = stdout.lines().find(|line| line.contains("s1:A")).unwrap();
+    let fields: Vec<&str> = line.split_whitespace().collect();
+    assert_eq!(fields[8..], ["23.572", "39.163"]);
 }
 
 #[test]
