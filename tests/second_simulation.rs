@@ -74,6 +74,7 @@ fn simulate(
         dir: setup.runs.join(folder),
         deck,
         label: folder.to_string(),
+        env: Vec::new(),
     };
     eprintln!("simulating {folder}");
     let log = run::run(&job).expect("ngspice run");

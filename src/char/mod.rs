@@ -411,6 +411,7 @@ pub fn characterise(
                     dir: dir.join(name),
                     deck: text.clone(),
                     label: format!("{} {} {name}.sp", cell.name, corner.name),
+                    env: Vec::new(),
                 });
             }
             plans.push((corner.clone(), cell.clone(), decks));

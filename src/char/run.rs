@@ -10,6 +10,8 @@ pub struct Job {
     pub dir: PathBuf,
     pub deck: String,
     pub label: String,
+    /// Variables added to ngspice's environment
+    pub env: Vec<(String, String)>,
 }
 
 /// The `.spiceinit` of every run: one thread and a fixed seed, so runs share the cores evenly.
@@ -29,6 +31,7 @@ pub fn run(job: &Job) -> Result<String, String> {
         .map_err(|e| format!("{}: {e}", job.label))?;
     let output = Command::new("ngspice")
         .args(["-b", "deck.sp"])
+        .envs(job.env.iter().map(|(name, value)| (name, value)))
         .current_dir(&job.dir)
         .output()
         .map_err(|e| format!("{}: cannot start ngspice: {e}", job.label))?;
