@@ -35,9 +35,10 @@ cases: build
 cases-check: build
 	$(OLVA) cases check
 
-# Throughput of the moment engines, as ratios in one run
+# Throughput of the moment engines, and the own solver over ngspice, as ratios in one run each
 bench:
 	cargo bench --bench moments
+	cargo bench --bench solver
 
 test:
 	cargo test --release

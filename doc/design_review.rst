@@ -89,8 +89,12 @@ the cell names the part's row in ``signoff/pending``.
        ``invariants::n_and_lambda_are_positive_on_every_tree_and_mesh``
        (every node but the source of all 615 cases), and
        ``hgamma::tests::refuses_what_no_rc_net_gives`` (zero moments are
-       refused as mu = NaN). The solver's first step comes with
-       ``olva:todo:reference-solver``.
+       refused as mu = NaN). The solver takes its first step from the
+       smallest positive Elmore delay and gives the source the input itself:
+       ``transient::source_follows_the_input``,
+       ``transient::single_pole_matches_its_closed_form`` (a step on
+       ``single_pole``) and the ``solver`` bench of ``signoff run``, whose
+       step runs on all 615 cases start with the driver pin as the source.
    * - 6
      - In the 50% step table on a 0.025 grid, 534 cells miss 0.05%, the worst
        by 3.7% at k = 0.61, n = 1.04. The slope there has no jump, so a jump
@@ -124,9 +128,11 @@ the cell names the part's row in ``signoff/pending``.
        The budget is 45 minutes.
      - The CI log of ``.ci/run`` prints each step's time. The faults
        ``n_mu_over_mu2`` and ``l_sign`` each run one test on ``single_pole``,
-       and ``kohm_as_ohm`` checks ``line_li1`` alone. The benches are not
-       built yet, pending as ``olva:todo:bench`` and the
-       ``olva:todo:proof:*`` rows.
+       and ``kohm_as_ohm`` checks ``line_li1`` alone. The ``solver`` bench
+       simulates each net once with a step in each simulator, forms its ramps
+       by superposition, and runs once under ``signoff run`` and never under
+       ``make check``. The other benches come with their rows in
+       ``olva:todo:proof:*``.
    * - 8
      - An ``olva_5v0`` path at ``tt_025C_5v00`` on ``line_li1`` carried
        ``*L`` loads of ``olva_inv_svt`` at 1.8 V (about 4 fF) while the 5 V
@@ -248,3 +254,76 @@ cases were filed without one.
        default-mode row stays.
      - Not built, pending as ``olva:todo:case:hgamma-vs-ngspice`` and
        ``olva:todo:proof:driver-plus-net-hgamma``.
+
+Review of the solver and study work
+-----------------------------------
+
+One reviewer read the plans of the reference solver and the h-gamma study
+before they were filed. Findings 3 and 4 concern the solver, which is built;
+the others concern the study and are held open by its pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every hand test of the bound was an overestimate, while every known
+       h-gamma miss is an underestimate (the ``fork_li1`` near sink at
+       -44%), so signed errors let the known misses through.
+     - High
+     - Errors are judged by magnitude and kept signed in the report, with
+       mirrored tests and the two-section ladder as the hand value of the
+       baselines.
+     - The ladder's hand values (22.25 ps exact, 20.79 ps dominant pole,
+       30.00 ps Elmore) are held by
+       ``net_command::ladder_delays_match_a_second_calculation`` and
+       ``transient::two_section_ladder_matches_hand_values``, and the own
+       solver's check judges magnitudes (``prove::tests``). The study's
+       classes are pending as ``olva:todo:hgamma-study``.
+   * - 2
+     - A met1 fork's far sink crosses at 2.02 ps, so the 2 ps floor passes
+       Elmore's +32%, and the floor decides every metal point.
+     - High
+     - Each class prints its floor-only passes, holds cases where 5%
+       governs, and runs Elmore and the dominant pole as a control that must
+       miss somewhere in the class.
+     - Pending as ``olva:todo:hgamma-study`` and the
+       ``olva:todo:proof:hgamma-*`` rows.
+   * - 3
+     - The solver's 0.1 ps floor certifies nothing on fast nodes: a met1 near
+       sink crosses 20% at 0.050 ps.
+     - High
+     - The ngspice check also runs on a copy of each net with every
+       capacitance scaled by a power of two until its fastest pin crossing is
+       above 100 ps, where 0.1% governs, and the bench prints how many
+       crossings of the unscaled nets pass only by the floor.
+     - The ``own_solver_scaled`` row of ``signoff run
+       signoff/olva_1v8.toml`` (the ``solver`` bench's
+       ``scaled_worst_share``), with ``floor_only`` and
+       ``floor_only_worst_pct`` printed beside it, and
+       ``prove::tests::bound_is_a_tenth_of_a_percent_or_a_tenth_of_a_picosecond``.
+   * - 4
+     - The backward-Euler start set an error floor of 3.4e-5 relative at the
+       single-pole 50% crossing, at any tolerance.
+     - Medium
+     - The two backward-Euler steps are taken at a thousandth of the first
+       step, a step is rejected and halved above the tolerance, and it is
+       doubled only below an eighth of it.
+     - ``transient::single_pole_matches_its_closed_form`` (the step and ramps
+       of 0.2, 1 and 5 RC at 20%, 50% and 80%, all within 1e-6, the largest
+       error 9.4e-8), ``transient::single_pole_ramp_of_rc_matches_hand_values``
+       and ``transient::net_above_the_dense_limit_takes_sparse_cholesky``
+       (2,500 single poles of different RC within 1e-6).
+   * - 5
+     - Listed misses were matched by name only, so a listed sink worsening
+       from -44% to -80% passed.
+     - Medium
+     - A listed error that grows by more than 0.5 points or changes sign
+       fails, and so does a listed row whose sink now passes.
+     - Pending as ``olva:todo:hgamma-study`` and the
+       ``olva:todo:proof:hgamma-*`` rows.

@@ -10,6 +10,7 @@ pub mod liberty;
 pub mod moments;
 pub mod net;
 pub mod pending;
+pub mod prove;
 pub mod rc_spice;
 pub mod report;
 pub mod spef;

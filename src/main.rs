@@ -34,6 +34,26 @@ enum Command {
     Cases(CasesArgs),
     /// Print the delay and slew of every pin of SPEF nets, and write the per-node report
     Net(NetArgs),
+    /// Hold a part of OLVA against ngspice and print its figures for sign-off
+    Prove {
+        #[command(subcommand)]
+        part: ProvePart,
+    },
+}
+
+#[derive(Subcommand)]
+enum ProvePart {
+    /// The own transient solver against ngspice RC-only decks, on the nets and on C-scaled copies
+    Solver {
+        /// SPEF files of one net each (default: every case in tests/cases/index.toml)
+        spef: Vec<PathBuf>,
+        /// RC-only deck template
+        #[arg(long, default_value = "decks/rc_net.sp")]
+        template: PathBuf,
+        /// Folder of the ngspice runs, emptied first
+        #[arg(long, default_value = "build/prove/solver")]
+        runs: PathBuf,
+    },
 }
 
 #[derive(Args)]
@@ -144,6 +164,7 @@ fn main() -> ExitCode {
         Command::Char(args) => char_command(args),
         Command::Pending { file } => pending_command(&file),
         Command::Cases(args) => cases_command(args),
+        Command::Prove { part } => prove_command(part),
         Command::Net(args) => match net_command(args) {
             // Refused nets and failed crossings exit with status 2, as a refused file does
             Ok((0, 0)) => Ok(()),
@@ -167,6 +188,36 @@ fn main() -> ExitCode {
         Err(message) => {
             eprintln!("olva: {message}");
             ExitCode::FAILURE
+        }
+    }
+}
+
+fn prove_command(part: ProvePart) -> Result<(), String> {
+    match part {
+        ProvePart::Solver {
+            spef,
+            template,
+            runs,
+        } => {
+            let spefs = if spef.is_empty() {
+                olva::prove::indexed(Path::new("tests/cases/index.toml"))?
+            } else {
+                spef
+            };
+            match olva::prove::solver(&spefs, &template, &runs, char::run::workers()) {
+                Ok(lines) => {
+                    for line in lines {
+                        println!("{line}");
+                    }
+                    Ok(())
+                }
+                Err(failures) => {
+                    for failure in &failures {
+                        eprintln!("olva prove solver: {failure}");
+                    }
+                    Err(format!("prove solver: {} nets failed", failures.len()))
+                }
+            }
         }
     }
 }

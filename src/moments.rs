@@ -404,21 +404,51 @@ impl System {
         rhs: &[f64],
         what: &str,
     ) -> Result<Vec<f64>, String> {
-        let size = self.nodes.len();
         let mut x = factor.solve(rhs)?;
         self.finite(what, &x)?;
         for _ in 0..REFINEMENT_STEPS {
-            let (residual, _) = self.residual(&x, shift, rhs);
-            let step = factor.solve(&residual)?;
-            for (value, delta) in x.iter_mut().zip(&step) {
-                *value += delta;
-            }
+            self.refine(factor, shift, rhs, &mut x)?;
         }
+        self.accept(shift, rhs, what, x)
+    }
+
+    /// Solve (G + shift C) x = rhs, and refine once only where the backward error needs it.
+    ///
+    /// The transient solver takes this form: the diagonal it adds makes its matrices far
+    /// better conditioned than G, and refinement moved no crossing by more than 1e-10.
+    pub(crate) fn solved(
+        &self,
+        factor: &Factor,
+        shift: f64,
+        rhs: &[f64],
+        what: &str,
+    ) -> Result<Vec<f64>, String> {
+        let mut x = factor.solve(rhs)?;
+        self.finite(what, &x)?;
+        let (_, backward) = self.residual(&x, shift, rhs);
+        if !(backward <= BACKWARD_ERROR_LIMIT) {
+            self.refine(factor, shift, rhs, &mut x)?;
+        }
+        self.accept(shift, rhs, what, x)
+    }
+
+    fn refine(&self, factor: &Factor, shift: f64, rhs: &[f64], x: &mut [f64]) -> Result<(), String> {
+        let (residual, _) = self.residual(x, shift, rhs);
+        let step = factor.solve(&residual)?;
+        for (value, delta) in x.iter_mut().zip(&step) {
+            *value += delta;
+        }
+        Ok(())
+    }
+
+    /// Refuse a result that is not finite or whose backward error is above the limit.
+    fn accept(&self, shift: f64, rhs: &[f64], what: &str, x: Vec<f64>) -> Result<Vec<f64>, String> {
         self.finite(what, &x)?;
         let (_, backward) = self.residual(&x, shift, rhs);
         if backward.is_nan() || backward > BACKWARD_ERROR_LIMIT {
             return Err(format!(
-                "matrix solve of {what} over {size} unknowns failed, with backward error {backward:.3e}"
+                "matrix solve of {what} over {} unknowns failed, with backward error {backward:.3e}",
+                self.nodes.len()
             ));
         }
         Ok(x)

@@ -238,17 +238,14 @@ mod tests {
 
     const COMMITTED: &str = include_str!("../signoff/pending");
 
-    const AGREED_KEYS: [&str; 30] = [
+    const AGREED_KEYS: [&str; 26] = [
         "olva:todo:exact-route",
-        "olva:todo:reference-solver",
-        "olva:todo:reference-solver-ngspice",
         "olva:todo:hgamma-study",
         "olva:todo:histograms",
         "olva:todo:driver-model",
         "olva:todo:driver-playback",
         "olva:todo:olva_inv_5v",
         "olva:todo:sdf",
-        "olva:todo:report",
         "olva:todo:sta-read",
         "olva:todo:yosys-map",
         "olva:todo:bench",
@@ -256,7 +253,6 @@ mod tests {
         "olva:todo:proof:hgamma-step-far",
         "olva:todo:proof:hgamma-step-near",
         "olva:todo:proof:shipped-mode",
-        "olva:todo:proof:own-solver",
         "olva:todo:proof:driver-playback",
         "olva:todo:proof:driver-plus-net",
         "olva:todo:proof:driver-plus-net-hgamma",

@@ -231,7 +231,7 @@ impl Run<'_> {
             self.factors.insert(exponent, factor);
         }
         self.system
-            .refined(&self.factors[&exponent], shift, rhs, "the step")
+            .solved(&self.factors[&exponent], shift, rhs, "the step")
     }
 }
 

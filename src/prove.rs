@@ -1,0 +1,488 @@
+// Own solver against ngspice
+
+use std::path::{Path, PathBuf};
+
+use rayon::prelude::*;
+use serde::Deserialize;
+
+use crate::char::deck::Template;
+use crate::moments;
+use crate::net::Net;
+use crate::rc_spice::{self, Input, Request};
+use crate::transient::{self, Settings};
+
+/// A crossing agrees within 0.1% of ngspice's or 0.1 ps, whichever is larger.
+pub const RELATIVE_BOUND: f64 = 1e-3;
+pub const FLOOR: f64 = 0.1e-12;
+
+/// Capacitances are scaled until the fastest pin crossing is above this.
+pub const SCALED_FASTEST: f64 = 100e-12;
+
+pub const THRESHOLDS: [f64; 3] = [0.2, 0.5, 0.8];
+
+/// Ramps simulated in ngspice, as multiples of the slowest sink's Elmore delay.
+pub const ELMORE_RAMPS: [f64; 3] = [0.2, 1.0, 5.0];
+
+/// One crossing from both simulators.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Compared {
+    pub net: String,
+    pub node: String,
+    pub input: String,
+    pub alpha: f64,
+    pub own: f64,
+    pub ngspice: f64,
+}
+
+impl Compared {
+    pub fn error(&self) -> f64 {
+        self.own - self.ngspice
+    }
+
+    pub fn relative(&self) -> f64 {
+        self.error() / self.ngspice
+    }
+
+    pub fn bound(&self) -> f64 {
+        (RELATIVE_BOUND * self.ngspice.abs()).max(FLOOR)
+    }
+
+    /// Error over the bound; the crossing passes at 1 or below.
+    pub fn share(&self) -> f64 {
+        self.error().abs() / self.bound()
+    }
+
+    /// Passes by the 0.1 ps floor though it misses 0.1%.
+    pub fn floor_only(&self) -> bool {
+        self.share() <= 1.0 && self.error().abs() > RELATIVE_BOUND * self.ngspice.abs()
+    }
+
+    pub fn describe(&self) -> String {
+        format!(
+            "net {}, node {}, {}, {}%: own {:.6} ps, ngspice {:.6} ps ({:+.4}%, {:+.6} ps)",
+            self.net,
+            self.node,
+            self.input,
+            self.alpha * 100.0,
+            self.own * 1e12,
+            self.ngspice * 1e12,
+            self.relative() * 100.0,
+            self.error() * 1e12
+        )
+    }
+}
+
+/// Figures of one set of compared crossings.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Summary {
+    pub count: usize,
+    /// Signed relative error, mean and standard deviation
+    pub mean: f64,
+    pub deviation: f64,
+    pub mean_magnitude: f64,
+    /// The crossing with the largest share of its bound
+    pub worst: Compared,
+    pub floor_only: usize,
+    /// Largest relative error among the floor-only passes
+    pub floor_only_worst: f64,
+}
+
+/// Summarise a set; an empty set is an error, never a pass.
+pub fn summarise(points: &[Compared]) -> Result<Summary, String> {
+    let mut worst: Option<&Compared> = None;
+    for point in points {
+        let share = point.share();
+        if share.is_nan() {
+            return Err(format!("{}: the error is not a number", point.describe()));
+        }
+        // Break a tie in share by the larger error, then by the name, so order never matters
+        let better = match worst {
+            None => true,
+            Some(held) => {
+                let key = |p: &Compared| (p.share(), p.error().abs());
+                match key(point).partial_cmp(&key(held)) {
+                    Some(std::cmp::Ordering::Greater) => true,
+                    Some(std::cmp::Ordering::Equal) => point.describe() > held.describe(),
+                    _ => false,
+                }
+            }
+        };
+        if better {
+            worst = Some(point);
+        }
+    }
+    let worst = worst.ok_or("no crossing was compared")?.clone();
+
+    let count = points.len();
+    let relative: Vec<f64> = points.iter().map(Compared::relative).collect();
+    let mean = relative.iter().sum::<f64>() / count as f64;
+    let deviation = if count > 1 {
+        (relative.iter().map(|r| (r - mean).powi(2)).sum::<f64>() / (count - 1) as f64).sqrt()
+    } else {
+        0.0
+    };
+    let mean_magnitude = relative.iter().map(|r| r.abs()).sum::<f64>() / count as f64;
+    let floor: Vec<&Compared> = points.iter().filter(|p| p.floor_only()).collect();
+    Ok(Summary {
+        count,
+        mean,
+        deviation,
+        mean_magnitude,
+        worst,
+        floor_only: floor.len(),
+        floor_only_worst: floor.iter().map(|p| p.relative().abs()).fold(0.0, f64::max),
+    })
+}
+
+/// Figure lines in the `name = number` form of a sign-off bench.
+pub fn figures(prefix: &str, summary: &Summary) -> Vec<String> {
+    let worst = &summary.worst;
+    vec![
+        format!("{prefix}crossings = {}", summary.count),
+        format!("{prefix}mean_error_pct = {:.6}", summary.mean * 100.0),
+        format!("{prefix}sd_error_pct = {:.6}", summary.deviation * 100.0),
+        format!("{prefix}mean_abs_error_pct = {:.6}", summary.mean_magnitude * 100.0),
+        format!("{prefix}worst_error_pct = {:.6}", worst.relative() * 100.0),
+        format!("{prefix}worst_error_ps = {:.6}", worst.error() * 1e12),
+        format!("{prefix}worst_share = {:.6}", worst.share()),
+        format!("{prefix}floor_only = {}", summary.floor_only),
+        format!("{prefix}floor_only_worst_pct = {:.6}", summary.floor_only_worst * 100.0),
+        format!("# {prefix}worst: {}", worst.describe()),
+    ]
+}
+
+#[derive(Deserialize)]
+struct Index {
+    case: Vec<IndexCase>,
+}
+
+#[derive(Deserialize)]
+struct IndexCase {
+    spef: String,
+}
+
+/// SPEF files of every case that an index lists.
+pub fn indexed(index: &Path) -> Result<Vec<PathBuf>, String> {
+    let text = std::fs::read_to_string(index).map_err(|e| format!("{}: {e}", index.display()))?;
+    let parsed: Index = toml::from_str(&text).map_err(|e| format!("{}: {e}", index.display()))?;
+    let folder = index.parent().unwrap_or(Path::new("."));
+    Ok(parsed.case.iter().map(|case| folder.join(&case.spef)).collect())
+}
+
+/// One net with the own solver's crossings and the scale of its copy.
+struct Planned {
+    net: Net,
+    inputs: Vec<Input>,
+    sinks: Vec<usize>,
+    /// Own crossing of each sink, input and threshold, in that order
+    own: Vec<f64>,
+    scale: f64,
+}
+
+impl Planned {
+    fn own(&self, sink: usize, input: usize, alpha: usize) -> f64 {
+        self.own[(sink * self.inputs.len() + input) * THRESHOLDS.len() + alpha]
+    }
+
+    fn request(&self, scale: f64) -> Request<'_> {
+        let inputs = self
+            .inputs
+            .iter()
+            .map(|input| match input {
+                Input::Step => Input::Step,
+                Input::Ramp(tr) => Input::Ramp(tr * scale),
+            })
+            .collect();
+        Request {
+            net: &self.net,
+            scale,
+            nodes: self.sinks.clone(),
+            inputs,
+            alphas: THRESHOLDS.to_vec(),
+        }
+    }
+}
+
+fn read_net(path: &Path) -> Result<Net, String> {
+    let file = path.display().to_string();
+    let mut nets = crate::spef::read_file(path).map_err(|refusal| refusal.to_string())?;
+    if nets.len() != 1 {
+        return Err(format!("{file}: holds {} nets, and a case holds one", nets.len()));
+    }
+    nets.remove(0).map_err(|refusals| {
+        refusals
+            .iter()
+            .map(|refusal| refusal.to_string())
+            .collect::<Vec<_>>()
+            .join("\n")
+    })
+}
+
+/// Simulate one net with the own solver and plan its ngspice runs.
+fn plan(net: Net) -> Result<Planned, String> {
+    let name = net.name.clone();
+    let loads = vec![0.0; net.nodes.len()];
+    let (moments, _) = moments::matrix_solve(&net.network(&loads), None)
+        .map_err(|reason| format!("net {name}: {reason}"))?;
+    let sinks: Vec<usize> = net.sinks().map(|pin| pin.node).collect();
+    let slowest = sinks.iter().map(|&node| -moments.m1[node]).fold(0.0, f64::max);
+    if sinks.is_empty() || !(slowest > 0.0) {
+        return Err(format!("net {name}: no sink with a positive Elmore delay"));
+    }
+    let largest = moments.m1.iter().map(|m1| -m1).fold(0.0, f64::max);
+
+    // Step, and ramps from the slowest sink's Elmore delay
+    let mut inputs = vec![Input::Step];
+    inputs.extend(ELMORE_RAMPS.iter().map(|share| Input::Ramp(share * slowest)));
+    let longest = ELMORE_RAMPS[2] * slowest;
+    let settings = Settings::until(longest + 10.0 * largest);
+    let response = transient::simulate(&net, &loads, None, settings)?;
+
+    let mut own = Vec::with_capacity(sinks.len() * inputs.len() * THRESHOLDS.len());
+    for &node in &sinks {
+        for input in &inputs {
+            let tr = match input {
+                Input::Step => 0.0,
+                Input::Ramp(tr) => *tr,
+            };
+            for alpha in THRESHOLDS {
+                let crossing = response.ramp_crossing(node, alpha, tr).map_err(|reason| {
+                    format!("net {name}: own solver: node {}: {reason}", net.nodes[node])
+                })?;
+                own.push(crossing);
+            }
+        }
+    }
+
+    // Scale by a power of two, which scales every crossing exactly in both simulators
+    let fastest = sinks
+        .iter()
+        .map(|&node| response.step_crossing(node, THRESHOLDS[0]))
+        .collect::<Result<Vec<f64>, String>>()
+        .map_err(|reason| format!("net {name}: own solver: {reason}"))?
+        .into_iter()
+        .fold(f64::INFINITY, f64::min);
+    let scale = if fastest >= SCALED_FASTEST {
+        1.0
+    } else {
+        2f64.powi((SCALED_FASTEST / fastest).log2().ceil() as i32)
+    };
+    Ok(Planned {
+        net,
+        inputs,
+        sinks,
+        own,
+        scale,
+    })
+}
+
+/// Compare ngspice's crossings of one request with the own solver's.
+fn compare(
+    planned: &Planned,
+    scale: f64,
+    crossings: &[rc_spice::Crossing],
+) -> Result<Vec<Compared>, String> {
+    let request = planned.request(scale);
+    let mut compared = Vec::with_capacity(crossings.len());
+    for crossing in crossings {
+        let sink = planned
+            .sinks
+            .iter()
+            .position(|&node| node == crossing.node)
+            .ok_or_else(|| format!("net {}: ngspice measured node {}, which is no sink", planned.net.name, crossing.node))?;
+        let alpha = THRESHOLDS
+            .iter()
+            .position(|&alpha| alpha == crossing.alpha)
+            .ok_or_else(|| format!("net {}: threshold {} was not asked for", planned.net.name, crossing.alpha))?;
+        let input = match request.inputs[crossing.input] {
+            Input::Step => "step".to_string(),
+            Input::Ramp(tr) => format!("ramp {:.4} ps", tr * 1e12),
+        };
+        let copy = if scale == 1.0 { String::new() } else { format!(" with C x{scale}") };
+        compared.push(Compared {
+            net: format!("{}{copy}", planned.net.name),
+            node: planned.net.nodes[crossing.node].clone(),
+            input,
+            alpha: crossing.alpha,
+            own: planned.own(sink, crossing.input, alpha) * scale,
+            ngspice: crossing.seconds,
+        });
+    }
+    let expected = planned.sinks.len() * planned.inputs.len() * THRESHOLDS.len();
+    if compared.len() != expected {
+        return Err(format!(
+            "net {}: ngspice gave {} crossings of the {expected} asked for",
+            planned.net.name,
+            compared.len()
+        ));
+    }
+    Ok(compared)
+}
+
+/// A failure with its net named once.
+fn named(net: &str, reason: String) -> String {
+    if reason.contains(&format!("net {net}")) {
+        reason
+    } else {
+        format!("net {net}: {reason}")
+    }
+}
+
+/// Figures of the own solver against ngspice on every net, or every failure by net.
+pub fn solver(spefs: &[PathBuf], template: &Path, runs: &Path, workers: usize) -> Result<Vec<String>, Vec<String>> {
+    let template = Template::read(template).map_err(|e| vec![e])?;
+    if spefs.is_empty() {
+        return Err(vec!["no nets to compare".to_string()]);
+    }
+
+    // Own solver, one net a task
+    eprintln!("olva prove solver: own solver on {} nets", spefs.len());
+    let planned: Vec<Result<Planned, String>> = spefs
+        .par_iter()
+        .map(|path| read_net(path).and_then(plan))
+        .collect();
+    let mut failures: Vec<String> = planned.iter().filter_map(|p| p.as_ref().err().cloned()).collect();
+    let planned: Vec<Planned> = planned.into_iter().filter_map(Result::ok).collect();
+
+    // ngspice, unscaled and on the scaled copies
+    let mut requests = Vec::new();
+    let mut owners = Vec::new();
+    for (index, net) in planned.iter().enumerate() {
+        requests.push(net.request(1.0));
+        owners.push((index, 1.0));
+        if net.scale > 1.0 {
+            requests.push(net.request(net.scale));
+            owners.push((index, net.scale));
+        }
+    }
+    eprintln!("olva prove solver: {} ngspice runs on {workers} workers", requests.len());
+    if runs.exists() {
+        std::fs::remove_dir_all(runs).map_err(|e| vec![format!("{}: {e}", runs.display())])?;
+    }
+    let results = rc_spice::simulate(&template, &requests, runs, workers);
+
+    let mut unscaled = Vec::new();
+    let mut scaled = Vec::new();
+    let mut copies = 0;
+    for ((index, scale), result) in owners.into_iter().zip(results) {
+        match result.and_then(|crossings| compare(&planned[index], scale, &crossings)) {
+            Ok(compared) if scale == 1.0 => unscaled.extend(compared),
+            Ok(compared) => {
+                copies += 1;
+                scaled.extend(compared);
+            }
+            Err(reason) => failures.push(named(&planned[index].net.name, reason)),
+        }
+    }
+    if !failures.is_empty() {
+        return Err(failures);
+    }
+
+    let unscaled = summarise(&unscaled).map_err(|e| vec![e])?;
+    let scaled = summarise(&scaled).map_err(|e| vec![format!("scaled copies: {e}")])?;
+    let mut lines = vec![
+        format!("nets = {}", planned.len()),
+        format!("scaled_copies = {copies}"),
+    ];
+    lines.extend(figures("", &unscaled));
+    lines.extend(figures("scaled_", &scaled));
+    lines.push(format!(
+        "worst_share_both = {:.6}",
+        unscaled.worst.share().max(scaled.worst.share())
+    ));
+    Ok(lines)
+}
+
+/// Time of the own solver and of ngspice on one net, one after the other on one thread.
+pub struct Timing {
+    pub net: String,
+    pub own: std::time::Duration,
+    pub ngspice: std::time::Duration,
+    pub compared: Vec<Compared>,
+}
+
+/// Time both simulators on the unscaled net, each finding the same crossings.
+pub fn timed(spef: &Path, template: &Template, dir: &Path) -> Result<Timing, String> {
+    let net = read_net(spef)?;
+    let name = net.name.clone();
+    let start = std::time::Instant::now();
+    let planned = plan(net)?;
+    let own = start.elapsed();
+
+    let start = std::time::Instant::now();
+    let request = planned.request(1.0);
+    let job = rc_spice::job(template, &request, dir)?;
+    let log = crate::char::run::run(&job)?;
+    let crossings = rc_spice::read(&log, &request)?;
+    let ngspice = start.elapsed();
+    let compared = compare(&planned, 1.0, &crossings).map_err(|reason| named(&name, reason))?;
+    Ok(Timing {
+        net: name,
+        own,
+        ngspice,
+        compared,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(own_ps: f64, ngspice_ps: f64, node: &str) -> Compared {
+        Compared {
+            net: "nokit_net".into(),
+            node: node.into(),
+            input: "step".into(),
+            alpha: 0.5,
+            own: own_ps * 1e-12,
+            ngspice: ngspice_ps * 1e-12,
+        }
+    }
+
+    #[test]
+    fn bound_is_a_tenth_of_a_percent_or_a_tenth_of_a_picosecond() {
+        // Slow node: 0.1% governs
+        assert!(point(1001.001, 1000.0, "a").share() > 1.0);
+        assert!(point(1000.999, 1000.0, "a").share() <= 1.0);
+        assert!(point(998.999, 1000.0, "a").share() > 1.0);
+
+        // Fast node: 0.1 ps governs
+        assert!(point(10.1001, 10.0, "b").share() > 1.0);
+        assert!(point(10.0999, 10.0, "b").share() <= 1.0);
+        assert!(point(9.8999, 10.0, "b").share() > 1.0);
+        assert!(point(10.0999, 10.0, "b").floor_only());
+        assert!(!point(1000.999, 1000.0, "a").floor_only());
+    }
+
+    #[test]
+    fn worst_does_not_depend_on_order() {
+        let small = point(1000.5, 1000.0, "a");
+        let large = point(9.95, 10.0, "b");
+        for points in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let summary = summarise(&points).unwrap();
+            assert_eq!(summary.worst, large);
+            assert_eq!(summary.count, 2);
+        }
+
+        // Equal errors are broken by the description
+        let first = point(1000.5, 1000.0, "c");
+        let second = point(1000.5, 1000.0, "d");
+        for points in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+            assert_eq!(summarise(&points).unwrap().worst, second);
+        }
+    }
+
+    #[test]
+    fn signed_mean_and_magnitude_differ() {
+        let summary = summarise(&[point(1001.0, 1000.0, "a"), point(999.0, 1000.0, "b")]).unwrap();
+        assert!(summary.mean.abs() < 1e-15);
+        assert!((summary.mean_magnitude - 1e-3).abs() < 1e-12);
+        assert!((summary.deviation - 2f64.sqrt() * 1e-3).abs() < 1e-12);
+    }
+
+    #[test]
+    fn empty_or_broken_sets_fail() {
+        assert!(summarise(&[]).is_err());
+        assert!(summarise(&[point(f64::NAN, 1.0, "a")]).is_err());
+    }
+}

@@ -1,6 +1,6 @@
 # OLVA
 
-OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. SDF, the driver model and the reference solver are being built part by part, and `signoff/pending` lists every part that is not built yet.
+OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. Its own transient solver gives the exact crossings of an RC net as a reference, and is held against ngspice. SDF and the driver model are being built part by part, and `signoff/pending` lists every part that is not built yet.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ You need Rust (cargo), ngspice, the sky130A kit under `$PDK_ROOT`, and the sign-
 | `make demo` | prints the wire delays and slews of the committed case `fork_li1` under a 50 ps input |
 | `make demo-char` | characterises `olva_inv_svt` at `tt_025C_1v20` and prints its delay tables |
 | `make check` | runs the tests, checks the generated nets against the technology LEF, characterises every cell at every corner afresh, runs `signoff run signoff/olva_1v8.toml`, prints `signoff/pending` and checks it |
-| `make bench` | prints the throughput of the moment engines and how memory grows with the design |
+| `make bench` | prints the throughput of the moment engines, how memory grows with the design, and the time of the own solver over ngspice's |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -90,7 +90,7 @@ fork_li1         s2:A             olva_inv_svt   ramp_table   174.516      265.7
 
 The delay runs from the input's crossing of the kit header's input threshold to the pin's crossing of its output threshold, and the slew is the time between the slew thresholds divided by the slew derate, so the driver pin shows the input slew itself. The thresholds and derate are read from the sky130_fd_sc_hd `tt_025C_1v80` Liberty header under `$PDK_ROOT` at run time. Its rising and falling thresholds must be equal, because a linear net crosses p% falling when it crosses 100 - p% rising. `--alpha SHARE` adds one more threshold to the report.
 
-Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. An output port has no cell, so its `*L` is its load, and a port without one refuses the net. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--driver CELL` names a driver cell, which must be in the Liberty. Its source model is not built yet, so it does not change the report.
+Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. An output port has no cell, so its `*L` is its load, and a port without one refuses the net. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--driver CELL` names a driver cell, which must be in the Liberty. Its source model is not built yet, so it does not change the report. `--reference` adds the crossings of the own transient solver (see Reference solver) to the report and the reference delay and slew to the pin table.
 
 | Column | Meaning |
 |---|---|
@@ -106,6 +106,9 @@ Each sink's load is the input capacitance of its `*D` cell in the Liberty given 
 | `dominant_pole_crossing_s` | exact crossing of a single pole at -1/m1 driven by the same input |
 | `delay_s`, `dominant_pole_delay_s` | crossing less the input's crossing of the same threshold; on the delay threshold's row, from the input threshold to the output threshold |
 | `slew_s`, `dominant_pole_slew_s` | on the delay threshold's row, the time between the slew thresholds over the derate |
+| `reference_crossing_s`, `reference_delay_s`, `reference_slew_s` | with `--reference`: the own solver's crossing under the same input, and its delay and slew as above |
+| `reference_step_crossing_s` | with `--reference`: the own solver's crossing under a step |
+| `reference_crossing_0.2_elmore_s`, `_1_elmore_s`, `_5_elmore_s` | with `--reference`: the own solver's crossings under ramps of 0.2, 1 and 5 times the node's Elmore delay |
 
 Each crossing takes one of these routes, which depend on l, the input's full ramp time over the node's Elmore delay:
 
@@ -141,9 +144,28 @@ The reader accepts IEEE 1481 SPEF with `*NAME_MAP`, `*PORTS`, `*CONN` (`*P`, `*I
 
 On the 615 committed cases, wire-only under a step, 369 of the 2,417 sinks have k or n outside the tables (k down to 0.0060 and n down to 0.047), and their crossings take the direct route.
 
+## Reference solver
+
+`src/transient.rs` integrates the MNA equations C dv/dt + G v = g u(t) of a net with the trapezoidal rule. The source is ideal (with `--rd` the resistance joins it to the driver pin), so it is eliminated and G + 2C/h is symmetric positive definite. Each factorisation is the moment engines' own, dense LU up to 2,000 unknowns and sparse Cholesky above, and it is kept for every step size, which is always the base step times a power of two. A solve whose backward error is above 1e-12 is refined once against its residual, and refused if that does not bring it under the limit.
+
+Each net is simulated once, with a unit step at t = 0 and every node at 0. The first step is the smallest Elmore delay over 200. The two steps across the step are backward Euler at a thousandth of that, so that the trapezoidal rule does not ring on the stiff via nodes and the first-order steps leave no error floor. A step whose local truncation estimate (h^3/12 times the third divided difference of the last four points, largest over the nodes) is above 1e-10 of the swing is rejected and halved, and the step is doubled only while the estimate stays below an eighth of that. The run ends once every node is within 0.01% of its final value and the latest crossing asked for has passed. More than 2,000,000 steps for one net is an error that names the net.
+
+Between time points a node's voltage is the cubic through the four nearest points, and a crossing is the last one, solved on that cubic. A ramp of full time tr is formed by superposition, r(t) = (S(t) - S(t - tr)) / tr, where S is the integral of the step response taken on the same cubics. On `single_pole` every crossing of the step and of ramps of 0.2, 1 and 5 RC is within 9.4e-8 of the closed form, and on the two-section ladder (1 kohm and 10 fF a section) the far node crosses 50% at 22.2492 ps under a step, against 22.2491916 ps from mpmath (`cargo test --release --test transient`).
+
+`decks/rc_net.sp` is the RC-only deck that holds the solver against ngspice. `olva prove solver` fills it with each net's resistors and capacitors as read, and one ideal source for each input: the step (a 1 V DC source under `.tran uic`, which starts every node at 0 V) and ramps of 0.2, 1 and 5 times the slowest sink's Elmore delay, so that the superposition is checked by a second simulation. It measures the 20%, 50% and 80% crossings at every sink, and runs every net again with every capacitance scaled by a power of two until its fastest pin crossing is above 100 ps, where 0.1% and not the 0.1 ps floor governs. The deck's comments give its ngspice options and the runs that chose them. ngspice is the larger error of the two. Its run 10 times tighter moved crossings by up to 3.6e-6 of their time, while the own solver's crossings moved by up to 1.3e-7 at a hundredth of its tolerance (a probe program, not part of the project, on the nets of `tests/cases/nets` and every twentieth random case).
+
+Each crossing must agree within 0.1% or 0.1 ps, whichever is larger. On all 615 cases (`OLVA_JOBS=2 taskset -c 0,1 target/release/olva prove solver`, 2 min 34 s):
+
+| Set | Crossings | Mean error | Standard deviation | Worst error | Worst share of the bound | Passing by the floor only |
+|---|---|---|---|---|---|---|
+| nets as read | 29,004 | +0.000004% | 0.000038% | +0.000147% (+0.41 fs) | 0.0015 | 0 |
+| copies with C scaled | 29,004 | +0.000004% | 0.000038% | +0.000394% | 0.0039 | 0 |
+
+The worst crossing of the nets as read is `random_tree_s2_014` `s5:A` at 80% under a 132.7 ps ramp, and the worst of the copies `random_mesh_s1_078` `s2:A` at 80% under a step, with C scaled by 8,192. `make bench` runs the own solver and ngspice one after the other on one thread on the nets of `tests/cases/nets`, each finding the same crossings at the same agreement, and prints the time of the one over the other: 0.83 (7.9 s over 9.5 s, on one core of this machine), with the solver slower only on `bus50` and `clock188`, where dense LU of 493 and 678 unknowns dominates.
+
 ## Sign-off
 
-`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build. Each planted fault is applied to a copy of the project and must make its check fail:
+`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build. The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. Each planted fault is applied to a copy of the project and must make its check fail:
 
 | Fault | Bug | Caught by |
 |---|---|---|
@@ -164,7 +186,9 @@ On the 615 committed cases, wire-only under a step, 369 of the 2,417 sinks have 
 | `routes.rs` | bilinear and trilinear interpolation off the grid in every axis and in the last interval, on tables whose corners all differ; the single pole's x = ln 2 at 50% through the table and the direct solve to 1e-12; the named route at l = 0, just under 0.1, exactly 0.1 and 10, just over 10, k and n just outside the tables, in a flagged cell and where the step model stays above; the last crossing of both models; Equations 29 and 33 and the single pole against mpmath; the kit header's thresholds all have tables; garbled shapes are refused |
 | `moments.rs` | the engines against hand values of a two- and a three-section ladder and a single pole, against each other on random stiff trees and meshes and above the dense limit, and their refusals |
 | `cases_index.rs` | every case in the index is tracked by git and every case file is listed; `olva cases` repeats the committed files byte for byte; the check passes, and fails on planted edits |
-| `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments |
+| `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), the `--reference` columns against the exact response in mpmath, l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments |
+| `transient.rs` | the own solver against the single pole's closed form (step and ramps, 1e-6) and mpmath hand values of a ramp of RC and of the two-section ladder; the step limit just at and one short of the steps taken; dense and sparse factorisations on two meshes to 1e-9, and each node's area above the step response against its Elmore delay; 2,500 single poles by sparse Cholesky; the source, the driver resistance and crossings past the run |
+| `prove_solver.rs` | `olva prove solver` on `single_pole` prints its figures, and fails naming the net on a missing measurement, a garbled log, a missing ngspice and a SPEF that does not parse |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
 
 `tests/libraries.rs` reads the committed libraries and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2.
@@ -181,6 +205,8 @@ On the 615 committed cases, wire-only under a step, 369 of the 2,417 sinks have 
 | `src/grid.rs` | the table axes, interpolation and the flagging of cells, shared with `build.rs` |
 | `src/tables.rs` | the tables that `build.rs` writes, and the routes |
 | `src/report.rs` | the per-node report and the pin table |
+| `src/transient.rs` | the own transient solver |
+| `src/rc_spice.rs`, `src/prove.rs` | the RC-only ngspice runs and `olva prove solver` |
 | `src/char/` | configuration, deck filling, the ngspice worker pool and log reading |
 | `src/kit.rs` | the kit header, netlist and LEF look-ups |
 | `src/liberty/` | the Liberty writer, and a reader of pin capacitances |
@@ -190,6 +216,6 @@ On the 615 committed cases, wire-only under a step, 369 of the 2,417 sinks have 
 | `lib/` | committed Liberty samples |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/cases/` | test inputs that the project writes, the generated nets among them |
-| `benches/moments.rs` | the moment engines' throughput, run by `make bench` |
+| `benches/moments.rs`, `benches/solver.rs` | the moment engines' throughput and the own solver over ngspice, run by `make bench` |
 | `tests/faults/` | planted faults, each applied to a copy by the sign-off faults check |
 | `doc/design_review.rst` | the design review table |
