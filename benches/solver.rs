@@ -22,7 +22,10 @@ fn bench() -> Result<(), String> {
         return Err("no SPEF in tests/cases/nets".into());
     }
 
-    println!("{:<16} {:>7} {:>12} {:>12} {:>8}", "net", "points", "own (ms)", "ngspice (ms)", "ratio");
+    println!(
+        "{:<16} {:>7} {:>12} {:>12} {:>8}",
+        "net", "points", "own (ms)", "ngspice (ms)", "ratio"
+    );
     let mut own = Duration::ZERO;
     let mut ngspice = Duration::ZERO;
     let mut compared = Vec::new();

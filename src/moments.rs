@@ -264,7 +264,10 @@ impl Factor {
                 .solve(&DVector::from_column_slice(rhs))
                 .map(|x| x.as_slice().to_vec())
                 .ok_or_else(|| {
-                    format!("dense LU found the matrix of {} unknowns singular", rhs.len())
+                    format!(
+                        "dense LU found the matrix of {} unknowns singular",
+                        rhs.len()
+                    )
                 }),
             Factor::Sparse(cholesky) => {
                 let x = cholesky.solve(&DMatrix::from_column_slice(rhs.len(), 1, rhs));
@@ -404,12 +407,7 @@ impl System {
         rhs: &[f64],
         what: &str,
     ) -> Result<Vec<f64>, String> {
-        let mut x = factor.solve(rhs)?;
-        self.finite(what, &x)?;
-        for _ in 0..REFINEMENT_STEPS {
-            self.refine(factor, shift, rhs, &mut x)?;
-        }
-        self.accept(shift, rhs, what, x)
+        self.solve(factor, shift, rhs, what, true)
     }
 
     /// Solve (G + shift C) x = rhs, and refine once only where the backward error needs it.
@@ -423,16 +421,35 @@ impl System {
         rhs: &[f64],
         what: &str,
     ) -> Result<Vec<f64>, String> {
+        self.solve(factor, shift, rhs, what, false)
+    }
+
+    fn solve(
+        &self,
+        factor: &Factor,
+        shift: f64,
+        rhs: &[f64],
+        what: &str,
+        always: bool,
+    ) -> Result<Vec<f64>, String> {
         let mut x = factor.solve(rhs)?;
         self.finite(what, &x)?;
-        let (_, backward) = self.residual(&x, shift, rhs);
-        if !(backward <= BACKWARD_ERROR_LIMIT) {
-            self.refine(factor, shift, rhs, &mut x)?;
+        let refine = always || !(self.residual(&x, shift, rhs).1 <= BACKWARD_ERROR_LIMIT);
+        if refine {
+            for _ in 0..REFINEMENT_STEPS {
+                self.refine(factor, shift, rhs, &mut x)?;
+            }
         }
         self.accept(shift, rhs, what, x)
     }
 
-    fn refine(&self, factor: &Factor, shift: f64, rhs: &[f64], x: &mut [f64]) -> Result<(), String> {
+    fn refine(
+        &self,
+        factor: &Factor,
+        shift: f64,
+        rhs: &[f64],
+        x: &mut [f64],
+    ) -> Result<(), String> {
         let (residual, _) = self.residual(x, shift, rhs);
         let step = factor.solve(&residual)?;
         for (value, delta) in x.iter_mut().zip(&step) {

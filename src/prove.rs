@@ -141,12 +141,18 @@ pub fn figures(prefix: &str, summary: &Summary) -> Vec<String> {
         format!("{prefix}crossings = {}", summary.count),
         format!("{prefix}mean_error_pct = {:.6}", summary.mean * 100.0),
         format!("{prefix}sd_error_pct = {:.6}", summary.deviation * 100.0),
-        format!("{prefix}mean_abs_error_pct = {:.6}", summary.mean_magnitude * 100.0),
+        format!(
+            "{prefix}mean_abs_error_pct = {:.6}",
+            summary.mean_magnitude * 100.0
+        ),
         format!("{prefix}worst_error_pct = {:.6}", worst.relative() * 100.0),
         format!("{prefix}worst_error_ps = {:.6}", worst.error() * 1e12),
         format!("{prefix}worst_share = {:.6}", worst.share()),
         format!("{prefix}floor_only = {}", summary.floor_only),
-        format!("{prefix}floor_only_worst_pct = {:.6}", summary.floor_only_worst * 100.0),
+        format!(
+            "{prefix}floor_only_worst_pct = {:.6}",
+            summary.floor_only_worst * 100.0
+        ),
         format!("# {prefix}worst: {}", worst.describe()),
     ]
 }
@@ -166,7 +172,11 @@ pub fn indexed(index: &Path) -> Result<Vec<PathBuf>, String> {
     let text = std::fs::read_to_string(index).map_err(|e| format!("{}: {e}", index.display()))?;
     let parsed: Index = toml::from_str(&text).map_err(|e| format!("{}: {e}", index.display()))?;
     let folder = index.parent().unwrap_or(Path::new("."));
-    Ok(parsed.case.iter().map(|case| folder.join(&case.spef)).collect())
+    Ok(parsed
+        .case
+        .iter()
+        .map(|case| folder.join(&case.spef))
+        .collect())
 }
 
 /// One net with the own solver's crossings and the scale of its copy.
@@ -207,7 +217,10 @@ fn read_net(path: &Path) -> Result<Net, String> {
     let file = path.display().to_string();
     let mut nets = crate::spef::read_file(path).map_err(|refusal| refusal.to_string())?;
     if nets.len() != 1 {
-        return Err(format!("{file}: holds {} nets, and a case holds one", nets.len()));
+        return Err(format!(
+            "{file}: holds {} nets, and a case holds one",
+            nets.len()
+        ));
     }
     nets.remove(0).map_err(|refusals| {
         refusals
@@ -225,7 +238,10 @@ fn plan(net: Net) -> Result<Planned, String> {
     let (moments, _) = moments::matrix_solve(&net.network(&loads), None)
         .map_err(|reason| format!("net {name}: {reason}"))?;
     let sinks: Vec<usize> = net.sinks().map(|pin| pin.node).collect();
-    let slowest = sinks.iter().map(|&node| -moments.m1[node]).fold(0.0, f64::max);
+    let slowest = sinks
+        .iter()
+        .map(|&node| -moments.m1[node])
+        .fold(0.0, f64::max);
     if sinks.is_empty() || !(slowest > 0.0) {
         return Err(format!("net {name}: no sink with a positive Elmore delay"));
     }
@@ -233,7 +249,11 @@ fn plan(net: Net) -> Result<Planned, String> {
 
     // Step, and ramps from the slowest sink's Elmore delay
     let mut inputs = vec![Input::Step];
-    inputs.extend(ELMORE_RAMPS.iter().map(|share| Input::Ramp(share * slowest)));
+    inputs.extend(
+        ELMORE_RAMPS
+            .iter()
+            .map(|share| Input::Ramp(share * slowest)),
+    );
     let longest = ELMORE_RAMPS[2] * slowest;
     let settings = Settings::until(longest + 10.0 * largest);
     let response = transient::simulate(&net, &loads, None, settings)?;
@@ -289,16 +309,30 @@ fn compare(
             .sinks
             .iter()
             .position(|&node| node == crossing.node)
-            .ok_or_else(|| format!("net {}: ngspice measured node {}, which is no sink", planned.net.name, crossing.node))?;
+            .ok_or_else(|| {
+                format!(
+                    "net {}: ngspice measured node {}, which is no sink",
+                    planned.net.name, crossing.node
+                )
+            })?;
         let alpha = THRESHOLDS
             .iter()
             .position(|&alpha| alpha == crossing.alpha)
-            .ok_or_else(|| format!("net {}: threshold {} was not asked for", planned.net.name, crossing.alpha))?;
+            .ok_or_else(|| {
+                format!(
+                    "net {}: threshold {} was not asked for",
+                    planned.net.name, crossing.alpha
+                )
+            })?;
         let input = match request.inputs[crossing.input] {
             Input::Step => "step".to_string(),
             Input::Ramp(tr) => format!("ramp {:.4} ps", tr * 1e12),
         };
-        let copy = if scale == 1.0 { String::new() } else { format!(" with C x{scale}") };
+        let copy = if scale == 1.0 {
+            String::new()
+        } else {
+            format!(" with C x{scale}")
+        };
         compared.push(Compared {
             net: format!("{}{copy}", planned.net.name),
             node: planned.net.nodes[crossing.node].clone(),
@@ -329,7 +363,12 @@ fn named(net: &str, reason: String) -> String {
 }
 
 /// Figures of the own solver against ngspice on every net, or every failure by net.
-pub fn solver(spefs: &[PathBuf], template: &Path, runs: &Path, workers: usize) -> Result<Vec<String>, Vec<String>> {
+pub fn solver(
+    spefs: &[PathBuf],
+    template: &Path,
+    runs: &Path,
+    workers: usize,
+) -> Result<Vec<String>, Vec<String>> {
     let template = Template::read(template).map_err(|e| vec![e])?;
     if spefs.is_empty() {
         return Err(vec!["no nets to compare".to_string()]);
@@ -341,7 +380,10 @@ pub fn solver(spefs: &[PathBuf], template: &Path, runs: &Path, workers: usize) -
         .par_iter()
         .map(|path| read_net(path).and_then(plan))
         .collect();
-    let mut failures: Vec<String> = planned.iter().filter_map(|p| p.as_ref().err().cloned()).collect();
+    let mut failures: Vec<String> = planned
+        .iter()
+        .filter_map(|p| p.as_ref().err().cloned())
+        .collect();
     let planned: Vec<Planned> = planned.into_iter().filter_map(Result::ok).collect();
 
     // ngspice, unscaled and on the scaled copies
@@ -355,7 +397,10 @@ pub fn solver(spefs: &[PathBuf], template: &Path, runs: &Path, workers: usize) -
             owners.push((index, net.scale));
         }
     }
-    eprintln!("olva prove solver: {} ngspice runs on {workers} workers", requests.len());
+    eprintln!(
+        "olva prove solver: {} ngspice runs on {workers} workers",
+        requests.len()
+    );
     if runs.exists() {
         std::fs::remove_dir_all(runs).map_err(|e| vec![format!("{}: {e}", runs.display())])?;
     }
@@ -458,7 +503,10 @@ mod tests {
     fn worst_does_not_depend_on_order() {
         let small = point(1000.5, 1000.0, "a");
         let large = point(9.95, 10.0, "b");
-        for points in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+        for points in [
+            vec![small.clone(), large.clone()],
+            vec![large.clone(), small.clone()],
+        ] {
             let summary = summarise(&points).unwrap();
             assert_eq!(summary.worst, large);
             assert_eq!(summary.count, 2);
@@ -467,7 +515,10 @@ mod tests {
         // Equal errors are broken by the description
         let first = point(1000.5, 1000.0, "c");
         let second = point(1000.5, 1000.0, "d");
-        for points in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+        for points in [
+            vec![first.clone(), second.clone()],
+            vec![second.clone(), first.clone()],
+        ] {
             assert_eq!(summarise(&points).unwrap().worst, second);
         }
     }

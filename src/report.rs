@@ -42,10 +42,26 @@ impl Thresholds {
     /// crosses 100 - p%; with equal rise and fall thresholds one set of crossings serves both.
     pub fn from_header(header: &Header) -> Result<Thresholds, String> {
         let pairs = [
-            ("input_threshold_pct", header.input_threshold_pct_rise, header.input_threshold_pct_fall),
-            ("output_threshold_pct", header.output_threshold_pct_rise, header.output_threshold_pct_fall),
-            ("slew_lower_threshold_pct", header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall),
-            ("slew_upper_threshold_pct", header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall),
+            (
+                "input_threshold_pct",
+                header.input_threshold_pct_rise,
+                header.input_threshold_pct_fall,
+            ),
+            (
+                "output_threshold_pct",
+                header.output_threshold_pct_rise,
+                header.output_threshold_pct_fall,
+            ),
+            (
+                "slew_lower_threshold_pct",
+                header.slew_lower_threshold_pct_rise,
+                header.slew_lower_threshold_pct_fall,
+            ),
+            (
+                "slew_upper_threshold_pct",
+                header.slew_upper_threshold_pct_rise,
+                header.slew_upper_threshold_pct_fall,
+            ),
         ];
         for (name, rise, fall) in pairs {
             if rise != fall {
@@ -55,12 +71,18 @@ impl Thresholds {
                 ));
             }
             if !(rise > 0.0 && rise < 100.0) {
-                return Err(format!("{}: {name}_rise is {rise}, not between 0 and 100", header.source));
+                return Err(format!(
+                    "{}: {name}_rise is {rise}, not between 0 and 100",
+                    header.source
+                ));
             }
         }
         let derate = header.slew_derate_from_library;
         if !(derate.is_finite() && derate > 0.0) {
-            return Err(format!("{}: slew_derate_from_library is {derate}", header.source));
+            return Err(format!(
+                "{}: slew_derate_from_library is {derate}",
+                header.source
+            ));
         }
         let thresholds = Thresholds {
             input: header.input_threshold_pct_rise / 100.0,
@@ -235,7 +257,8 @@ impl FitRange {
     }
 }
 
-pub const HEADER: &str = "net,node,kind,cell,m1_s,m2_s2,m3_s3,mu_s,mu2_s2,k,n,lambda_per_s,l,elmore_s,\
+pub const HEADER: &str =
+    "net,node,kind,cell,m1_s,m2_s2,m3_s3,mu_s,mu2_s2,k,n,lambda_per_s,l,elmore_s,\
 threshold,route,crossing_s,elmore_crossing_s,dominant_pole_crossing_s,delay_s,slew_s,\
 dominant_pole_delay_s,dominant_pole_slew_s";
 
@@ -357,7 +380,12 @@ pub fn analyse(net: &Net, loads: &[f64], options: &Options) -> Result<NetReport,
 }
 
 /// Simulate the net once with a step and add every reference crossing.
-fn add_reference(net: &Net, loads: &[f64], options: &Options, rows: &mut [Row]) -> Result<(), String> {
+fn add_reference(
+    net: &Net,
+    loads: &[f64],
+    options: &Options,
+    rows: &mut [Row],
+) -> Result<(), String> {
     let largest = rows.iter().map(Row::elmore).fold(0.0, f64::max);
     let longest = options.tr.max(ELMORE_RAMPS[2] * largest);
     let settings = Settings::until(longest + 10.0 * largest);
@@ -368,9 +396,9 @@ fn add_reference(net: &Net, loads: &[f64], options: &Options, rows: &mut [Row]) 
         for point in &mut row.points {
             let alpha = point.alpha;
             let crossing = |tr: f64| {
-                response.ramp_crossing(node, alpha, tr).map_err(|reason| {
-                    format!("reference solver: node {}: {reason}", row.node)
-                })
+                response
+                    .ramp_crossing(node, alpha, tr)
+                    .map_err(|reason| format!("reference solver: node {}: {reason}", row.node))
             };
             point.reference = Some(Reference {
                 input: crossing(options.tr)?,
@@ -397,7 +425,9 @@ fn field(text: &str) -> String {
 
 /// A number in the report's format, or an empty field.
 fn number(value: Option<f64>) -> String {
-    value.map(|v| format!("{:.9e}", v + 0.0)).unwrap_or_default()
+    value
+        .map(|v| format!("{:.9e}", v + 0.0))
+        .unwrap_or_default()
 }
 
 /// One row for each node and threshold.
@@ -427,7 +457,12 @@ pub fn write_rows(out: &mut impl Write, report: &NetReport, options: &Options) -
             let point_delay = number(point.crossing.map(|t| t - point.alpha * tr));
             let pole_point_delay = number(point.dominant_pole.map(|t| t - point.alpha * tr));
             let (delay, slew, pole_delay, pole_slew) = if point.alpha == thresholds.output {
-                (delay.as_str(), slew.as_str(), pole_delay.as_str(), pole_slew.as_str())
+                (
+                    delay.as_str(),
+                    slew.as_str(),
+                    pole_delay.as_str(),
+                    pole_slew.as_str(),
+                )
             } else {
                 (point_delay.as_str(), "", pole_point_delay.as_str(), "")
             };
@@ -626,7 +661,10 @@ mod tests {
         assert_eq!(fields[15], "step_table");
         assert_eq!(fields[17], "2.000000000e-12");
         let delay: f64 = fields[19].parse().unwrap();
-        assert!((delay - 2e-12 * 2f64.ln()).abs() < 1e-9 * 2e-12, "{delay:e}");
+        assert!(
+            (delay - 2e-12 * 2f64.ln()).abs() < 1e-9 * 2e-12,
+            "{delay:e}"
+        );
         let pole: f64 = fields[18].parse().unwrap();
         assert!((pole - 2e-12 * 2f64.ln()).abs() < 1e-9 * 2e-12);
     }
@@ -646,7 +684,9 @@ mod tests {
         // Single pole under a step: ln 4 tau between 20% and 80%, over the derate
         options.tr = 0.0;
         let report = sample_report(&options);
-        let slew = report.rows[1].dominant_pole_slew(&options.thresholds).unwrap();
+        let slew = report.rows[1]
+            .dominant_pole_slew(&options.thresholds)
+            .unwrap();
         assert!((slew - 2e-12 * 4f64.ln() / 0.5).abs() < 1e-24, "{slew:e}");
     }
 

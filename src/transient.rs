@@ -73,7 +73,8 @@ pub fn simulate(
     rd: Option<f64>,
     settings: Settings,
 ) -> Result<StepResponse, String> {
-    step_response(&net.network(loads), rd, settings).map_err(|reason| format!("net {}: {reason}", net.name))
+    step_response(&net.network(loads), rd, settings)
+        .map_err(|reason| format!("net {}: {reason}", net.name))
 }
 
 /// Simulate a network once with a unit step, until every node has settled and the end time
@@ -107,7 +108,9 @@ pub fn step_response(
         .filter(|&delay| delay > 0.0)
         .fold(f64::INFINITY, f64::min);
     if size > 0 && !smallest.is_finite() {
-        return Err("no node has a positive Elmore delay, so the net has no capacitance to charge".into());
+        return Err(
+            "no node has a positive Elmore delay, so the net has no capacitance to charge".into(),
+        );
     }
     let base = smallest / FIRST_STEP_DIVISOR / START_DIVISOR;
 
@@ -140,7 +143,9 @@ pub fn step_response(
     let mut rejected = 0;
     while size > 0 {
         let step = base * 2f64.powi(exponent);
-        let rhs: Vec<f64> = (0..size).map(|i| 4.0 * system.cap[i] * w[i] / step).collect();
+        let rhs: Vec<f64> = (0..size)
+            .map(|i| 4.0 * system.cap[i] * w[i] / step)
+            .collect();
         let mut next = run.solve(exponent, &rhs)?;
         for (value, old) in next.iter_mut().zip(&w) {
             *value -= old;
@@ -149,8 +154,18 @@ pub fn step_response(
         // Estimate the local truncation error, h^3 w''' / 12, from the last four points
         let count = times.len();
         let estimate = if count >= START_STEPS + 2 {
-            let points = [times[count - 3], times[count - 2], times[count - 1], time + step];
-            let values = [&stored[count - 3], &stored[count - 2], &stored[count - 1], &next];
+            let points = [
+                times[count - 3],
+                times[count - 2],
+                times[count - 1],
+                time + step,
+            ];
+            let values = [
+                &stored[count - 3],
+                &stored[count - 2],
+                &stored[count - 1],
+                &next,
+            ];
             step.powi(3) / 2.0 * third_difference(&points, &values)
         } else {
             0.0
@@ -477,7 +492,8 @@ mod tests {
     #[test]
     fn single_pole_step_crossing_is_rc_ln2() {
         let tau = 1e3 * 10e-15;
-        let response = step_response(&single_pole(1e3, 10e-15), None, Settings::until(0.0)).unwrap();
+        let response =
+            step_response(&single_pole(1e3, 10e-15), None, Settings::until(0.0)).unwrap();
         let crossing = response.step_crossing(1, 0.5).unwrap();
         let exact = tau * std::f64::consts::LN_2;
         println!(

@@ -94,10 +94,14 @@ fn row(report: &str, node: &str, threshold: &str) -> Vec<String> {
 
 /// Column of the report by its header name.
 fn column(name: &str) -> usize {
-    format!("{},{}", olva::report::HEADER, olva::report::REFERENCE_HEADER)
-        .split(',')
-        .position(|c| c == name)
-        .unwrap_or_else(|| panic!("no column {name}"))
+    format!(
+        "{},{}",
+        olva::report::HEADER,
+        olva::report::REFERENCE_HEADER
+    )
+    .split(',')
+    .position(|c| c == name)
+    .unwrap_or_else(|| panic!("no column {name}"))
 }
 
 fn number(field: &str) -> f64 {
@@ -146,7 +150,11 @@ fn ladder_delays_match_a_second_calculation() {
 
     // Hold a table route to the tables' own tolerance, and a direct solve to 1e-6
     let hgamma = |row: &[String], name: &str, hand: f64| {
-        let tolerance = if row[15].ends_with("_table") { 5e-4 } else { 1e-6 };
+        let tolerance = if row[15].ends_with("_table") {
+            5e-4
+        } else {
+            1e-6
+        };
         within(&row[column(name)], hand, tolerance);
     };
 
@@ -166,7 +174,11 @@ fn ladder_delays_match_a_second_calculation() {
     let far = row(&report, "s1:A", "0.5");
     hgamma(&far, "delay_s", 23.4038091246961e-12);
     hgamma(&far, "slew_s", 62.7825942388018e-12 - 23.4734842112058e-12);
-    hgamma(&row(&report, "s1:A", "0.2"), "crossing_s", 23.4734842112058e-12);
+    hgamma(
+        &row(&report, "s1:A", "0.2"),
+        "crossing_s",
+        23.4734842112058e-12,
+    );
     close(&far[column("elmore_crossing_s")], 45e-12);
 
     // The pin table names the route and prints the same delay in picoseconds
@@ -176,7 +188,10 @@ fn ladder_delays_match_a_second_calculation() {
         .find(|line| line.contains("s1:A"))
         .unwrap_or_else(|| panic!("no pin line for s1:A in\n{stdout}"));
     let fields: Vec<&str> = line.split_whitespace().collect();
-    assert_eq!(fields[..4], ["ladder", "s1:A", "olva_inv_svt", far[15].as_str()]);
+    assert_eq!(
+        fields[..4],
+        ["ladder", "s1:A", "olva_inv_svt", far[15].as_str()]
+    );
     within(fields[4], 23.404, 5e-4);
     close(fields[6], 30.0);
 }
@@ -185,26 +200,61 @@ fn ladder_delays_match_a_second_calculation() {
 fn reference_columns_match_hand_values() {
     let close = |field: &str, hand: f64| {
         let value = number(field);
-        assert!(((value - hand) / hand).abs() < 1e-6, "{value:e} against {hand:e}");
+        assert!(
+            ((value - hand) / hand).abs() < 1e-6,
+            "{value:e} against {hand:e}"
+        );
     };
 
     // Step: 22.2492 ps at the far node from mpmath's expm of the two-node system
-    let (output, report) = net(&scratch("ladder_reference.spef", LADDER), "18ps", &["--reference"]);
+    let (output, report) = net(
+        &scratch("ladder_reference.spef", LADDER),
+        "18ps",
+        &["--reference"],
+    );
     assert!(output.status.success(), "{}", text(&output.stderr));
     let header = report.lines().next().unwrap();
-    assert_eq!(header, format!("{},{}", olva::report::HEADER, olva::report::REFERENCE_HEADER));
+    assert_eq!(
+        header,
+        format!(
+            "{},{}",
+            olva::report::HEADER,
+            olva::report::REFERENCE_HEADER
+        )
+    );
     let far = row(&report, "s1:A", "0.5");
-    close(&far[column("reference_step_crossing_s")], 22.2491916272872e-12);
+    close(
+        &far[column("reference_step_crossing_s")],
+        22.2491916272872e-12,
+    );
 
     // Ramp of 30 ps, which is the far node's Elmore delay: crossings 23.5178, 38.5722 and
     // 62.6809 ps from (S(t) - S(t - tr)) / tr with S the integral of the exact step response
     close(&far[column("reference_crossing_s")], 38.5722102304815e-12);
-    close(&far[column("reference_crossing_1_elmore_s")], 38.5722102304815e-12);
-    close(&far[column("reference_delay_s")], 38.5722102304815e-12 - 15e-12);
-    close(&far[column("reference_slew_s")], 62.6808643910792e-12 - 23.5178227080582e-12);
-    close(&row(&report, "s1:A", "0.2")[column("reference_crossing_s")], 23.5178227080582e-12);
-    assert!(number(&far[column("reference_crossing_0.2_elmore_s")]) < number(&far[column("reference_crossing_1_elmore_s")]));
-    assert!(number(&far[column("reference_crossing_5_elmore_s")]) > number(&far[column("reference_crossing_1_elmore_s")]));
+    close(
+        &far[column("reference_crossing_1_elmore_s")],
+        38.5722102304815e-12,
+    );
+    close(
+        &far[column("reference_delay_s")],
+        38.5722102304815e-12 - 15e-12,
+    );
+    close(
+        &far[column("reference_slew_s")],
+        62.6808643910792e-12 - 23.5178227080582e-12,
+    );
+    close(
+        &row(&report, "s1:A", "0.2")[column("reference_crossing_s")],
+        23.5178227080582e-12,
+    );
+    assert!(
+        number(&far[column("reference_crossing_0.2_elmore_s")])
+            < number(&far[column("reference_crossing_1_elmore_s")])
+    );
+    assert!(
+        number(&far[column("reference_crossing_5_elmore_s")])
+            > number(&far[column("reference_crossing_1_elmore_s")])
+    );
 
     // The source follows the input
     let source = row(&report, "drv:Y", "0.5");
@@ -247,18 +297,28 @@ fn the_report_names_the_route_of_every_crossing() {
         .map(|threshold| row(&report, "s1:A", threshold)[15].clone())
         .collect();
     println!("far node routes under a step: {routes:?}");
-    assert!(routes.iter().all(|r| r == "step_table" || r == "direct" || r == "step_above"));
+    assert!(routes
+        .iter()
+        .all(|r| r == "step_table" || r == "direct" || r == "step_above"));
     assert_eq!(routes[1], "step_table");
 }
 
 #[test]
 fn an_extra_threshold_adds_rows() {
-    let (output, report) = net(&scratch("ladder_alpha.spef", LADDER), "0", &["--alpha", "0.9"]);
+    let (output, report) = net(
+        &scratch("ladder_alpha.spef", LADDER),
+        "0",
+        &["--alpha", "0.9"],
+    );
     assert!(output.status.success(), "{}", text(&output.stderr));
     let far = row(&report, "s1:A", "0.9");
     assert_eq!(far[15], "direct", "0.9 has no table");
     assert!(number(&far[16]) > number(&row(&report, "s1:A", "0.8")[16]));
-    assert_eq!(report.lines().count(), 1 + 3 * 4, "three nodes, four thresholds");
+    assert_eq!(
+        report.lines().count(),
+        1 + 3 * 4,
+        "three nodes, four thresholds"
+    );
 }
 
 #[test]
@@ -272,7 +332,11 @@ fn refused_nets_exit_with_status_two() {
         "{stderr}"
     );
     assert_eq!(report.lines().count(), 1, "only the header is written");
-    assert_eq!(text(&output.stdout).lines().count(), 1, "only the header is printed");
+    assert_eq!(
+        text(&output.stdout).lines().count(),
+        1,
+        "only the header is printed"
+    );
 
     // A truncated file
     let cut = &LADDER[..LADDER.find("*RES").unwrap()];

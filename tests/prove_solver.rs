@@ -61,6 +61,16 @@ fn stderr(output: &Output) -> String {
     String::from_utf8_lossy(&output.stderr).into_owned()
 }
 
+/// The run failed, and its message names single_pole and holds `expected`.
+fn fails_naming_the_net(output: Output, expected: &str) {
+    let error = stderr(&output);
+    assert!(!output.status.success(), "{error}");
+    assert!(
+        error.contains("net single_pole") && error.contains(expected),
+        "{error}"
+    );
+}
+
 #[test]
 fn single_pole_prints_its_figures() {
     let dir = scratch("pass");
@@ -72,8 +82,12 @@ fn single_pole_prints_its_figures() {
     // Every line but the named worst points is a figure
     let mut figures = std::collections::HashMap::new();
     for line in stdout.lines().filter(|line| !line.starts_with('#')) {
-        let (name, value) = line.split_once(" = ").unwrap_or_else(|| panic!("not a figure: {line}"));
-        let value: f64 = value.parse().unwrap_or_else(|_| panic!("not a number: {line}"));
+        let (name, value) = line
+            .split_once(" = ")
+            .unwrap_or_else(|| panic!("not a figure: {line}"));
+        let value: f64 = value
+            .parse()
+            .unwrap_or_else(|_| panic!("not a number: {line}"));
         figures.insert(name.to_string(), value);
     }
 
@@ -90,20 +104,14 @@ fn single_pole_prints_its_figures() {
 fn missing_measurement_fails_with_the_net_named() {
     let dir = scratch("missing");
     let path = fake_ngspice(&dir, "/^t_i2_n1_a1 /d");
-    let output = prove(&single_pole(), &dir, &path);
-    let error = stderr(&output);
-    assert!(!output.status.success());
-    assert!(error.contains("net single_pole") && error.contains("t_i2_n1_a1 is missing"), "{error}");
+    fails_naming_the_net(prove(&single_pole(), &dir, &path), "t_i2_n1_a1 is missing");
 }
 
 #[test]
 fn garbled_log_fails_with_the_net_named() {
     let dir = scratch("garbled");
     let path = fake_ngspice(&dir, "s/^\\(t_i1_n1_a0 *= *\\)[0-9]/\\11.2.3/");
-    let output = prove(&single_pole(), &dir, &path);
-    let error = stderr(&output);
-    assert!(!output.status.success());
-    assert!(error.contains("net single_pole") && error.contains("t_i1_n1_a0"), "{error}");
+    fails_naming_the_net(prove(&single_pole(), &dir, &path), "t_i1_n1_a0");
 }
 
 #[test]
@@ -111,10 +119,10 @@ fn missing_ngspice_fails_with_the_net_named() {
     let dir = scratch("no-ngspice");
     let empty = dir.join("empty");
     std::fs::create_dir_all(&empty).unwrap();
-    let output = prove(&single_pole(), &dir, empty.to_str().unwrap());
-    let error = stderr(&output);
-    assert!(!output.status.success());
-    assert!(error.contains("net single_pole") && error.contains("cannot start ngspice"), "{error}");
+    fails_naming_the_net(
+        prove(&single_pole(), &dir, empty.to_str().unwrap()),
+        "cannot start ngspice",
+    );
 }
 
 #[test]
@@ -125,11 +133,14 @@ fn unreadable_spef_fails_with_the_net_named() {
     let resistor = text.find("*RES\n").expect("a *RES section") + "*RES\n".len();
     let end = resistor + text[resistor..].find('\n').unwrap();
     let line = &text[resistor..end];
-    let garbled = line.rsplit_once(' ').map(|(head, _)| format!("{head} ohms")).unwrap();
+    let garbled = line
+        .rsplit_once(' ')
+        .map(|(head, _)| format!("{head} ohms"))
+        .unwrap();
     std::fs::write(&broken, text.replace(line, &garbled)).unwrap();
 
-    let output = prove(&broken, &dir, &std::env::var("PATH").unwrap());
-    let error = stderr(&output);
-    assert!(!output.status.success());
-    assert!(error.contains("single_pole") && error.contains("net single_pole"), "{error}");
+    fails_naming_the_net(
+        prove(&broken, &dir, &std::env::var("PATH").unwrap()),
+        "single_pole.spef",
+    );
 }

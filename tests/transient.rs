@@ -14,7 +14,8 @@ fn case(name: &str) -> Net {
         .join("tests/cases/nets")
         .join(format!("{name}.spef"));
     let mut nets = olva::spef::read_file(&path).unwrap_or_else(|r| panic!("{r}"));
-    nets.remove(0).unwrap_or_else(|refusals| panic!("{}", refusals[0]))
+    nets.remove(0)
+        .unwrap_or_else(|refusals| panic!("{}", refusals[0]))
 }
 
 fn wire_only(net: &Net) -> Network {
@@ -24,6 +25,16 @@ fn wire_only(net: &Net) -> Network {
 fn largest_elmore(network: &Network) -> f64 {
     let (moments, _) = moments::matrix_solve(network, None).unwrap();
     moments.m1.iter().map(|m1| -m1).fold(0.0, f64::max)
+}
+
+/// 1 kohm and 10 fF
+fn rc_of_ten_picoseconds() -> StepResponse {
+    let network = Network {
+        root: 0,
+        cap: vec![0.0, 10e-15],
+        resistors: vec![(0, 1, 1e3)],
+    };
+    transient::step_response(&network, None, Settings::until(0.0)).unwrap()
 }
 
 fn relative(value: f64, exact: f64) -> f64 {
@@ -36,7 +47,8 @@ fn single_pole_matches_its_closed_form() {
     let network = wire_only(&net);
     let sink = net.sinks().next().unwrap().node;
     let tau = net.resistors[0].ohms * network.cap[sink];
-    let response = transient::simulate(&net, &vec![0.0; 2], None, Settings::until(10.0 * tau)).unwrap();
+    let response =
+        transient::simulate(&net, &vec![0.0; 2], None, Settings::until(10.0 * tau)).unwrap();
 
     // Check the step and ramps of 0.2, 1 and 5 tau
     let mut worst: f64 = 0.0;
@@ -45,7 +57,10 @@ fn single_pole_matches_its_closed_form() {
             let crossing = response.ramp_crossing(sink, alpha, tr).unwrap();
             let exact = single_pole_crossing(tau, alpha, tr).unwrap();
             let error = relative(crossing, exact);
-            println!("single_pole: {alpha} under tr = {:.1} tau at {crossing:e} s, error {error:.2e}", tr / tau);
+            println!(
+                "single_pole: {alpha} under tr = {:.1} tau at {crossing:e} s, error {error:.2e}",
+                tr / tau
+            );
             worst = worst.max(error);
         }
     }
@@ -55,7 +70,11 @@ fn single_pole_matches_its_closed_form() {
 #[test]
 fn single_pole_ramp_of_rc_matches_hand_values() {
     // python3: mpmath at 30 digits, RC = 10 ps, findroot of the single-pole ramp response with tr = RC
-    let hand = [(0.2, 7.06760576224846551e-12), (0.5, 12.3447203517286342e-12), (0.8, 21.5076276704701848e-12)];
+    let hand = [
+        (0.2, 7.06760576224846551e-12),
+        (0.5, 12.3447203517286342e-12),
+        (0.8, 21.5076276704701848e-12),
+    ];
     let network = Network {
         root: 0,
         cap: vec![0.0, 10e-15],
@@ -72,8 +91,16 @@ fn single_pole_ramp_of_rc_matches_hand_values() {
 #[test]
 fn two_section_ladder_matches_hand_values() {
     // python3: mpmath at 30 digits, expm of the two-node system, 1 kohm and 10 fF a section
-    let far = [(0.2, 9.51135880816394998e-12), (0.5, 22.2491916272871996e-12), (0.8, 46.2642712498358450e-12)];
-    let near = [(0.2, 2.52149643886630706e-12), (0.5, 10.5963369794691773e-12), (0.8, 33.6714762087132622e-12)];
+    let far = [
+        (0.2, 9.51135880816394998e-12),
+        (0.5, 22.2491916272871996e-12),
+        (0.8, 46.2642712498358450e-12),
+    ];
+    let near = [
+        (0.2, 2.52149643886630706e-12),
+        (0.5, 10.5963369794691773e-12),
+        (0.8, 33.6714762087132622e-12),
+    ];
     let network = Network {
         root: 0,
         cap: vec![0.0, 10e-15, 10e-15],
@@ -84,7 +111,10 @@ fn two_section_ladder_matches_hand_values() {
         for (alpha, exact) in values {
             let crossing = response.step_crossing(node, alpha).unwrap();
             println!("ladder node {node}: {alpha} at {crossing:e} s against {exact:e} s");
-            assert!(relative(crossing, exact) <= 1e-6, "node {node} at {alpha}: {crossing:e}");
+            assert!(
+                relative(crossing, exact) <= 1e-6,
+                "node {node} at {alpha}: {crossing:e}"
+            );
         }
     }
 }
@@ -93,7 +123,9 @@ fn two_section_ladder_matches_hand_values() {
 fn step_limit_is_a_count_that_names_the_net() {
     let net = case("single_pole");
     let loads = vec![0.0; 2];
-    let taken = transient::simulate(&net, &loads, None, Settings::until(0.0)).unwrap().steps;
+    let taken = transient::simulate(&net, &loads, None, Settings::until(0.0))
+        .unwrap()
+        .steps;
     println!("single_pole takes {taken} steps");
 
     // Pass at exactly the steps taken, fail one short
@@ -101,9 +133,12 @@ fn step_limit_is_a_count_that_names_the_net() {
     settings.step_limit = taken;
     assert!(transient::simulate(&net, &loads, None, settings).is_ok());
     settings.step_limit = taken - 1;
-    let error = transient::simulate(&net, &loads, None, settings).err().unwrap();
+    let error = transient::simulate(&net, &loads, None, settings)
+        .err()
+        .unwrap();
     assert!(
-        error.contains("net single_pole") && error.contains(&format!("more than {} steps", taken - 1)),
+        error.contains("net single_pole")
+            && error.contains(&format!("more than {} steps", taken - 1)),
         "{error}"
     );
 }
@@ -146,7 +181,10 @@ fn mesh_agrees_across_factorisations_and_with_its_moments() {
         // The area above the step response is the Elmore delay
         let gap = elmore_gap(&network, &dense);
         println!("{name}: dense and sparse within {worst:.1e}, Elmore gap {gap:.1e} of the largest delay");
-        assert!(worst <= 1e-9, "{name}: dense and sparse differ by {worst:e}");
+        assert!(
+            worst <= 1e-9,
+            "{name}: dense and sparse differ by {worst:e}"
+        );
         assert!(gap <= 1e-6, "{name}: Elmore gap {gap:e}");
     }
 }
@@ -161,7 +199,11 @@ fn net_above_the_dense_limit_takes_sparse_cholesky() {
         cap.push(1e-15 * (1.0 + (node % 7) as f64));
         resistors.push((0, node, 100.0 * (1.0 + (node % 13) as f64)));
     }
-    let network = Network { root: 0, cap, resistors };
+    let network = Network {
+        root: 0,
+        cap,
+        resistors,
+    };
     let response = transient::step_response(&network, None, Settings::until(0.0)).unwrap();
     assert_eq!(response.engine, Engine::Sparse);
 
@@ -170,36 +212,35 @@ fn net_above_the_dense_limit_takes_sparse_cholesky() {
         let tau = network.resistors[node - 1].2 * network.cap[node];
         for alpha in THRESHOLDS {
             let exact = single_pole_crossing(tau, alpha, 0.0).unwrap();
-            worst = worst.max(relative(response.step_crossing(node, alpha).unwrap(), exact));
+            worst = worst.max(relative(
+                response.step_crossing(node, alpha).unwrap(),
+                exact,
+            ));
         }
     }
-    println!("{nodes} single poles by sparse Cholesky: worst error {worst:.2e}, {} steps", response.steps);
+    println!(
+        "{nodes} single poles by sparse Cholesky: worst error {worst:.2e}, {} steps",
+        response.steps
+    );
     assert!(worst <= 1e-6, "worst relative error {worst:e}");
 }
 
 #[test]
 fn crossing_past_the_run_fails() {
-    let network = Network {
-        root: 0,
-        cap: vec![0.0, 10e-15],
-        resistors: vec![(0, 1, 1e3)],
-    };
-    let response = transient::step_response(&network, None, Settings::until(0.0)).unwrap();
+    let response = rc_of_ten_picoseconds();
     let error = response.ramp_crossing(1, 0.8, 1e-6).unwrap_err();
     assert!(error.contains("before the end of the run"), "{error}");
-    assert!(response.step_crossing(5, 0.5).unwrap_err().contains("out of range"));
+    assert!(response
+        .step_crossing(5, 0.5)
+        .unwrap_err()
+        .contains("out of range"));
     assert!(response.ramp_crossing(1, 0.5, -1e-12).is_err());
     assert!(response.step_crossing(1, 1.0).is_err());
 }
 
 #[test]
 fn source_follows_the_input() {
-    let network = Network {
-        root: 0,
-        cap: vec![0.0, 10e-15],
-        resistors: vec![(0, 1, 1e3)],
-    };
-    let response = transient::step_response(&network, None, Settings::until(0.0)).unwrap();
+    let response = rc_of_ten_picoseconds();
     assert_eq!(response.step_crossing(0, 0.5).unwrap(), 0.0);
     let crossing = response.ramp_crossing(0, 0.5, 20e-12).unwrap();
     assert!(relative(crossing, 10e-12) <= 1e-9, "{crossing:e}");
@@ -216,5 +257,8 @@ fn driver_resistance_adds_to_the_pole() {
     let response = transient::step_response(&network, Some(500.0), Settings::until(0.0)).unwrap();
     let exact = single_pole_crossing(1.5e3 * 10e-15, 0.5, 0.0).unwrap();
     let crossing = response.step_crossing(1, 0.5).unwrap();
-    assert!(relative(crossing, exact) <= 1e-6, "{crossing:e} against {exact:e}");
+    assert!(
+        relative(crossing, exact) <= 1e-6,
+        "{crossing:e} against {exact:e}"
+    );
 }
