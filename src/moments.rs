@@ -249,6 +249,13 @@ pub(crate) struct System {
     links: Vec<(usize, usize, f64)>,
 }
 
+/// When a solve is refined against its residual.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) enum Refine {
+    Always,
+    WhereNeeded,
+}
+
 /// One factorisation of G + shift C.
 pub(crate) enum Factor {
     Empty,
@@ -383,7 +390,13 @@ impl System {
         let mut previous = vec![1.0; size];
         for (slot, order) in orders.iter_mut().zip(1..) {
             let rhs: Vec<f64> = (0..size).map(|i| -self.cap[i] * previous[i]).collect();
-            let x = self.refined(&factor, 0.0, &rhs, &format!("moment m{order}"))?;
+            let x = self.solve(
+                &factor,
+                0.0,
+                &rhs,
+                &format!("moment m{order}"),
+                Refine::Always,
+            )?;
 
             let mut values = vec![0.0; self.network_nodes];
             for (i, &node) in self.nodes.iter().enumerate() {
@@ -395,47 +408,29 @@ impl System {
         finish(orders)
     }
 
-    /// Solve (G + shift C) x = rhs and refine the result once against its residual.
+    /// Solve (G + shift C) x = rhs, refined against its residual always or where needed.
     ///
     /// Plain LU or Cholesky loses about 2e-8 relative on a stiff 2000-node line, and one
-    /// refinement step brings it to about 1e-15. A result whose backward error stays above
-    /// the limit is refused, and so is one that is not finite, named by its node.
-    pub(crate) fn refined(
+    /// refinement step brings it to about 1e-15. The transient steps refine only where the
+    /// backward error needs it: the diagonal they add makes their matrices far better
+    /// conditioned than G, and refinement moved no crossing by more than 1e-10. A result whose
+    /// backward error stays above the limit is refused, and so is one that is not finite,
+    /// named by its node.
+    pub(crate) fn solve(
         &self,
         factor: &Factor,
         shift: f64,
         rhs: &[f64],
         what: &str,
-    ) -> Result<Vec<f64>, String> {
-        self.solve(factor, shift, rhs, what, true)
-    }
-
-    /// Solve (G + shift C) x = rhs, and refine once only where the backward error needs it.
-    ///
-    /// The transient solver takes this form: the diagonal it adds makes its matrices far
-    /// better conditioned than G, and refinement moved no crossing by more than 1e-10.
-    pub(crate) fn solved(
-        &self,
-        factor: &Factor,
-        shift: f64,
-        rhs: &[f64],
-        what: &str,
-    ) -> Result<Vec<f64>, String> {
-        self.solve(factor, shift, rhs, what, false)
-    }
-
-    fn solve(
-        &self,
-        factor: &Factor,
-        shift: f64,
-        rhs: &[f64],
-        what: &str,
-        always: bool,
+        refine: Refine,
     ) -> Result<Vec<f64>, String> {
         let mut x = factor.solve(rhs)?;
         self.finite(what, &x)?;
-        let refine = always || !(self.residual(&x, shift, rhs).1 <= BACKWARD_ERROR_LIMIT);
-        if refine {
+        let needed = match refine {
+            Refine::Always => true,
+            Refine::WhereNeeded => !(self.residual(&x, shift, rhs).1 <= BACKWARD_ERROR_LIMIT),
+        };
+        if needed {
             for _ in 0..REFINEMENT_STEPS {
                 self.refine(factor, shift, rhs, &mut x)?;
             }

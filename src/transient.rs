@@ -3,7 +3,7 @@
 use std::collections::HashMap;
 
 use crate::gamma;
-use crate::moments::{Engine, Factor, System};
+use crate::moments::{Engine, Factor, Refine, System};
 use crate::net::{Net, Network};
 
 /// A net that needs more steps than this, accepted and rejected together, is an error.
@@ -101,7 +101,13 @@ pub fn step_response(
 
     // Take the first step from the smallest Elmore delay, G e = C 1
     let conductance = system.factor(0.0, engine)?;
-    let elmore = system.refined(&conductance, 0.0, &system.cap, "Elmore delay")?;
+    let elmore = system.solve(
+        &conductance,
+        0.0,
+        &system.cap,
+        "Elmore delay",
+        Refine::Always,
+    )?;
     let smallest = elmore
         .iter()
         .copied()
@@ -245,8 +251,13 @@ impl Run<'_> {
             let factor = self.system.factor(shift, self.engine)?;
             self.factors.insert(exponent, factor);
         }
-        self.system
-            .solved(&self.factors[&exponent], shift, rhs, "the step")
+        self.system.solve(
+            &self.factors[&exponent],
+            shift,
+            rhs,
+            "the step",
+            Refine::WhereNeeded,
+        )
     }
 }
 
