@@ -3,7 +3,7 @@
 CONFIG := signoff/olva_1v8.toml
 OLVA := target/release/olva
 
-.PHONY: all build demo demo-char lib samples cases cases-check bench test signoff check clean
+.PHONY: all build demo demo-char lib samples cases cases-check study histograms bench test signoff check clean
 
 all: build
 
@@ -35,10 +35,20 @@ cases: build
 cases-check: build
 	$(OLVA) cases check
 
-# Throughput of the moment engines, and the own solver over ngspice, as ratios in one run each
+# Run the h-gamma study with the dense sweep of l; signoff run runs it without
+study: build
+	$(OLVA) prove study --dense
+
+# Draw the committed delay error histograms from the study's error file
+histograms:
+	/usr/bin/python3 plots/hist.py build/study/errors.csv --select wire --out doc/figures/delay_errors_wire.png
+	/usr/bin/python3 plots/hist.py build/study/errors.csv --select drivers --out doc/figures/delay_errors_drivers.png
+
+# Throughput of the moment engines, the own solver over ngspice and h-gamma over Elmore, as ratios in one run each
 bench:
 	cargo bench --bench moments
 	cargo bench --bench solver
+	cargo bench --bench hgamma
 
 test:
 	cargo test --release

@@ -54,6 +54,27 @@ enum ProvePart {
         #[arg(long, default_value = "build/prove/solver")]
         runs: PathBuf,
     },
+    /// The h-gamma accuracy classes against the own solver, with the Elmore and dominant-pole baselines
+    Study {
+        /// SPEF files of one net each (default: the named families and seed-1 random nets of tests/cases/index.toml)
+        spef: Vec<PathBuf>,
+        /// Liberty files that give the sink loads and the drivers' resistances; the first loads the wire-only copies
+        #[arg(
+            long = "lib",
+            value_name = "LIBERTY",
+            default_values = ["lib/olva_1v8__tt_025C_1v80.lib", "lib/olva_1v8__tt_025C_1v20.lib"]
+        )]
+        libs: Vec<PathBuf>,
+        /// The list of unmet figures, whose olva:miss: rows name the misses of each class
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Folder of the error files errors.csv and dense.csv, and of misses.txt
+        #[arg(long, default_value = "build/study")]
+        out: PathBuf,
+        /// Also sweep l densely (a step and 40 ramps from 0.05 to 20 Elmore delays) into dense.csv
+        #[arg(long)]
+        dense: bool,
+    },
 }
 
 #[derive(Args)]
@@ -192,8 +213,51 @@ fn main() -> ExitCode {
     }
 }
 
+/// Print a bench's figure lines, or every failure and an error.
+fn print_figures(part: &str, result: Result<Vec<String>, Vec<String>>) -> Result<(), String> {
+    match result {
+        Ok(lines) => {
+            for line in lines {
+                println!("{line}");
+            }
+            Ok(())
+        }
+        Err(failures) => {
+            for failure in &failures {
+                eprintln!("olva prove {part}: {failure}");
+            }
+            Err(format!("prove {part}: {} failures", failures.len()))
+        }
+    }
+}
+
 fn prove_command(part: ProvePart) -> Result<(), String> {
     match part {
+        ProvePart::Study {
+            spef,
+            libs,
+            pending,
+            out,
+            dense,
+        } => {
+            let whole = spef.is_empty();
+            let spefs = if whole {
+                olva::prove::study::study_cases(Path::new("tests/cases/index.toml"))?
+            } else {
+                spef
+            };
+            let header = Kit::from_env()?.header()?;
+            let setup = olva::prove::study::Setup {
+                spefs,
+                libraries: libs,
+                pending,
+                out,
+                whole,
+                dense,
+                thresholds: report::Thresholds::from_header(&header)?,
+            };
+            print_figures("study", olva::prove::study::run(&setup))
+        }
         ProvePart::Solver {
             spef,
             template,
@@ -204,20 +268,10 @@ fn prove_command(part: ProvePart) -> Result<(), String> {
             } else {
                 spef
             };
-            match olva::prove::solver(&spefs, &template, &runs, char::run::workers()) {
-                Ok(lines) => {
-                    for line in lines {
-                        println!("{line}");
-                    }
-                    Ok(())
-                }
-                Err(failures) => {
-                    for failure in &failures {
-                        eprintln!("olva prove solver: {failure}");
-                    }
-                    Err(format!("prove solver: {} nets failed", failures.len()))
-                }
-            }
+            print_figures(
+                "solver",
+                olva::prove::solver(&spefs, &template, &runs, char::run::workers()),
+            )
         }
     }
 }

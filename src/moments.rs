@@ -42,14 +42,34 @@ pub enum Engine {
 /// With `rd` the driver resistance joins a source node to the root; without it the root is
 /// the source. A network with a loop is refused; use `matrix_solve` for a mesh.
 pub fn path_tracing(network: &Network, rd: Option<f64>) -> Result<Moments, String> {
+    let [m1, m2, m3] = <[Vec<f64>; 3]>::try_from(trace(network, rd, 3)?)
+        .map_err(|_| "path tracing gave other than three orders".to_string())?;
+    finish([m1, m2, m3])
+}
+
+/// Elmore delay of every node, -m1, and nothing more: one order of path tracing on a tree, one
+/// solve on a mesh.
+pub fn elmore(network: &Network, rd: Option<f64>) -> Result<Vec<f64>, String> {
+    let m1 = if network.is_tree() {
+        trace(network, rd, 1)?.remove(0)
+    } else {
+        let system = System::new(network, rd)?;
+        system.orders(system.engine(), 1)?.remove(0)
+    };
+    finite(1, &m1)?;
+    Ok(m1.into_iter().map(|value| -value).collect())
+}
+
+/// The first `count` moment orders of a tree, two passes each.
+fn trace(network: &Network, rd: Option<f64>, count: usize) -> Result<Vec<Vec<f64>>, String> {
     check(network, rd)?;
     let walk = Walk::new(network, true)?;
     let nodes = network.node_count();
 
-    let mut orders: [Vec<f64>; 3] = Default::default();
+    let mut orders = Vec::with_capacity(count);
     let mut previous = vec![1.0; nodes];
     let mut downstream = vec![0.0; nodes];
-    for slot in &mut orders {
+    for _ in 0..count {
         // Sum charge below each node
         for &node in &walk.order {
             downstream[node] = network.cap[node] * previous[node];
@@ -69,10 +89,10 @@ pub fn path_tracing(network: &Network, rd: Option<f64>) -> Result<Moments, Strin
                 parent => current[parent] - network.resistors[walk.via[node]].2 * downstream[node],
             };
         }
-        *slot = current.clone();
+        orders.push(current.clone());
         previous = current;
     }
-    finish(orders)
+    Ok(orders)
 }
 
 /// Moments of a tree or mesh by matrix solve: dense LU up to `DENSE_LIMIT` unknowns, sparse
@@ -384,11 +404,18 @@ impl System {
 
     /// Run the three orders through one factorisation of G.
     fn moments(&self, engine: Engine) -> Result<Moments, String> {
+        let [m1, m2, m3] = <[Vec<f64>; 3]>::try_from(self.orders(engine, 3)?)
+            .map_err(|_| "the matrix solve gave other than three orders".to_string())?;
+        finish([m1, m2, m3])
+    }
+
+    /// The first `count` moment orders through one factorisation of G, by network node.
+    fn orders(&self, engine: Engine, count: usize) -> Result<Vec<Vec<f64>>, String> {
         let factor = self.factor(0.0, engine)?;
         let size = self.nodes.len();
-        let mut orders: [Vec<f64>; 3] = Default::default();
+        let mut orders = Vec::with_capacity(count);
         let mut previous = vec![1.0; size];
-        for (slot, order) in orders.iter_mut().zip(1..) {
+        for order in 1..=count {
             let rhs: Vec<f64> = (0..size).map(|i| -self.cap[i] * previous[i]).collect();
             let x = self.solve(
                 &factor,
@@ -402,10 +429,10 @@ impl System {
             for (i, &node) in self.nodes.iter().enumerate() {
                 values[node] = x[i];
             }
-            *slot = values;
+            orders.push(values);
             previous = x;
         }
-        finish(orders)
+        Ok(orders)
     }
 
     /// Solve (G + shift C) x = rhs, refined against its residual always or where needed.

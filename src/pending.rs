@@ -238,10 +238,9 @@ mod tests {
 
     const COMMITTED: &str = include_str!("../signoff/pending");
 
-    const AGREED_KEYS: [&str; 26] = [
+    const AGREED_KEYS: [&str; 22] = [
         "olva:todo:exact-route",
-        "olva:todo:hgamma-study",
-        "olva:todo:histograms",
+        "olva:todo:validated-region",
         "olva:todo:driver-model",
         "olva:todo:driver-playback",
         "olva:todo:olva_inv_5v",
@@ -249,9 +248,6 @@ mod tests {
         "olva:todo:sta-read",
         "olva:todo:yosys-map",
         "olva:todo:bench",
-        "olva:todo:proof:hgamma-ramp",
-        "olva:todo:proof:hgamma-step-far",
-        "olva:todo:proof:hgamma-step-near",
         "olva:todo:proof:shipped-mode",
         "olva:todo:proof:driver-playback",
         "olva:todo:proof:driver-plus-net",

@@ -1,4 +1,4 @@
-// Own solver against ngspice
+// Own solver against ngspice, and the h-gamma study
 
 use std::path::{Path, PathBuf};
 
@@ -11,9 +11,20 @@ use crate::net::Net;
 use crate::rc_spice::{self, Input, Request};
 use crate::transient::{self, Settings};
 
-/// A crossing agrees within 0.1% of ngspice's or 0.1 ps, whichever is larger.
-pub const RELATIVE_BOUND: f64 = 1e-3;
-pub const FLOOR: f64 = 0.1e-12;
+pub mod study;
+
+/// Allowance of a comparison: a share of the reference or an absolute floor, whichever is larger.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bound {
+    pub relative: f64,
+    pub floor: f64,
+}
+
+/// A solver crossing agrees within 0.1% of ngspice's or 0.1 ps, whichever is larger.
+pub const SOLVER_BOUND: Bound = Bound {
+    relative: 1e-3,
+    floor: 0.1e-12,
+};
 
 /// Capacitances are scaled until the fastest pin crossing is above this.
 pub const SCALED_FASTEST: f64 = 100e-12;
@@ -23,56 +34,58 @@ pub const THRESHOLDS: [f64; 3] = [0.2, 0.5, 0.8];
 /// Ramps simulated in ngspice, as multiples of the slowest sink's Elmore delay.
 pub const ELMORE_RAMPS: [f64; 3] = [0.2, 1.0, 5.0];
 
-/// One crossing from both simulators.
+/// One figure against its reference, in seconds.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Compared {
     pub net: String,
     pub node: String,
     pub input: String,
-    pub alpha: f64,
-    pub own: f64,
-    pub ngspice: f64,
+    /// What is compared, such as "50%" or "slew"
+    pub figure: String,
+    pub value: f64,
+    pub reference: f64,
+    pub bound: Bound,
 }
 
 impl Compared {
     pub fn error(&self) -> f64 {
-        self.own - self.ngspice
+        self.value - self.reference
     }
 
     pub fn relative(&self) -> f64 {
-        self.error() / self.ngspice
+        self.error() / self.reference
     }
 
-    pub fn bound(&self) -> f64 {
-        (RELATIVE_BOUND * self.ngspice.abs()).max(FLOOR)
+    pub fn allowance(&self) -> f64 {
+        (self.bound.relative * self.reference.abs()).max(self.bound.floor)
     }
 
-    /// Error over the bound; the crossing passes at 1 or below.
+    /// Error over the allowance; the figure passes at 1 or below.
     pub fn share(&self) -> f64 {
-        self.error().abs() / self.bound()
+        self.error().abs() / self.allowance()
     }
 
-    /// Passes by the 0.1 ps floor though it misses 0.1%.
+    /// Passes by the absolute floor though it misses the relative bound.
     pub fn floor_only(&self) -> bool {
-        self.share() <= 1.0 && self.error().abs() > RELATIVE_BOUND * self.ngspice.abs()
+        self.share() <= 1.0 && self.error().abs() > self.bound.relative * self.reference.abs()
     }
 
     pub fn describe(&self) -> String {
         format!(
-            "net {}, node {}, {}, {}%: own {:.6} ps, ngspice {:.6} ps ({:+.4}%, {:+.6} ps)",
+            "net {}, node {}, {}, {}: {:.6} ps against {:.6} ps ({:+.4}%, {:+.6} ps)",
             self.net,
             self.node,
             self.input,
-            self.alpha * 100.0,
-            self.own * 1e12,
-            self.ngspice * 1e12,
+            self.figure,
+            self.value * 1e12,
+            self.reference * 1e12,
             self.relative() * 100.0,
             self.error() * 1e12
         )
     }
 }
 
-/// Figures of one set of compared crossings.
+/// Figures of one set of compared figures.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Summary {
     pub count: usize,
@@ -111,7 +124,7 @@ pub fn summarise(points: &[Compared]) -> Result<Summary, String> {
             worst = Some(point);
         }
     }
-    let worst = worst.ok_or("no crossing was compared")?.clone();
+    let worst = worst.ok_or("nothing was compared")?.clone();
 
     let count = points.len();
     let relative: Vec<f64> = points.iter().map(Compared::relative).collect();
@@ -135,10 +148,10 @@ pub fn summarise(points: &[Compared]) -> Result<Summary, String> {
 }
 
 /// Figure lines in the `name = number` form of a sign-off bench.
-pub fn figures(prefix: &str, summary: &Summary) -> Vec<String> {
+pub fn figures(prefix: &str, counted: &str, summary: &Summary) -> Vec<String> {
     let worst = &summary.worst;
     vec![
-        format!("{prefix}crossings = {}", summary.count),
+        format!("{prefix}{counted} = {}", summary.count),
         format!("{prefix}mean_error_pct = {:.6}", summary.mean * 100.0),
         format!("{prefix}sd_error_pct = {:.6}", summary.deviation * 100.0),
         format!(
@@ -337,9 +350,10 @@ fn compare(
             net: format!("{}{copy}", planned.net.name),
             node: planned.net.nodes[crossing.node].clone(),
             input,
-            alpha: crossing.alpha,
-            own: planned.own(sink, crossing.input, alpha) * scale,
-            ngspice: crossing.seconds,
+            figure: format!("{}%", crossing.alpha * 100.0),
+            value: planned.own(sink, crossing.input, alpha) * scale,
+            reference: crossing.seconds,
+            bound: SOLVER_BOUND,
         });
     }
     let expected = planned.sinks.len() * planned.inputs.len() * THRESHOLDS.len();
@@ -429,8 +443,8 @@ pub fn solver(
         format!("nets = {}", planned.len()),
         format!("scaled_copies = {copies}"),
     ];
-    lines.extend(figures("", &unscaled));
-    lines.extend(figures("scaled_", &scaled));
+    lines.extend(figures("", "crossings", &unscaled));
+    lines.extend(figures("scaled_", "crossings", &scaled));
     lines.push(format!(
         "worst_share_both = {:.6}",
         unscaled.worst.share().max(scaled.worst.share())
@@ -478,9 +492,10 @@ mod tests {
             net: "nokit_net".into(),
             node: node.into(),
             input: "step".into(),
-            alpha: 0.5,
-            own: own_ps * 1e-12,
-            ngspice: ngspice_ps * 1e-12,
+            figure: "50%".into(),
+            value: own_ps * 1e-12,
+            reference: ngspice_ps * 1e-12,
+            bound: SOLVER_BOUND,
         }
     }
 

@@ -415,7 +415,7 @@ fn add_reference(
 }
 
 /// Quote a CSV field when it needs it.
-fn field(text: &str) -> String {
+pub fn field(text: &str) -> String {
     if text.contains([',', '"', '\n']) {
         format!("\"{}\"", text.replace('"', "\"\""))
     } else {

@@ -1,7 +1,7 @@
 // Moment engine tests
 
 use olva::moments::{
-    dense_solve, matrix_solve, path_tracing, sparse_solve, Engine, Moments, DENSE_LIMIT,
+    dense_solve, elmore, matrix_solve, path_tracing, sparse_solve, Engine, Moments, DENSE_LIMIT,
 };
 use olva::net::Network;
 use rand::{RngExt, SeedableRng};
@@ -521,4 +521,44 @@ fn matrix_engines_refuse_conductances_too_far_apart() {
             "{engine}: {message}"
         );
     }
+}
+
+#[test]
+fn elmore_alone_is_minus_m1_on_trees_and_meshes() {
+    // Ladder by hand: 20 ps and 30 ps, and 10 ps more at each node behind 500 ohm
+    let found = elmore(&ladder(), None).unwrap();
+    assert_eq!(found[0], 0.0);
+    assert!((found[1] / (20.0 * PS) - 1.0).abs() < 1e-12, "{found:?}");
+    assert!((found[2] / (30.0 * PS) - 1.0).abs() < 1e-12, "{found:?}");
+    let behind = elmore(&ladder(), Some(500.0)).unwrap();
+    assert!((behind[0] / (10.0 * PS) - 1.0).abs() < 1e-12, "{behind:?}");
+    assert!((behind[2] / (40.0 * PS) - 1.0).abs() < 1e-12, "{behind:?}");
+
+    // Random trees against path tracing and meshes against the matrix solve
+    let mut rng = ChaCha8Rng::seed_from_u64(SEED + 7);
+    for count in 0..40 {
+        let nodes = rng.random_range(3..=120);
+        let mut network = random_tree(&mut rng, nodes);
+        if count % 2 == 1 {
+            network.resistors.push((0, nodes - 1, stiff_ohms(&mut rng)));
+        }
+        let rd = random_rd(&mut rng);
+        let full = match count % 2 {
+            0 => path_tracing(&network, rd).unwrap(),
+            _ => matrix_solve(&network, rd).unwrap().0,
+        };
+        let alone = elmore(&network, rd).unwrap();
+        for (node, (delay, m1)) in alone.iter().zip(&full.m1).enumerate() {
+            assert!(
+                (delay + m1).abs() <= 1e-12 * m1.abs(),
+                "network {count}, node {node}: {delay:e} against {m1:e}"
+            );
+        }
+    }
+    println!("Elmore alone equals -m1 on the ladder, 20 random trees and 20 random meshes");
+
+    // A broken network is refused as the full engines refuse it
+    let mut broken = ladder();
+    broken.resistors[1].2 = 0.0;
+    assert!(elmore(&broken, None).is_err());
 }

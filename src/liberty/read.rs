@@ -150,20 +150,34 @@ pub struct PinCapacitances {
     pins: HashMap<String, HashMap<String, Option<f64>>>,
 }
 
+/// Farads in one capacitance unit of a library.
+fn capacitance_scale(library: &Group, source: &str) -> Result<f64, String> {
+    let unit = library
+        .attribute("capacitive_load_unit")
+        .ok_or_else(|| format!("{source}: the library has no capacitive_load_unit"))?;
+    match unit {
+        [count, name] => {
+            let count: f64 = count.parse().map_err(|_| {
+                format!("{source}: capacitive_load_unit count '{count}' is not a number")
+            })?;
+            Ok(count * unit_scale(&format!("1{name}"), "f")?)
+        }
+        _ => Err(format!("{source}: garbled capacitive_load_unit")),
+    }
+}
+
+/// Seconds in one time unit of a library.
+fn time_scale(library: &Group, source: &str) -> Result<f64, String> {
+    match library.attribute("time_unit") {
+        Some([unit]) => unit_scale(unit, "s").map_err(|reason| format!("{source}: {reason}")),
+        Some(_) => Err(format!("{source}: garbled time_unit")),
+        None => Err(format!("{source}: the library has no time_unit")),
+    }
+}
+
 impl PinCapacitances {
     pub fn from_group(library: &Group, source: &str) -> Result<Self, String> {
-        let unit = library
-            .attribute("capacitive_load_unit")
-            .ok_or_else(|| format!("{source}: the library has no capacitive_load_unit"))?;
-        let scale = match unit {
-            [count, name] => {
-                let count: f64 = count.parse().map_err(|_| {
-                    format!("{source}: capacitive_load_unit count '{count}' is not a number")
-                })?;
-                count * unit_scale(&format!("1{name}"), "f")?
-            }
-            _ => return Err(format!("{source}: garbled capacitive_load_unit")),
-        };
+        let scale = capacitance_scale(library, source)?;
 
         let mut pins = HashMap::new();
         for cell in library.subgroups("cell") {
@@ -238,6 +252,105 @@ impl PinCapacitances {
             )),
         }
     }
+}
+
+/// One NLDM table of a timing arc: input slew down, load across, in seconds and farads.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Lookup {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+/// Numbers of one Liberty string list, such as an index or a row of values.
+fn numbers(texts: &[String], what: &str) -> Result<Vec<f64>, String> {
+    let mut values = Vec::new();
+    for text in texts {
+        for word in text.split(',') {
+            let value: f64 = word
+                .trim()
+                .parse()
+                .map_err(|_| format!("{what}: '{}' is not a number", word.trim()))?;
+            if !value.is_finite() {
+                return Err(format!("{what}: {value} is not finite"));
+            }
+            values.push(value);
+        }
+    }
+    Ok(values)
+}
+
+/// The table `kind` (cell_rise, cell_fall, ...) of a cell's one timing arc, in SI units.
+pub fn timing_table(
+    library: &Group,
+    source: &str,
+    cell: &str,
+    kind: &str,
+) -> Result<Lookup, String> {
+    let time = time_scale(library, source)?;
+    let capacitance = capacitance_scale(library, source)?;
+    let group = library
+        .subgroups("cell")
+        .find(|group| group.args.first().map(String::as_str) == Some(cell))
+        .ok_or_else(|| format!("{source}: no cell {cell}"))?;
+    let tables: Vec<&Group> = group
+        .subgroups("pin")
+        .flat_map(|pin| pin.subgroups("timing"))
+        .flat_map(|timing| timing.subgroups(kind))
+        .collect();
+    let table = match tables.as_slice() {
+        [table] => *table,
+        [] => return Err(format!("{source}: cell {cell} has no {kind} table")),
+        _ => {
+            return Err(format!(
+                "{source}: cell {cell} has {} {kind} tables, and one arc is read",
+                tables.len()
+            ))
+        }
+    };
+
+    // Read the index and values in the table's own group
+    let what = |part: &str| format!("{source}: {cell} {kind} {part}");
+    let list = |part: &str| {
+        table
+            .attribute(part)
+            .ok_or_else(|| format!("{} is missing", what(part)))
+            .and_then(|texts| numbers(texts, &what(part)))
+    };
+    let slews: Vec<f64> = list("index_1")?.into_iter().map(|v| v * time).collect();
+    let loads: Vec<f64> = list("index_2")?
+        .into_iter()
+        .map(|v| v * capacitance)
+        .collect();
+    let rows = table
+        .attribute("values")
+        .ok_or_else(|| format!("{} is missing", what("values")))?;
+    if rows.len() != slews.len() {
+        return Err(format!(
+            "{} has {} rows for {} input slews",
+            what("values"),
+            rows.len(),
+            slews.len()
+        ));
+    }
+    let mut values = Vec::with_capacity(rows.len());
+    for row in rows {
+        let row = numbers(std::slice::from_ref(row), &what("values"))?;
+        if row.len() != loads.len() {
+            return Err(format!(
+                "{} has a row of {} for {} loads",
+                what("values"),
+                row.len(),
+                loads.len()
+            ));
+        }
+        values.push(row.into_iter().map(|v| v * time).collect());
+    }
+    Ok(Lookup {
+        slews,
+        loads,
+        values,
+    })
 }
 
 #[cfg(test)]
@@ -351,6 +464,61 @@ library ("nokit_tt") {
     }
 
     #[test]
+    fn timing_tables_come_in_seconds_and_farads() {
+        let text = TEXT.replace(
+            "                cell_rise (\"t\") {\n",
+            "                cell_rise (\"t\") {\n                    index_1 (\"0.01, 0.1\");\n                    index_2 (\"0.001, 0.004\");\n",
+        );
+        let group = parse(&text, "nokit.lib").unwrap();
+        let table = timing_table(&group, "nokit.lib", "nokit_inv", "cell_rise").unwrap();
+        let close = |got: &[f64], expected: &[f64]| {
+            got.len() == expected.len()
+                && got
+                    .iter()
+                    .zip(expected)
+                    .all(|(a, b)| (a / b - 1.0).abs() < 1e-12)
+        };
+        assert!(close(&table.slews, &[0.01e-9, 0.1e-9]), "{:?}", table.slews);
+        assert!(close(&table.loads, &[1e-15, 4e-15]), "{:?}", table.loads);
+        assert!(
+            close(&table.values[1], &[0.03e-9, 0.04e-9]),
+            "{:?}",
+            table.values
+        );
+
+        // Missing index, table, cell and unit, and garbled values, are refused
+        let missing = timing_table(
+            &parse(TEXT, "nokit.lib").unwrap(),
+            "nokit.lib",
+            "nokit_inv",
+            "cell_rise",
+        );
+        assert!(missing.unwrap_err().contains("index_1 is missing"));
+        assert!(timing_table(&group, "nokit.lib", "nokit_inv", "cell_fall")
+            .unwrap_err()
+            .contains("no cell_fall table"));
+        assert!(timing_table(&group, "nokit.lib", "nokit_nand", "cell_rise")
+            .unwrap_err()
+            .contains("no cell nokit_nand"));
+        let garbled = parse(&text.replace("0.03, 0.04", "0.03, lots"), "nokit.lib").unwrap();
+        assert!(
+            timing_table(&garbled, "nokit.lib", "nokit_inv", "cell_rise")
+                .unwrap_err()
+                .contains("'lots' is not a number")
+        );
+        let short = parse(&text.replace("0.03, 0.04", "0.03"), "nokit.lib").unwrap();
+        assert!(timing_table(&short, "nokit.lib", "nokit_inv", "cell_rise")
+            .unwrap_err()
+            .contains("a row of 1 for 2 loads"));
+        let timeless = parse(&text.replace("    time_unit : \"1ns\";\n", ""), "nokit.lib").unwrap();
+        assert!(
+            timing_table(&timeless, "nokit.lib", "nokit_inv", "cell_rise")
+                .unwrap_err()
+                .contains("no time_unit")
+        );
+    }
+
+    #[test]
     fn reads_the_committed_library() {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/olva_1v8__tt_025C_1v80.lib");
         let pins = PinCapacitances::read(&path).unwrap();
@@ -363,5 +531,14 @@ library ("nokit_tt") {
             let farads = pins.capacitance(cell, "A").unwrap();
             assert!((1e-15..20e-15).contains(&farads), "{cell}: {farads}");
         }
+
+        // The first and last fall delays of olva_inv_svt, 0.01 ns and 80 fF, as written
+        let text = std::fs::read_to_string(&path).unwrap();
+        let group = parse(&text, "committed").unwrap();
+        let table = timing_table(&group, "committed", "olva_inv_svt", "cell_fall").unwrap();
+        assert_eq!((table.slews.len(), table.loads.len()), (8, 8));
+        assert!((table.slews[0] - 0.01e-9).abs() < 1e-21);
+        assert!((table.loads[7] - 0.08e-12).abs() < 1e-24);
+        assert!(table.values[0][7] > table.values[0][0]);
     }
 }

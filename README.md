@@ -1,17 +1,19 @@
 # OLVA
 
-OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. Its own transient solver gives the exact crossings of an RC net as a reference, and is held against ngspice. SDF and the driver model are being built part by part, and `signoff/pending` lists every part that is not built yet.
+OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. Its own transient solver gives the exact crossings of an RC net as a reference, and is held against ngspice, and the h-gamma study holds the method against that solver with the Elmore and dominant-pole delays as baselines. SDF and the driver model are being built part by part, and `signoff/pending` lists every part that is not built yet.
 
 ## Set-up
 
-You need Rust (cargo), ngspice, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the team's machines. Two commands cover daily use:
+You need Rust (cargo), ngspice, the sky130A kit under `$PDK_ROOT`, Debian's `python3-matplotlib` for the histograms (run by `/usr/bin/python3`), and the sign-off command `signoff`, which is installed on the team's machines. These commands cover daily use:
 
 | Command | What it does |
 |---|---|
 | `make demo` | prints the wire delays and slews of the committed case `fork_li1` under a 50 ps input |
 | `make demo-char` | characterises `olva_inv_svt` at `tt_025C_1v20` and prints its delay tables |
 | `make check` | runs the tests, checks the generated nets against the technology LEF, characterises every cell at every corner afresh, runs `signoff run signoff/olva_1v8.toml`, prints `signoff/pending` and checks it |
-| `make bench` | prints the throughput of the moment engines, how memory grows with the design, and the time of the own solver over ngspice's |
+| `make study` | runs the h-gamma study with its dense sweep of l (see h-gamma accuracy) |
+| `make histograms` | draws the delay error histograms of `doc/figures/` from the study's error file and prints their statistics |
+| `make bench` | prints the throughput of the moment engines, how memory grows with the design, the time of the own solver over ngspice's, and the time per node of h-gamma over Elmore |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -163,14 +165,26 @@ Each crossing must agree within 0.1% or 0.1 ps, whichever is larger. On all 615 
 
 The worst crossing of the nets as read is `random_tree_s2_014` `s5:A` at 80% under a 132.7 ps ramp, and the worst of the copies `random_mesh_s1_078` `s2:A` at 80% under a step, with C scaled by 8,192. `make bench` runs the own solver and ngspice one after the other on one thread on the nets of `tests/cases/nets`, each finding the same crossings at the same agreement, and prints the time of the one over the other: 0.83 (7.9 s over 9.5 s, on one core of this machine), with the solver slower only on `bus50` and `clock188`, where dense LU of 493 and 678 unknowns dominates.
 
+## h-gamma accuracy
+
+`olva prove study` measures h-gamma's delay and slew at every sink of the named families and the seed-1 random nets against the own solver, as read, with every resistance or every SPEF capacitance scaled by 5, and behind the resistance of each driver of the committed libraries. The inputs are a step and ramps of 0.2, 1 and 5 times each sink's Elmore delay, and the Elmore delay and the dominant pole are measured on the same sinks. It writes `build/study/errors.csv`, one row for each copy, sink, input and method with k, n and l, and `build/study/misses.txt`, and prints the figures of three classes:
+
+| Class | Points | Bound |
+|---|---|---|
+| `ramp` | the three ramps at every sink | 5% or 2 ps |
+| `step_far` | the step at sinks whose wire-only Elmore delay is at least a quarter of the net's largest | 5% or 2 ps |
+| `step_near` | the step at the other sinks | 10% or 4 ps |
+
+Every sink and input that misses its class stands in `signoff/pending` as `olva:miss:NET/SINK/INPUT` with its errors, where NET carries the copy after a `+` (`fork_li1+r5`, `fork_li1+olva_inv_svt.tt_025C_1v80`). A class fails on a miss that is not listed, on a listed error that has grown by more than 0.5 percentage points or changed sign, and on a listed figure that now passes. When h-gamma improves or a case changes, you renew the rows from `misses.txt`. `--dense` adds the sweep of l that the validated region reads. `doc/accuracy.md` gives the study's figures in the form of the paper's Table 2, the drivers' resistances, the classes, the near-driver bound and its reason, and the histograms.
+
 ## Sign-off
 
-`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build. The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. Each planted fault is applied to a copy of the project and must make its check fail:
+`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build. The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. The `study` bench runs `olva prove study`, and its rows hold each class's list faults at 0, the study's stray pending rows at 0, and the Elmore and dominant-pole misses of each class at 1 or more. Each planted fault is applied to a copy of the project and must make its check fail:
 
 | Fault | Bug | Caught by |
 |---|---|---|
 | `lvt_pulldown_2l.patch` | pull-down length of `olva_inv_lvt` doubled | the arcs check |
-| `n_mu_over_mu2.patch` | n computed as mu / mu2 | the single-pole invariant k = n = 1 |
+| `n_mu_over_mu2.patch` | n computed as mu / mu2 | the single-pole invariant k = n = 1, and the ramp class of the study on `single_pole` (two entries) |
 | `l_sign.patch` | l formed with the wrong sign of m1 | the hand value l = 1 on `single_pole` at a ramp of RC |
 | `kohm_as_ohm.patch` | one li1 resistor of `line_li1` in kilo-ohms written as ohms | `olva cases check line_li1`, naming the net and resistor |
 
@@ -189,6 +203,8 @@ The worst crossing of the nets as read is `random_tree_s2_014` `s5:A` at 80% und
 | `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), the `--reference` columns against the exact response in mpmath, l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments |
 | `transient.rs` | the own solver against the single pole's closed form (step and ramps, 1e-6) and mpmath hand values of a ramp of RC and of the two-section ladder; the step limit just at and one short of the steps taken; dense and sparse factorisations on two meshes to 1e-9, and each node's area above the step response against its Elmore delay; 2,500 single poles by sparse Cholesky; the source, the driver resistance and crossings past the run |
 | `prove_solver.rs` | `olva prove solver` on `single_pole` prints its figures, and fails naming the net on a missing measurement, a garbled log, a missing ngspice and a SPEF that does not parse |
+| `prove_study.rs` | on `single_pole` the dominant pole's 50% step delay is RC ln 2 and Elmore's error +44.27%; on the two-section ladder 22.25 ps exact, 20.79 ps dominant pole and 30.00 ps Elmore; the ramp class holds on `single_pole`; the `fork_li1` rows are judged by value (0.4 points grown passes, 0.6 fails, the other sign, a dropped row, a passing sink and a stray row fail); a missing or garbled pending list, SPEF or Liberty fails |
+| `histograms.rs` | `plots/hist.py` draws both selections, prints Table 2 figures that match a hand case, and fails on a missing column, an empty file, a short row and a number that does not parse, naming the line |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
 
 `tests/libraries.rs` reads the committed libraries and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2.
@@ -207,6 +223,8 @@ The worst crossing of the nets as read is `random_tree_s2_014` `s5:A` at 80% und
 | `src/report.rs` | the per-node report and the pin table |
 | `src/transient.rs` | the own transient solver |
 | `src/rc_spice.rs`, `src/prove.rs` | the RC-only ngspice runs and `olva prove solver` |
+| `src/prove/study.rs` | `olva prove study` |
+| `plots/hist.py` | the delay error histograms and their Table 2 figures |
 | `src/char/` | configuration, deck filling, the ngspice worker pool and log reading |
 | `src/kit.rs` | the kit header, netlist and LEF look-ups |
 | `src/liberty/` | the Liberty writer, and a reader of pin capacitances |
@@ -216,6 +234,7 @@ The worst crossing of the nets as read is `random_tree_s2_014` `s5:A` at 80% und
 | `lib/` | committed Liberty samples |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/cases/` | test inputs that the project writes, the generated nets among them |
-| `benches/moments.rs`, `benches/solver.rs` | the moment engines' throughput and the own solver over ngspice, run by `make bench` |
+| `benches/moments.rs`, `benches/solver.rs`, `benches/hgamma.rs` | the moment engines' throughput, the own solver over ngspice and h-gamma over Elmore per node, run by `make bench` |
 | `tests/faults/` | planted faults, each applied to a copy by the sign-off faults check |
 | `doc/design_review.rst` | the design review table |
+| `doc/accuracy.md`, `doc/figures/` | the h-gamma study's figures and histograms |
