@@ -31,10 +31,15 @@ the cell names the part's row in ``signoff/pending``.
        classes list every miss under ``olva:miss:`` rather than widen the
        bound, and the default mode sends nets with a sink outside the
        validated region to the reference solver.
-     - The fork and bus cases of the h-gamma study and the shipped-mode class
-       against ngspice come with later parts, pending as
-       ``olva:todo:hgamma-study``, ``olva:todo:proof:hgamma-step-near`` and
-       ``olva:todo:proof:shipped-mode``.
+     - The h-gamma study (``olva prove study``, the ``study`` bench of
+       ``signoff run``) measures the case: the ``fork_li1`` near sink misses
+       by -44.4% under a step and stands in ``signoff/pending`` as
+       ``olva:miss:fork_li1/s1:A/step``, with 141 rows of ``bus50`` beside
+       it, and ``prove_study::listed_rows_of_fork_li1_are_judged_by_value``
+       holds those rows by value. The near-driver rule is
+       ``prove::study::tests::near_driver_boundary_is_a_quarter_of_the_farthest``.
+       The default mode and its class against ngspice are pending as
+       ``olva:todo:exact-route`` and ``olva:todo:proof:shipped-mode``.
    * - 2
      - For ``olva_inv_svt`` falling at ``tt_025C_1v20`` with a 50 ps input
        and 20 to 250 fF loads, a resistor's slew grows 2.0 times as fast with
@@ -132,7 +137,10 @@ the cell names the part's row in ``signoff/pending``.
        simulates each net once with a step in each simulator, forms its ramps
        by superposition, and runs once under ``signoff run`` and never under
        ``make check``. The other benches come with their rows in
-       ``olva:todo:proof:*``.
+       ``olva:todo:proof:*``. The ``study`` bench simulates each copy of
+       each net once with a step and runs under ``signoff run`` only (123 s
+       for both benches on 8 cores), and the fault ``n_mu_over_mu2`` runs
+       its ramp class on ``single_pole`` alone.
    * - 8
      - An ``olva_5v0`` path at ``tt_025C_5v00`` on ``line_li1`` carried
        ``*L`` loads of ``olva_inv_svt`` at 1.8 V (about 4 fF) while the 5 V
@@ -194,15 +202,64 @@ gives the reason for none.
      - The table build's counts on every build, and
        ``routes::a_flagged_cell_takes_the_direct_solve``.
 
+Found while building the h-gamma study
+--------------------------------------
+
+Three more cases came out of the study's own runs. The method is measured as
+it is, so the first two have no fix in the study and are listed instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The quarter-Elmore rule does not find every shielded sink. The far
+       sink ``s2:A`` of ``random_tree_s1_134`` with every resistance times 5
+       has k = 0.41 and n = 0.51, and h-gamma's 50% step delay is 25.76 ps
+       against 44.47 ps exact (-42%). 232 of 19,266 far step points miss 5% or
+       2 ps.
+     - High
+     - None in the study, because the rule is fixed before any error is
+       measured and the class measures the method as it is. Each miss is
+       listed, and the default mode is to send such sinks to the own solver
+       by their (k, l) bin, not by the rule.
+     - The ``step_far`` class and its rows in ``signoff/pending``. The point
+       was recomputed outside the project with numpy and mpmath and agreed
+       to every printed digit. The default mode is pending as
+       ``olva:todo:validated-region`` and ``olva:todo:exact-route``.
+   * - 2
+     - No bound that the specification allows holds the near-driver step
+       class: 281 of its 6,309 points miss 10% or 4 ps, the largest share of
+       the bound a slew 77% (67.7 ps) long and the largest relative error a
+       delay 99.4% short.
+     - Medium
+     - The class takes 10% or 4 ps, the widest allowed, and lists the rest.
+     - The ``hgamma_step_near`` row of ``signoff run`` and
+       ``prove::study::tests::error_and_bound_at_hand_values``.
+   * - 3
+     - A copy with every capacitance times 5, sink pins included, is the copy
+       with every resistance times 5 again: both scale every time by 5, so
+       every miss of the one was listed twice.
+     - Low
+     - The capacitance copy scales the SPEF's capacitors and keeps the
+       Liberty's pin loads, which makes it a new, wire-dominated shape.
+     - The ``c5`` rows of ``build/study/errors.csv`` differ from the ``r5``
+       rows (the ``fork_li1`` near sink has k 0.198 and n 0.695 in ``c5``
+       against 0.196 and 0.612).
+
 Second review of the plan
 -------------------------
 
 Four more cases were found later by reading the plan. None of the parts they
-concern is built yet, so only case 2 could be looked at in simulation, with
-one ngspice run of the driver alone (its figures are in the case's pending
-row). The Fix column
-therefore gives the rule that the part will follow, and each case is held open
-by its pending row. The severity is this project's own rating, because the
+guard is built yet. Case 2 was looked at with one ngspice run of the driver
+alone, and the h-gamma study shows the premise of cases 1 and 3 (the figures
+are in their pending rows). The Fix column gives the rule that the part will
+follow, and each case is held open by its pending row. The severity is this project's own rating, because the
 cases were filed without one.
 
 .. list-table::
@@ -222,8 +279,11 @@ cases were filed without one.
      - High
      - Bins are validated on relative error alone (5%), and copies of the
        seed-2 nets with R or C scaled up are added to the check.
-     - Not built, pending as ``olva:todo:case:bin-2ps-allowance`` with
-       ``olva:todo:hgamma-study``.
+     - The study's ``r5`` copies show the premise: of the 6,820 sink and
+       ramp points of its nets as read, 1,807 pass only by the 2 ps floor,
+       and 872 of those miss when every resistance is scaled by 5. The
+       region is pending as ``olva:todo:case:bin-2ps-allowance`` with
+       ``olva:todo:validated-region``.
    * - 2
      - The transistor sees about 8 fF near the driver while OLVA reads tr at
        the total of 16 fF, an 8 ps error on resistive nets. A driver missing
@@ -242,8 +302,11 @@ cases were filed without one.
      - The study sweeps l densely from 0 to above 10, bin edges included,
        seed 2 is checked at other l values, and empty bins are treated as
        outside the region.
-     - Not built, pending as ``olva:todo:case:sparse-l`` with
-       ``olva:todo:hgamma-study``.
+     - ``olva prove study --dense`` sweeps a step and 40 ramps from 0.05 to
+       20 Elmore delays with every bin edge
+       (``prove::study::tests::dense_sweep_holds_every_edge_and_every_table_ramp``).
+       The region and its seed-2 check are pending as
+       ``olva:todo:case:sparse-l`` with ``olva:todo:validated-region``.
    * - 4
      - No row compares h-gamma itself with transistor-level driver-plus-net
        runs, because the default mode sends such nets to the reference
@@ -259,8 +322,8 @@ Review of the solver and study work
 -----------------------------------
 
 One reviewer read the plans of the reference solver and the h-gamma study
-before they were filed. Findings 3 and 4 concern the solver, which is built;
-the others concern the study and are held open by its pending rows.
+before they were filed. Findings 3 and 4 concern the solver and the others
+the study, and both are built.
 
 .. list-table::
    :header-rows: 1
@@ -282,9 +345,13 @@ the others concern the study and are held open by its pending rows.
      - The ladder's hand values (22.25 ps exact, 20.79 ps dominant pole,
        30.00 ps Elmore) are held by
        ``net_command::ladder_delays_match_a_second_calculation`` and
-       ``transient::two_section_ladder_matches_hand_values``, and the own
-       solver's check judges magnitudes (``prove::tests``). The study's
-       classes are pending as ``olva:todo:hgamma-study``.
+       ``transient::two_section_ladder_matches_hand_values`` and, through the
+       study, ``prove_study::ladder_baselines_match_hand_values`` and
+       ``prove_study::single_pole_baselines_match_hand_values``. The mirrored
+       cases (10.6 ps and 9.4 ps against 10.0 ps, 5.01% both ways, the worst
+       of +3% and -44% in both orders) are
+       ``prove::study::tests::error_and_bound_at_hand_values`` and
+       ``prove::study::tests::worst_of_plus_three_and_minus_forty_four_is_minus_forty_four``.
    * - 2
      - A met1 fork's far sink crosses at 2.02 ps, so the 2 ps floor passes
        Elmore's +32%, and the floor decides every metal point.
@@ -292,8 +359,12 @@ the others concern the study and are held open by its pending rows.
      - Each class prints its floor-only passes, holds cases where 5%
        governs, and runs Elmore and the dominant pole as a control that must
        miss somewhere in the class.
-     - Pending as ``olva:todo:hgamma-study`` and the
-       ``olva:todo:proof:hgamma-*`` rows.
+     - Every class of the study prints its floor-only passes with their
+       worst relative error and the figures where 5% governs, holds the
+       ``r5`` and ``c5`` copies and the nets behind each driver, and counts
+       the misses of Elmore and the dominant pole, which the rows
+       ``*_elmore_control`` and ``*_dominant_pole_control`` of ``signoff
+       run`` hold at 1 or more (``prove::study::tests::controls_count_the_baselines_misses``).
    * - 3
      - The solver's 0.1 ps floor certifies nothing on fast nodes: a met1 near
        sink crosses 20% at 0.050 ps.
@@ -325,5 +396,9 @@ the others concern the study and are held open by its pending rows.
      - Medium
      - A listed error that grows by more than 0.5 points or changes sign
        fails, and so does a listed row whose sink now passes.
-     - Pending as ``olva:todo:hgamma-study`` and the
-       ``olva:todo:proof:hgamma-*`` rows.
+     - The rows ``hgamma_ramp``, ``hgamma_step_far`` and
+       ``hgamma_step_near`` of ``signoff run``,
+       ``prove::study::tests::listed_misses_are_held_by_value`` (0.4 points
+       grown passes, 0.6 points fails, and so do the other sign, a figure not
+       listed and a listed figure that passes) and
+       ``prove_study::listed_rows_of_fork_li1_are_judged_by_value``.
