@@ -42,9 +42,7 @@ pub enum Engine {
 /// With `rd` the driver resistance joins a source node to the root; without it the root is
 /// the source. A network with a loop is refused; use `matrix_solve` for a mesh.
 pub fn path_tracing(network: &Network, rd: Option<f64>) -> Result<Moments, String> {
-    let [m1, m2, m3] = <[Vec<f64>; 3]>::try_from(trace(network, rd, 3)?)
-        .map_err(|_| "path tracing gave other than three orders".to_string())?;
-    finish([m1, m2, m3])
+    finish(trace(network, rd, 3)?)
 }
 
 /// Elmore delay of every node, -m1, and nothing more: one order of path tracing on a tree, one
@@ -170,12 +168,14 @@ fn finite(order: usize, values: &[f64]) -> Result<(), String> {
 }
 
 /// Gather the three orders and refuse any non-finite value.
-fn finish(orders: [Vec<f64>; 3]) -> Result<Moments, String> {
+fn finish(orders: Vec<Vec<f64>>) -> Result<Moments, String> {
     for (index, values) in orders.iter().enumerate() {
         finite(index + 1, values)?;
     }
-    let [m1, m2, m3] = orders;
-    Ok(Moments { m1, m2, m3 })
+    match <[Vec<f64>; 3]>::try_from(orders) {
+        Ok([m1, m2, m3]) => Ok(Moments { m1, m2, m3 }),
+        Err(orders) => Err(format!("{} moment orders, not three", orders.len())),
+    }
 }
 
 /// Breadth-first walk from the root, with the parent and the resistor that reached each node.
@@ -404,9 +404,7 @@ impl System {
 
     /// Run the three orders through one factorisation of G.
     fn moments(&self, engine: Engine) -> Result<Moments, String> {
-        let [m1, m2, m3] = <[Vec<f64>; 3]>::try_from(self.orders(engine, 3)?)
-            .map_err(|_| "the matrix solve gave other than three orders".to_string())?;
-        finish([m1, m2, m3])
+        finish(self.orders(engine, 3)?)
     }
 
     /// The first `count` moment orders through one factorisation of G, by network node.

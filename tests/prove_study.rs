@@ -4,35 +4,9 @@ use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-/// Two sections of 1 kohm and 10 fF; the far sink's 10 fF holds olva_inv_svt's 3.78151 fF pin.
-const LADDER: &str = "\
-*SPEF \"IEEE 1481-1998\"
-*DESIGN \"ladder\"
-*DATE \"\"
-*VENDOR \"OLVA\"
-*PROGRAM \"test\"
-*VERSION \"0\"
-*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\"
-*DIVIDER /
-*DELIMITER :
-*BUS_DELIMITER [ ]
-*T_UNIT 1 PS
-*C_UNIT 1 FF
-*R_UNIT 1 KOHM
-*L_UNIT 1 HENRY
+mod common;
 
-*D_NET ladder 16.21849
-*CONN
-*I drv:Y O *D olva_inv_svt
-*I s1:A I *D olva_inv_svt
-*CAP
-1 ladder:1 10
-2 s1:A 6.21849
-*RES
-1 drv:Y ladder:1 1
-2 ladder:1 s1:A 1
-*END
-";
+use common::LADDER;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -257,19 +231,21 @@ fn listed_rows_of_fork_li1_are_judged_by_value() {
     assert_eq!(list_faults(&dir, &stray).0, 1.0);
 }
 
+/// The run failed, and its message holds `expected`.
+fn refused(output: Output, expected: &str) {
+    let error = stderr(&output);
+    assert!(!output.status.success(), "{error}");
+    assert!(error.contains(expected), "{error}");
+}
+
 #[test]
 fn broken_inputs_fail() {
     let dir = scratch("broken");
     let pole = case("single_pole");
 
     // Missing and garbled pending lists
-    let output = study(&dir, &[&pole, "--pending", "signoff/no_such_pending"]);
-    assert!(!output.status.success());
-    assert!(
-        stderr(&output).contains("signoff/no_such_pending"),
-        "{}",
-        stderr(&output)
-    );
+    let missing = "signoff/no_such_pending";
+    refused(study(&dir, &[&pole, "--pending", missing]), missing);
     let garbled = dir.join("garbled");
     std::fs::write(
         &garbled,
@@ -277,52 +253,38 @@ fn broken_inputs_fail() {
     )
     .unwrap();
     let output = study(&dir, &[&pole, "--pending", garbled.to_str().unwrap()]);
-    assert!(!output.status.success());
-    assert!(
-        stderr(&output).contains("no delay or slew error"),
-        "{}",
-        stderr(&output)
-    );
+    refused(output, "no delay or slew error");
 
     // A missing SPEF, and a SPEF that does not parse
-    let output = study(&dir, &[&case("nokit_net")]);
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("nokit_net"), "{}", stderr(&output));
+    refused(study(&dir, &[&case("nokit_net")]), "nokit_net");
     let bad = dir.join("bad.spef");
     std::fs::write(
         &bad,
         LADDER.replace("2 ladder:1 s1:A 1", "2 ladder:1 s1:A lots"),
     )
     .unwrap();
-    let output = study(&dir, &[bad.to_str().unwrap()]);
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("bad.spef"), "{}", stderr(&output));
+    refused(study(&dir, &[bad.to_str().unwrap()]), "bad.spef");
 
     // A missing Liberty, and one cut short
-    let output = study(&dir, &[&pole, "--lib", "lib/nokit.lib"]);
-    assert!(!output.status.success());
-    assert!(
-        stderr(&output).contains("lib/nokit.lib"),
-        "{}",
-        stderr(&output)
+    refused(
+        study(&dir, &[&pole, "--lib", "lib/nokit.lib"]),
+        "lib/nokit.lib",
     );
     let text = std::fs::read_to_string(root().join("lib/olva_1v8__tt_025C_1v80.lib")).unwrap();
     let short = dir.join("short.lib");
     std::fs::write(&short, &text[..text.len() / 2]).unwrap();
-    let output = study(&dir, &[&pole, "--lib", short.to_str().unwrap()]);
-    assert!(!output.status.success());
-    assert!(stderr(&output).contains("short.lib"), "{}", stderr(&output));
+    refused(
+        study(&dir, &[&pole, "--lib", short.to_str().unwrap()]),
+        "short.lib",
+    );
 
     // A library whose delay falls with load gives no driver resistance
     let falling = text.replace("0.120471, 0.229397", "0.229397, 0.120471");
     assert_ne!(falling, text);
     let path = dir.join("falling.lib");
     std::fs::write(&path, falling).unwrap();
-    let output = study(&dir, &[&pole, "--lib", path.to_str().unwrap()]);
-    assert!(!output.status.success());
-    assert!(
-        stderr(&output).contains("falls with load"),
-        "{}",
-        stderr(&output)
+    refused(
+        study(&dir, &[&pole, "--lib", path.to_str().unwrap()]),
+        "falls with load",
     );
 }

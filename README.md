@@ -198,7 +198,7 @@ Every sink and input that misses its class stands in `signoff/pending` as `olva:
 |---|---|
 | `invariants.rs` | path tracing equals the dense and sparse matrix solves to 1e-9 on every tree in `tests/cases`; n and lambda are positive at every fitted node of every tree and mesh; `single_pole` gives k = n = 1 to 1e-12 and l = 1 at a ramp of RC; a wire-only run leaves the driver pin out of the fit; the 50% step delay of h-gamma is at most the Elmore delay at every node of every tree (a node over it must stand in `signoff/pending` as `olva:miss:step-below-elmore/CASE/NODE` with its ratio) |
 | `routes.rs` | bilinear and trilinear interpolation off the grid in every axis and in the last interval, on tables whose corners all differ; the single pole's x = ln 2 at 50% through the table and the direct solve to 1e-12; the named route at l = 0, just under 0.1, exactly 0.1 and 10, just over 10, k and n just outside the tables, in a flagged cell and where the step model stays above; the last crossing of both models; Equations 29 and 33 and the single pole against mpmath; the kit header's thresholds all have tables; garbled shapes are refused |
-| `moments.rs` | the engines against hand values of a two- and a three-section ladder and a single pole, against each other on random stiff trees and meshes and above the dense limit, and their refusals |
+| `moments.rs` | the engines against hand values of a two- and a three-section ladder and a single pole, against each other on random stiff trees and meshes and above the dense limit, the Elmore delay alone against -m1 of both engines, and their refusals |
 | `cases_index.rs` | every case in the index is tracked by git and every case file is listed; `olva cases` repeats the committed files byte for byte; the check passes, and fails on planted edits |
 | `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), the `--reference` columns against the exact response in mpmath, l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments |
 | `transient.rs` | the own solver against the single pole's closed form (step and ramps, 1e-6) and mpmath hand values of a ramp of RC and of the two-section ladder; the step limit just at and one short of the steps taken; dense and sparse factorisations on two meshes to 1e-9, and each node's area above the step response against its Elmore delay; 2,500 single poles by sparse Cholesky; the source, the driver resistance and crossings past the run |
