@@ -3,7 +3,7 @@
 CONFIG := signoff/olva_1v8.toml
 OLVA := target/release/olva
 
-.PHONY: all build demo demo-char lib samples cases cases-check study histograms bench test signoff check clean
+.PHONY: all build demo demo-char lib samples cases cases-check study region histograms bench test signoff check clean
 
 all: build
 
@@ -39,14 +39,20 @@ cases-check: build
 study: build
 	$(OLVA) prove study --dense
 
+# Write the validated region of h-gamma to src/validity.rs from the study's dense sweep
+region: study
+	$(OLVA) prove region build/study/dense.csv --out src/validity.rs
+	cargo build --release
+
 # Draw the committed delay error histograms from the study's error file
 histograms:
 	/usr/bin/python3 plots/hist.py build/study/errors.csv --select wire --out doc/figures/delay_errors_wire.png
 	/usr/bin/python3 plots/hist.py build/study/errors.csv --select drivers --out doc/figures/delay_errors_drivers.png
 
-# Throughput of the moment engines, the own solver over ngspice and h-gamma over Elmore, as ratios in one run each
+# Throughput of the moment engines, their dense and sparse crossover, the own solver over ngspice and h-gamma over Elmore, as ratios in one run each
 bench:
 	cargo bench --bench moments
+	cargo bench --bench crossover
 	cargo bench --bench solver
 	cargo bench --bench hgamma
 

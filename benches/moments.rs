@@ -63,20 +63,6 @@ fn peak_rss_mb() -> Result<f64, String> {
     Ok(kilobytes / 1024.0)
 }
 
-fn worst(a: &Moments, b: &Moments) -> f64 {
-    let pairs = [(&a.m1, &b.m1), (&a.m2, &b.m2), (&a.m3, &b.m3)];
-    let mut worst: f64 = 0.0;
-    for (left, right) in pairs {
-        for (x, y) in left.iter().zip(right.iter()) {
-            let size = x.abs().max(y.abs());
-            if size > 0.0 {
-                worst = worst.max((x - y).abs() / size);
-            }
-        }
-    }
-    worst
-}
-
 #[derive(Default)]
 struct Tally {
     nets: usize,
@@ -105,7 +91,7 @@ impl Tally {
         }
         self.nets += 1;
         self.nodes += network.node_count();
-        self.worst = self.worst.max(worst(&traced, &solved));
+        self.worst = self.worst.max(traced.largest_difference(&solved));
         Ok(())
     }
 }

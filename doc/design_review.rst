@@ -38,8 +38,11 @@ the cell names the part's row in ``signoff/pending``.
        it, and ``prove_study::listed_rows_of_fork_li1_are_judged_by_value``
        holds those rows by value. The near-driver rule is
        ``prove::study::tests::near_driver_boundary_is_a_quarter_of_the_farthest``.
-       The default mode and its class against ngspice are pending as
-       ``olva:todo:exact-route`` and ``olva:todo:proof:shipped-mode``.
+       The default mode sends the net to the own solver:
+       ``net_command::the_near_sink_of_fork_li1_meets_the_solver_in_the_default_mode``
+       holds the near sink within 0.1% of the solver there, and the
+       ``shipped_mode`` row of ``signoff run`` holds the default mode to 5%
+       or 2 ps against ngspice on every case (worst -1.67%).
    * - 2
      - For ``olva_inv_svt`` falling at ``tt_025C_1v20`` with a 50 ps input
        and 20 to 250 fF loads, a resistor's slew grows 2.0 times as fast with
@@ -230,8 +233,9 @@ it is, so the first two have no fix in the study and are listed instead.
        by their (k, l) bin, not by the rule.
      - The ``step_far`` class and its rows in ``signoff/pending``. The point
        was recomputed outside the project with numpy and mpmath and agreed
-       to every printed digit. The default mode is pending as
-       ``olva:todo:validated-region`` and ``olva:todo:exact-route``.
+       to every printed digit. In the default mode its bin (k 0.4 to 0.5,
+       the step) is outside the validated region, so the net takes the
+       exact route (``src/validity.rs``, and the ``shipped_mode`` row).
    * - 2
      - No bound that the specification allows holds the near-driver step
        class: 281 of its 6,309 points miss 10% or 4 ps, the largest share of
@@ -255,11 +259,10 @@ it is, so the first two have no fix in the study and are listed instead.
 Second review of the plan
 -------------------------
 
-Four more cases were found later by reading the plan. None of the parts they
-guard is built yet. Case 2 was looked at with one ngspice run of the driver
-alone, and the h-gamma study shows the premise of cases 1 and 3 (the figures
-are in their pending rows). The Fix column gives the rule that the part will
-follow, and each case is held open by its pending row. The severity is this project's own rating, because the
+Four more cases were found later by reading the plan. Cases 1 and 3 are met
+by the validated region and its seed-2 check. Case 2 was looked at with one
+ngspice run of the driver alone, and cases 2 and 4 are held open by their
+pending rows, with the rule that their parts will follow in the Fix column. The severity is this project's own rating, because the
 cases were filed without one.
 
 .. list-table::
@@ -281,9 +284,12 @@ cases were filed without one.
        seed-2 nets with R or C scaled up are added to the check.
      - The study's ``r5`` copies show the premise: of the 6,820 sink and
        ramp points of its nets as read, 1,807 pass only by the 2 ps floor,
-       and 872 of those miss when every resistance is scaled by 5. The
-       region is pending as ``olva:todo:case:bin-2ps-allowance`` with
-       ``olva:todo:validated-region``.
+       and 872 of those miss when every resistance is scaled by 5.
+       ``olva prove region`` judges bins on relative error alone
+       (``region::tests::four_percent_is_inside_and_just_past_it_is_not``),
+       and the ``region_unseen`` row of ``signoff run`` holds the in-region
+       points of the seed-2 nets, as read and with R or C times 5, to 5% or
+       2 ps: 55,176 figures, worst -2.58%, no floor-only pass.
    * - 2
      - The transistor sees about 8 fF near the driver while OLVA reads tr at
        the total of 16 fF, an 8 ps error on resistive nets. A driver missing
@@ -304,9 +310,11 @@ cases were filed without one.
        outside the region.
      - ``olva prove study --dense`` sweeps a step and 40 ramps from 0.05 to
        20 Elmore delays with every bin edge
-       (``prove::study::tests::dense_sweep_holds_every_edge_and_every_table_ramp``).
-       The region and its seed-2 check are pending as
-       ``olva:todo:case:sparse-l`` with ``olva:todo:validated-region``.
+       (``prove::study::tests::dense_sweep_holds_every_edge_and_every_table_ramp``),
+       empty bins are outside (``region::tests::twenty_points_are_judged_and_nineteen_are_not``),
+       and the ``region_unseen`` row checks seed 2 at the 39 geometric
+       midpoints of the sweep and at l = 50 and 200
+       (``prove::unseen::tests::l_values_miss_every_value_of_the_sweep``).
    * - 4
      - No row compares h-gamma itself with transistor-level driver-plus-net
        runs, because the default mode sends such nets to the reference
@@ -402,3 +410,57 @@ the study, and both are built.
        grown passes, 0.6 points fails, and so do the other sign, a figure not
        listed and a listed figure that passes) and
        ``prove_study::listed_rows_of_fork_li1_are_judged_by_value``.
+
+Found while building the validated region and the default mode
+---------------------------------------------------------------
+
+Three more cases came out of the region's own runs and the seed-2 check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The own solver refused the C-scaled copy of ``random_mesh_s2_031``
+       with "backward error 3.385e-11". Early in the step its far nodes hold
+       values near 1e-313, in the subnormal range, where one unit in the last
+       place is more than 1e-12 of the value, so no solve could pass the
+       componentwise check.
+     - Medium
+     - A row's scale is taken as no less than the smallest normal number
+       over the machine epsilon. The limit of 1e-12 is unchanged for every
+       row in the normal range.
+     - ``moments::tests::subnormal_rows_are_held_to_the_precision_of_their_format``,
+       which fails without the fix, and the ``region_unseen`` row, which
+       times that copy.
+   * - 2
+     - Dense LU up to 2,000 unknowns made the own solver slower than
+       ngspice on ``bus50`` and ``clock188`` (1.13 and 1.02 of its time),
+       and the default mode sends such nets to the solver.
+     - Medium
+     - ``cargo bench --bench crossover`` measured sparse Cholesky faster
+       from 50 nodes on lines and from 100 on trees and meshes, and the
+       limit is now 50. The solver takes 0.24 of ngspice's time on the
+       named nets.
+     - ``make bench`` (the crossover table and the solver over ngspice), and
+       ``transient::mesh_agrees_across_factorisations_and_with_its_moments``
+       with the dense engine forced.
+   * - 3
+     - The region holds 25 of its 126 bins, all at l of 1 or more, because
+       each bin is judged on its single worst point and the bins near
+       k = 1 hold a few sinks with n from 0.80 to 0.94 that miss by up to
+       21%. Under a step every case takes the exact route, and the default
+       mode costs 381 times h-gamma per net on the study's nets.
+     - Medium
+     - None in the region, because its rule is the plan's and a rule that
+       dropped the worst points would be chosen by the points that missed.
+       The cost is the solver's, and it is measured rather than hidden.
+     - ``cargo bench --bench hgamma`` prints the default mode over h-gamma
+       per net and the share of nets on the exact route at four input
+       slews, and the ``solver`` bench prints that share at every input of
+       the shipped-mode class.

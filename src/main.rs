@@ -75,6 +75,23 @@ enum ProvePart {
         #[arg(long)]
         dense: bool,
     },
+    /// h-gamma at the in-region sinks of the seed-2 nets and their R and C copies, at l values the study did not sweep
+    Unseen {
+        /// SPEF files of one net each (default: the seed-2 random nets of tests/cases/index.toml)
+        spef: Vec<PathBuf>,
+        /// Liberty that gives the sink loads
+        #[arg(long = "lib", default_value = "lib/olva_1v8__tt_025C_1v80.lib")]
+        lib: PathBuf,
+    },
+    /// The validated region of h-gamma, from the study's dense sweep of the seed-1 cases, written as Rust
+    Region {
+        /// Dense CSV of olva prove study --dense
+        #[arg(default_value = "build/study/dense.csv")]
+        csv: PathBuf,
+        /// Rust source to write
+        #[arg(long, default_value = "src/validity.rs")]
+        out: PathBuf,
+    },
 }
 
 #[derive(Args)]
@@ -100,6 +117,9 @@ struct NetArgs {
     /// Moment engine
     #[arg(long, value_enum, default_value = "auto")]
     engine: report::EngineChoice,
+    /// Delay model: h-gamma inside its validated region and the own solver on nets with a sink outside it, or h-gamma everywhere
+    #[arg(long, value_enum, default_value = "auto")]
+    model: olva::timing::Model,
     /// Per-node CSV report to write, one row for each node and threshold
     #[arg(long)]
     out: Option<PathBuf>,
@@ -258,6 +278,20 @@ fn prove_command(part: ProvePart) -> Result<(), String> {
             };
             print_figures("study", olva::prove::study::run(&setup))
         }
+        ProvePart::Region { csv, out } => region_command(&csv, &out),
+        ProvePart::Unseen { spef, lib } => {
+            let spefs = if spef.is_empty() {
+                olva::prove::unseen::seed_two_cases(Path::new("tests/cases/index.toml"))?
+            } else {
+                spef
+            };
+            let header = Kit::from_env()?.header()?;
+            let thresholds = report::Thresholds::from_header(&header)?;
+            print_figures(
+                "unseen",
+                olva::prove::unseen::run(&spefs, &lib, &thresholds),
+            )
+        }
         ProvePart::Solver {
             spef,
             template,
@@ -268,12 +302,41 @@ fn prove_command(part: ProvePart) -> Result<(), String> {
             } else {
                 spef
             };
+            let header = Kit::from_env()?.header()?;
+            let thresholds = report::Thresholds::from_header(&header)?;
             print_figures(
                 "solver",
-                olva::prove::solver(&spefs, &template, &runs, char::run::workers()),
+                olva::prove::solver(&spefs, &template, &runs, char::run::workers(), &thresholds),
             )
         }
     }
+}
+
+fn region_command(csv: &Path, out: &Path) -> Result<(), String> {
+    let source = csv.display().to_string();
+    let file = std::fs::File::open(csv).map_err(|e| format!("{source}: {e}"))?;
+    let measured = olva::prove::region::measure(std::io::BufReader::new(file), &source)?;
+    let command = format!("olva prove region {source} --out {}", out.display());
+    let made = csv.with_file_name("run.txt");
+    let study = std::fs::read_to_string(&made).map_err(|e| {
+        format!(
+            "{}: {e}, so the run that made {source} is unknown",
+            made.display()
+        )
+    })?;
+    let run = format!("{source} written by {}", study.trim());
+    let text = olva::prove::region::source(&measured, &command, &run);
+    std::fs::write(out, text).map_err(|e| format!("{}: {e}", out.display()))?;
+    let inside = measured.bins.iter().filter(|bin| bin.inside).count();
+    println!(
+        "olva prove region: {} seed-1 points of {} nets in {} bins, {inside} inside and {} outside; wrote {}",
+        measured.binned,
+        measured.nets,
+        measured.bins.len(),
+        measured.bins.len() - inside,
+        out.display()
+    );
+    Ok(())
 }
 
 fn pending_command(path: &Path) -> Result<(), String> {
@@ -384,6 +447,7 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
     let mut nodes = 0;
     let mut range = report::FitRange::default();
     let mut routes: std::collections::BTreeMap<&str, usize> = Default::default();
+    let mut exact = (0, 0);
     for path in &args.spef {
         let file = path.display().to_string();
         let mut reader = match olva::spef::Reader::open(path) {
@@ -405,7 +469,7 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
                 .map(|read| {
                     let net = read?;
                     let loads = olva::spef::sink_loads(&net, delimiter, &library, &file)?;
-                    report::analyse(&net, &loads, &options).map_err(|reason| {
+                    olva::timing::time(&net, &loads, &options, args.model).map_err(|reason| {
                         vec![olva::spef::Refusal {
                             file: file.clone(),
                             line: net.line,
@@ -427,6 +491,10 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
                         }
                         written += 1;
                         nodes += net_report.rows.len();
+                        if net_report.exact() {
+                            exact.0 += 1;
+                            exact.1 += net_report.rows.len();
+                        }
                         for row in &net_report.rows {
                             if let Some(fit) = &row.fit {
                                 range.add(fit);
@@ -469,6 +537,16 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
         .map(|(route, count)| format!("{route} {count}"))
         .collect();
     eprintln!("olva net: crossings by route: {}", routes.join(", "));
+    match args.model {
+        olva::timing::Model::Auto => eprintln!(
+            "olva net: model auto; h-gamma on {} nets and {} nodes, exact on {} nets and {} nodes",
+            written - exact.0,
+            nodes - exact.1,
+            exact.0,
+            exact.1
+        ),
+        olva::timing::Model::Hgamma => eprintln!("olva net: model hgamma on every net"),
+    }
     let source = match (args.rd, &args.driver) {
         (Some(rd), _) => format!("an ideal ramp behind {rd} ohm"),
         (None, Some(driver)) => {

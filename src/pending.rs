@@ -238,9 +238,7 @@ mod tests {
 
     const COMMITTED: &str = include_str!("../signoff/pending");
 
-    const AGREED_KEYS: [&str; 22] = [
-        "olva:todo:exact-route",
-        "olva:todo:validated-region",
+    const AGREED_KEYS: [&str; 17] = [
         "olva:todo:driver-model",
         "olva:todo:driver-playback",
         "olva:todo:olva_inv_5v",
@@ -248,14 +246,11 @@ mod tests {
         "olva:todo:sta-read",
         "olva:todo:yosys-map",
         "olva:todo:bench",
-        "olva:todo:proof:shipped-mode",
         "olva:todo:proof:driver-playback",
         "olva:todo:proof:driver-plus-net",
         "olva:todo:proof:driver-plus-net-hgamma",
         "olva:todo:proof:whole-paths",
-        "olva:todo:case:bin-2ps-allowance",
         "olva:todo:case:source-at-total-cap",
-        "olva:todo:case:sparse-l",
         "olva:todo:case:hgamma-vs-ngspice",
         "olva:todo:next:primo",
         "olva:todo:next:ceff-driver",

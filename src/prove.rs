@@ -9,9 +9,13 @@ use crate::char::deck::Template;
 use crate::moments;
 use crate::net::Net;
 use crate::rc_spice::{self, Input, Request};
+use crate::report::Thresholds;
+use crate::timing::{self, EngineChoice, Model, Options};
 use crate::transient::{self, Settings};
 
+pub mod region;
 pub mod study;
+pub mod unseen;
 
 /// Allowance of a comparison: a share of the reference or an absolute floor, whichever is larger.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -178,6 +182,26 @@ struct Index {
 #[derive(Deserialize)]
 struct IndexCase {
     spef: String,
+}
+
+/// Commit of the working tree, marked when it has changes.
+pub fn commit() -> String {
+    let git = |args: &[&str]| {
+        std::process::Command::new("git")
+            .args(args)
+            .output()
+            .ok()
+            .filter(|out| out.status.success())
+            .map(|out| String::from_utf8_lossy(&out.stdout).trim().to_string())
+    };
+    match (
+        git(&["rev-parse", "--short", "HEAD"]),
+        git(&["status", "--porcelain", "--untracked-files=no"]),
+    ) {
+        (Some(head), Some(changes)) if changes.is_empty() => format!("commit {head}"),
+        (Some(head), Some(_)) => format!("commit {head} with uncommitted changes"),
+        _ => "a tree outside git".to_string(),
+    }
 }
 
 /// SPEF files of every case that an index lists.
@@ -367,6 +391,169 @@ fn compare(
     Ok(compared)
 }
 
+/// The default mode at every sink of one request against ngspice's crossings.
+#[derive(Default)]
+struct Shipped {
+    figures: Vec<Compared>,
+    elmore: Vec<Compared>,
+    dominant_pole: Vec<Compared>,
+    /// Nets and nodes on the exact route, and in all, under each input
+    exact: Vec<[usize; 4]>,
+}
+
+impl Shipped {
+    fn extend(&mut self, other: Shipped) {
+        self.figures.extend(other.figures);
+        self.elmore.extend(other.elmore);
+        self.dominant_pole.extend(other.dominant_pole);
+        for (input, counts) in other.exact.into_iter().enumerate() {
+            if self.exact.len() <= input {
+                self.exact.push([0; 4]);
+            }
+            for (sum, count) in self.exact[input].iter_mut().zip(counts) {
+                *sum += count;
+            }
+        }
+    }
+}
+
+/// Names of the inputs of a request: the step, and ramps by their multiple of the slowest sink's Elmore delay.
+pub fn input_names() -> Vec<String> {
+    let mut names = vec!["step".to_string()];
+    names.extend(ELMORE_RAMPS.iter().map(|share| format!("ramp{share}")));
+    names
+}
+
+/// Time one request's net in the default mode, one input for the whole net, and hold every
+/// sink's 50% delay and slew against ngspice at 5% or 2 ps.
+fn shipped(
+    planned: &Planned,
+    scale: f64,
+    crossings: &[rc_spice::Crossing],
+    thresholds: &Thresholds,
+) -> Result<Shipped, String> {
+    let mut net = planned.net.clone();
+    for farads in &mut net.cap {
+        *farads *= scale;
+    }
+    let loads = vec![0.0; net.nodes.len()];
+    let request = planned.request(scale);
+    let found: std::collections::HashMap<(usize, usize, u64), f64> = crossings
+        .iter()
+        .map(|c| ((c.node, c.input, c.alpha.to_bits()), c.seconds))
+        .collect();
+    let copy = if scale == 1.0 {
+        String::new()
+    } else {
+        format!(" with C x{scale}")
+    };
+    let names = input_names();
+    let mut result = Shipped::default();
+    for (input, source) in request.inputs.iter().enumerate() {
+        let tr = match source {
+            Input::Step => 0.0,
+            Input::Ramp(tr) => *tr,
+        };
+        let options = Options {
+            tr,
+            rd: None,
+            engine: EngineChoice::Auto,
+            thresholds: *thresholds,
+            reference: false,
+        };
+        let report = timing::time(&net, &loads, &options, Model::Auto)?;
+        let exact = report.exact();
+        result.exact.push([
+            usize::from(exact),
+            if exact { report.rows.len() } else { 0 },
+            1,
+            report.rows.len(),
+        ]);
+        for &node in &planned.sinks {
+            let row = &report.rows[node];
+            let ngspice = |alpha: f64| {
+                found
+                    .get(&(node, input, alpha.to_bits()))
+                    .copied()
+                    .ok_or_else(|| {
+                        format!(
+                            "ngspice gave no {}% crossing of node {} under the {}",
+                            alpha * 100.0,
+                            net.nodes[node],
+                            names[input]
+                        )
+                    })
+            };
+            let delay = ngspice(thresholds.output)? - thresholds.input * tr;
+            let slew = (ngspice(thresholds.slew_upper)? - ngspice(thresholds.slew_lower)?)
+                / thresholds.derate;
+            let missing =
+                |what: &str| format!("node {}: no {what} under the {}", row.node, names[input]);
+            let point = |figure: &str, value: f64, reference: f64| Compared {
+                net: format!("{}{copy}", net.name),
+                node: row.node.clone(),
+                input: names[input].clone(),
+                figure: figure.into(),
+                value,
+                reference,
+                bound: study::STANDARD,
+            };
+            result.figures.push(point(
+                "delay",
+                row.delay(thresholds, tr).ok_or_else(|| missing("delay"))?,
+                delay,
+            ));
+            result.figures.push(point(
+                "slew",
+                row.slew(thresholds).ok_or_else(|| missing("slew"))?,
+                slew,
+            ));
+            result
+                .elmore
+                .push(point("Elmore delay", row.elmore(), delay));
+            result.dominant_pole.push(point(
+                "dominant pole delay",
+                row.dominant_pole_delay(thresholds, tr)
+                    .ok_or_else(|| missing("dominant pole delay"))?,
+                delay,
+            ));
+        }
+    }
+    Ok(result)
+}
+
+/// Figures of the shipped-mode class, with its controls and the routes taken.
+fn shipped_figures(shipped: &Shipped) -> Result<Vec<String>, String> {
+    let summary = summarise(&shipped.figures).map_err(|e| format!("shipped mode: {e}"))?;
+    let misses = |points: &[Compared]| points.iter().filter(|p| p.share() > 1.0).count();
+    let mut lines = figures("shipped_", "figures", &summary);
+    lines.push(format!("shipped_misses = {}", misses(&shipped.figures)));
+    lines.push(format!(
+        "shipped_elmore_misses = {}",
+        misses(&shipped.elmore)
+    ));
+    lines.push(format!(
+        "shipped_dominant_pole_misses = {}",
+        misses(&shipped.dominant_pole)
+    ));
+    let exact: usize = shipped.exact.iter().map(|counts| counts[0]).sum();
+    let timed: usize = shipped.exact.iter().map(|counts| counts[2]).sum();
+    lines.push(format!("shipped_exact_nets = {exact}"));
+    lines.push(format!("shipped_timed_nets = {timed}"));
+    for (name, counts) in input_names().iter().zip(&shipped.exact) {
+        let [nets, nodes, all_nets, all_nodes] = *counts;
+        lines.push(format!(
+            "# {name}: {nets} of {all_nets} nets ({:.1}%) and {nodes} of {all_nodes} nodes ({:.1}%) on the exact route",
+            100.0 * nets as f64 / all_nets as f64,
+            100.0 * nodes as f64 / all_nodes as f64
+        ));
+    }
+    for point in shipped.figures.iter().filter(|p| p.share() > 1.0).take(20) {
+        lines.push(format!("# shipped miss: {}", point.describe()));
+    }
+    Ok(lines)
+}
+
 /// A failure with its net named once.
 fn named(net: &str, reason: String) -> String {
     if reason.contains(&format!("net {net}")) {
@@ -382,7 +569,19 @@ pub fn solver(
     template: &Path,
     runs: &Path,
     workers: usize,
+    thresholds: &Thresholds,
 ) -> Result<Vec<String>, Vec<String>> {
+    let asked = [
+        thresholds.slew_lower,
+        thresholds.output,
+        thresholds.slew_upper,
+    ];
+    if asked != THRESHOLDS || thresholds.input != THRESHOLDS[1] {
+        return Err(vec![format!(
+            "the library thresholds {asked:?} and input {} are not the decks' {THRESHOLDS:?}",
+            thresholds.input
+        )]);
+    }
     let template = Template::read(template).map_err(|e| vec![e])?;
     if spefs.is_empty() {
         return Err(vec!["no nets to compare".to_string()]);
@@ -420,15 +619,32 @@ pub fn solver(
     }
     let results = rc_spice::simulate(&template, &requests, runs, workers);
 
+    // Compare, and time the same nets in the default mode from the same ngspice runs
+    eprintln!("olva prove solver: default mode against the same ngspice runs");
+    let judged: Vec<Result<(Vec<Compared>, Shipped), String>> = owners
+        .par_iter()
+        .zip(results)
+        .map(|(&(index, scale), result)| {
+            let crossings = result?;
+            let compared = compare(&planned[index], scale, &crossings)?;
+            let shipped = shipped(&planned[index], scale, &crossings, thresholds)?;
+            Ok((compared, shipped))
+        })
+        .collect();
     let mut unscaled = Vec::new();
     let mut scaled = Vec::new();
     let mut copies = 0;
-    for ((index, scale), result) in owners.into_iter().zip(results) {
-        match result.and_then(|crossings| compare(&planned[index], scale, &crossings)) {
-            Ok(compared) if scale == 1.0 => unscaled.extend(compared),
-            Ok(compared) => {
-                copies += 1;
-                scaled.extend(compared);
+    let mut default_mode = Shipped::default();
+    for (&(index, scale), result) in owners.iter().zip(judged) {
+        match result {
+            Ok((compared, shipped)) => {
+                if scale == 1.0 {
+                    unscaled.extend(compared);
+                } else {
+                    copies += 1;
+                    scaled.extend(compared);
+                }
+                default_mode.extend(shipped);
             }
             Err(reason) => failures.push(named(&planned[index].net.name, reason)),
         }
@@ -449,6 +665,7 @@ pub fn solver(
         "worst_share_both = {:.6}",
         unscaled.worst.share().max(scaled.worst.share())
     ));
+    lines.extend(shipped_figures(&default_mode).map_err(|e| vec![e])?);
     Ok(lines)
 }
 

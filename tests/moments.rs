@@ -13,23 +13,8 @@ const SEED: u64 = 0x0123_4567_89ab_cdef;
 /// Largest relative difference over every node and order; two zeros agree.
 fn worst(a: &Moments, b: &Moments) -> f64 {
     assert_eq!(a.m1.len(), b.m1.len(), "moment vectors differ in length");
-    let pairs = [(&a.m1, &b.m1), (&a.m2, &b.m2), (&a.m3, &b.m3)];
-    let mut worst: f64 = 0.0;
-    for (left, right) in pairs {
-        for (x, y) in left.iter().zip(right.iter()) {
-            let size = x.abs().max(y.abs());
-            let difference = if size == 0.0 {
-                0.0
-            } else {
-                (x - y).abs() / size
-            };
-            assert!(
-                !difference.is_nan(),
-                "relative difference of {x} and {y} is NaN"
-            );
-            worst = worst.max(difference);
-        }
-    }
+    let worst = a.largest_difference(b);
+    assert!(!worst.is_nan(), "a relative difference is NaN");
     worst
 }
 

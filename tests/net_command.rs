@@ -134,7 +134,8 @@ fn ladder_delays_match_a_second_calculation() {
 
     // Step: h-gamma 22.0983 ps, solved from the hand moments with mpmath.findroot on Equation 29;
     // dominant pole 30 ln 2 = 20.7944 ps; Elmore 30 ps
-    let (output, report) = net(&scratch("ladder_delays.spef", LADDER), "0", &[]);
+    let hgamma_model = ["--model", "hgamma"];
+    let (output, report) = net(&scratch("ladder_delays.spef", LADDER), "0", &hgamma_model);
     assert!(output.status.success(), "{}", text(&output.stderr));
     let far = row(&report, "s1:A", "0.5");
     hgamma(&far, "delay_s", 22.0983120703763e-12);
@@ -143,7 +144,11 @@ fn ladder_delays_match_a_second_calculation() {
 
     // Ramp of 30 ps (l = 1): h-gamma crossings 23.4735, 38.4038 and 62.7826 ps from Equation 33
     // in mpmath, so the delay is 38.4038 - 15 ps and the slew 62.7826 - 23.4735 ps
-    let (output, report) = net(&scratch("ladder_ramp_delays.spef", LADDER), "18ps", &[]);
+    let (output, report) = net(
+        &scratch("ladder_ramp_delays.spef", LADDER),
+        "18ps",
+        &hgamma_model,
+    );
     assert!(output.status.success(), "{}", text(&output.stderr));
     let far = row(&report, "s1:A", "0.5");
     hgamma(&far, "delay_s", 23.4038091246961e-12);
@@ -258,14 +263,15 @@ fn slew_sets_l_through_the_kit_thresholds() {
 #[test]
 fn the_report_names_the_route_of_every_crossing() {
     // A 600 ps slew is a 1 ns ramp, l = 33 at the far node: past the ramp table
-    let (output, report) = net(&scratch("ladder_long.spef", LADDER), "600ps", &[]);
+    let hgamma_model = ["--model", "hgamma"];
+    let (output, report) = net(&scratch("ladder_long.spef", LADDER), "600ps", &hgamma_model);
     assert!(output.status.success(), "{}", text(&output.stderr));
     for threshold in ["0.2", "0.5", "0.8"] {
         assert_eq!(row(&report, "s1:A", threshold)[15], "direct");
     }
 
     // A step at the far node (k = 1.16, n = 1.03) is inside the step table
-    let (_, report) = net(&scratch("ladder_step.spef", LADDER), "0", &[]);
+    let (_, report) = net(&scratch("ladder_step.spef", LADDER), "0", &hgamma_model);
     let routes: Vec<String> = ["0.2", "0.5", "0.8"]
         .iter()
         .map(|threshold| row(&report, "s1:A", threshold)[15].clone())
@@ -282,7 +288,7 @@ fn an_extra_threshold_adds_rows() {
     let (output, report) = net(
         &scratch("ladder_alpha.spef", LADDER),
         "0",
-        &["--alpha", "0.9"],
+        &["--alpha", "0.9", "--model", "hgamma"],
     );
     assert!(output.status.success(), "{}", text(&output.stderr));
     let far = row(&report, "s1:A", "0.9");
@@ -370,4 +376,92 @@ fn bad_arguments_fail_by_name() {
     let output = olva(&["net", "nokit.spef", "--lib", lib, "--slew", "0"]);
     assert_eq!(output.status.code(), Some(2));
     assert!(text(&output.stderr).contains("nokit.spef:0: cannot open"));
+}
+
+#[test]
+fn a_sink_just_outside_the_region_sends_the_net_to_the_exact_route() {
+    // Far node of the ladder: k = 1.16, l = tr / 30 ps; l = 2 is a bin edge
+    let (below, above) = (1.994, 2.006);
+    assert!(
+        !olva::region::inside(1.1613, below) && olva::region::inside(1.1613, above),
+        "the generated region no longer holds this test's premise"
+    );
+
+    // A 35.9 ps slew gives l = 1.994, just outside: every node takes the exact route
+    let spef = scratch("ladder_outside.spef", LADDER);
+    let (output, report) = net(&spef, "35.9ps", &[]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    for node in ["ladder:1", "s1:A"] {
+        for threshold in ["0.2", "0.5", "0.8"] {
+            assert_eq!(row(&report, node, threshold)[15], "exact", "{node}");
+        }
+    }
+    assert_eq!(row(&report, "drv:Y", "0.5")[15], "source");
+    assert!(
+        text(&output.stderr).contains("h-gamma on 0 nets and 0 nodes, exact on 1 nets and 3 nodes")
+    );
+
+    // h-gamma alone never takes it
+    let (output, report) = net(&spef, "35.9ps", &["--model", "hgamma"]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    assert!(!report.contains(",exact,"), "{report}");
+
+    // A 36.1 ps slew gives l = 2.006, inside: the net stays on h-gamma
+    let (output, report) = net(&scratch("ladder_inside.spef", LADDER), "36.1ps", &[]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    assert!(!report.contains(",exact,"), "{report}");
+    assert!(
+        text(&output.stderr).contains("h-gamma on 1 nets and 3 nodes, exact on 0 nets and 0 nodes")
+    );
+}
+
+#[test]
+fn the_exact_route_gives_the_reference_crossings() {
+    let (output, report) = net(
+        &scratch("ladder_exact.spef", LADDER),
+        "18ps",
+        &["--reference"],
+    );
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    for node in ["ladder:1", "s1:A"] {
+        for threshold in ["0.2", "0.5", "0.8"] {
+            let fields = row(&report, node, threshold);
+            assert_eq!(fields[15], "exact");
+            assert_eq!(
+                fields[column("crossing_s")],
+                fields[column("reference_crossing_s")],
+                "{node} at {threshold}"
+            );
+        }
+    }
+    let far = row(&report, "s1:A", "0.5");
+    assert_eq!(far[column("delay_s")], far[column("reference_delay_s")]);
+    assert_eq!(far[column("slew_s")], far[column("reference_slew_s")]);
+}
+
+#[test]
+fn the_near_sink_of_fork_li1_meets_the_solver_in_the_default_mode() {
+    // Under a step h-gamma misses the near sink by about -44%; the default mode solves the net
+    let spef = root().join("tests/cases/nets/fork_li1.spef");
+    let delay = |model: &str| {
+        let copy = scratch(
+            "fork_li1_step.spef",
+            &std::fs::read_to_string(&spef).unwrap(),
+        );
+        let (output, report) = net(&copy, "0", &["--model", model, "--reference"]);
+        assert!(output.status.success(), "{}", text(&output.stderr));
+        let near = row(&report, "s1:A", "0.5");
+        let found = number(&near[column("delay_s")]);
+        let reference = number(&near[column("reference_delay_s")]);
+        println!(
+            "{model}: {:.4} ps against {:.4} ps",
+            found * 1e12,
+            reference * 1e12
+        );
+        (found - reference) / reference
+    };
+    let auto = delay("auto");
+    assert!(auto.abs() < 1e-3, "default mode {:+.4}%", auto * 100.0);
+    let hgamma = delay("hgamma");
+    assert!(hgamma < -0.3, "h-gamma {:+.4}%", hgamma * 100.0);
 }

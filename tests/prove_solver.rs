@@ -144,3 +144,31 @@ fn unreadable_spef_fails_with_the_net_named() {
         "single_pole.spef",
     );
 }
+
+#[test]
+fn single_pole_default_mode_meets_ngspice_and_its_controls_behave() {
+    let dir = scratch("shipped");
+    let output = prove(&single_pole(), &dir, &std::env::var("PATH").unwrap());
+    assert!(output.status.success(), "{}", stderr(&output));
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let figure = |name: &str| -> f64 {
+        stdout
+            .lines()
+            .find_map(|line| line.strip_prefix(&format!("{name} = ")))
+            .unwrap_or_else(|| panic!("no {name} in\n{stdout}"))
+            .parse()
+            .unwrap()
+    };
+
+    // One sink, four inputs, delay and slew, on the net and its scaled copy
+    assert_eq!(figure("shipped_figures"), 16.0);
+    assert!(figure("shipped_worst_share") <= 1.0);
+    assert_eq!(figure("shipped_timed_nets"), 8.0);
+
+    // The dominant pole is the single pole's own closed form, and Elmore's RC is ln 2 of it
+    assert_eq!(figure("shipped_dominant_pole_misses"), 0.0);
+    assert!(figure("shipped_elmore_misses") >= 2.0);
+
+    // k = 1 lies on a bin edge at the step, and l = 5 inside the region at the slowest ramp
+    assert!(figure("shipped_exact_nets") >= 2.0 && figure("shipped_exact_nets") <= 6.0);
+}

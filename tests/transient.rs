@@ -162,7 +162,9 @@ fn mesh_agrees_across_factorisations_and_with_its_moments() {
         let net = case(name);
         let network = wire_only(&net);
         let end = 40.0 * largest_elmore(&network);
-        let dense = transient::step_response(&network, None, Settings::until(end)).unwrap();
+        let mut settings = Settings::until(end);
+        settings.engine = Some(Engine::Dense);
+        let dense = transient::step_response(&network, None, settings).unwrap();
         assert_eq!(dense.engine, Engine::Dense);
         let mut settings = Settings::until(end);
         settings.engine = Some(Engine::Sparse);

@@ -317,7 +317,7 @@ impl Sample {
         )
     }
 
-    fn compared(&self, copies: &[NetCopy], bound: Bound) -> [Compared; 2] {
+    pub fn compared(&self, copies: &[NetCopy], bound: Bound) -> [Compared; 2] {
         let point = |figure: &str, value: f64, reference: f64| Compared {
             net: format!("{}{}", self.net, copies[self.copy].suffix()),
             node: self.sink.clone(),
@@ -997,6 +997,15 @@ pub fn run(setup: &Setup) -> Result<Vec<String>, Vec<String>> {
         true => Some(create("dense.csv")?),
         false => None,
     };
+    if setup.dense {
+        let path = setup.out.join("run.txt");
+        let run = format!(
+            "olva prove study --dense on {} nets at {}\n",
+            setup.spefs.len(),
+            super::commit()
+        );
+        std::fs::write(&path, run).map_err(|e| one(format!("{}: {e}", path.display())))?;
+    }
     let write_error = |e: std::io::Error| vec![format!("cannot write the study's files: {e}")];
 
     eprintln!(

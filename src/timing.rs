@@ -1,0 +1,499 @@
+// Net timing
+
+use crate::gamma;
+use crate::hgamma::{self, Fit};
+use crate::kit::Header;
+use crate::moments::{self, Engine, Moments};
+use crate::net::{Net, NodeKind};
+use crate::region;
+use crate::tables::{self, Route};
+use crate::transient::{self, Settings, StepResponse};
+
+/// Which method times a net.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, clap::ValueEnum)]
+pub enum Model {
+    /// h-gamma where the study validated it, the own solver on every net with a sink outside
+    Auto,
+    /// h-gamma at every node
+    Hgamma,
+}
+
+/// Which moment engine a net takes.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, clap::ValueEnum)]
+pub enum EngineChoice {
+    /// Path tracing on trees, the matrix solve on meshes
+    Auto,
+    /// Path tracing; a mesh is refused
+    Path,
+    /// The matrix solve, dense or sparse by size
+    Matrix,
+}
+
+/// Thresholds and derate of the library header, as shares of the swing.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Thresholds {
+    /// Input crossing that a delay is measured from
+    pub input: f64,
+    /// Output crossing that a delay is measured to
+    pub output: f64,
+    pub slew_lower: f64,
+    pub slew_upper: f64,
+    pub derate: f64,
+    /// One more threshold asked for on the command line
+    pub extra: Option<f64>,
+}
+
+impl Thresholds {
+    /// Rising thresholds of a Liberty header, which must equal its falling ones.
+    ///
+    /// An RC net is linear, so a falling edge crosses p% of the supply when the rising edge
+    /// crosses 100 - p%; with equal rise and fall thresholds one set of crossings serves both.
+    pub fn from_header(header: &Header) -> Result<Thresholds, String> {
+        let pairs = [
+            (
+                "input_threshold_pct",
+                header.input_threshold_pct_rise,
+                header.input_threshold_pct_fall,
+            ),
+            (
+                "output_threshold_pct",
+                header.output_threshold_pct_rise,
+                header.output_threshold_pct_fall,
+            ),
+            (
+                "slew_lower_threshold_pct",
+                header.slew_lower_threshold_pct_rise,
+                header.slew_lower_threshold_pct_fall,
+            ),
+            (
+                "slew_upper_threshold_pct",
+                header.slew_upper_threshold_pct_rise,
+                header.slew_upper_threshold_pct_fall,
+            ),
+        ];
+        for (name, rise, fall) in pairs {
+            if rise != fall {
+                return Err(format!(
+                    "{}: {name}_rise is {rise} but {name}_fall is {fall}, and the report takes one set of thresholds",
+                    header.source
+                ));
+            }
+            if !(rise > 0.0 && rise < 100.0) {
+                return Err(format!(
+                    "{}: {name}_rise is {rise}, not between 0 and 100",
+                    header.source
+                ));
+            }
+        }
+        let derate = header.slew_derate_from_library;
+        if !(derate.is_finite() && derate > 0.0) {
+            return Err(format!(
+                "{}: slew_derate_from_library is {derate}",
+                header.source
+            ));
+        }
+        let thresholds = Thresholds {
+            input: header.input_threshold_pct_rise / 100.0,
+            output: header.output_threshold_pct_rise / 100.0,
+            slew_lower: header.slew_lower_threshold_pct_rise / 100.0,
+            slew_upper: header.slew_upper_threshold_pct_rise / 100.0,
+            derate,
+            extra: None,
+        };
+        if thresholds.slew_lower >= thresholds.slew_upper {
+            return Err(format!(
+                "{}: the lower slew threshold is not below the upper one",
+                header.source
+            ));
+        }
+        Ok(thresholds)
+    }
+
+    /// Every threshold of the report, rising.
+    pub fn all(&self) -> Vec<f64> {
+        let mut all = vec![self.slew_lower, self.output, self.slew_upper];
+        all.extend(self.extra);
+        all.sort_by(f64::total_cmp);
+        all.dedup();
+        all
+    }
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct Options {
+    /// Full 0 to 100% time of the input ramp, in seconds
+    pub tr: f64,
+    /// Driver resistance between the ideal source and the driver pin
+    pub rd: Option<f64>,
+    pub engine: EngineChoice,
+    pub thresholds: Thresholds,
+    /// Add the crossings of the own transient solver
+    pub reference: bool,
+}
+
+/// Ramps of the reference columns, as multiples of each node's Elmore delay.
+pub const ELMORE_RAMPS: [f64; 3] = [0.2, 1.0, 5.0];
+
+/// Crossings of one threshold by the own transient solver, in seconds after the input starts.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Reference {
+    /// Under the run's own input
+    pub input: f64,
+    pub step: f64,
+    /// Under ramps of `ELMORE_RAMPS` times the node's Elmore delay
+    pub ramps: [f64; 3],
+}
+
+/// How a node's crossing of one threshold was found.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Outcome {
+    /// The source carries the input ramp itself
+    Source,
+    Route(Route),
+    /// The own solver on the whole net, because a sink lies outside the validated region
+    Exact,
+    /// No crossing: the reason names what failed
+    Failed(String),
+}
+
+impl Outcome {
+    pub fn label(&self) -> &'static str {
+        match self {
+            Outcome::Source => "source",
+            Outcome::Route(route) => route.label(),
+            Outcome::Exact => "exact",
+            Outcome::Failed(_) => "failed",
+        }
+    }
+}
+
+/// Crossings of one threshold at one node, in seconds after the input starts.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub alpha: f64,
+    pub outcome: Outcome,
+    pub crossing: Option<f64>,
+    /// Crossing of a single pole at -1/m1 driven by the same input
+    pub dominant_pole: Option<f64>,
+    pub reference: Option<Reference>,
+}
+
+/// One node of a net with its moments, and its fit unless it is the source.
+#[derive(Clone, Debug)]
+pub struct Row {
+    pub node: String,
+    pub kind: NodeKind,
+    pub cell: Option<String>,
+    pub m1: f64,
+    pub m2: f64,
+    pub m3: f64,
+    pub fit: Option<Fit>,
+    pub points: Vec<Point>,
+}
+
+impl Row {
+    pub fn point(&self, alpha: f64) -> Option<&Point> {
+        self.points.iter().find(|p| p.alpha == alpha)
+    }
+
+    /// Elmore delay, -m1, which is 0 at the source.
+    pub fn elmore(&self) -> f64 {
+        -self.m1 + 0.0
+    }
+
+    /// h-gamma delay from the input's crossing of the input threshold to the node's crossing of the output one.
+    pub fn delay(&self, thresholds: &Thresholds, tr: f64) -> Option<f64> {
+        Some(self.point(thresholds.output)?.crossing? - thresholds.input * tr)
+    }
+
+    /// h-gamma slew between the slew thresholds, in library units of the derate.
+    pub fn slew(&self, thresholds: &Thresholds) -> Option<f64> {
+        let upper = self.point(thresholds.slew_upper)?.crossing?;
+        let lower = self.point(thresholds.slew_lower)?.crossing?;
+        Some((upper - lower) / thresholds.derate)
+    }
+
+    pub fn dominant_pole_delay(&self, thresholds: &Thresholds, tr: f64) -> Option<f64> {
+        Some(self.point(thresholds.output)?.dominant_pole? - thresholds.input * tr)
+    }
+
+    pub fn dominant_pole_slew(&self, thresholds: &Thresholds) -> Option<f64> {
+        let upper = self.point(thresholds.slew_upper)?.dominant_pole?;
+        let lower = self.point(thresholds.slew_lower)?.dominant_pole?;
+        Some((upper - lower) / thresholds.derate)
+    }
+
+    pub fn reference_delay(&self, thresholds: &Thresholds, tr: f64) -> Option<f64> {
+        Some(self.point(thresholds.output)?.reference.as_ref()?.input - thresholds.input * tr)
+    }
+
+    pub fn reference_slew(&self, thresholds: &Thresholds) -> Option<f64> {
+        let upper = self.point(thresholds.slew_upper)?.reference.as_ref()?.input;
+        let lower = self.point(thresholds.slew_lower)?.reference.as_ref()?.input;
+        Some((upper - lower) / thresholds.derate)
+    }
+
+    /// Thresholds at which no crossing was found, with the reason.
+    pub fn failures(&self) -> impl Iterator<Item = (f64, &str)> {
+        self.points.iter().filter_map(|p| match &p.outcome {
+            Outcome::Failed(reason) => Some((p.alpha, reason.as_str())),
+            _ => None,
+        })
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct NetReport {
+    pub net: String,
+    pub engine: Engine,
+    pub mesh: bool,
+    pub rows: Vec<Row>,
+}
+
+impl NetReport {
+    /// Whether the net took the exact route.
+    pub fn exact(&self) -> bool {
+        self.rows
+            .iter()
+            .flat_map(|row| &row.points)
+            .any(|point| point.outcome == Outcome::Exact)
+    }
+}
+
+/// Least and greatest k and n over the fitted nodes.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct FitRange {
+    pub k: Option<(f64, f64)>,
+    pub n: Option<(f64, f64)>,
+}
+
+impl FitRange {
+    pub fn add(&mut self, fit: &Fit) {
+        let widen = |range: Option<(f64, f64)>, value: f64| match range {
+            Some((low, high)) => Some((low.min(value), high.max(value))),
+            None => Some((value, value)),
+        };
+        self.k = widen(self.k, fit.k);
+        self.n = widen(self.n, fit.n);
+    }
+}
+
+/// Crossings of every threshold at one node.
+pub(crate) fn points(fit: Option<&Fit>, m1: f64, options: &Options) -> Vec<Point> {
+    let tr = options.tr;
+    options
+        .thresholds
+        .all()
+        .into_iter()
+        .map(|alpha| match fit {
+            None => Point {
+                alpha,
+                outcome: Outcome::Source,
+                crossing: Some(alpha * tr),
+                dominant_pole: Some(alpha * tr),
+                reference: None,
+            },
+            Some(fit) => {
+                let found = tables::crossing(fit, alpha, tr).and_then(|(route, time)| {
+                    let pole = gamma::single_pole_crossing(-m1, alpha, tr)
+                        .map_err(|reason| format!("dominant pole: {reason}"))?;
+                    Ok((route, time, pole))
+                });
+                match found {
+                    Ok((route, time, pole)) => Point {
+                        alpha,
+                        outcome: Outcome::Route(route),
+                        crossing: Some(time),
+                        dominant_pole: Some(pole),
+                        reference: None,
+                    },
+                    Err(reason) => Point {
+                        alpha,
+                        outcome: Outcome::Failed(reason),
+                        crossing: None,
+                        dominant_pole: None,
+                        reference: None,
+                    },
+                }
+            }
+        })
+        .collect()
+}
+
+/// h-gamma at every node of one net with its sink loads.
+pub fn analyse(net: &Net, loads: &[f64], options: &Options) -> Result<NetReport, String> {
+    time(net, loads, options, Model::Hgamma)
+}
+
+/// Whether every sink's (k, l) lies inside the validated region.
+pub fn in_region(net: &Net, fits: &[Option<Fit>]) -> bool {
+    net.sinks().all(|pin| {
+        fits[pin.node]
+            .as_ref()
+            .is_some_and(|fit| region::inside(fit.k, fit.l))
+    })
+}
+
+/// Crossings, delay, slew and route at every node of one net with its sink loads.
+pub fn time(
+    net: &Net,
+    loads: &[f64],
+    options: &Options,
+    model: Model,
+) -> Result<NetReport, String> {
+    let network = net.network(loads);
+
+    // Solve the moments
+    let (moments, engine): (Moments, Engine) = match options.engine {
+        EngineChoice::Path => (
+            moments::path_tracing(&network, options.rd)?,
+            Engine::PathTracing,
+        ),
+        EngineChoice::Matrix => moments::matrix_solve(&network, options.rd)?,
+        EngineChoice::Auto if network.is_tree() => (
+            moments::path_tracing(&network, options.rd)?,
+            Engine::PathTracing,
+        ),
+        EngineChoice::Auto => moments::matrix_solve(&network, options.rd)?,
+    };
+
+    // Fit every node but the source, which has no response
+    let source = if options.rd.is_some() {
+        None
+    } else {
+        Some(net.driver_node())
+    };
+    let fits = net
+        .nodes
+        .iter()
+        .enumerate()
+        .map(|(node, name)| {
+            if Some(node) == source {
+                return Ok(None);
+            }
+            hgamma::fit(
+                moments.m1[node],
+                moments.m2[node],
+                moments.m3[node],
+                options.tr,
+            )
+            .map(Some)
+            .map_err(|reason| format!("node {name}: {reason}"))
+        })
+        .collect::<Result<Vec<_>, String>>()?;
+
+    // Choose the route of the whole net
+    let exact = model == Model::Auto && !in_region(net, &fits);
+    let mut rows = Vec::with_capacity(net.nodes.len());
+    for (node, (name, fit)) in net.nodes.iter().zip(fits).enumerate() {
+        let m1 = moments.m1[node];
+        let points = match exact {
+            false => points(fit.as_ref(), m1, options),
+            true => exact_points(fit.as_ref(), m1, options),
+        };
+        rows.push(Row {
+            node: name.clone(),
+            kind: net.node_kind(node),
+            cell: net
+                .pins
+                .iter()
+                .find(|p| p.node == node)
+                .and_then(|p| p.cell.clone()),
+            m1,
+            m2: moments.m2[node],
+            m3: moments.m3[node],
+            fit,
+            points,
+        });
+    }
+
+    // Simulate once for the exact route and the reference columns
+    if exact || options.reference {
+        let response = simulate(net, loads, options, &rows)?;
+        if exact {
+            add_exact(&response, options, &mut rows)?;
+        }
+        if options.reference {
+            add_reference(&response, options, &mut rows)?;
+        }
+    }
+    Ok(NetReport {
+        net: net.name.clone(),
+        engine,
+        mesh: !network.is_tree(),
+        rows,
+    })
+}
+
+/// Points of a node on the exact route, before the solver's crossings are filled in.
+fn exact_points(fit: Option<&Fit>, m1: f64, options: &Options) -> Vec<Point> {
+    let mut points = points(fit, m1, options);
+    if fit.is_some() {
+        for point in &mut points {
+            point.outcome = Outcome::Exact;
+            point.crossing = None;
+        }
+    }
+    points
+}
+
+/// Step response of the whole net, long enough for the input and the reference ramps.
+fn simulate(
+    net: &Net,
+    loads: &[f64],
+    options: &Options,
+    rows: &[Row],
+) -> Result<StepResponse, String> {
+    let largest = rows.iter().map(Row::elmore).fold(0.0, f64::max);
+    let longest = match options.reference {
+        true => options.tr.max(ELMORE_RAMPS[2] * largest),
+        false => options.tr,
+    };
+    let settings = Settings::until(longest + 10.0 * largest);
+    transient::simulate(net, loads, options.rd, settings)
+        .map_err(|reason| format!("own solver: {reason}"))
+}
+
+/// Fill in the solver's crossings of the run's input on the exact route.
+fn add_exact(response: &StepResponse, options: &Options, rows: &mut [Row]) -> Result<(), String> {
+    for (node, row) in rows.iter_mut().enumerate() {
+        for point in &mut row.points {
+            if point.outcome == Outcome::Exact {
+                let crossing = response
+                    .ramp_crossing(node, point.alpha, options.tr)
+                    .map_err(|reason| format!("own solver: node {}: {reason}", row.node))?;
+                point.crossing = Some(crossing);
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Add every reference crossing from the step response.
+fn add_reference(
+    response: &StepResponse,
+    options: &Options,
+    rows: &mut [Row],
+) -> Result<(), String> {
+    for (node, row) in rows.iter_mut().enumerate() {
+        let elmore = row.elmore();
+        for point in &mut row.points {
+            let alpha = point.alpha;
+            let crossing = |tr: f64| {
+                response
+                    .ramp_crossing(node, alpha, tr)
+                    .map_err(|reason| format!("reference solver: node {}: {reason}", row.node))
+            };
+            point.reference = Some(Reference {
+                input: crossing(options.tr)?,
+                step: crossing(0.0)?,
+                ramps: [
+                    crossing(ELMORE_RAMPS[0] * elmore)?,
+                    crossing(ELMORE_RAMPS[1] * elmore)?,
+                    crossing(ELMORE_RAMPS[2] * elmore)?,
+                ],
+            });
+        }
+    }
+    Ok(())
+}

@@ -83,12 +83,22 @@ Every net is driven by `drv:Y` and loads `s1:A`, `s2:A` and so on, all `olva_inv
 `olva net` prints the delay and slew of the driver pin and every sink of each net in one or more SPEF files, and `--out` writes the per-node report:
 
 ```
-$ olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --out fork_li1.csv
+$ olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --model hgamma --out fork_li1.csv
 net              pin              cell           route        delay (ps)   slew (ps)    Elmore (ps)  dominant pole (ps)
 fork_li1         drv:Y            olva_inv_svt   source       0.000        50.000       0.000        0.000
 fork_li1         s1:A             olva_inv_svt   direct       20.107       65.701       43.615       36.319
 fork_li1         s2:A             olva_inv_svt   ramp_table   174.516      265.720      229.421      160.282
 ```
+
+`--model hgamma` applies h-gamma at every node, as above. The default, `--model auto`, applies it only where the study has shown that it meets the bound (see Validated region and default mode). A net with any sink outside that region is solved by the own transient solver at every node, and every row of the net names the route `exact`. Without `--model hgamma`, the same command prints:
+
+```
+fork_li1         drv:Y            olva_inv_svt   source       0.000        50.000       0.000        0.000
+fork_li1         s1:A             olva_inv_svt   exact        21.206       61.733       43.615       36.319
+fork_li1         s2:A             olva_inv_svt   exact        175.785      260.062      229.421      160.282
+```
+
+The near sink `s1:A` has k = 0.19 at l = 1.9, far outside the region, where h-gamma gives a slew 6.4% long. The summary on stderr gives the nets and nodes that took each model (`model auto; h-gamma on 0 nets and 0 nodes, exact on 1 nets and 24 nodes`).
 
 The delay runs from the input's crossing of the kit header's input threshold to the pin's crossing of its output threshold, and the slew is the time between the slew thresholds divided by the slew derate, so the driver pin shows the input slew itself. The thresholds and derate are read from the sky130_fd_sc_hd `tt_025C_1v80` Liberty header under `$PDK_ROOT` at run time. Its rising and falling thresholds must be equal, because a linear net crosses p% falling when it crosses 100 - p% rising. `--alpha SHARE` adds one more threshold to the report.
 
@@ -103,7 +113,7 @@ Each sink's load is the input capacitance of its `*D` cell in the Liberty given 
 | `elmore_s` | Elmore estimate of the 50% delay |
 | `threshold` | the row's threshold as a share of the swing; every node has one row for each |
 | `route` | how the crossing was found (see below), `source` at the source and `failed` where no crossing was found |
-| `crossing_s` | h-gamma crossing time after the start of the input ramp |
+| `crossing_s` | crossing time after the start of the input ramp, by h-gamma or, on the `exact` route, by the own solver |
 | `elmore_crossing_s` | the input's crossing plus the Elmore delay, on the delay threshold's row only |
 | `dominant_pole_crossing_s` | exact crossing of a single pole at -1/m1 driven by the same input |
 | `delay_s`, `dominant_pole_delay_s` | crossing less the input's crossing of the same threshold; on the delay threshold's row, from the input threshold to the output threshold |
@@ -120,6 +130,7 @@ Each crossing takes one of these routes, which depend on l, the input's full ram
 | `step_table` | l < 0.1, (k, n) inside the step table and its cell not flagged | x / lambda + tr / 2 |
 | `ramp_table` | 0.1 <= l <= 10, (k, l, n) inside the ramp table and its cell not flagged | x / lambda |
 | `direct` | l > 10, or outside the tables, or in a flagged cell | last root of Equation 29 (l < 0.1) or Equation 33 |
+| `exact` | default mode only: a sink of the net lies outside the validated region | the own solver on the whole net |
 
 The step model starts at 1 and dips for n above 1 and starts at minus infinity for n below 1, and the ramp model of Equation 33 can rise, fall and rise again, so the crossing is the last one, the largest x at which the model equals the threshold. The direct solve finds the model's turning points from the gamma density, searches the monotonic pieces between them from the right, and takes Newton steps that fall back to bisection. A solve that cannot bracket the last crossing within 200 steps is written as `failed`, printed with the net, node and threshold, and makes `olva net` exit with status 2. No value is substituted. The regularised lower incomplete gamma function comes from statrs.
 
@@ -140,7 +151,7 @@ Interpolation is bilinear on the step table (k, n) and trilinear on the ramp tab
 
 The step table's flagged cells lie where the dip of the step model just reaches the threshold, and where n is just below 1 and the crossing is vanishingly small. The ramp table's l axis is too coarse for 0.05% at ten points to a decade, so about half of its cells are flagged, and those nodes take the direct route, which is exact and only slower. The tables take 5,978,304 bytes in the binary, and the build took 8.0 s on two cores (`taskset -c 0,1 cargo build --release` after a change to `src/grid.rs`).
 
-The moments of a tree come from path tracing, two passes per order in linear time. A mesh takes the matrix solve G m_j = -C m_(j-1), with one dense LU factorisation up to 2,000 unknowns and a sparse Cholesky factorisation above, each followed by one step of iterative refinement. `--engine path` or `--engine matrix` forces one engine. Nets are read one at a time and solved in parallel chunks, so memory follows the largest net.
+The moments of a tree come from path tracing, two passes per order in linear time. A mesh takes the matrix solve G m_j = -C m_(j-1), with one dense LU factorisation up to 50 unknowns and a sparse Cholesky factorisation above, each followed by one step of iterative refinement. The limit of 50 is the crossover that `cargo bench --bench crossover` measured on lines, trees and meshes of 10 to 2,000 nodes: sparse Cholesky was faster from 50 nodes on lines and from 100 on trees and meshes, in the moments and in transient runs alike, and dense LU of 2,000 nodes took 4.4 s against 1.2 ms sparse. `--engine path` or `--engine matrix` forces one engine. Nets are read one at a time and solved in parallel chunks, so memory follows the largest net.
 
 The reader accepts IEEE 1481 SPEF with `*NAME_MAP`, `*PORTS`, `*CONN` (`*P`, `*I`, `*D`, `*L`), `*CAP` and `*RES`. Coupling capacitors are grounded and counted. It refuses, with file, line and reason, a net with no driver or two, a resistance that is zero, negative or not finite, a negative capacitance, a node that no resistor reaches from the driver, a loop of zero resistance, inductors, reduced nets, min:typ:max triplets and an unknown unit. A fit quantity that is not finite and positive refuses the net with the node named. Nothing is written for a refused net, and `olva net` exits with status 2.
 
@@ -148,7 +159,7 @@ On the 615 committed cases, wire-only under a step, 369 of the 2,417 sinks have 
 
 ## Reference solver
 
-`src/transient.rs` integrates the MNA equations C dv/dt + G v = g u(t) of a net with the trapezoidal rule. The source is ideal (with `--rd` the resistance joins it to the driver pin), so it is eliminated and G + 2C/h is symmetric positive definite. Each factorisation is the moment engines' own, dense LU up to 2,000 unknowns and sparse Cholesky above, and it is kept for every step size, which is always the base step times a power of two. A solve whose backward error is above 1e-12 is refined once against its residual, and refused if that does not bring it under the limit.
+`src/transient.rs` integrates the MNA equations C dv/dt + G v = g u(t) of a net with the trapezoidal rule. The source is ideal (with `--rd` the resistance joins it to the driver pin), so it is eliminated and G + 2C/h is symmetric positive definite. Each factorisation is the moment engines' own, dense LU up to 50 unknowns and sparse Cholesky above, and it is kept for every step size, which is always the base step times a power of two. A solve whose backward error is above 1e-12 is refined once against its residual, and refused if that does not bring it under the limit. A row whose scale is in the subnormal range, where a unit in the last place is more than 1e-12 of the value, is divided by no less than the smallest normal number over the machine epsilon. Without that, the seed-2 check refused the C-scaled copy of `random_mesh_s2_031`, whose far nodes held values near 1e-313 early in the step.
 
 Each net is simulated once, with a unit step at t = 0 and every node at 0. The first step is the smallest Elmore delay over 200. The two steps across the step are backward Euler at a thousandth of that, so that the trapezoidal rule does not ring on the stiff via nodes and the first-order steps leave no error floor. A step whose local truncation estimate (h^3/12 times the third divided difference of the last four points, largest over the nodes) is above 1e-10 of the swing is rejected and halved, and the step is doubled only while the estimate stays below an eighth of that. The run ends once every node is within 0.01% of its final value and the latest crossing asked for has passed. More than 2,000,000 steps for one net is an error that names the net.
 
@@ -163,7 +174,7 @@ Each crossing must agree within 0.1% or 0.1 ps, whichever is larger. On all 615 
 | nets as read | 29,004 | +0.000004% | 0.000038% | +0.000147% (+0.41 fs) | 0.0015 | 0 |
 | copies with C scaled | 29,004 | +0.000004% | 0.000038% | +0.000394% | 0.0039 | 0 |
 
-The worst crossing of the nets as read is `random_tree_s2_014` `s5:A` at 80% under a 132.7 ps ramp, and the worst of the copies `random_mesh_s1_078` `s2:A` at 80% under a step, with C scaled by 8,192. `make bench` runs the own solver and ngspice one after the other on one thread on the nets of `tests/cases/nets`, each finding the same crossings at the same agreement, and prints the time of the one over the other: 0.83 (7.9 s over 9.5 s, on one core of this machine), with the solver slower only on `bus50` and `clock188`, where dense LU of 493 and 678 unknowns dominates.
+The worst crossing of the nets as read is `random_tree_s2_014` `s5:A` at 80% under a 132.7 ps ramp, and the worst of the copies `random_mesh_s1_078` `s2:A` at 80% under a step, with C scaled by 8,192. `make bench` runs the own solver and ngspice one after the other on one thread on the nets of `tests/cases/nets`, each finding the same crossings at the same agreement, and prints the time of the one over the other. With dense LU up to 2,000 unknowns it was 0.84 (14.8 s over 17.7 s on one core), and the solver was slower than ngspice on `bus50` and `clock188`, where dense LU of 493 and 678 unknowns dominated. With the measured limit of 50 it is 0.24 (3.7 s over 15.8 s, `taskset -c 7 cargo bench --bench solver`), with `bus50` at 0.33 and `clock188` at 0.16 of ngspice's time.
 
 ## h-gamma accuracy
 
@@ -177,9 +188,42 @@ The worst crossing of the nets as read is `random_tree_s2_014` `s5:A` at 80% und
 
 Every sink and input that misses its class stands in `signoff/pending` as `olva:miss:NET/SINK/INPUT` with its errors, where NET carries the copy after a `+` (`fork_li1+r5`, `fork_li1+olva_inv_svt.tt_025C_1v80`). A class fails on a miss that is not listed, on a listed error that has grown by more than 0.5 percentage points or changed sign, and on a listed figure that now passes. When h-gamma improves or a case changes, you renew the rows from `misses.txt`. `--dense` adds the sweep of l that the validated region reads. `doc/accuracy.md` gives the study's figures in the form of the paper's Table 2, the drivers' resistances, the classes, the near-driver bound and its reason, and the histograms.
 
+## Validated region and default mode
+
+h-gamma misses the bound at sinks shielded by wire resistance, so the default mode uses it only inside a validated region of (k, l), and sends every net with a sink outside it to the own solver. The region is measured from the study's dense sweep of l on the 400 seed-1 random nets, as read, with every SPEF capacitance times 5, and behind each of the 12 driver resistances. `make region` runs `olva prove study --dense` and `olva prove region`, which writes `src/validity.rs` with the command and the study's run in its first lines.
+
+| Axis | Bin edges |
+|---|---|
+| k | 0, 0.1, 0.2 and so on to 1.0, then 1.25, 1.5 and 2.0, with one bin above |
+| l | 0 (the step), 0.05, 0.1, 0.2, 0.5, 1, 2, 5 and 10, with one bin above (the sweep reaches 20) |
+
+A point on an edge counts in both bins beside it. A bin is inside the region when it holds at least 20 points and the worst magnitude of their 50% delay and slew errors against the own solver is at most 4%, one point inside the 5% bound. The error is relative alone, because k and l are dimensionless and one bin holds nets of every time scale. A bin with fewer points is outside. At run time a sink is inside when every bin that holds its (k, l), under the run's input and with `--rd` joined, is inside.
+
+In the committed region 25 of the 126 bins are inside, all at l of 1 or more: k from 0.2 at l above 10, k from 0.4 at l from 5, k from 0.9 at l from 2, and k from 1.5 at l from 1. No seed-1 point has k above 2. `doc/accuracy.md` gives every bin's worst error.
+
+`olva prove unseen` checks the region on points that no choice has read: the 100 trees and 100 meshes of seed 2, as read and with every resistance or every SPEF capacitance times 5, at the 39 geometric midpoints of the study's l sweep and at l = 50 and 200. Every sink and l inside the region is held to 5% or 2 ps on its 50% delay and its slew, against the own solver. In its run at the commit that added it (12 s on 8 cores), 27,588 of 87,576 points were inside, and their 55,176 figures had a mean magnitude of 0.058%, no floor-only pass and no miss. The worst was the slew of `random_mesh_s2_039+c5` `s3:A` at l = 2.16, 43.93 ps against 45.09 ps (-2.58%, 0.52 of the bound).
+
+The default mode is also held against ngspice, in the `solver` bench and from the same RC-only runs, on all 615 cases and their C-scaled copies. Each net takes one input for the whole net, as in use: a step and ramps of 0.2, 1 and 5 times the slowest sink's Elmore delay. Its 38,672 delay and slew figures had a mean magnitude of 0.0058% and a worst error of -1.67% (the slew of `random_tree_s1_075` `s1:A` with C times 512 under the ramp of one Elmore delay, 0.33 of the bound), with no floor-only pass. The Elmore delay missed 9,141 of them and the dominant pole 4,732. The share of nets and nodes on the exact route was:
+
+| Input | Nets on the exact route | Nodes on the exact route |
+|---|---|---|
+| step | 1,230 of 1,230 (100%) | 57,590 of 57,590 (100%) |
+| ramp of 0.2 Elmore | 1,230 (100%) | 57,590 (100%) |
+| ramp of 1 Elmore | 1,228 (99.8%) | 57,564 (100.0%) |
+| ramp of 5 Elmore | 316 (25.7%) | 17,614 (30.6%) |
+
+The exact route costs what the solver costs. `cargo bench --bench hgamma` times both modes on the study's 415 nets with their `tt_025C_1v80` sink loads, on one thread (`taskset -c 6`):
+
+| Input slew | h-gamma per net | default mode per net | Ratio | Nets on the exact route |
+|---|---|---|---|---|
+| step | 0.25 ms | 96.7 ms | 381 | 415 (100%) |
+| 20 ps | 0.84 ms | 60.0 ms | 71 | 202 (48.7%) |
+| 100 ps | 0.81 ms | 43.7 ms | 54 | 145 (34.9%) |
+| 500 ps | 0.75 ms | 42.6 ms | 57 | 129 (31.1%) |
+
 ## Sign-off
 
-`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build. The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. The `study` bench runs `olva prove study`, and its rows hold each class's list faults at 0, the study's stray pending rows at 0, and the Elmore and dominant-pole misses of each class at 1 or more. Each planted fault is applied to a copy of the project and must make its check fail:
+`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build. The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. The same bench times every case in the default mode from those ngspice runs, and the row `shipped_mode` holds its worst share of 5% or 2 ps to at most 1, while `shipped_elmore_control` and `shipped_dominant_pole_control` require the Elmore delay and the dominant pole to miss somewhere. The `unseen` bench runs `olva prove unseen`, and the row `region_unseen` holds its worst share to at most 1. Both are accuracy rows, so a miss fails the run and no pending row may stand for it. The `study` bench runs `olva prove study`, and its rows hold each class's list faults at 0, the study's stray pending rows at 0, and the Elmore and dominant-pole misses of each class at 1 or more. Each planted fault is applied to a copy of the project and must make its check fail:
 
 | Fault | Bug | Caught by |
 |---|---|---|
@@ -200,9 +244,11 @@ Every sink and input that misses its class stands in `signoff/pending` as `olva:
 | `routes.rs` | bilinear and trilinear interpolation off the grid in every axis and in the last interval, on tables whose corners all differ; the single pole's x = ln 2 at 50% through the table and the direct solve to 1e-12; the named route at l = 0, just under 0.1, exactly 0.1 and 10, just over 10, k and n just outside the tables, in a flagged cell and where the step model stays above; the last crossing of both models; Equations 29 and 33 and the single pole against mpmath; the kit header's thresholds all have tables; garbled shapes are refused |
 | `moments.rs` | the engines against hand values of a two- and a three-section ladder and a single pole, against each other on random stiff trees and meshes and above the dense limit, the Elmore delay alone against -m1 of both engines, and their refusals |
 | `cases_index.rs` | every case in the index is tracked by git and every case file is listed; `olva cases` repeats the committed files byte for byte; the check passes, and fails on planted edits |
-| `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), the `--reference` columns against the exact response in mpmath, l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments |
+| `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), the `--reference` columns against the exact response in mpmath, l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments; the ladder at l just below 2 (outside the region) takes the exact route at every node and just above it stays on h-gamma, `--model hgamma` never takes it, the exact crossings equal the `--reference` columns, and the near sink of `fork_li1` under a step comes within 0.1% of the own solver in the default mode while h-gamma misses it by more than 30% |
 | `transient.rs` | the own solver against the single pole's closed form (step and ramps, 1e-6) and mpmath hand values of a ramp of RC and of the two-section ladder; the step limit just at and one short of the steps taken; dense and sparse factorisations on two meshes to 1e-9, and each node's area above the step response against its Elmore delay; 2,500 single poles by sparse Cholesky; the source, the driver resistance and crossings past the run |
-| `prove_solver.rs` | `olva prove solver` on `single_pole` prints its figures, and fails naming the net on a missing measurement, a garbled log, a missing ngspice and a SPEF that does not parse |
+| `prove_solver.rs` | `olva prove solver` on `single_pole` prints its figures, and fails naming the net on a missing measurement, a garbled log, a missing ngspice and a SPEF that does not parse; its default-mode figures meet ngspice, the dominant pole (the single pole's closed form) never misses and Elmore does |
+| unit tests of `src/moments.rs` | a subnormal row a few units in the last place off is accepted, and the same relative slip in normal numbers is refused |
+| unit tests of `src/region.rs`, `src/prove/region.rs`, `src/prove/unseen.rs` | a point on an l edge counts in both bins beside it; 19 points are outside and 20 judged; 4.00% is inside and 4.01% outside, in delay and in slew; worst errors do not depend on order; an empty bin is outside; a point is inside only when every bin that holds it is; the generator refuses a missing column, a garbled number, a row without k or l and an empty CSV, naming the line; the unseen l values miss every swept value |
 | `prove_study.rs` | on `single_pole` the dominant pole's 50% step delay is RC ln 2 and Elmore's error +44.27%; on the two-section ladder 22.25 ps exact, 20.79 ps dominant pole and 30.00 ps Elmore; the ramp class holds on `single_pole`; the `fork_li1` rows are judged by value (0.4 points grown passes, 0.6 fails, the other sign, a dropped row, a passing sink and a stray row fail); a missing or garbled pending list, SPEF or Liberty fails |
 | `histograms.rs` | `plots/hist.py` draws both selections, prints Table 2 figures that match a hand case, and fails on a missing column, an empty file, a short row and a number that does not parse, naming the line |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
@@ -220,10 +266,13 @@ Every sink and input that misses its class stands in `signoff/pending` as `olva:
 | `src/gamma.rs` | the step and ramp models and their last-crossing solves, shared with `build.rs` |
 | `src/grid.rs` | the table axes, interpolation and the flagging of cells, shared with `build.rs` |
 | `src/tables.rs` | the tables that `build.rs` writes, and the routes |
-| `src/report.rs` | the per-node report and the pin table |
+| `src/timing.rs` | net timing: moments, fit, route and crossings of every node, h-gamma or exact |
+| `src/region.rs`, `src/validity.rs` | the bins of the validated region, and the region that `olva prove region` generated |
+| `src/report.rs` | the per-node report and the pin table, formatted from what `src/timing.rs` returns |
 | `src/transient.rs` | the own transient solver |
 | `src/rc_spice.rs`, `src/prove.rs` | the RC-only ngspice runs and `olva prove solver` |
 | `src/prove/study.rs` | `olva prove study` |
+| `src/prove/region.rs`, `src/prove/unseen.rs` | `olva prove region` and `olva prove unseen` |
 | `plots/hist.py` | the delay error histograms and their Table 2 figures |
 | `src/char/` | configuration, deck filling, the ngspice worker pool and log reading |
 | `src/kit.rs` | the kit header, netlist and LEF look-ups |
@@ -234,7 +283,7 @@ Every sink and input that misses its class stands in `signoff/pending` as `olva:
 | `lib/` | committed Liberty samples |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/cases/` | test inputs that the project writes, the generated nets among them |
-| `benches/moments.rs`, `benches/solver.rs`, `benches/hgamma.rs` | the moment engines' throughput, the own solver over ngspice and h-gamma over Elmore per node, run by `make bench` |
+| `benches/moments.rs`, `benches/crossover.rs`, `benches/solver.rs`, `benches/hgamma.rs` | the moment engines' throughput, the dense and sparse crossover, the own solver over ngspice, and h-gamma over Elmore per node with the default mode over h-gamma per net, run by `make bench` |
 | `tests/faults/` | planted faults, each applied to a copy by the sign-off faults check |
 | `doc/design_review.rst` | the design review table |
 | `doc/accuracy.md`, `doc/figures/` | the h-gamma study's figures and histograms |

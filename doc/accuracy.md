@@ -115,6 +115,29 @@ Each class also counts the points where the Elmore delay and the dominant pole m
 | `step_far` | 18,171 | 1,206 | 33,010 of 38,532 |
 | `step_near` | 5,351 | 449 | 10,010 of 12,618 |
 
+## Validated region
+
+The default mode uses h-gamma only inside the validated region, the (k, l) bins in which the worst magnitude of the 50% delay and slew errors over at least 20 seed-1 points is at most 4%. The table gives that worst error in percent for every bin, from `src/validity.rs` as `olva prove region` wrote it from the dense sweep of `make study`. Bold bins are inside. Every point of every copy but `r5` counts, and a point on an l edge counts in both bins beside it, so the step column holds the step and l = 0.05.
+
+| k \ l | step to 0.05 | 0.05 to 0.1 | 0.1 to 0.2 | 0.2 to 0.5 | 0.5 to 1 | 1 to 2 | 2 to 5 | 5 to 10 | above 10 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 to 0.1 | 137.3 | 128.5 | 112.6 | 97.1 | 99.7 | 99.7 | 67.7 | 48.4 | 33.3 |
+| 0.1 to 0.2 | 107.9 | 108.5 | 108.5 | 106.0 | 86.6 | 83.7 | 47.0 | 6.9 | 4.8 |
+| 0.2 to 0.3 | 99.4 | 99.5 | 79.4 | 78.5 | 68.0 | 65.9 | 38.6 | 6.1 | **2.5** |
+| 0.3 to 0.4 | 57.4 | 57.4 | 57.1 | 56.3 | 53.4 | 50.3 | 30.9 | 5.1 | **1.7** |
+| 0.4 to 0.5 | 50.5 | 50.5 | 50.3 | 49.7 | 45.6 | 37.8 | 23.6 | **4.0** | **0.8** |
+| 0.5 to 0.6 | 46.9 | 46.9 | 46.8 | 46.3 | 43.3 | 32.8 | 16.6 | **2.8** | **0.7** |
+| 0.6 to 0.7 | 41.3 | 41.3 | 41.1 | 40.8 | 38.2 | 29.0 | 13.0 | **2.1** | **0.6** |
+| 0.7 to 0.8 | 34.2 | 34.2 | 34.1 | 33.8 | 32.0 | 25.3 | 8.1 | **1.6** | **0.4** |
+| 0.8 to 0.9 | 26.0 | 26.0 | 26.0 | 25.8 | 24.4 | 19.3 | 4.1 | **1.1** | **0.3** |
+| 0.9 to 1 | 21.4 | 21.4 | 21.4 | 21.2 | 20.2 | 16.3 | **3.3** | **1.0** | **0.3** |
+| 1 to 1.25 | 15.9 | 15.9 | 15.8 | 15.7 | 15.1 | 12.5 | **2.3** | **0.7** | **0.2** |
+| 1.25 to 1.5 | 13.7 | 13.7 | 13.6 | 13.6 | 13.0 | 10.9 | **1.9** | **0.7** | **0.1** |
+| 1.5 to 2 | 5.8 | 5.9 | 5.9 | 6.0 | 6.0 | **2.6** | **1.1** | **0.1** | **0.0** |
+| above 2 | empty | empty | empty | empty | empty | empty | empty | empty | empty |
+
+The region holds only slow inputs. Under a step or a fast ramp every k bin holds a shielded sink that h-gamma misses by more than 4%, and in the large bins around k = 1 a few points among thousands decide. Of the 8,050 step points with k from 0.9 to 1.0, 46 miss 4%, all with n from 0.80 to 0.94, while the median n of the bin is 0.9997. The worst is the step delay of `random_tree_s1_053+c5` `s5:A`, 4.10 ps against 5.21 ps (-21.4%). The seed-2 check of `olva prove unseen` holds the region to 5% or 2 ps at l values that the sweep did not use, and the README gives its figures.
+
 ## Cost per node
 
 The study times h-gamma and Elmore on the nets as read, on one thread, best of three passes. h-gamma takes the three moments, the fit and the crossings at 20%, 50% and 80% under a ramp of the net's slowest sink's Elmore delay, and Elmore takes the first moment alone. In the run above h-gamma took 17.2 us a node and Elmore 0.53 us, a ratio of 32.2, and `cargo bench --bench hgamma` on one core of the same machine gave 28.2. A perf profile of that bench put 63% of its time in statrs's regularised incomplete gamma function and the logarithms, exponentials and log-gamma that it calls, which only the direct solve evaluates, for crossings outside the tables or in flagged cells.
