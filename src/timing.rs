@@ -425,16 +425,34 @@ pub fn time(
     })
 }
 
-/// Points of a node on the exact route, before the solver's crossings are filled in.
+/// Points of a node on the exact route, with the dominant pole and without the solver's crossings yet.
 fn exact_points(fit: Option<&Fit>, m1: f64, options: &Options) -> Vec<Point> {
-    let mut points = points(fit, m1, options);
-    if fit.is_some() {
-        for point in &mut points {
-            point.outcome = Outcome::Exact;
-            point.crossing = None;
-        }
+    if fit.is_none() {
+        return points(None, m1, options);
     }
-    points
+    options
+        .thresholds
+        .all()
+        .into_iter()
+        .map(
+            |alpha| match gamma::single_pole_crossing(-m1, alpha, options.tr) {
+                Ok(pole) => Point {
+                    alpha,
+                    outcome: Outcome::Exact,
+                    crossing: None,
+                    dominant_pole: Some(pole),
+                    reference: None,
+                },
+                Err(reason) => Point {
+                    alpha,
+                    outcome: Outcome::Failed(format!("dominant pole: {reason}")),
+                    crossing: None,
+                    dominant_pole: None,
+                    reference: None,
+                },
+            },
+        )
+        .collect()
 }
 
 /// Step response of the whole net, long enough for the input and the reference ramps.

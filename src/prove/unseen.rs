@@ -145,4 +145,20 @@ mod tests {
         assert!(values.windows(2).all(|pair| pair[0] < pair[1]));
         assert!(seed_two("random_mesh_s2_100") && !seed_two("random_mesh_s1_100"));
     }
+
+    #[test]
+    fn the_index_holds_a_hundred_trees_and_a_hundred_meshes_of_seed_two() {
+        let index = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/index.toml");
+        let cases = seed_two_cases(&index).unwrap();
+        let named = |prefix: &str| {
+            cases
+                .iter()
+                .filter(|path| path.to_string_lossy().contains(prefix))
+                .count()
+        };
+        assert_eq!(
+            (named("random_tree_s2_"), named("random_mesh_s2_")),
+            (100, 100)
+        );
+    }
 }

@@ -1,6 +1,6 @@
 # OLVA
 
-OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. Its own transient solver gives the exact crossings of an RC net as a reference, and is held against ngspice, and the h-gamma study holds the method against that solver with the Elmore and dominant-pole delays as baselines. SDF and the driver model are being built part by part, and `signoff/pending` lists every part that is not built yet.
+OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. Its own transient solver gives the exact crossings of an RC net as a reference, and is held against ngspice, and the h-gamma study holds the method against that solver with the Elmore and dominant-pole delays as baselines. By default OLVA applies h-gamma only inside the region of (k, l) where the study found it within 4%, and times every other net with the own solver. SDF and the driver model are being built part by part, and `signoff/pending` lists every part that is not built yet.
 
 ## Set-up
 
@@ -12,8 +12,9 @@ You need Rust (cargo), ngspice, the sky130A kit under `$PDK_ROOT`, Debian's `pyt
 | `make demo-char` | characterises `olva_inv_svt` at `tt_025C_1v20` and prints its delay tables |
 | `make check` | runs the tests, checks the generated nets against the technology LEF, characterises every cell at every corner afresh, runs `signoff run signoff/olva_1v8.toml`, prints `signoff/pending` and checks it |
 | `make study` | runs the h-gamma study with its dense sweep of l (see h-gamma accuracy) |
+| `make region` | runs the study's dense sweep and writes the validated region to `src/validity.rs` (see Validated region and default mode) |
 | `make histograms` | draws the delay error histograms of `doc/figures/` from the study's error file and prints their statistics |
-| `make bench` | prints the throughput of the moment engines, how memory grows with the design, the time of the own solver over ngspice's, and the time per node of h-gamma over Elmore |
+| `make bench` | prints the throughput of the moment engines, how memory grows with the design, where sparse Cholesky starts to beat dense LU, the time of the own solver over ngspice's, the time per node of h-gamma over Elmore, and the time per net of the default mode over h-gamma |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -248,7 +249,7 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `transient.rs` | the own solver against the single pole's closed form (step and ramps, 1e-6) and mpmath hand values of a ramp of RC and of the two-section ladder; the step limit just at and one short of the steps taken; dense and sparse factorisations on two meshes to 1e-9, and each node's area above the step response against its Elmore delay; 2,500 single poles by sparse Cholesky; the source, the driver resistance and crossings past the run |
 | `prove_solver.rs` | `olva prove solver` on `single_pole` prints its figures, and fails naming the net on a missing measurement, a garbled log, a missing ngspice and a SPEF that does not parse; its default-mode figures meet ngspice, the dominant pole (the single pole's closed form) never misses and Elmore does |
 | unit tests of `src/moments.rs` | a subnormal row a few units in the last place off is accepted, and the same relative slip in normal numbers is refused |
-| unit tests of `src/region.rs`, `src/prove/region.rs`, `src/prove/unseen.rs` | a point on an l edge counts in both bins beside it; 19 points are outside and 20 judged; 4.00% is inside and 4.01% outside, in delay and in slew; worst errors do not depend on order; an empty bin is outside; a point is inside only when every bin that holds it is; the generator refuses a missing column, a garbled number, a row without k or l and an empty CSV, naming the line; the unseen l values miss every swept value |
+| unit tests of `src/region.rs`, `src/prove/region.rs`, `src/prove/unseen.rs` | a point on an l edge counts in both bins beside it; 19 points are outside and 20 judged; 4.00% is inside and 4.01% outside, in delay and in slew; worst errors do not depend on order; an empty bin is outside; a point is inside only when every bin that holds it is; the generator refuses a missing column, a garbled number, a row without k or l and an empty CSV, naming the line; the unseen l values miss every swept value, and the index holds 100 trees and 100 meshes of seed 2 |
 | `prove_study.rs` | on `single_pole` the dominant pole's 50% step delay is RC ln 2 and Elmore's error +44.27%; on the two-section ladder 22.25 ps exact, 20.79 ps dominant pole and 30.00 ps Elmore; the ramp class holds on `single_pole`; the `fork_li1` rows are judged by value (0.4 points grown passes, 0.6 fails, the other sign, a dropped row, a passing sink and a stray row fail); a missing or garbled pending list, SPEF or Liberty fails |
 | `histograms.rs` | `plots/hist.py` draws both selections, prints Table 2 figures that match a hand case, and fails on a missing column, an empty file, a short row and a number that does not parse, naming the line |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
