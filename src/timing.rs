@@ -201,12 +201,12 @@ impl Row {
         -self.m1 + 0.0
     }
 
-    /// h-gamma delay from the input's crossing of the input threshold to the node's crossing of the output one.
+    /// Delay on the node's route, from the input's crossing of the input threshold to the node's crossing of the output one.
     pub fn delay(&self, thresholds: &Thresholds, tr: f64) -> Option<f64> {
         Some(self.point(thresholds.output)?.crossing? - thresholds.input * tr)
     }
 
-    /// h-gamma slew between the slew thresholds, in library units of the derate.
+    /// Slew on the node's route between the slew thresholds, in library units of the derate.
     pub fn slew(&self, thresholds: &Thresholds) -> Option<f64> {
         let upper = self.point(thresholds.slew_upper)?.crossing?;
         let lower = self.point(thresholds.slew_lower)?.crossing?;

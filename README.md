@@ -99,7 +99,7 @@ fork_li1         s1:A             olva_inv_svt   exact        21.206       61.73
 fork_li1         s2:A             olva_inv_svt   exact        175.785      260.062      229.421      160.282
 ```
 
-The near sink `s1:A` has k = 0.19 at l = 1.9, far outside the region, where h-gamma gives a slew 6.4% long. The summary on stderr gives the nets and nodes that took each model (`model auto; h-gamma on 0 nets and 0 nodes, exact on 1 nets and 24 nodes`).
+The near sink `s1:A` has k = 0.20 at l = 1.9, far outside the region, where h-gamma gives a slew 6.4% long. The summary on stderr gives the nets and nodes that took each model (`model auto; h-gamma on 0 nets and 0 nodes, exact on 1 nets and 24 nodes`).
 
 The delay runs from the input's crossing of the kit header's input threshold to the pin's crossing of its output threshold, and the slew is the time between the slew thresholds divided by the slew derate, so the driver pin shows the input slew itself. The thresholds and derate are read from the sky130_fd_sc_hd `tt_025C_1v80` Liberty header under `$PDK_ROOT` at run time. Its rising and falling thresholds must be equal, because a linear net crosses p% falling when it crosses 100 - p% rising. `--alpha SHARE` adds one more threshold to the report.
 
