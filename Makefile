@@ -1,6 +1,7 @@
 # OLVA build, characterisation and sign-off
 
 CONFIG := signoff/olva_1v8.toml
+CONFIGS := signoff/olva_1v8.toml signoff/olva_5v0.toml
 OLVA := target/release/olva
 
 .PHONY: all build demo demo-char lib samples cases cases-check study region histograms bench test signoff check clean
@@ -19,13 +20,13 @@ demo: build
 demo-char: build
 	$(OLVA) char $(CONFIG) --corner tt_025C_1v20 --cell olva_inv_svt --out build/demo --table
 
-# Characterise every cell at every corner afresh
+# Characterise every cell of both libraries at every corner afresh
 lib: build
-	$(OLVA) char $(CONFIG) --out build/lib
+	for config in $(CONFIGS); do $(OLVA) char $$config --out build/lib || exit 1; done
 
-# Renew the committed Liberty samples from a fresh build
+# Renew the committed Liberty samples of both libraries from a fresh build
 samples: lib
-	cp build/lib/olva_1v8__*.lib lib/
+	cp build/lib/olva_1v8__*.lib build/lib/olva_5v0__*.lib lib/
 
 # Write the generated nets of tests/cases afresh from the technology LEF
 cases: build
@@ -60,7 +61,7 @@ test:
 	cargo test --release
 
 signoff:
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check:
 	@bash scripts/check.sh

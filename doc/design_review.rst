@@ -464,3 +464,78 @@ Three more cases came out of the region's own runs and the seed-2 check.
        per net and the share of nets on the exact route at four input
        slews, and the ``solver`` bench prints that share at every input of
        the shipped-mode class.
+
+Found while building the 5 V library and the merged characterisation deck
+-------------------------------------------------------------------------
+
+Five more cases came out of the runs that chose the 5 V grid and of the
+tests of the merged deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - With the 5 V grid's centres as axes, every point failed with
+       "high_at_end_0 find(AT): out of interval": the transient ended at
+       t_stop itself (3.9266666666666670e-8 s), and ngspice's last time
+       point fell short of the value found there. No value was written;
+       the run failed whole.
+     - Medium
+     - The transient runs 0.1 ns past t_stop, and every value is still
+       found at t_stop or before.
+     - Every characterisation run (``make lib``), and the centre runs of
+       the README's candidate table.
+   * - 2
+     - The 5 V grid with ten slews to 2.5 ns and ten loads missed 5% or
+       2 ps at the centre of one grid cell: ``cell_fall`` at 3.3 V, 2.2 ns
+       and 7.5 fF, 13.4 ps in the table against 15.5 ps in ngspice (share
+       1.03). At slow inputs and light loads the output starts to fall
+       before the input's 50% crossing, and the delay bends most there.
+     - High
+     - A load point at 7.5 fF; the worst centre of the shipped grid is 0.78
+       of the bound.
+     - The sign-off arcs check between points on ``olva_5v0``, which judges
+       one centre for each arc; every centre was judged in the separate run
+       that the README's Characterisation section names.
+   * - 3
+     - Sharing one run with the table points moved the pin capacitance of
+       ``olva_inv_svt`` at ``tt_025C_1v80`` from 3.78151 fF to 3.78096 fF
+       (0.015%), because the shared transient takes other time steps.
+     - Low
+     - None: the bound of the merge is 0.1%, and the committed libraries
+       and the two-section ladder of the tests take the new value.
+     - ``second_simulation::merged_run_matches_separate_runs``.
+   * - 4
+     - The first cell written to make the transient abort also failed its
+       operating point, because the leakage instance with A high had its
+       input above the source's threshold there, so the test of an aborted
+       transient saw a failed operating point.
+     - Low
+     - The planted source now turns on by time, after 0.2 ns, and the test
+       requires that no line names the operating point.
+     - ``char_command::aborted_transient_names_the_deck``.
+   * - 5
+     - With the 5 V slew axis starting at 0.01 ns, the sign-off arcs check
+       could not simulate ``olva_inv_5v``: one of its decks at 5 V ran for
+       more than six minutes, and one at 3.3 V stopped with "Timestep too
+       small" at the pull-down's body node, where a fast falling input
+       pulls the output 0.46 V below ground. Decks built like the
+       sign-off's left 10 of 32 points at 0.01 and 0.02 ns unfinished after
+       90 s; the one tried further finished with trapezoidal integration or
+       with ngspice's default ``chgtol`` or ``trtol``, which the
+       configuration cannot set, since its options come before the
+       sign-off's own.
+     - High
+     - The slew axis starts at 0.03 ns, just under the fastest edge that
+       the cell gives into one input of its own kind (32 ps); all 84 points
+       from 0.03 to 0.07 ns and 1 to 7.5 fF finished. The sign-off command
+       is not changed, and no pending row stands, because no item of the
+       shipped grid fails.
+     - ``signoff run signoff/olva_5v0.toml`` in CI, and the separate run
+       that the README's Characterisation section names.

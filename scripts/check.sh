@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# make check: tests, fresh characterisation, sign-off and the pending list
+# make check: tests, fresh characterisation, sign-off of both libraries and the pending list
 set -euo pipefail
 
 step() {
@@ -15,9 +15,11 @@ step "cargo test" cargo test --release
 step "olva cases check" target/release/olva cases check
 step "characterise" make --no-print-directory lib
 
-# Run sign-off whole; its last line is the verdict
+# Run sign-off whole on each library; the last line of each run is its verdict
 status=0
-step "signoff run signoff/olva_1v8.toml" signoff run signoff/olva_1v8.toml || status=$?
+for config in signoff/olva_1v8.toml signoff/olva_5v0.toml; do
+    step "signoff run $config" signoff run "$config" || status=$?
+done
 
 echo "== signoff/pending"
 cat signoff/pending

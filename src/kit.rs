@@ -336,6 +336,42 @@ pub fn subckt_ports(text: &str, cell: &str) -> Option<Vec<String>> {
     None
 }
 
+/// Element lines of a subcircuit's body (devices and subcircuit instances), without
+/// comments, continuations and dot lines.
+pub fn subckt_devices(text: &str, cell: &str) -> Option<usize> {
+    let mut lines = text.lines();
+    for line in lines.by_ref() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+            let mut devices = 0;
+            for line in lines.by_ref() {
+                let line = line.trim_start();
+                if line.to_ascii_lowercase().starts_with(".ends") {
+                    return Some(devices);
+                }
+                if line.starts_with(|c: char| c.is_ascii_alphabetic()) {
+                    devices += 1;
+                }
+            }
+            return None;
+        }
+    }
+    None
+}
+
+/// Element lines of `cell` in the netlist file at `path`.
+pub fn netlist_devices(path: &Path, cell: &str) -> Result<usize, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    match subckt_devices(&text, cell) {
+        Some(0) => Err(format!("{}: .subckt {cell} has no device", path.display())),
+        Some(devices) => Ok(devices),
+        None => Err(format!(
+            "{}: no .subckt {cell} closed by .ends",
+            path.display()
+        )),
+    }
+}
+
 /// Ports of `cell` in the netlist file at `path`.
 pub fn netlist_ports(path: &Path, cell: &str) -> Result<Vec<String>, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
@@ -444,6 +480,19 @@ mod tests {
             ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
         );
         assert!(subckt_ports(text, "nokit_buf").is_none());
+    }
+
+    #[test]
+    fn subckt_devices_count_element_lines() {
+        let text = ".subckt nokit_inv A Y\n* pull-down\nX0 Y A 0 0 n w=1\n+ l=0.15\nX1 Y A 1 1 p\n.param w=1\n.ends\n.subckt nokit_buf A Y\n.ends\n";
+        assert_eq!(subckt_devices(text, "nokit_inv"), Some(2));
+        assert_eq!(subckt_devices(text, "nokit_buf"), Some(0));
+        assert_eq!(subckt_devices(text, "nokit_nand"), None);
+        // A subcircuit that is never closed is refused
+        assert_eq!(
+            subckt_devices(".subckt nokit_inv A Y\nX0 Y A 0 0 n\n", "nokit_inv"),
+            None
+        );
     }
 
     #[test]

@@ -238,10 +238,9 @@ mod tests {
 
     const COMMITTED: &str = include_str!("../signoff/pending");
 
-    const AGREED_KEYS: [&str; 17] = [
+    const AGREED_KEYS: [&str; 16] = [
         "olva:todo:driver-model",
         "olva:todo:driver-playback",
-        "olva:todo:olva_inv_5v",
         "olva:todo:sdf",
         "olva:todo:sta-read",
         "olva:todo:yosys-map",

@@ -27,11 +27,19 @@ fn attribute(text: &str, name: &str) -> String {
 }
 
 #[test]
-fn committed_libraries_match_kit_header_and_corner() {
+fn committed_1v8_libraries_match_kit_header_and_corner() {
+    committed_libraries_match_kit_header_and_corner("signoff/olva_1v8.toml");
+}
+
+#[test]
+fn committed_5v0_libraries_match_kit_header_and_corner() {
+    committed_libraries_match_kit_header_and_corner("signoff/olva_5v0.toml");
+}
+
+fn committed_libraries_match_kit_header_and_corner(config: &str) {
     let kit = Kit::from_env().expect("kit");
     let header = kit.header().expect("kit header");
-    let library =
-        config::load(&root().join("signoff/olva_1v8.toml"), &root(), &kit).expect("library");
+    let library = config::load(&root().join(config), &root(), &kit).expect("library");
     let pending = std::fs::read_to_string(root().join("signoff/pending")).expect("signoff/pending");
     let omitted = olva::pending::left_out(&pending, &library.name);
     for corner in &library.corners {

@@ -34,6 +34,7 @@ pub struct Library {
     pub name: String,
     pub corners: Vec<Corner>,
     pub cells: Vec<Cell>,
+    pub axes: super::Axes,
 }
 
 #[derive(Deserialize, Default)]
@@ -144,10 +145,12 @@ pub fn load(config: &Path, root: &Path, kit: &Kit) -> Result<Library, String> {
             .map(|s| s.to_string_lossy().into_owned())
             .ok_or_else(|| format!("{}: no library name", config.display()))?,
     };
+    let axes = super::axes(&name).map_err(|e| format!("{}: {e}", config.display()))?;
     Ok(Library {
         name,
         corners: merged,
         cells,
+        axes,
     })
 }
 
@@ -212,6 +215,25 @@ mod tests {
         );
         let error = load_in(&root).unwrap_err();
         assert!(error.contains("tt_025C_1v00 has no process"), "{error}");
+    }
+
+    #[test]
+    fn library_without_axes_fails() {
+        let root = project("axes", CONFIG);
+        std::fs::copy(
+            root.join("signoff/olva_1v8.toml"),
+            root.join("signoff/nokit.toml"),
+        )
+        .unwrap();
+        let error = load(
+            &root.join("signoff/nokit.toml"),
+            &root,
+            &Kit {
+                root: PathBuf::from("nokit"),
+            },
+        )
+        .unwrap_err();
+        assert!(error.contains("library nokit has no table axes"), "{error}");
     }
 
     #[test]

@@ -10,23 +10,84 @@ use std::path::{Path, PathBuf};
 
 use crate::kit::{self, Header, Kit};
 use config::{Cell, Corner, Library};
+
 use deck::{Template, Values};
 
-/// Input slews of the tables, in seconds (table slew, between the kit's slew thresholds).
-pub const SLEWS: [f64; 8] = [
-    0.01e-9, 0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9,
-];
+/// Table axes and edge timing of one library, chosen for its own delays and loads.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Axes {
+    /// Input slews, in seconds (table slew, between the kit's slew thresholds).
+    pub slews: Vec<f64>,
+    /// Output loads, in farads.
+    pub loads: Vec<f64>,
+    /// Table point at which pin capacitance is measured (slew and load indices).
+    pub pin_point: (usize, usize),
+    /// Time from an input edge's end to the next edge, and from the second edge to the end.
+    pub settle: f64,
+}
 
-/// Output loads of the tables, in farads.
-pub const LOADS: [f64; 8] = [
-    0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 40e-15, 80e-15,
-];
+impl Axes {
+    pub fn points(&self) -> usize {
+        self.slews.len() * self.loads.len()
+    }
 
-/// Table point at which pin capacitance is measured (slew and load indices).
-pub const PIN_POINT: (usize, usize) = (2, 2);
+    /// Slew and load of point `index`, which counts loads within slews.
+    pub fn point(&self, index: usize) -> (f64, f64) {
+        (
+            self.slews[index / self.loads.len()],
+            self.loads[index % self.loads.len()],
+        )
+    }
 
-/// Time from the first input edge's end to the second edge, and from that to the end.
-const SETTLE: f64 = 8e-9;
+    /// The name of point `index` in messages.
+    pub fn point_name(&self, index: usize) -> String {
+        let (slew, load) = self.point(index);
+        format!(
+            "point {index} (slew {} ns, load {} pF)",
+            slew * 1e9,
+            load * 1e12
+        )
+    }
+}
+
+/// The axes of a library, by its name.
+///
+/// The 1.8 V library's points are eight on each axis because the check between grid points
+/// needs them (the README's Characterisation section). The 5 V library's are chosen for its
+/// own delays and loads, as the README gives.
+pub fn axes(library: &str) -> Result<Axes, String> {
+    match library {
+        "olva_1v8" => Ok(Axes {
+            slews: vec![
+                0.01e-9, 0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9,
+            ],
+            loads: vec![
+                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 40e-15, 80e-15,
+            ],
+            pin_point: (2, 2),
+            settle: 8e-9,
+        }),
+        "olva_5v0" => Ok(Axes {
+            slews: vec![
+                0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9, 0.6e-9, 1.0e-9, 1.4e-9, 1.9e-9, 2.5e-9,
+            ],
+            loads: vec![
+                1e-15, 2.5e-15, 5e-15, 7.5e-15, 10e-15, 20e-15, 40e-15, 80e-15, 160e-15, 320e-15,
+                640e-15,
+            ],
+            pin_point: (1, 2),
+            settle: 16e-9,
+        }),
+        other => Err(format!(
+            "library {other} has no table axes; olva char knows olva_1v8 and olva_5v0"
+        )),
+    }
+}
+
+/// Device-points that one run may hold: four devices at 64 points. A deck with more is split
+/// over several runs by its points, so that no run holds the worker pool up (the kit's inv_4,
+/// eight devices, took about 75 s in one run against about 17 s for a two-device cell).
+pub const RUN_DEVICE_POINTS: usize = 256;
 
 /// Output within this share of the rail counts as settled before the next edge.
 const SETTLED: f64 = 0.01;
@@ -35,6 +96,8 @@ const T_START: f64 = 0.1e-9;
 const OPTIONS: &str = "reltol=1e-4";
 const T_STEP: f64 = 1e-12;
 const T_MAX: f64 = 2e-12;
+/// The transient runs this far past t_stop, the last time at which a value is found.
+const T_END: f64 = 0.1e-9;
 
 /// Everything measured for one cell at one corner, in SI units.
 #[derive(Clone, Debug)]
@@ -148,30 +211,31 @@ pub fn globals(setup: &Setup, cell: &Cell, corner: &Corner) -> Result<Values, St
 }
 
 /// Edge times of a point whose input rises, settles and falls.
-struct Schedule {
+#[derive(Clone, Debug)]
+pub struct Schedule {
     t_rise: f64,
     t_fall: f64,
     t_stop: f64,
 }
 
-fn schedule(header: &Header, longest_slew: f64) -> Schedule {
+fn schedule(header: &Header, longest_slew: f64, settle: f64) -> Schedule {
     let ramp = header
         .ramp_time(longest_slew, true)
         .max(header.ramp_time(longest_slew, false));
-    let t_fall = T_START + ramp + SETTLE;
+    let t_fall = T_START + ramp + settle;
     Schedule {
         t_rise: T_START,
         t_fall,
-        t_stop: t_fall + ramp + SETTLE,
+        t_stop: t_fall + ramp + settle,
     }
 }
 
-fn switching_point(header: &Header, when: &Schedule, index: usize, slew: f64, load: f64) -> Values {
+fn switching_point(header: &Header, when: &Schedule, point: &str, slew: f64, load: f64) -> Values {
     let mut values = Values::new();
     let mut set = |k: &str, v: String| {
         values.insert(k.to_string(), v);
     };
-    set("point", index.to_string());
+    set("point", point.to_string());
     set("slew", format!("{}", slew * 1e9));
     set("load", format!("{}", load * 1e12));
     set("load_farad", num(load));
@@ -188,89 +252,120 @@ fn switching_point(header: &Header, when: &Schedule, index: usize, slew: f64, lo
     values
 }
 
-/// The table point of a measurement named `..._INDEX`.
-fn point_of(name: &str) -> String {
-    match name
-        .rsplit('_')
-        .next()
-        .and_then(|i| i.parse::<usize>().ok())
-    {
-        Some(index) if index < SLEWS.len() * LOADS.len() => point_name(index),
-        _ => format!("measurement {name}"),
-    }
+/// The instance names of the pin capacitance point and the two leakage states.
+const PIN: &str = "pin";
+const LOW: &str = "low";
+const HIGH: &str = "high";
+
+/// What one ngspice run of a cell and corner measures: some of the table points, and in the
+/// first run also the pin capacitance and the leakage.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Part {
+    pub delay: Vec<usize>,
+    pub pincap: bool,
+    pub leakage: bool,
 }
 
-fn point_name(index: usize) -> String {
-    let (i, j) = (index / LOADS.len(), index % LOADS.len());
-    format!(
-        "point {index} (slew {} ns, load {} pF)",
-        SLEWS[i] * 1e9,
-        LOADS[j] * 1e12
+/// Split a cell's measurements over runs of at most `RUN_DEVICE_POINTS` device-points.
+pub fn parts(axes: &Axes, devices: usize) -> Vec<Part> {
+    let points = axes.points();
+    let runs = (devices.max(1) * points).div_ceil(RUN_DEVICE_POINTS).max(1);
+    let size = points.div_ceil(runs);
+    (0..runs)
+        .map(|run| Part {
+            delay: (run * size..((run + 1) * size).min(points)).collect(),
+            pincap: run == 0,
+            leakage: run == 0,
+        })
+        .filter(|part| !part.delay.is_empty() || part.pincap)
+        .collect()
+}
+
+/// The deck of one run: the template filled with the points of `part`.
+pub fn render(
+    setup: &Setup,
+    axes: &Axes,
+    cell: &Cell,
+    corner: &Corner,
+    part: &Part,
+) -> Result<String, String> {
+    let header = &setup.header;
+    let mut fields = globals(setup, cell, corner)?;
+
+    // Table points share one schedule, set by the longest slew
+    let when = schedule(header, axes.slews[axes.slews.len() - 1], axes.settle);
+    fields.insert("t_stop".into(), num(when.t_stop));
+    fields.insert("t_end".into(), num(when.t_stop + T_END));
+    let delay: Vec<Values> = part
+        .delay
+        .iter()
+        .map(|&index| {
+            let (slew, load) = axes.point(index);
+            switching_point(header, &when, &index.to_string(), slew, load)
+        })
+        .collect();
+
+    // The pin capacitance point has its own, shorter edges
+    let mut pincap = Vec::new();
+    if part.pincap {
+        let (si, li) = axes.pin_point;
+        let pin_when = schedule(header, axes.slews[si], axes.settle);
+        let mut point = switching_point(header, &pin_when, PIN, axes.slews[si], axes.loads[li]);
+        point.insert("t_stop".into(), num(pin_when.t_stop));
+        pincap.push(point);
+    }
+
+    let mut leakage = Vec::new();
+    if part.leakage {
+        for (name, input) in [(LOW, 0.0), (HIGH, corner.vdd)] {
+            let mut point = Values::new();
+            point.insert("point".into(), name.into());
+            point.insert("input".into(), num(input));
+            leakage.push(point);
+        }
+    }
+    Template::read(&setup.decks.join(DECK))?.render_blocks(
+        &fields,
+        &[
+            ("delay", &delay),
+            ("pincap", &pincap),
+            ("leakage", &leakage),
+            ("leakage_print", &leakage),
+        ],
     )
 }
 
-/// The three decks of one cell and corner.
-struct Decks {
-    delay: String,
-    pincap: String,
-    leakage: String,
-    schedule: Schedule,
+/// The characterisation deck template in `decks/`.
+pub const DECK: &str = "char.sp";
+
+/// The name of the table point, pin point or leakage state of a measurement, for messages.
+fn point_of(axes: &Axes, name: &str) -> String {
+    let suffix = name.rsplit('_').next().unwrap_or("");
+    match suffix {
+        PIN => "pin capacitance point".to_string(),
+        LOW => "input low".to_string(),
+        HIGH => "input high".to_string(),
+        _ => match suffix.parse::<usize>() {
+            Ok(index) if index < axes.points() => axes.point_name(index),
+            _ => format!("measurement {name}"),
+        },
+    }
 }
 
-fn build_decks(setup: &Setup, cell: &Cell, corner: &Corner) -> Result<Decks, String> {
-    let globals = globals(setup, cell, corner)?;
-    let header = &setup.header;
-
-    let when = schedule(header, SLEWS[SLEWS.len() - 1]);
-    let mut points = Vec::new();
-    for (i, &slew) in SLEWS.iter().enumerate() {
-        for (j, &load) in LOADS.iter().enumerate() {
-            points.push(switching_point(
-                header,
-                &when,
-                i * LOADS.len() + j,
-                slew,
-                load,
-            ));
-        }
-    }
-    let mut fields = globals.clone();
-    fields.insert("t_stop".into(), num(when.t_stop));
-    let delay = Template::read(&setup.decks.join("delay.sp"))?.render(&fields, &points)?;
-
-    let (si, li) = PIN_POINT;
-    let pin_when = schedule(header, SLEWS[si]);
-    let pin_points = [switching_point(header, &pin_when, 0, SLEWS[si], LOADS[li])];
-    let mut fields = globals.clone();
-    fields.insert("t_stop".into(), num(pin_when.t_stop));
-    let pincap = Template::read(&setup.decks.join("pincap.sp"))?.render(&fields, &pin_points)?;
-
-    let mut low = Values::new();
-    low.insert("point".into(), "0".into());
-    low.insert("input".into(), "0".into());
-    let mut high = Values::new();
-    high.insert("point".into(), "1".into());
-    high.insert("input".into(), num(corner.vdd));
-    let leakage =
-        Template::read(&setup.decks.join("leakage.sp"))?.render(&globals, &[low, high])?;
-
-    Ok(Decks {
-        delay,
-        pincap,
-        leakage,
-        schedule: when,
-    })
+/// Read the log of one run, naming its deck in every fault.
+pub fn read_log(axes: &Axes, deck: &str, log: &str) -> Result<HashMap<String, f64>, String> {
+    measure::parse(deck, log, &|name| point_of(axes, name))
 }
 
 fn check_settled(
     values: &HashMap<String, f64>,
     deck: &str,
-    index: usize,
+    suffix: &str,
     point: &str,
     vdd: f64,
 ) -> Result<(), String> {
-    let low = measure::take(values, deck, &format!("low_before_fall_{index}"), point)?;
-    let high = measure::take(values, deck, &format!("high_at_end_{index}"), point)?;
+    let low = measure::take(values, deck, &format!("low_before_fall_{suffix}"), point)?;
+    let high = measure::take(values, deck, &format!("high_at_end_{suffix}"), point)?;
     if low > SETTLED * vdd || high < (1.0 - SETTLED) * vdd {
         return Err(format!(
             "{deck}: {point}: output not settled before the next edge ({low:.4} V low, {high:.4} V high)"
@@ -279,97 +374,16 @@ fn check_settled(
     Ok(())
 }
 
-fn grid<F: Fn(usize) -> Result<f64, String>>(value: F) -> Result<Vec<Vec<f64>>, String> {
-    (0..SLEWS.len())
-        .map(|i| {
-            (0..LOADS.len())
-                .map(|j| value(i * LOADS.len() + j))
-                .collect()
-        })
-        .collect()
-}
-
-/// Turn the three logs of one cell and corner into its model.
-fn assemble(
-    setup: &Setup,
-    cell: &Cell,
-    corner: &Corner,
-    decks: &Decks,
-    logs: [&str; 3],
-) -> Result<CellModel, String> {
-    let label = |deck: &str| format!("{} {} {deck}", cell.name, corner.name);
-    let vdd = corner.vdd;
-    let derate = setup.header.slew_derate_from_library;
-
-    // Leakage power with the input low and high
-    let deck = label("leakage.sp");
-    let state = |name: &str| {
-        if name.ends_with("_0") {
-            "input low"
-        } else {
-            "input high"
-        }
-        .to_string()
-    };
-    let values = measure::parse(&deck, logs[2], &state)?;
-    let leakage_low = vdd * measure::take(&values, &deck, "leakage_0", "input low")?;
-    let leakage_high = vdd * measure::take(&values, &deck, "leakage_1", "input high")?;
-
-    // Delay, transition and internal energy
-    let deck = label("delay.sp");
-    let values = measure::parse(&deck, logs[0], &point_of)?;
-    for index in 0..SLEWS.len() * LOADS.len() {
-        check_settled(&values, &deck, index, &point_name(index), vdd)?;
-    }
-    let get = |name: &str, index: usize| {
-        measure::take(
-            &values,
-            &deck,
-            &format!("{name}_{index}"),
-            &point_name(index),
-        )
-    };
-    let positive = |name: &str, index: usize| -> Result<f64, String> {
-        let value = get(name, index)?;
-        if value <= 0.0 {
-            return Err(format!(
-                "{deck}: {}: {name} is {value:e}, not positive",
-                point_name(index)
-            ));
-        }
-        Ok(value)
-    };
-    let when = &decks.schedule;
-    let fall_window = when.t_fall - when.t_rise;
-    let rise_window = when.t_stop - when.t_fall;
-    let model = CellModel {
-        name: cell.name.clone(),
-        area: None,
-        slews: SLEWS.to_vec(),
-        loads: LOADS.to_vec(),
-        cell_rise: grid(|k| get("cell_rise", k))?,
-        cell_fall: grid(|k| get("cell_fall", k))?,
-        rise_transition: grid(|k| Ok(positive("rise_transition", k)? / derate))?,
-        fall_transition: grid(|k| Ok(positive("fall_transition", k)? / derate))?,
-        // The supply delivers C V^2 to a rising output; half of it is stored in the load
-        rise_energy: grid(|k| {
-            let load = LOADS[k % LOADS.len()];
-            Ok(-vdd * get("charge_rise", k)? - leakage_low * rise_window - load * vdd * vdd)
-        })?,
-        fall_energy: grid(|k| Ok(-vdd * get("charge_fall", k)? - leakage_high * fall_window))?,
-        rise_capacitance: 0.0,
-        fall_capacitance: 0.0,
-        leakage_low,
-        leakage_high,
-    };
-
-    // Input charge over each swing
-    let deck = label("pincap.sp");
-    let values = measure::parse(&deck, logs[1], &|_| "pin point".to_string())?;
-    let point = "pin point";
-    check_settled(&values, &deck, 0, point, vdd)?;
-    let rise = measure::take(&values, &deck, "charge_in_rise_0", point)?;
-    let fall = measure::take(&values, &deck, "charge_in_fall_0", point)?;
+/// Input capacitance, rise and fall, from the pin point's input charge over each swing.
+pub fn pin_capacitance(
+    values: &HashMap<String, f64>,
+    deck: &str,
+    vdd: f64,
+) -> Result<(f64, f64), String> {
+    let point = "pin capacitance point";
+    check_settled(values, deck, PIN, point, vdd)?;
+    let rise = measure::take(values, deck, &format!("charge_in_rise_{PIN}"), point)?;
+    let fall = measure::take(values, deck, &format!("charge_in_fall_{PIN}"), point)?;
     // The source sinks the charge of a rising input, so ngspice reports it negative
     let rise_capacitance = -rise / vdd;
     let fall_capacitance = fall / vdd;
@@ -378,10 +392,96 @@ fn assemble(
             "{deck}: input charge has the wrong sign ({rise:e} C rise, {fall:e} C fall)"
         ));
     }
+    Ok((rise_capacitance, fall_capacitance))
+}
+
+/// Leakage power with the input low and high.
+pub fn leakage(values: &HashMap<String, f64>, deck: &str, vdd: f64) -> Result<(f64, f64), String> {
+    Ok((
+        vdd * measure::take(values, deck, &format!("leakage_{LOW}"), "input low")?,
+        vdd * measure::take(values, deck, &format!("leakage_{HIGH}"), "input high")?,
+    ))
+}
+
+fn grid<F: Fn(usize) -> Result<f64, String>>(
+    axes: &Axes,
+    value: F,
+) -> Result<Vec<Vec<f64>>, String> {
+    (0..axes.slews.len())
+        .map(|i| {
+            (0..axes.loads.len())
+                .map(|j| value(i * axes.loads.len() + j))
+                .collect()
+        })
+        .collect()
+}
+
+/// Turn the measurements of one cell and corner, from all its runs, into its model.
+fn assemble(
+    setup: &Setup,
+    axes: &Axes,
+    cell: &Cell,
+    corner: &Corner,
+    deck: &str,
+    values: &HashMap<String, f64>,
+) -> Result<CellModel, String> {
+    let vdd = corner.vdd;
+    let derate = setup.header.slew_derate_from_library;
+    let (leakage_low, leakage_high) = leakage(values, deck, vdd)?;
+    let (rise_capacitance, fall_capacitance) = pin_capacitance(values, deck, vdd)?;
+
+    // Delay, transition and internal energy
+    for index in 0..axes.points() {
+        check_settled(
+            values,
+            deck,
+            &index.to_string(),
+            &axes.point_name(index),
+            vdd,
+        )?;
+    }
+    let get = |name: &str, index: usize| {
+        measure::take(
+            values,
+            deck,
+            &format!("{name}_{index}"),
+            &axes.point_name(index),
+        )
+    };
+    let positive = |name: &str, index: usize| -> Result<f64, String> {
+        let value = get(name, index)?;
+        if value <= 0.0 {
+            return Err(format!(
+                "{deck}: {}: {name} is {value:e}, not positive",
+                axes.point_name(index)
+            ));
+        }
+        Ok(value)
+    };
+    let when = schedule(&setup.header, axes.slews[axes.slews.len() - 1], axes.settle);
+    let fall_window = when.t_fall - when.t_rise;
+    let rise_window = when.t_stop - when.t_fall;
     Ok(CellModel {
+        name: cell.name.clone(),
+        area: None,
+        slews: axes.slews.clone(),
+        loads: axes.loads.clone(),
+        cell_rise: grid(axes, |k| get("cell_rise", k))?,
+        cell_fall: grid(axes, |k| get("cell_fall", k))?,
+        rise_transition: grid(axes, |k| Ok(positive("rise_transition", k)? / derate))?,
+        fall_transition: grid(axes, |k| Ok(positive("fall_transition", k)? / derate))?,
+        // The supply delivers C V^2 to a rising output; half of it is stored in the load
+        rise_energy: grid(axes, |k| {
+            let load = axes.point(k).1;
+            Ok(-vdd * get("charge_rise", k)? - leakage_low * rise_window - load * vdd * vdd)
+        })?,
+        fall_energy: grid(axes, |k| {
+            Ok(-vdd * get("charge_fall", k)? - leakage_high * fall_window)
+        })?,
         rise_capacitance,
         fall_capacitance,
-        ..model
+        leakage_low,
+        leakage_high,
     })
 }
 
@@ -392,49 +492,86 @@ pub fn characterise(
     cells: &[Cell],
     corners: &[Corner],
 ) -> Result<Vec<(Corner, Vec<CellModel>)>, String> {
+    let axes = &library.axes;
     let mut jobs = Vec::new();
+    let mut costs = Vec::new();
     let mut plans = Vec::new();
     for corner in corners {
         for cell in cells {
-            let decks = build_decks(setup, cell, corner)?;
+            let devices = kit::netlist_devices(&cell.netlist, &cell.name)?;
+            let parts = parts(axes, devices);
             let dir = setup
                 .runs
                 .join(&library.name)
                 .join(&corner.name)
                 .join(&cell.name);
-            for (name, text) in [
-                ("delay", &decks.delay),
-                ("pincap", &decks.pincap),
-                ("leakage", &decks.leakage),
-            ] {
+            let first = jobs.len();
+            for (index, part) in parts.iter().enumerate() {
+                costs.push(devices * (part.delay.len() + usize::from(part.pincap)));
+                let label = if parts.len() == 1 {
+                    format!("{} {} {DECK}", cell.name, corner.name)
+                } else {
+                    format!(
+                        "{} {} {DECK} run {} of {}",
+                        cell.name,
+                        corner.name,
+                        index + 1,
+                        parts.len()
+                    )
+                };
                 jobs.push(run::Job {
-                    dir: dir.join(name),
-                    deck: text.clone(),
-                    label: format!("{} {} {name}.sp", cell.name, corner.name),
+                    dir: dir.join(format!("run{}", index + 1)),
+                    deck: render(setup, axes, cell, corner, part)?,
+                    label,
                     env: Vec::new(),
                 });
             }
-            plans.push((corner.clone(), cell.clone(), decks));
+            plans.push((corner.clone(), cell.clone(), first..jobs.len()));
         }
     }
 
-    let logs = run::run_all(&jobs, setup.workers);
+    // Start the longest runs first, so that no long run is left to the end of the pool
+    let mut order: Vec<usize> = (0..jobs.len()).collect();
+    order.sort_by_key(|&index| std::cmp::Reverse(costs[index]));
+    let mut slots: Vec<Option<run::Job>> = jobs.into_iter().map(Some).collect();
+    let queued: Vec<run::Job> = order.iter().map(|&i| slots[i].take().unwrap()).collect();
+    let mut logs = vec![Err(String::new()); queued.len()];
+    let mut labels = vec![String::new(); queued.len()];
+    for (log, (&index, job)) in run::run_all(&queued, setup.workers)
+        .into_iter()
+        .zip(order.iter().zip(&queued))
+    {
+        logs[index] = log;
+        labels[index] = job.label.clone();
+    }
     let mut faults = Vec::new();
     let mut results: Vec<(Corner, Vec<CellModel>)> =
         corners.iter().map(|c| (c.clone(), Vec::new())).collect();
-    for (index, (corner, cell, decks)) in plans.iter().enumerate() {
-        let three = &logs[index * 3..index * 3 + 3];
-        let texts: Result<Vec<&str>, String> = three
-            .iter()
-            .map(|r| r.as_ref().map(|s| s.as_str()).map_err(|e| e.clone()))
-            .collect();
-        let model = texts.and_then(|t| assemble(setup, cell, corner, decks, [t[0], t[1], t[2]]));
-        let model = model.and_then(|mut m| {
-            if cell.kit {
-                m.area = Some(setup.kit.cell_area(&cell.name)?);
+    for (corner, cell, range) in &plans {
+        let deck = format!("{} {} {DECK}", cell.name, corner.name);
+        let mut values = HashMap::new();
+        let mut read = Ok(());
+        for index in range.clone() {
+            match logs[index]
+                .as_ref()
+                .map_err(|e| e.clone())
+                .and_then(|log| read_log(axes, &labels[index], log))
+            {
+                Ok(found) => values.extend(found),
+                Err(error) => {
+                    read = Err(error);
+                    break;
+                }
             }
-            Ok(m)
-        });
+        }
+        let model = read
+            .and_then(|_| assemble(setup, axes, cell, corner, &deck, &values))
+            .and_then(|mut m| {
+                if cell.kit {
+                    m.area = Some(setup.kit.cell_area(&cell.name)?);
+                }
+                Ok(m)
+            });
         match model {
             Ok(model) => results
                 .iter_mut()
@@ -487,20 +624,15 @@ mod tests {
         }
     }
 
-    fn decks(setup: &Setup) -> Decks {
-        Decks {
-            delay: String::new(),
-            pincap: String::new(),
-            leakage: String::new(),
-            schedule: schedule(&setup.header, SLEWS[SLEWS.len() - 1]),
-        }
+    fn axes() -> Axes {
+        super::axes("olva_1v8").unwrap()
     }
 
     /// A delay log in which each point's supply gives its load C V^2 plus 2 fC times VDD on a rising output.
     fn delay_log(change: &dyn Fn(&str, usize, f64) -> Option<f64>) -> String {
         let mut log = String::from("Circuit: * OLVA delay\n");
-        for k in 0..SLEWS.len() * LOADS.len() {
-            let load = LOADS[k % LOADS.len()];
+        for k in 0..axes().points() {
+            let load = axes().point(k).1;
             for (name, value) in [
                 ("cell_rise", 30e-12 + k as f64 * 1e-12),
                 ("cell_fall", 20e-12 + k as f64 * 1e-12),
@@ -521,34 +653,63 @@ mod tests {
 
     fn pincap_log(rise: f64, fall: f64) -> String {
         format!(
-            "charge_in_rise_0 = {rise:e}\ncharge_in_fall_0 = {fall:e}\nlow_before_fall_0 = 0.001\nhigh_at_end_0 = {}\n",
+            "charge_in_rise_pin = {rise:e}\ncharge_in_fall_pin = {fall:e}\nlow_before_fall_pin = 0.001\nhigh_at_end_pin = {}\n",
             VDD - 0.001
         )
     }
 
     fn leakage_log() -> String {
         format!(
-            "leakage_0 = {:e}\nleakage_1 = {:e}\n",
+            "leakage_low = {:e}\nleakage_high = {:e}\n",
             LEAKAGE / VDD,
             3.0 * LEAKAGE / VDD
         )
     }
 
+    /// The model from the logs of two runs, the first holding the pin point and leakage.
     fn model(delay: &str, pincap: &str) -> Result<CellModel, String> {
         let setup = setup();
-        assemble(
-            &setup,
-            &cell(),
-            &corner(),
-            &decks(&setup),
-            [delay, pincap, &leakage_log()],
-        )
+        let deck = "olva_inv_svt tt_025C_1v20 char.sp";
+        let mut values = read_log(&axes(), deck, &format!("{pincap}{}", leakage_log()))?;
+        values.extend(read_log(&axes(), deck, delay)?);
+        assemble(&setup, &axes(), &cell(), &corner(), deck, &values)
+    }
+
+    #[test]
+    fn decks_split_just_past_the_run_limit() {
+        // 64 points: four devices fill one run exactly, five take two
+        let axes = axes();
+        assert_eq!(parts(&axes, 4).len(), 1);
+        let split = parts(&axes, 5);
+        assert_eq!(split.len(), 2);
+        assert_eq!(parts(&axes, 8).len(), 2);
+        assert_eq!(parts(&axes, 9).len(), 3);
+        // Every point is in one run, and only the first holds the pin point and the leakage
+        let points: Vec<usize> = split.iter().flat_map(|p| p.delay.clone()).collect();
+        assert_eq!(points, (0..axes.points()).collect::<Vec<_>>());
+        assert!(split[0].pincap && split[0].leakage);
+        assert!(!split[1].pincap && !split[1].leakage);
+    }
+
+    #[test]
+    fn measurements_name_their_point() {
+        let axes = axes();
+        assert_eq!(
+            point_of(&axes, "cell_rise_9"),
+            "point 9 (slew 0.03 ns, load 0.0012 pF)"
+        );
+        assert_eq!(
+            point_of(&axes, "charge_in_rise_pin"),
+            "pin capacitance point"
+        );
+        assert_eq!(point_of(&axes, "leakage_high"), "input high");
+        assert_eq!(point_of(&axes, "cell_rise_64"), "measurement cell_rise_64");
     }
 
     #[test]
     fn energy_less_load_and_leakage() {
         let setup = setup();
-        let when = decks(&setup).schedule;
+        let when = schedule(&setup.header, 0.9e-9, 8e-9);
         let model = model(&delay_log(&|_, _, v| Some(v)), &pincap_log(-4e-15, 4.2e-15)).unwrap();
         let rise = 2e-15 * VDD - LEAKAGE * (when.t_stop - when.t_fall);
         let fall = 1e-15 * VDD - 3.0 * LEAKAGE * (when.t_fall - when.t_rise);
@@ -645,7 +806,7 @@ mod tests {
         });
         let error = model(&log, &pincap).unwrap_err();
         assert!(
-            error.contains("delay.sp") && error.contains("point 63 (slew 0.9 ns, load 0.08 pF)"),
+            error.contains("char.sp") && error.contains("point 63 (slew 0.9 ns, load 0.08 pF)"),
             "{error}"
         );
     }

@@ -4,6 +4,9 @@ use std::path::PathBuf;
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
+use std::time::Instant;
+
+use indicatif::{ProgressBar, ProgressStyle};
 
 /// One ngspice batch run in a folder of its own.
 pub struct Job {
@@ -50,21 +53,51 @@ pub fn run(job: &Job) -> Result<String, String> {
 }
 
 /// Run every job on `workers` threads; results come back in job order.
+///
+/// Each finished run prints its count out of the runs planned and the time it took. On a
+/// terminal a bar shows the same count.
 pub fn run_all(jobs: &[Job], workers: usize) -> Vec<Result<String, String>> {
     let next = AtomicUsize::new(0);
+    let done = AtomicUsize::new(0);
     let results: Vec<Mutex<Option<Result<String, String>>>> =
         jobs.iter().map(|_| Mutex::new(None)).collect();
+    let bar = ProgressBar::new(jobs.len() as u64);
+    if let Ok(style) = ProgressStyle::with_template("{bar:40} {pos}/{len} ngspice runs, {elapsed}")
+    {
+        bar.set_style(style);
+    }
+    let start = Instant::now();
     std::thread::scope(|scope| {
         for _ in 0..workers.max(1).min(jobs.len().max(1)) {
             scope.spawn(|| loop {
                 let index = next.fetch_add(1, Ordering::SeqCst);
                 let Some(job) = jobs.get(index) else { break };
-                eprintln!("olva: ngspice {}", job.label);
+                let began = Instant::now();
                 let result = run(job);
+                let count = done.fetch_add(1, Ordering::SeqCst) + 1;
+                let outcome = if result.is_ok() { "" } else { ", failed" };
+                bar.suspend(|| {
+                    eprintln!(
+                        "olva: ngspice run {count}/{} {}: {:.1} s{outcome}",
+                        jobs.len(),
+                        job.label,
+                        began.elapsed().as_secs_f64()
+                    )
+                });
+                bar.inc(1);
                 *results[index].lock().unwrap() = Some(result);
             });
         }
     });
+    bar.finish_and_clear();
+    if !jobs.is_empty() {
+        eprintln!(
+            "olva: {} ngspice runs on {} workers in {:.1} s",
+            jobs.len(),
+            workers.max(1).min(jobs.len()),
+            start.elapsed().as_secs_f64()
+        );
+    }
     results
         .into_iter()
         .map(|slot| {

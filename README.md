@@ -10,7 +10,7 @@ You need Rust (cargo), ngspice, the sky130A kit under `$PDK_ROOT`, Debian's `pyt
 |---|---|
 | `make demo` | prints the wire delays and slews of the committed case `fork_li1` under a 50 ps input |
 | `make demo-char` | characterises `olva_inv_svt` at `tt_025C_1v20` and prints its delay tables |
-| `make check` | runs the tests, checks the generated nets against the technology LEF, characterises every cell at every corner afresh, runs `signoff run signoff/olva_1v8.toml`, prints `signoff/pending` and checks it |
+| `make check` | runs the tests, checks the generated nets against the technology LEF, characterises every cell of both libraries at every corner afresh, runs `signoff run` on `signoff/olva_1v8.toml` and `signoff/olva_5v0.toml`, prints `signoff/pending` and checks it |
 | `make study` | runs the h-gamma study with its dense sweep of l (see h-gamma accuracy) |
 | `make region` | runs the study's dense sweep and writes the validated region to `src/validity.rs` (see Validated region and default mode) |
 | `make histograms` | draws the delay error histograms of `doc/figures/` from the study's error file and prints their statistics |
@@ -20,44 +20,84 @@ You need Rust (cargo), ngspice, the sky130A kit under `$PDK_ROOT`, Debian's `pyt
 
 ## Drivers
 
-The 1.8 V library `olva_1v8` holds the project's own inverters and three kit inverters. Each own cell is a subcircuit in `cells/` with the ports A, Y, VPWR, VGND, VPB and VNB. The kit cells are simulated from the kit's own SPICE netlist, which is the netlist that the sign-off tool simulates for them.
+Two libraries hold the project's own inverters, and the 1.8 V library also holds three kit inverters. Each own cell is a subcircuit in `cells/` with the ports A, Y, VPWR, VGND, VPB and VNB. The kit cells are simulated from the kit's own SPICE netlist, which is the netlist that the sign-off tool simulates for them.
 
-| Cell | Pull-down | Pull-up | W/L (um) n, p |
-|---|---|---|---|
-| `olva_inv_svt` | nfet_01v8 | pfet_01v8 | 1.0/0.15, 2.0/0.15 |
-| `olva_inv_lvt` | nfet_01v8_lvt | pfet_01v8 | 1.0/0.15, 2.0/0.15 |
-| `olva_inv_hvt` | nfet_01v8 | pfet_01v8_hvt | 1.0/0.15, 2.0/0.15 |
-| `sky130_fd_sc_hd__inv_1`, `__inv_2`, `__inv_4` | kit netlist | kit netlist | kit netlist |
+| Library | Cell | Pull-down | Pull-up | W/L (um) n, p |
+|---|---|---|---|---|
+| `olva_1v8` | `olva_inv_svt` | nfet_01v8 | pfet_01v8 | 1.0/0.15, 2.0/0.15 |
+| `olva_1v8` | `olva_inv_lvt` | nfet_01v8_lvt | pfet_01v8 | 1.0/0.15, 2.0/0.15 |
+| `olva_1v8` | `olva_inv_hvt` | nfet_01v8 | pfet_01v8_hvt | 1.0/0.15, 2.0/0.15 |
+| `olva_1v8` | `sky130_fd_sc_hd__inv_1`, `__inv_2`, `__inv_4` | kit netlist | kit netlist | kit netlist |
+| `olva_5v0` | `olva_inv_5v` | nfet_g5v0d10v5 | pfet_g5v0d10v5 | 2.0/0.5, 4.0/0.5 |
 
-The corners come from the locked limits file `signoff/olva_1v8.limits.toml`: `tt_025C_1v80` (nominal) and `tt_025C_1v20` (the sensor chips' reduced supply). The kit ships no Liberty at 1.2 V, so the sign-off reference check compares the kit cells with the kit's tables at `tt_025C_1v80` only.
+The corners come from the locked limits files `signoff/olva_1v8.limits.toml` and `signoff/olva_5v0.limits.toml`, which are copied byte for byte from the project's lock folder and never edited:
+
+| Library | Nominal corner | Reduced corner |
+|---|---|---|
+| `olva_1v8` | `tt_025C_1v80` | `tt_025C_1v20` |
+| `olva_5v0` | `tt_025C_5v00` | `tt_025C_3v30` |
+
+The reduced supplies are those of the low-voltage sensor chips. The kit ships no Liberty at 1.2 V, 3.3 V or 5.0 V, so the sign-off reference check compares the kit cells with the kit's tables at `tt_025C_1v80` only, and it has nothing to compare in `olva_5v0`.
 
 ## Characterisation
 
-`olva char [CONFIG]` reads the library's cells and corners from its sign-off configuration (default `signoff/olva_1v8.toml`) and fills the deck templates in `decks/`:
+`olva char [CONFIG]` reads a library's cells and corners from its sign-off configuration (default `signoff/olva_1v8.toml`) and fills the deck template `decks/char.sp`. One run of that deck measures everything of one cell and corner, so the sky130 models, which take several seconds to load, load once:
 
-| Deck | Measures |
+| Block of `decks/char.sp` | Measures |
 |---|---|
-| `delay.sp` | delay and transition for 8 input slews by 8 loads, both output edges, and the internal energy of each edge from the instance's own supply |
-| `pincap.sp` | input capacitance, rise and fall, as the charge drawn from the input source over a full swing divided by the swing |
-| `leakage.sp` | supply current with A low and A high, from an operating point |
-| `pincap_ac.sp` | small-signal input capacitance over the input swing, used by the tests as a second simulation |
+| `delay` | delay and transition at every table point, both output edges, and the internal energy of each edge from the instance's own supply |
+| `pincap` | input capacitance, rise and fall, as the charge drawn from the input source over a full swing divided by the swing, at one table point with its own shorter edges |
+| `leakage` | supply current with A low and A high, from an operating point run before the transient in the same deck |
 
-One deck holds every point of one cell and corner, as independent instances, because loading the sky130 models takes several seconds and each transient is short. Every run has its own folder under `build/runs/`, with a `.spiceinit` that sets one thread and a fixed seed, and the runs share the machine's cores through one worker pool (`OLVA_JOBS` sets its size). A run whose log reports an error, or whose measurement is missing or not finite, fails the characterisation with the deck and point named. No value is substituted. An output that has not settled to within 1% of the rail before the next edge fails in the same way.
+`decks/pincap_ac.sp` measures the small-signal input capacitance over the input swing, and the tests use it as a second simulation.
+
+Every instance in the deck is independent, with its own input, supply and load. A deck with more than 256 device-points (devices in the cell times table points) is split by its points over several runs, the first of which also holds the pin capacitance and the leakage, so that no run holds the worker pool up: the kit's inv_4 (8 devices) takes two runs, every other cell one. The runs start longest first. Every run has its own folder under `build/runs/`, with a `.spiceinit` that sets one thread and a fixed seed, and the runs share the machine's cores through one worker pool (`OLVA_JOBS` sets its size). `olva char` prints each finished run as its count out of the runs planned, with the time it took, and on a terminal a bar shows the same count.
+
+A run whose log reports an error (a failed operating point, an aborted transient, a failed measurement), or whose measurement is missing or not finite, fails the characterisation with the deck and point named. No value is substituted. An output that has not settled to within 1% of the rail before the next edge fails in the same way.
 
 Thresholds, slew derate and units are read at run time from the header of the sky130_fd_sc_hd `tt_025C_1v80` Liberty file and written back unchanged. A table slew s is a straight input ramp whose full swing takes s times the derate divided by the share of the swing between the slew thresholds, so 0.06 ns becomes a 0.1 ns ramp with the kit's 20% and 80% thresholds. The nominal point, `operating_conditions` and `voltage_map` are the corner's. Internal energy is the supply charge times VDD over the edge, less leakage over the window, and less the load's C V^2 on a rising output, so `rise_power` plus `fall_power` is the energy that the cell itself dissipates in one cycle.
 
-The grid is:
+The grids are (`src/char/mod.rs`, `axes`):
 
-| Axis | Points |
-|---|---|
-| input slew (ns) | 0.01, 0.03, 0.07, 0.15, 0.3, 0.5, 0.7, 0.9 |
-| load (pF) | 0.0005, 0.0012, 0.0025, 0.005, 0.01, 0.02, 0.04, 0.08 |
+| Library | Axis | Points |
+|---|---|---|
+| `olva_1v8` | input slew (ns) | 0.01, 0.03, 0.07, 0.15, 0.3, 0.5, 0.7, 0.9 |
+| `olva_1v8` | load (pF) | 0.0005, 0.0012, 0.0025, 0.005, 0.01, 0.02, 0.04, 0.08 |
+| `olva_5v0` | input slew (ns) | 0.03, 0.07, 0.15, 0.3, 0.6, 1.0, 1.4, 1.9, 2.5 |
+| `olva_5v0` | load (pF) | 0.001, 0.0025, 0.005, 0.0075, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64 |
 
-The tables are read between grid points, so each axis has eight points rather than seven. With seven, the fall delay of the kit's inv_1, inv_4 and of `olva_inv_hvt` at 1.8 V missed 5% or 2 ps at the centre of grid cells with slow inputs (0.55 to 0.9 ns), where the fall delay bends most. These centres were simulated in a separate ngspice run for this choice, which is not part of the project.
+The tables are read between grid points, so each axis has points added where the check between points needs them. In `olva_1v8` each axis has eight points rather than seven. With seven, the fall delay of the kit's inv_1, inv_4 and of `olva_inv_hvt` at 1.8 V missed 5% or 2 ps at the centre of grid cells with slow inputs (0.55 to 0.9 ns), where the fall delay bends most. These centres were simulated in a separate ngspice run for this choice, which is not part of the project.
+
+The `olva_5v0` grid is chosen for the 5 V cell's own delays and loads. Its load axis runs from 1 fF, a tenth of the cell's input capacitance (10.4 fF at 5 V), to 0.64 pF, the heaviest load that the project's drivers serve. Its slew axis runs to 2.5 ns, the cell's own output slew into 0.64 pF at 3.3 V (2.53 ns, rising), and starts at 0.03 ns, just under the fastest edge that the cell gives into one input of its own kind (32 ps, falling, at 5 V with a 0.03 ns input and 10 fF). Below 0.03 ns the tables are extrapolated.
+
+Candidate grids were checked at the centre of every grid cell, where bilinear interpolation of the grid's tables was compared with a run of `olva char` whose axes were the centres, as the sign-off check between points compares (a separate ngspice run of both corners on 2026-12-20, not part of the project). The candidates started at 0.01 ns:
+
+| Candidate | Worst centre, share of 5% or 2 ps | Where |
+|---|---|---|
+| 9 slews from 0.01 to 2.0 ns, 10 loads (no 7.5 fF) | 0.97 | `cell_fall` at 3.3 V, 1.75 ns and 7.5 fF |
+| 10 slews from 0.01 to 2.5 ns, 10 loads (no 7.5 fF) | 1.03, a miss | `cell_fall` at 3.3 V, 2.2 ns and 7.5 fF: 13.4 ps against 15.5 ps |
+| 10 slews from 0.01 to 2.5 ns, 11 loads | 0.78 | `rise_transition` at 3.3 V, 0.11 ns and 3.75 fF |
+| the grid above: the last candidate without 0.01 ns, from the same run | 0.78 | the same centre |
+
+At slow inputs and light loads the falling delay bends most, because the output starts to fall before the input's 50% crossing (down to -99 ps at 2.5 ns and 1 fF at 3.3 V), so the load point at 7.5 fF is added there.
+
+The slew axis first started at 0.01 ns, as in `olva_1v8`. At that slew the sign-off arcs check could not simulate the 5 V pair: one of its decks at 5 V (a rising input of 0.01 ns into 1 fF) ran for more than six minutes, and one at 3.3 V (a falling input of 0.01 ns into 1 fF) stopped with "Timestep too small" at the pull-down's body node, where a fast falling input pulls the output 0.46 V below ground through the gate-drain capacitance. A separate ngspice run of decks built like the sign-off's, with its models, options and straight input ramp (2026-12-20, not part of the project), found 10 of 32 points at 0.01 and 0.02 ns with loads from 1 to 10 fF that did not finish within 90 s (8 at 0.01 ns at both corners, 2 at 0.02 ns at 5 V, 9 of them with a falling input), and found that the one it tried further (5 V, 0.02 ns, 2.5 fF, falling input) finishes when the sign-off's options (`method=gear chgtol=1e-16 trtol=0.15`) are changed in any one of these: trapezoidal integration, or ngspice's default `chgtol` or `trtol`. The configuration's `[spice] options` are written before the sign-off's own `.option` line, so they cannot change these. Every point from 0.03 to 0.07 ns with loads from 1 to 7.5 fF (84 points, both edges and both corners) finished in the same run, so the grid starts at 0.03 ns, which still covers every edge that the cell gives into a gate of its own kind.
+
+Each input edge is followed by a settling time before the next edge and before the end of the run: 8 ns in `olva_1v8` and 16 ns in `olva_5v0`, whose heaviest load takes up to 2.5 ns to slew.
+
+Characterisation time on two cores (`OLVA_JOBS=2 taskset -c 0,1 olva char CONFIG`, on this machine on 2026-12-20):
+
+| Library | Runs | Time |
+|---|---|---|
+| `olva_1v8`, three decks for each cell and corner (delay, pin capacitance, leakage), before the merge | 36 | 292 s |
+| `olva_1v8`, one deck for each cell and corner, the kit's inv_4 in two | 14 | 219 s |
+| `olva_5v0`, one deck for each corner | 2 | 58 s |
+
+In the merged run of `olva_1v8` the runs' own times add up to 98% of twice the whole, so both cores were busy throughout: the transients, not the model loads, now set the time.
 
 ## Libraries
 
-`make lib` writes `build/lib/olva_1v8__CORNER.lib`, and `make samples` copies them to `lib/`, where they are committed. Each file begins with a comment that names its generator and the run that made it. The sign-off `rebuilt` check compares `lib/` with the fresh build. A cell or corner whose model misses the sign-off arcs check is left out of the written library and listed in `signoff/pending` as `olva_1v8:liberty:CELL/CORNER/present` with its measured error. `olva char` reads those rows and leaves the cell out.
+`make lib` writes `build/lib/LIBRARY__CORNER.lib` for both libraries (`olva_1v8__tt_025C_1v80.lib`, `olva_5v0__tt_025C_3v30.lib` and so on), and `make samples` copies them to `lib/`, where they are committed. Each file begins with a comment that names its generator and the run that made it. The sign-off `rebuilt` check of each library compares `lib/` with the fresh build. A cell or corner whose model misses the sign-off arcs check is left out of the written library and listed in `signoff/pending` as `LIBRARY:liberty:CELL/CORNER/present` with its measured error. `olva char` reads those rows and leaves the cell out.
 
 ## Nets
 
@@ -233,6 +273,13 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `l_sign.patch` | l formed with the wrong sign of m1 | the hand value l = 1 on `single_pole` at a ramp of RC |
 | `kohm_as_ohm.patch` | one li1 resistor of `line_li1` in kilo-ohms written as ohms | `olva cases check line_li1`, naming the net and resistor |
 
+`signoff/olva_5v0.toml` configures the sign-off of the 5 V library in the same way. It includes the locked `signoff/olva_5v0.limits.toml` and names `olva_inv_5v`, its Liberty files at both corners and a `rebuilt` entry for `lib/olva_5v0__*.lib`. The wire benches bear on no corner and run once, under `olva_1v8`, so the 5 V configuration has none yet. `make check` runs `signoff run` on both configurations, and only a last line of `SIGNOFF PASS` in both is signed off. In the run of 2026-12-20 (`signoff run signoff/olva_5v0.toml`, SIGNOFF PASS), the worst delay or slew of `olva_inv_5v` against ngspice, as a share of 5% or 2 ps, was:
+
+| Corner | Worst share | Item |
+|---|---|---|
+| `tt_025C_5v00` | 0.13 | falling delay between grid points (1.2 ns, 6.25 fF): 42.85 ps in the table, 43.12 ps in ngspice |
+| `tt_025C_3v30` | 0.09 | rising slew between grid points (1.2 ns, 480 fF): 1919 ps in the table, 1910 ps in ngspice |
+
 `signoff/pending` is the one list of unmet figures. `olva pending signoff/pending` fails when a row waives an accuracy check (an `arcs`, `reference` or `spec` item) and accepts `olva:todo:` rows for parts not built yet, `olva:miss:` rows for h-gamma sinks that miss their class, and `NAME:liberty:.../present` rows for left-out cells and corners. `make check` runs it after the sign-off.
 
 ## Tests
@@ -253,8 +300,10 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `prove_study.rs` | on `single_pole` the dominant pole's 50% step delay is RC ln 2 and Elmore's error +44.27%; on the two-section ladder 22.25 ps exact, 20.79 ps dominant pole and 30.00 ps Elmore; the ramp class holds on `single_pole`; the `fork_li1` rows are judged by value (0.4 points grown passes, 0.6 fails, the other sign, a dropped row, a passing sink and a stray row fail); a missing or garbled pending list, SPEF or Liberty fails |
 | `histograms.rs` | `plots/hist.py` draws both selections, prints Table 2 figures that match a hand case, and fails on a missing column, an empty file, a short row and a number that does not parse, naming the line |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
+| `char_command.rs` | `olva char` on a cell whose operating point fails and on one whose transient aborts, each failing with the deck named and no Liberty written; a misspelt flag and a missing flag value each fail naming the flag; every subcommand prints its `--help` |
+| unit tests of `src/char/` and `src/kit.rs` | named deck blocks repeat their own points, and a block left unnamed or a name that is no block is refused; four devices at 64 points fill one run and five take two, every point in one run and the pin point and leakage in the first; a subcircuit's devices are counted without comments, continuations and dot lines, and an unclosed one is refused; a library with no table axes is refused; a model from two runs' logs keeps slew rows and load columns; energy less load and leakage; output just past the settle limit; a non-positive transition, a missing measurement and a truncated log fail naming the deck and point |
 
-`tests/libraries.rs` reads the committed libraries and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2.
+`tests/libraries.rs` reads the committed libraries of both configurations and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80` and for `olva_inv_5v` at `tt_025C_5v00`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2. It also runs the pin capacitance and the leakage of `olva_inv_svt` at `tt_025C_1v80` each alone in a run of `decks/char.sp`, and requires the characterisation's one run to give the same four figures within 0.1%.
 
 ## Layout
 
@@ -275,14 +324,14 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `src/prove/study.rs` | `olva prove study` |
 | `src/prove/region.rs`, `src/prove/unseen.rs` | `olva prove region` and `olva prove unseen` |
 | `plots/hist.py` | the delay error histograms and their Table 2 figures |
-| `src/char/` | configuration, deck filling, the ngspice worker pool and log reading |
+| `src/char/` | configuration, the table axes of each library, deck filling, the split of a cell's points over runs, the ngspice worker pool and log reading |
 | `src/kit.rs` | the kit header, netlist and LEF look-ups |
 | `src/liberty/` | the Liberty writer, and a reader of pin capacitances |
 | `src/pending.rs` | the check of `signoff/pending` |
 | `cells/` | transistor netlists of the own drivers |
-| `decks/` | SPICE deck templates |
+| `decks/` | SPICE deck templates: `char.sp` for characterisation, `pincap_ac.sp` for the second simulation of pin capacitance, `rc_net.sp` for the RC-only nets |
 | `lib/` | committed Liberty samples |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | the sign-off configurations of both libraries, their locked limits and the pending list |
 | `tests/cases/` | test inputs that the project writes, the generated nets among them |
 | `benches/moments.rs`, `benches/crossover.rs`, `benches/solver.rs`, `benches/hgamma.rs` | the moment engines' throughput, the dense and sparse crossover, the own solver over ngspice, and h-gamma over Elmore per node with the default mode over h-gamma per net, run by `make bench` |
 | `tests/faults/` | planted faults, each applied to a copy by the sign-off faults check |
