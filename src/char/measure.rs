@@ -99,29 +99,27 @@ high_at_end_0       =  1.799999e+00
 
     #[test]
     fn reads_measurements() {
-        let values = parse("delay.sp", LOG, &point).unwrap();
+        let values = parse("char.sp", LOG, &point).unwrap();
         assert_eq!(values["cell_fall_0"], 1.742482e-11);
         assert_eq!(values["charge_rise_0"], -7.67456e-13);
         assert_eq!(
-            take(&values, "delay.sp", "high_at_end_0", "point 0").unwrap(),
+            take(&values, "char.sp", "high_at_end_0", "point 0").unwrap(),
             1.799999
         );
     }
 
     #[test]
     fn missing_measure_names_deck_and_point() {
-        let values = parse("delay.sp", LOG, &point).unwrap();
+        let values = parse("char.sp", LOG, &point).unwrap();
         let error = take(
             &values,
-            "delay.sp",
+            "char.sp",
             "cell_rise_0",
             "point 0 (slew 0.01 ns, load 0.0005 pF)",
         )
         .unwrap_err();
         assert!(
-            error.contains("delay.sp")
-                && error.contains("point 0")
-                && error.contains("cell_rise_0"),
+            error.contains("char.sp") && error.contains("point 0") && error.contains("cell_rise_0"),
             "{error}"
         );
     }
@@ -131,11 +129,9 @@ high_at_end_0       =  1.799999e+00
         let log = format!(
             "{LOG}Error: measure  cell_rise_3  trig(TARG) : out of interval\n .meas tran cell_rise_3 trig v(a3) failed!\n"
         );
-        let error = parse("delay.sp", &log, &point).unwrap_err();
+        let error = parse("char.sp", &log, &point).unwrap_err();
         assert!(
-            error.contains("delay.sp")
-                && error.contains("cell_rise_3")
-                && error.contains("point 3"),
+            error.contains("char.sp") && error.contains("cell_rise_3") && error.contains("point 3"),
             "{error}"
         );
     }
@@ -144,7 +140,7 @@ high_at_end_0       =  1.799999e+00
     fn non_finite_value_fails() {
         for word in ["nan", "-inf", "inf"] {
             let log = format!("{LOG}rise_transition_4 = {word}\n");
-            let error = parse("delay.sp", &log, &point).unwrap_err();
+            let error = parse("char.sp", &log, &point).unwrap_err();
             assert!(
                 error.contains("rise_transition_4") && error.contains("point 4"),
                 "{error}"
@@ -155,15 +151,15 @@ high_at_end_0       =  1.799999e+00
     #[test]
     fn garbled_log_fails() {
         let log = format!("{LOG}fall_transition_2   =  1.2.3e-11 targ= 1\n");
-        let error = parse("delay.sp", &log, &point).unwrap_err();
+        let error = parse("char.sp", &log, &point).unwrap_err();
         assert!(
             error.contains("fall_transition_2")
-                && error.contains("delay.sp")
+                && error.contains("char.sp")
                 && error.contains("point 2"),
             "{error}"
         );
         let log = format!("{LOG}fall_transition_5   =\n");
-        assert!(parse("delay.sp", &log, &point)
+        assert!(parse("char.sp", &log, &point)
             .unwrap_err()
             .contains("point 5"));
     }
@@ -173,7 +169,7 @@ high_at_end_0       =  1.799999e+00
         let log = format!(
             "{LOG}doAnalyses: TRAN:  Timestep too small; time = 1.95e-08, timestep = 2.5e-24: trouble with node \"vin55#branch\"\nrun simulation(s) aborted\n"
         );
-        let error = parse("delay.sp", &log, &point).unwrap_err();
+        let error = parse("char.sp", &log, &point).unwrap_err();
         assert!(
             error.contains("Timestep too small") && error.contains("aborted"),
             "{error}"

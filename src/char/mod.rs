@@ -533,17 +533,14 @@ pub fn characterise(
     // Start the longest runs first, so that no long run is left to the end of the pool
     let mut order: Vec<usize> = (0..jobs.len()).collect();
     order.sort_by_key(|&index| std::cmp::Reverse(costs[index]));
-    let mut slots: Vec<Option<run::Job>> = jobs.into_iter().map(Some).collect();
-    let queued: Vec<run::Job> = order.iter().map(|&i| slots[i].take().unwrap()).collect();
-    let mut logs = vec![Err(String::new()); queued.len()];
-    let mut labels = vec![String::new(); queued.len()];
-    for (log, (&index, job)) in run::run_all(&queued, setup.workers)
-        .into_iter()
-        .zip(order.iter().zip(&queued))
-    {
-        logs[index] = log;
-        labels[index] = job.label.clone();
+    let mut place = vec![0; jobs.len()];
+    for (queued, &index) in order.iter().enumerate() {
+        place[index] = queued;
     }
+    let mut slots: Vec<Option<run::Job>> = jobs.into_iter().map(Some).collect();
+    let queue: Vec<run::Job> = order.iter().map(|&i| slots[i].take().unwrap()).collect();
+    let logs = run::run_all(&queue, setup.workers);
+
     let mut faults = Vec::new();
     let mut results: Vec<(Corner, Vec<CellModel>)> =
         corners.iter().map(|c| (c.clone(), Vec::new())).collect();
@@ -551,11 +548,11 @@ pub fn characterise(
         let deck = format!("{} {} {DECK}", cell.name, corner.name);
         let mut values = HashMap::new();
         let mut read = Ok(());
-        for index in range.clone() {
+        for index in range.clone().map(|index| place[index]) {
             match logs[index]
                 .as_ref()
                 .map_err(|e| e.clone())
-                .and_then(|log| read_log(axes, &labels[index], log))
+                .and_then(|log| read_log(axes, &queue[index].label, log))
             {
                 Ok(found) => values.extend(found),
                 Err(error) => {
