@@ -18,6 +18,7 @@ fn append(bytes: &mut Vec<u8>, table: &grid::Table) {
     bytes.extend(table.flags.iter().map(|&flag| flag as u8));
 }
 
+/// One CSV line of the table figures that olva tables prints.
 fn describe(name: &str, alpha: f64, table: &grid::Table, checked: &grid::Checked) -> String {
     let at = table
         .axes
@@ -25,10 +26,9 @@ fn describe(name: &str, alpha: f64, table: &grid::Table, checked: &grid::Checked
         .zip(&checked.worst_at)
         .map(|(axis, value)| format!("{} = {value:.4}", axis.name))
         .collect::<Vec<_>>()
-        .join(", ");
+        .join(" ");
     format!(
-        "{name} table at {:.0}%: {} points, {} checks, {} of {} cells flagged; worst check {:.3e} at {at}; {} checks that stay above",
-        alpha * 100.0,
+        "{name},{alpha},{},{},{},{},{:e},{at},{}",
         table.values.len(),
         checked.points,
         checked.flagged,
@@ -45,7 +45,8 @@ fn main() {
 
     let start = Instant::now();
     let mut bytes = Vec::new();
-    let mut summary = String::new();
+    let mut summary =
+        String::from("table,threshold,points,checks,flagged,cells,worst,worst_at,stays_above\n");
 
     // Solve and check the step and ramp tables of every threshold
     for alpha in grid::THRESHOLDS {
@@ -65,17 +66,14 @@ fn main() {
     }
     writeln!(
         summary,
-        "tables: {} bytes, built in {:.1} s",
+        "size,{},{:.1}",
         bytes.len(),
         start.elapsed().as_secs_f64()
     )
     .unwrap();
 
-    // Write the tables and their summary for include_bytes
+    // Write the tables and their figures, which olva tables prints
     let out = PathBuf::from(std::env::var_os("OUT_DIR").expect("OUT_DIR is set by cargo"));
     std::fs::write(out.join("tables.bin"), &bytes).expect("cannot write tables.bin");
     std::fs::write(out.join("tables.txt"), &summary).expect("cannot write tables.txt");
-    for line in summary.lines() {
-        println!("cargo:warning={line}");
-    }
 }

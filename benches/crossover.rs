@@ -4,7 +4,7 @@ use std::hint::black_box;
 use std::process::ExitCode;
 use std::time::{Duration, Instant};
 
-use olva::moments::{dense_solve, sparse_solve, Engine, Moments};
+use olva::moments::{dense_solve, sparse_solve, Engine};
 use olva::net::Network;
 use olva::transient::{self, Settings};
 use rand::{RngExt, SeedableRng};
@@ -97,6 +97,7 @@ fn build(shape: Shape, nodes: usize, rng: &mut ChaCha8Rng) -> Network {
             .map(|_| 1e-17 * 10f64.powf(rng.random_range(0.0..4.0)))
             .collect(),
         resistors,
+        ..Default::default()
     }
 }
 

@@ -3,7 +3,7 @@
 use std::process::ExitCode;
 use std::time::{Duration, Instant};
 
-use olva::moments::{matrix_solve, path_tracing, Engine, Moments, DENSE_LIMIT};
+use olva::moments::{matrix_solve, path_tracing, Engine, DENSE_LIMIT};
 use olva::net::Network;
 use rand::{RngExt, SeedableRng};
 use rand_chacha::ChaCha8Rng;
@@ -34,6 +34,7 @@ fn random_net(rng: &mut ChaCha8Rng, nodes: usize) -> Network {
             .map(|_| 1e-17 * 10f64.powf(rng.random_range(0.0..4.0)))
             .collect(),
         resistors,
+        ..Default::default()
     }
 }
 

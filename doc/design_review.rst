@@ -539,3 +539,108 @@ tests of the merged deck.
        shipped grid fails.
      - ``signoff run signoff/olva_5v0.toml`` in CI, and the separate run
        that the README's Characterisation section names.
+
+Found by a new user's trial of ``olva net``
+-------------------------------------------
+
+``olva net`` was run as a new user would run it, on the committed cases and
+on OpenROAD's SPEF of a small routed design (504 nets, sky130_fd_sc_hd cells,
+output ports without ``*L``), with about 45 bad inputs. Nothing panicked, and
+every refusal named its file and line. These are the cases where it fell
+short of what a timing engineer expects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - OpenROAD writes ``PIN_CAP NONE`` and no ``*L``, so the 18 of 504
+       nets that reach an output port were refused, and the run exited
+       with status 2 although 486 nets were timed.
+     - High
+     - ``--port-load CAP`` for every port without ``*L`` and
+       ``--port-load PORT=CAP`` for one, as ``set_load`` in OpenSTA. The
+       refusal without either names the option.
+     - ``net_command::a_routed_design_is_timed_with_port_loads`` on the
+       committed ``tests/fixtures/gcd_sky130hd/6_final.spef``, and
+       ``net_command::port_load_gives_the_single_pole_its_hand_delay``.
+   * - 2
+     - Messages named internal node numbers ("moment m2 at node 1 is inf",
+       "resistor 21 (node 25 to node 24) closes a loop").
+     - Medium
+     - The network carries the SPEF's node names and ``*RES`` ids, and
+       every message of the moment engines and the own solver uses them.
+     - ``moments::path_tracing_names_the_spef_nodes_and_resistor_of_a_loop``
+       and its two neighbours, ``transient::crossing_errors_name_the_spef_node``,
+       ``net_command::a_refused_mesh_names_its_spef_nodes``.
+   * - 3
+     - A ``*D_NET`` given twice was timed twice with exit status 0, and a
+       ``*D_NET`` total far from its ``*CAP`` entries passed unnoticed.
+     - Medium
+     - The second net of a name is refused, naming both lines. A total
+       more than 1% from the sum of the ``*CAP`` entries, coupling
+       capacitors included, is warned of with both values.
+     - ``net_command::a_net_given_twice_is_refused_and_a_wrong_total_warned``
+       and the unit tests of ``src/spef.rs``.
+   * - 4
+     - ``--slew`` refused ``5e-11s``, ``1e3ps`` and ``50 ps``, called ``50``
+       "not a unit of s", and answered ``-50ps`` with clap's hint to use
+       ``--``.
+     - Medium
+     - One reader of values with units for ``--slew`` and ``--port-load``,
+       which takes exponents and a space and refuses a bare number for its
+       missing unit and a negative value as negative.
+     - ``net_command::slew_takes_exponents_spaces_and_refuses_what_is_no_slew``,
+       ``net_command::port_load_values_are_checked``, the unit tests of
+       ``src/units.rs``.
+   * - 5
+     - A missing or empty file gave "1 nets refused", an empty route line
+       and ``file:0:``, and left a report with only its header.
+     - Low
+     - A run that times no net says so in one line with the reason and
+       leaves no report. A file that cannot be read is counted apart from
+       refused nets and named without a line.
+     - ``net_command::a_run_that_times_nothing_says_so_in_one_line``.
+   * - 6
+     - On the routed design the driver row was not first in each net, long
+       escaped names broke the columns, and there was no way to time one
+       net.
+     - Low
+     - The driver row comes first, the text table is held until the run
+       ends and every column is as wide as its longest entry,
+       ``--format csv`` streams the table, and ``--net NAME`` selects nets.
+     - ``net_command::the_pin_table_puts_the_driver_first_and_aligns_long_names``,
+       ``net_command::net_times_only_the_named_nets``.
+   * - 7
+     - ``build.rs`` printed its table figures as cargo warnings
+       (``worst check 5.982e23``), which looks like a failure.
+     - Low
+     - The build prints nothing and stores its figures, and ``olva tables``
+       prints them with a line on what the worst check means.
+     - ``net_command::tables_prints_the_build_figures_and_the_build_prints_nothing``
+       and the unit tests of ``src/tables.rs``.
+   * - 8
+     - ``olva cases check nosuchcase`` reported "1 fault found against the
+       technology LEF"; with a wrong ``PDK_ROOT``, ``olva net`` named
+       ``sky130.lib.spice``, which it does not read; a Liberty's run line
+       left out ``--corner`` and ``--cell``.
+     - Low
+     - An unknown case is named before any check. ``olva net`` looks only
+       for the Liberty header and says what it gives. The run line names
+       the selection.
+     - ``net_command::cases_check_names_an_unknown_case``,
+       ``net_command::a_wrong_pdk_root_names_the_liberty_header``,
+       ``char_command::the_run_line_names_the_selected_corner_and_cell``.
+   * - 9
+     - The README had no quick start, and its example output had drifted
+       from what the command prints (43.615 ps against 43.613 ps of Elmore
+       at ``fork_li1`` ``s1:A``).
+     - Low
+     - A quick start with the first build's time and one command, and every
+       ``$`` example of the README run by a test.
+     - ``readme::every_command_example_prints_what_the_readme_shows``.

@@ -82,7 +82,9 @@ fn ramp_slope(k: f64, n: f64, l: f64, x: f64) -> f64 {
 
 fn check_shape(k: f64, n: f64, alpha: f64) -> Result<(), String> {
     if !(k.is_finite() && k > 0.0 && n.is_finite() && n > 0.0) {
-        return Err(format!("k = {k:e} and n = {n:e} are not both finite and positive"));
+        return Err(format!(
+            "k = {k:e} and n = {n:e} are not both finite and positive"
+        ));
     }
     if !(alpha > 0.0 && alpha < 1.0) {
         return Err(format!("threshold {alpha} is not between 0 and 1"));
@@ -161,7 +163,11 @@ pub fn step_stays_above(k: f64, n: f64, alpha: f64) -> bool {
 
 /// Step from `start` by 1, 2, 4 and so on in `direction` while `inside` holds, and return the
 /// last point where it held (or `start`) and the first where it failed.
-fn step_out(start: f64, direction: f64, inside: impl Fn(f64) -> bool) -> Result<(f64, f64), String> {
+fn step_out(
+    start: f64,
+    direction: f64,
+    inside: impl Fn(f64) -> bool,
+) -> Result<(f64, f64), String> {
     let mut last = start;
     let mut width = 1.0;
     for _ in 0..BISECTION_LIMIT {
@@ -287,7 +293,9 @@ pub fn ramp_crossing(k: f64, n: f64, l: f64, alpha: f64) -> Result<f64, String> 
 /// (0 for a step), in the time of the input's start.
 pub fn single_pole_crossing(tau: f64, alpha: f64, tr: f64) -> Result<f64, String> {
     if !(tau.is_finite() && tau > 0.0 && tr.is_finite() && tr >= 0.0) {
-        return Err(format!("tau = {tau:e} s and tr = {tr:e} s are not a single pole and a ramp"));
+        return Err(format!(
+            "tau = {tau:e} s and tr = {tr:e} s are not a single pole and a ramp"
+        ));
     }
     check_shape(1.0, 1.0, alpha)?;
     if tr == 0.0 {

@@ -232,11 +232,21 @@ pub struct Kit {
 }
 
 impl Kit {
+    /// The kit under $PDK_ROOT; each file is looked for when it is read.
     pub fn from_env() -> Result<Kit, String> {
         let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
         let kit = Kit {
-            root: PathBuf::from(root).join("sky130A"),
+            root: PathBuf::from(&root).join("sky130A"),
         };
+        if !kit.root.is_dir() {
+            return Err(format!("PDK_ROOT is {root}, which holds no sky130A folder"));
+        }
+        Ok(kit)
+    }
+
+    /// The kit with every file that characterisation reads.
+    pub fn for_characterisation() -> Result<Kit, String> {
+        let kit = Kit::from_env()?;
         for path in [
             kit.models(),
             kit.cell_spice(),
@@ -276,10 +286,15 @@ impl Kit {
             .join("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
     }
 
+    /// Units, thresholds and slew derate from the header of the kit's tt_025C_1v80 Liberty.
     pub fn header(&self) -> Result<Header, String> {
         let path = self.header_liberty();
-        let text =
-            std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+        let text = std::fs::read_to_string(&path).map_err(|e| {
+            format!(
+                "{}: {e}; the header of this Liberty gives the thresholds, slew derate and units",
+                path.display()
+            )
+        })?;
         parse_header(&text, "sky130_fd_sc_hd tt_025C_1v80 Liberty")
     }
 

@@ -18,4 +18,5 @@ pub mod spef;
 pub mod tables;
 pub mod timing;
 pub mod transient;
+pub mod units;
 pub mod validity;

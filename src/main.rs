@@ -34,6 +34,8 @@ enum Command {
     Cases(CasesArgs),
     /// Print the delay and slew of every pin of SPEF nets, and write the per-node report
     Net(NetArgs),
+    /// Print the figures of the h-gamma tables that the build of this binary solved and checked
+    Tables,
     /// Hold a part of OLVA against ngspice and print its figures for sign-off
     Prove {
         #[command(subcommand)]
@@ -105,9 +107,20 @@ struct NetArgs {
     /// Driver cell, which must be in the Liberty (default: each driver pin's *D cell)
     #[arg(long)]
     driver: Option<String>,
-    /// Input slew between the kit's slew thresholds, with its unit (50ps, 0.05ns), or 0 for a step
-    #[arg(long, value_parser = parse_time)]
+    /// Input slew between the kit's slew thresholds, with its unit (50ps, 50 ps, 5e-11s), or 0 for a step
+    #[arg(long, value_parser = parse_slew, allow_hyphen_values = true)]
     slew: f64,
+    /// Load of every output port without *L (10fF), or of one port (PORT=10fF), as set_load gives it
+    #[arg(
+        long = "port-load",
+        value_name = "[PORT=]CAP",
+        value_parser = parse_port_load,
+        allow_hyphen_values = true
+    )]
+    port_loads: Vec<PortLoad>,
+    /// Time only this net, by its SPEF name (repeatable)
+    #[arg(long = "net", value_name = "NAME")]
+    nets: Vec<String>,
     /// One more threshold for the crossing columns, as a share of the swing (the kit header's are always there)
     #[arg(long, value_parser = parse_alpha)]
     alpha: Option<f64>,
@@ -120,6 +133,9 @@ struct NetArgs {
     /// Delay model: h-gamma inside its validated region and the own solver on nets with a sink outside it, or h-gamma everywhere
     #[arg(long, value_enum, default_value = "auto")]
     model: olva::timing::Model,
+    /// Pin table on stdout: aligned text once every net is timed, or CSV net by net
+    #[arg(long, value_enum, default_value = "text")]
+    format: report::Format,
     /// Per-node CSV report to write, one row for each node and threshold
     #[arg(long)]
     out: Option<PathBuf>,
@@ -128,16 +144,25 @@ struct NetArgs {
     reference: bool,
 }
 
-fn parse_time(text: &str) -> Result<f64, String> {
-    if text.trim() == "0" {
-        return Ok(0.0);
-    }
-    let seconds = olva::kit::unit_scale(text, "s")?;
-    if seconds.is_finite() && seconds >= 0.0 {
-        Ok(seconds)
-    } else {
-        Err(format!("'{text}' is not a time"))
-    }
+/// One `--port-load` value.
+#[derive(Clone, Debug)]
+struct PortLoad {
+    port: Option<String>,
+    farads: f64,
+}
+
+fn parse_slew(text: &str) -> Result<f64, String> {
+    olva::units::quantity(text, "s", "slew")
+}
+
+fn parse_port_load(text: &str) -> Result<PortLoad, String> {
+    let (port, value) = match text.split_once('=') {
+        Some((port, value)) if !port.trim().is_empty() => (Some(port.trim().to_string()), value),
+        Some(_) => return Err(format!("'{text}' names no port before '='")),
+        None => (None, text),
+    };
+    let farads = olva::units::quantity(value, "F", "capacitance")?;
+    Ok(PortLoad { port, farads })
 }
 
 fn parse_alpha(text: &str) -> Result<f64, String> {
@@ -206,18 +231,11 @@ fn main() -> ExitCode {
         Command::Pending { file } => pending_command(&file),
         Command::Cases(args) => cases_command(args),
         Command::Prove { part } => prove_command(part),
+        Command::Tables => tables_command(),
         Command::Net(args) => match net_command(args) {
-            // Refused nets and failed crossings exit with status 2, as a refused file does
-            Ok((0, 0)) => Ok(()),
-            Ok((refused, failed)) => {
-                if refused > 0 {
-                    eprintln!("olva net: {refused} nets refused, nothing written for them");
-                }
-                if failed > 0 {
-                    eprintln!("olva net: {failed} crossings failed and are written as failed");
-                }
-                return ExitCode::from(2);
-            }
+            // Refused nets, unread files and failed crossings exit with status 2
+            Ok(run) if run.complete() => Ok(()),
+            Ok(_) => return ExitCode::from(2),
             Err(message) => {
                 eprintln!("olva: {message}");
                 return ExitCode::from(2);
@@ -231,6 +249,36 @@ fn main() -> ExitCode {
             ExitCode::FAILURE
         }
     }
+}
+
+fn tables_command() -> Result<(), String> {
+    let figures = olva::tables::build_figures()?;
+    println!(
+        "{:<6} {:>9} {:>8} {:>8} {:>8} {:>8} {:>12}  worst at",
+        "table", "threshold", "points", "checks", "flagged", "cells", "worst check"
+    );
+    for table in &figures.tables {
+        println!(
+            "{:<6} {:>8}% {:>8} {:>8} {:>8} {:>8} {:>12.3e}  {}",
+            table.table,
+            table.alpha * 100.0,
+            table.points,
+            table.checks,
+            table.flagged,
+            table.cells,
+            table.worst,
+            table.worst_at
+        );
+    }
+    println!(
+        "The tables take {} bytes in this binary, and its build solved and checked them in {:.1} s.",
+        figures.bytes, figures.seconds
+    );
+    println!(
+        "A check compares interpolation with the direct solve at the centre of a cell and the middle of each edge. \
+A cell with a check more than 0.05% off is flagged, and its nodes take the direct route, so the worst check reaches no crossing."
+    );
+    Ok(())
 }
 
 /// Print a bench's figure lines, or every failure and an error.
@@ -366,6 +414,7 @@ fn cases_command(args: CasesArgs) -> Result<(), String> {
         return Ok(());
     };
 
+    olva::cases::listed(&dir, &cases)?;
     let lef = technology_lef(lef)?;
     match olva::cases::check(&lef, &dir, &cases) {
         Ok(checked) => {
@@ -390,9 +439,40 @@ fn cases_command(args: CasesArgs) -> Result<(), String> {
     }
 }
 
-/// Write the report of every net; returns the number of refused nets.
-fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
+/// What one run of olva net left undone.
+#[derive(Default)]
+struct NetRun {
+    timed: usize,
+    refused: usize,
+    unread: usize,
+    failed: usize,
+    missing: usize,
+}
+
+impl NetRun {
+    fn complete(&self) -> bool {
+        self.refused + self.unread + self.failed + self.missing == 0
+    }
+}
+
+/// A count with its noun, in the singular for one.
+fn counted(count: usize, noun: &str) -> String {
+    match count {
+        1 => format!("1 {noun}"),
+        _ => format!("{count} {noun}s"),
+    }
+}
+
+/// One net's warning and its timing, or its refusals.
+type Timed = (
+    Option<String>,
+    Result<olva::timing::NetReport, Vec<olva::spef::Refusal>>,
+);
+
+/// Time every net, print the pin table and write the report.
+fn net_command(args: NetArgs) -> Result<NetRun, String> {
     use rayon::prelude::*;
+    use std::collections::HashSet;
     use std::io::Write;
 
     let kit = Kit::from_env()?;
@@ -410,6 +490,7 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
             return Err(format!("--rd {rd} is not a positive resistance"));
         }
     }
+    let ports = port_loads(&args.port_loads)?;
     let options = report::Options {
         tr: header.ramp_time(args.slew, true),
         rd: args.rd,
@@ -418,32 +499,27 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
         reference: args.reference,
     };
 
-    let mut csv: Option<Box<dyn Write>> = match &args.out {
-        Some(path) => Some(Box::new(std::io::BufWriter::new(
-            std::fs::File::create(path).map_err(|e| format!("{}: {e}", path.display()))?,
-        ))),
+    // Create the report first, so that a path that cannot be written fails before the run
+    let write_error = |e: std::io::Error| format!("cannot write the report: {e}");
+    let mut csv = match &args.out {
+        Some(path) => {
+            let file =
+                std::fs::File::create(path).map_err(|e| format!("{}: {e}", path.display()))?;
+            let mut csv = std::io::BufWriter::new(file);
+            writeln!(csv, "{}", report::header(&options)).map_err(write_error)?;
+            Some(csv)
+        }
         None => None,
     };
-    let write_error = |e: std::io::Error| format!("cannot write the report: {e}");
-    if let Some(csv) = csv.as_mut() {
-        writeln!(csv, "{}", report::header(&options)).map_err(write_error)?;
-    }
     let mut stdout = std::io::stdout().lock();
-    let widths = [16, 16, 14, 12, 12, 12, 12, 18, 20, 20];
-    let print_line = |out: &mut dyn Write, fields: &[&str]| -> std::io::Result<()> {
-        let mut line = String::new();
-        for (field, width) in fields.iter().zip(widths) {
-            line.push_str(&format!("{field:<width$} "));
-        }
-        writeln!(out, "{}", line.trim_end())
-    };
-    print_line(&mut stdout, &report::pin_header(&options)).map_err(write_error)?;
+    let mut table = report::PinTable::new(args.format, &options);
 
     // Read net by net in chunks, so memory follows the chunk and not the design
     const CHUNK: usize = 256;
-    let mut refused = 0;
-    let mut failed = 0;
-    let mut written = 0;
+    let wanted: HashSet<&str> = args.nets.iter().map(String::as_str).collect();
+    let mut found: HashSet<String> = HashSet::new();
+    let mut known_ports: HashSet<String> = HashSet::new();
+    let mut run = NetRun::default();
     let mut nodes = 0;
     let mut range = report::FitRange::default();
     let mut routes: std::collections::BTreeMap<&str, usize> = Default::default();
@@ -454,42 +530,89 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
             Ok(reader) => reader,
             Err(refusal) => {
                 eprintln!("olva net: {refusal}");
-                refused += 1;
+                run.unread += 1;
                 continue;
             }
         };
         let delimiter = reader.header().delimiter;
+        known_ports.extend(
+            reader
+                .header()
+                .ports
+                .iter()
+                .filter(|(_, direction)| *direction != olva::net::Direction::Input)
+                .map(|(name, _)| name.clone()),
+        );
         loop {
             let chunk: Vec<_> = reader.by_ref().take(CHUNK).collect();
             if chunk.is_empty() {
                 break;
             }
-            let results: Vec<_> = chunk
-                .into_par_iter()
-                .map(|read| {
-                    let net = read?;
-                    let loads = olva::spef::sink_loads(&net, delimiter, &library, &file)?;
-                    olva::timing::time(&net, &loads, &options, args.model).map_err(|reason| {
-                        vec![olva::spef::Refusal {
-                            file: file.clone(),
-                            line: net.line,
-                            net: Some(net.name.clone()),
-                            reason,
-                        }]
-                    })
+
+            // Keep the nets asked for, and note every port that a net reaches
+            let chunk: Vec<_> = chunk
+                .into_iter()
+                .filter(|read| {
+                    let name = match read {
+                        Ok(net) => {
+                            known_ports.extend(
+                                net.sinks()
+                                    .filter(|pin| pin.port)
+                                    .map(|pin| pin.name.clone()),
+                            );
+                            Some(net.name.as_str())
+                        }
+                        Err(refusals) => refusals.first().and_then(|r| r.net.as_deref()),
+                    };
+                    match name {
+                        _ if wanted.is_empty() => true,
+                        Some(name) if wanted.contains(name) => {
+                            found.insert(name.to_string());
+                            true
+                        }
+                        _ => false,
+                    }
                 })
                 .collect();
-            for result in results {
+
+            let results: Vec<Timed> = chunk
+                .into_par_iter()
+                .map(|read| {
+                    let net = match read {
+                        Ok(net) => net,
+                        Err(refusals) => return (None, Err(refusals)),
+                    };
+                    let warning = olva::spef::total_warning(&net)
+                        .map(|text| format!("{file}:{}: warning: {text}", net.line));
+                    let timed = olva::spef::pin_loads(&net, delimiter, &library, &ports, &file)
+                        .and_then(|loads| {
+                            olva::timing::time(&net, &loads, &options, args.model).map_err(
+                                |reason| {
+                                    vec![olva::spef::Refusal {
+                                        file: file.clone(),
+                                        line: net.line,
+                                        net: Some(net.name.clone()),
+                                        reason,
+                                    }]
+                                },
+                            )
+                        });
+                    (warning, timed)
+                })
+                .collect();
+            for (warning, result) in results {
+                if let Some(warning) = warning {
+                    eprintln!("olva net: {warning}");
+                }
                 match result {
                     Ok(net_report) => {
                         if let Some(csv) = csv.as_mut() {
                             report::write_rows(csv, &net_report, &options).map_err(write_error)?;
                         }
-                        for line in report::pin_lines(&net_report, &options) {
-                            let fields: Vec<&str> = line.iter().map(String::as_str).collect();
-                            print_line(&mut stdout, &fields).map_err(write_error)?;
-                        }
-                        written += 1;
+                        table
+                            .add(&mut stdout, report::pin_lines(&net_report, &options))
+                            .map_err(write_error)?;
+                        run.timed += 1;
                         nodes += net_report.rows.len();
                         if net_report.exact() {
                             exact.0 += 1;
@@ -503,7 +626,7 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
                                 *routes.entry(point.outcome.label()).or_default() += 1;
                             }
                             for (alpha, reason) in row.failures() {
-                                failed += 1;
+                                run.failed += 1;
                                 eprintln!(
                                     "olva net: {file}: net {}, node {}, threshold {alpha}: {reason}",
                                     net_report.net, row.node
@@ -512,7 +635,7 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
                         }
                     }
                     Err(refusals) => {
-                        refused += 1;
+                        run.refused += 1;
                         for refusal in refusals {
                             eprintln!("olva net: {refusal}");
                         }
@@ -521,16 +644,60 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
             }
         }
     }
+    table.finish(&mut stdout).map_err(write_error)?;
     stdout.flush().map_err(write_error)?;
     if let Some(csv) = csv.as_mut() {
         csv.flush().map_err(write_error)?;
     }
 
+    // Name what was asked for and not found in the files that were read
+    if run.unread < args.spef.len() {
+        for name in &args.nets {
+            if !found.contains(name.as_str()) {
+                eprintln!("olva net: --net {name}: no such net in the SPEF files");
+                run.missing += 1;
+            }
+        }
+        for name in ports.unknown(&known_ports) {
+            eprintln!("olva net: --port-load {name}: no such output port in the SPEF files");
+            run.missing += 1;
+        }
+    }
+
+    // Say so in one line when nothing was timed, and leave no report
+    if run.timed == 0 {
+        if let Some(path) = &args.out {
+            drop(csv);
+            std::fs::remove_file(path).map_err(|e| format!("{}: {e}", path.display()))?;
+        }
+        let mut reasons = Vec::new();
+        if run.unread > 0 {
+            reasons.push(format!("{} could not be read", counted(run.unread, "file")));
+        }
+        if run.refused > 0 {
+            reasons.push(format!("{} refused", counted(run.refused, "net")));
+        }
+        if reasons.is_empty() && run.missing == 0 {
+            reasons.push("the SPEF files hold no nets".to_string());
+            run.missing += 1;
+        }
+        if reasons.is_empty() {
+            reasons.push("no net asked for was found".to_string());
+        }
+        eprintln!(
+            "olva net: no net timed, so no report is written: {}",
+            reasons.join(", ")
+        );
+        return Ok(run);
+    }
+
+    // Summarise the run on stderr
     match (range.k, range.n) {
         (Some((k_low, k_high)), Some((n_low, n_high))) => eprintln!(
-            "olva net: {written} nets, {nodes} nodes; k from {k_low:.4} to {k_high:.4}, n from {n_low:.4} to {n_high:.4}"
+            "olva net: {}, {nodes} nodes; k from {k_low:.4} to {k_high:.4}, n from {n_low:.4} to {n_high:.4}",
+            counted(run.timed, "net")
         ),
-        _ => eprintln!("olva net: {written} nets, {nodes} nodes"),
+        _ => eprintln!("olva net: {}, {nodes} nodes", counted(run.timed, "net")),
     }
     let routes: Vec<String> = routes
         .iter()
@@ -539,11 +706,11 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
     eprintln!("olva net: crossings by route: {}", routes.join(", "));
     match args.model {
         olva::timing::Model::Auto => eprintln!(
-            "olva net: model auto; h-gamma on {} nets and {} nodes, exact on {} nets and {} nodes",
-            written - exact.0,
-            nodes - exact.1,
-            exact.0,
-            exact.1
+            "olva net: model auto; h-gamma on {} and {}, exact on {} and {}",
+            counted(run.timed - exact.0, "net"),
+            counted(nodes - exact.1, "node"),
+            counted(exact.0, "net"),
+            counted(exact.1, "node")
         ),
         olva::timing::Model::Hgamma => eprintln!("olva net: model hgamma on every net"),
     }
@@ -565,10 +732,40 @@ fn net_command(args: NetArgs) -> Result<(usize, usize), String> {
         options.tr * 1e12,
         shares.join(", ")
     );
-    if written == 0 && refused == 0 {
-        return Err("no nets in the SPEF files".into());
+    if run.unread > 0 {
+        eprintln!(
+            "olva net: {} could not be read",
+            counted(run.unread, "file")
+        );
     }
-    Ok((refused, failed))
+    if run.refused > 0 {
+        eprintln!(
+            "olva net: {} refused, nothing written for them",
+            counted(run.refused, "net")
+        );
+    }
+    if run.failed > 0 {
+        eprintln!(
+            "olva net: {} failed and written as failed",
+            counted(run.failed, "crossing")
+        );
+    }
+    Ok(run)
+}
+
+/// The output port loads of `--port-load`: one bare value for every port, and `PORT=CAP` each.
+fn port_loads(given: &[PortLoad]) -> Result<olva::spef::PortLoads, String> {
+    let mut loads = olva::spef::PortLoads::default();
+    for load in given {
+        match &load.port {
+            Some(port) => loads.named.push((port.clone(), load.farads)),
+            None if loads.every.is_some() => {
+                return Err("--port-load CAP is given twice; give one value for every port, and PORT=CAP for each port that differs".into())
+            }
+            None => loads.every = Some(load.farads),
+        }
+    }
+    Ok(loads)
 }
 
 /// Cells and corners that `signoff/pending` leaves out of a library.
@@ -582,7 +779,7 @@ fn left_out(library: &str) -> Result<Vec<String>, String> {
 
 fn char_command(args: CharArgs) -> Result<(), String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
-    let kit = Kit::from_env()?;
+    let kit = Kit::for_characterisation()?;
     let header = kit.header()?;
     let library = config::load(&args.config, &root, &kit)?;
 
@@ -631,6 +828,14 @@ fn char_command(args: CharArgs) -> Result<(), String> {
     );
     let results = char::characterise(&setup, &library, &cells, &corners)?;
 
+    // Name the selection in each file's run line
+    let selection: String = args
+        .corners
+        .iter()
+        .map(|name| format!(" --corner {name}"))
+        .chain(args.cells.iter().map(|name| format!(" --cell {name}")))
+        .collect();
+
     // Write one library per corner, leaving out what signoff/pending lists
     std::fs::create_dir_all(&args.out).map_err(|e| format!("{}: {e}", args.out.display()))?;
     let omitted = left_out(&library.name)?;
@@ -664,7 +869,7 @@ fn char_command(args: CharArgs) -> Result<(), String> {
                 args.config.display()
             ),
             format!(
-                "Run: olva char {} --out {}, ngspice decks in {}/{}/{}.",
+                "Run: olva char {}{selection} --out {}, ngspice decks in {}/{}/{}.",
                 args.config.display(),
                 args.out.display(),
                 args.runs.display(),

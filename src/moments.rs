@@ -4,7 +4,7 @@ use nalgebra::{DMatrix, DVector};
 use nalgebra_sparse::factorization::CscCholesky;
 use nalgebra_sparse::{CooMatrix, CscMatrix};
 
-use crate::net::Network;
+use crate::net::{Names, Network};
 
 /// Systems of up to this many unknowns are solved by dense LU, larger ones by sparse Cholesky.
 ///
@@ -79,7 +79,7 @@ pub enum Engine {
 /// With `rd` the driver resistance joins a source node to the root; without it the root is
 /// the source. A network with a loop is refused; use `matrix_solve` for a mesh.
 pub fn path_tracing(network: &Network, rd: Option<f64>) -> Result<Moments, String> {
-    finish(trace(network, rd, 3)?)
+    finish(trace(network, rd, 3)?, &network.names)
 }
 
 /// Elmore delay of every node, -m1, and nothing more: one order of path tracing on a tree, one
@@ -91,7 +91,7 @@ pub fn elmore(network: &Network, rd: Option<f64>) -> Result<Vec<f64>, String> {
         let system = System::new(network, rd)?;
         system.orders(system.engine(), 1)?.remove(0)
     };
-    finite(1, &m1)?;
+    finite(1, &m1, &network.names)?;
     Ok(m1.into_iter().map(|value| -value).collect())
 }
 
@@ -150,6 +150,7 @@ pub fn sparse_solve(network: &Network, rd: Option<f64>) -> Result<Moments, Strin
 
 fn check(network: &Network, rd: Option<f64>) -> Result<(), String> {
     let nodes = network.node_count();
+    let names = &network.names;
     if network.root >= nodes {
         return Err(format!(
             "root node {} is out of range, as the network has {nodes} nodes",
@@ -159,22 +160,33 @@ fn check(network: &Network, rd: Option<f64>) -> Result<(), String> {
     for (node, &farads) in network.cap.iter().enumerate() {
         if !farads.is_finite() || farads < 0.0 {
             return Err(format!(
-                "node {node} has capacitance {farads} F, which must be finite and not negative"
+                "{} has capacitance {farads} F, which must be finite and not negative",
+                names.node(node)
             ));
         }
     }
     for (index, &(a, b, ohms)) in network.resistors.iter().enumerate() {
         if a >= nodes || b >= nodes {
             return Err(format!(
-                "resistor {index} joins node {a} to node {b}, but the network has {nodes} nodes"
+                "{} joins {} to {}, but the network has {nodes} nodes",
+                names.resistor(index),
+                names.node(a),
+                names.node(b)
             ));
         }
         if a == b {
-            return Err(format!("resistor {index} joins node {a} to itself"));
+            return Err(format!(
+                "{} joins {} to itself",
+                names.resistor(index),
+                names.node(a)
+            ));
         }
         if !usable(ohms) {
             return Err(format!(
-                "resistor {index} (node {a} to node {b}) has {ohms} ohms, which must be finite and positive"
+                "{} ({} to {}) has {ohms} ohms, which must be finite and positive",
+                names.resistor(index),
+                names.node(a),
+                names.node(b)
             ));
         }
     }
@@ -194,10 +206,11 @@ fn usable(ohms: f64) -> bool {
 }
 
 /// Refuse the first non-finite value of one order.
-fn finite(order: usize, values: &[f64]) -> Result<(), String> {
+fn finite(order: usize, values: &[f64], names: &Names) -> Result<(), String> {
     match values.iter().position(|value| !value.is_finite()) {
         Some(node) => Err(format!(
-            "moment m{order} at node {node} is {}, not a finite number",
+            "moment m{order} at {} is {}, not a finite number",
+            names.node(node),
             values[node]
         )),
         None => Ok(()),
@@ -205,9 +218,9 @@ fn finite(order: usize, values: &[f64]) -> Result<(), String> {
 }
 
 /// Gather the three orders and refuse any non-finite value.
-fn finish(orders: Vec<Vec<f64>>) -> Result<Moments, String> {
+fn finish(orders: Vec<Vec<f64>>, names: &Names) -> Result<Moments, String> {
     for (index, values) in orders.iter().enumerate() {
-        finite(index + 1, values)?;
+        finite(index + 1, values, names)?;
     }
     match <[Vec<f64>; 3]>::try_from(orders) {
         Ok([m1, m2, m3]) => Ok(Moments { m1, m2, m3 }),
@@ -262,8 +275,12 @@ impl Walk {
                 }
                 if seen[next] {
                     if tree {
+                        let names = &network.names;
                         return Err(format!(
-                            "resistor {index} (node {node} to node {next}) closes a loop, so the network is not a tree"
+                            "{} ({} to {}) closes a loop, so the network is not a tree",
+                            names.resistor(index),
+                            names.node(node),
+                            names.node(next)
                         ));
                     }
                     continue;
@@ -283,7 +300,9 @@ impl Walk {
                 count => format!(", nor are {count} other nodes"),
             };
             return Err(format!(
-                "node {first} is not connected to the root (node {root}){others}"
+                "{} is not connected to the root ({}){others}",
+                network.names.node(first),
+                network.names.node(root)
             ));
         }
         Ok(Walk { order, parent, via })
@@ -295,7 +314,7 @@ impl Walk {
 /// The unknowns run in reverse walk order, children before parents, so that Cholesky
 /// elimination of a tree makes no fill. The transient solver factors the same system with
 /// the capacitances added on the diagonal.
-pub(crate) struct System {
+pub(crate) struct System<'a> {
     pub(crate) network_nodes: usize,
     /// Network node of each unknown
     pub(crate) nodes: Vec<usize>,
@@ -304,6 +323,7 @@ pub(crate) struct System {
     pub(crate) source: Vec<f64>,
     /// Resistors between two unknowns, as (unknown, unknown, siemens)
     links: Vec<(usize, usize, f64)>,
+    names: &'a Names,
 }
 
 /// When a solve is refined against its residual.
@@ -341,8 +361,8 @@ impl Factor {
     }
 }
 
-impl System {
-    pub(crate) fn new(network: &Network, rd: Option<f64>) -> Result<System, String> {
+impl<'a> System<'a> {
+    pub(crate) fn new(network: &'a Network, rd: Option<f64>) -> Result<System<'a>, String> {
         check(network, rd)?;
         let walk = Walk::new(network, false)?;
 
@@ -378,6 +398,7 @@ impl System {
             cap,
             source,
             links,
+            names: &network.names,
         })
     }
 
@@ -441,7 +462,7 @@ impl System {
 
     /// Run the three orders through one factorisation of G.
     fn moments(&self, engine: Engine) -> Result<Moments, String> {
-        finish(self.orders(engine, 3)?)
+        finish(self.orders(engine, 3)?, self.names)
     }
 
     /// The first `count` moment orders through one factorisation of G, by network node.
@@ -532,8 +553,9 @@ impl System {
     fn finite(&self, what: &str, x: &[f64]) -> Result<(), String> {
         match x.iter().position(|value| !value.is_finite()) {
             Some(index) => Err(format!(
-                "{what} at node {} is {}, not a finite number",
-                self.nodes[index], x[index]
+                "{what} at {} is {}, not a finite number",
+                self.names.node(self.nodes[index]),
+                x[index]
             )),
             None => Ok(()),
         }
@@ -589,19 +611,20 @@ impl System {
 mod tests {
     use super::*;
 
-    /// Two sections of 10 ohm and 10 fF behind the source, as a system of two unknowns.
-    fn ladder() -> System {
-        let network = Network {
+    /// Two sections of 10 ohm and 10 fF behind the source, a system of two unknowns.
+    fn ladder() -> Network {
+        Network {
             root: 0,
             cap: vec![0.0, 10e-15, 10e-15],
             resistors: vec![(0, 1, 10.0), (1, 2, 10.0)],
-        };
-        System::new(&network, None).unwrap()
+            ..Default::default()
+        }
     }
 
     #[test]
     fn subnormal_rows_are_held_to_the_precision_of_their_format() {
-        let system = ladder();
+        let network = ladder();
+        let system = System::new(&network, None).unwrap();
         let exact = [2e-313, 1e-313];
         let rhs: Vec<f64> = {
             let (residual, _) = system.residual(&exact, 0.0, &[0.0, 0.0]);

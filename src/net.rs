@@ -67,6 +67,8 @@ pub struct Net {
     pub name: String,
     /// Line of the `*D_NET` statement
     pub line: usize,
+    /// Total capacitance that the `*D_NET` statement gives, in farads
+    pub total: f64,
     pub nodes: Vec<String>,
     /// Wire capacitance to ground at each node, in farads, with coupling capacitors grounded
     pub cap: Vec<f64>,
@@ -144,18 +146,52 @@ impl Net {
             root: self.driver_node(),
             cap,
             resistors: self.resistors.iter().map(|r| (r.a, r.b, r.ohms)).collect(),
+            names: Names {
+                nodes: self.nodes.clone(),
+                resistors: self.resistors.iter().map(|r| r.id.clone()).collect(),
+            },
         }
     }
 }
 
 /// A grounded RC network driven at `root`, in SI units.
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, Default, PartialEq)]
 pub struct Network {
     pub root: usize,
     /// Total capacitance to ground at each node
     pub cap: Vec<f64>,
     /// Resistors as (node, node, ohms)
     pub resistors: Vec<(usize, usize, f64)>,
+    /// SPEF names for messages; empty in a network built by hand
+    pub names: Names,
+}
+
+/// SPEF node names and `*RES` ids of a network, by index.
+///
+/// Messages name a node or resistor by its index where it has no name, as in a network built
+/// by hand or an index out of range.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Names {
+    pub nodes: Vec<String>,
+    pub resistors: Vec<String>,
+}
+
+impl Names {
+    /// A node as messages give it: `node s1:A`, or `node 3` without a name.
+    pub fn node(&self, index: usize) -> String {
+        match self.nodes.get(index) {
+            Some(name) => format!("node {name}"),
+            None => format!("node {index}"),
+        }
+    }
+
+    /// A resistor as messages give it: `resistor` and its `*RES` id, or its index without one.
+    pub fn resistor(&self, index: usize) -> String {
+        match self.resistors.get(index) {
+            Some(id) => format!("resistor {id}"),
+            None => format!("resistor {index}"),
+        }
+    }
 }
 
 impl Network {

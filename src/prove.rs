@@ -303,9 +303,9 @@ fn plan(net: Net) -> Result<Planned, String> {
                 Input::Ramp(tr) => *tr,
             };
             for alpha in THRESHOLDS {
-                let crossing = response.ramp_crossing(node, alpha, tr).map_err(|reason| {
-                    format!("net {name}: own solver: node {}: {reason}", net.nodes[node])
-                })?;
+                let crossing = response
+                    .ramp_crossing(node, alpha, tr)
+                    .map_err(|reason| format!("net {name}: own solver: {reason}"))?;
                 own.push(crossing);
             }
         }

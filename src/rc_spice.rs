@@ -383,6 +383,7 @@ mod tests {
         Net {
             name: "ladder".to_string(),
             line: 1,
+            total: 0.0,
             nodes: vec!["drv:Y".into(), "ladder:1".into(), "s1:A".into()],
             cap: vec![0.3e-15, 1.0 / 3.0 * 1e-15, 2.718281828459045e-15],
             resistors: vec![

@@ -139,7 +139,21 @@ pub fn pin_header(options: &Options) -> Vec<&'static str> {
     header
 }
 
-/// Delay and slew at the driver pin and every sink, one line each, in picoseconds.
+/// Column names of the pin table in CSV, in the order of `pin_header`.
+pub const PIN_CSV_HEADER: [&str; 10] = [
+    "net",
+    "pin",
+    "cell",
+    "route",
+    "delay_ps",
+    "slew_ps",
+    "elmore_ps",
+    "dominant_pole_ps",
+    "reference_delay_ps",
+    "reference_slew_ps",
+];
+
+/// Delay and slew at the driver pin and every sink, one line each, in picoseconds, driver first.
 pub fn pin_lines(report: &NetReport, options: &Options) -> Vec<Vec<String>> {
     let thresholds = &options.thresholds;
     let ps = |value: Option<f64>| {
@@ -147,10 +161,13 @@ pub fn pin_lines(report: &NetReport, options: &Options) -> Vec<Vec<String>> {
             .map(|v| format!("{:.3}", v * 1e12 + 0.0))
             .unwrap_or_else(|| "failed".into())
     };
-    report
+    let drivers = report
         .rows
         .iter()
-        .filter(|row| matches!(row.kind, NodeKind::Driver | NodeKind::Sink))
+        .filter(|row| row.kind == NodeKind::Driver);
+    let sinks = report.rows.iter().filter(|row| row.kind == NodeKind::Sink);
+    drivers
+        .chain(sinks)
         .map(|row| {
             let route = row
                 .point(thresholds.output)
@@ -173,6 +190,95 @@ pub fn pin_lines(report: &NetReport, options: &Options) -> Vec<Vec<String>> {
             line
         })
         .collect()
+}
+
+/// How the pin table is printed.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, clap::ValueEnum)]
+pub enum Format {
+    /// Aligned columns, printed once every net is timed
+    Text,
+    /// Comma-separated, printed net by net
+    Csv,
+}
+
+/// The pin table on its way to the terminal or a pipe.
+///
+/// Text is held until the end, so that every column is as wide as its longest entry; CSV is
+/// written as each net comes, so its memory does not grow with the design.
+pub struct PinTable {
+    format: Format,
+    header: Vec<&'static str>,
+    held: Vec<Vec<String>>,
+    started: bool,
+}
+
+impl PinTable {
+    pub fn new(format: Format, options: &Options) -> PinTable {
+        let header = match format {
+            Format::Text => pin_header(options),
+            Format::Csv => PIN_CSV_HEADER[..pin_header(options).len()].to_vec(),
+        };
+        PinTable {
+            format,
+            header,
+            held: Vec::new(),
+            started: false,
+        }
+    }
+
+    /// Add one net's lines; the first net's lines bring the header with them.
+    pub fn add(&mut self, out: &mut impl Write, lines: Vec<Vec<String>>) -> io::Result<()> {
+        match self.format {
+            Format::Text => self.held.extend(lines),
+            Format::Csv => {
+                if !self.started {
+                    writeln!(out, "{}", self.header.join(","))?;
+                    self.started = true;
+                }
+                for line in lines {
+                    let fields: Vec<String> = line.iter().map(|text| field(text)).collect();
+                    writeln!(out, "{}", fields.join(","))?;
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// Print the held text table, with names left and numbers right in columns as wide as their
+    /// longest entry; an empty field prints as `-`.
+    pub fn finish(&mut self, out: &mut impl Write) -> io::Result<()> {
+        if self.format == Format::Csv || self.held.is_empty() {
+            return Ok(());
+        }
+        let mut widths: Vec<usize> = self.header.iter().map(|name| name.len()).collect();
+        for line in &self.held {
+            for (width, text) in widths.iter_mut().zip(line) {
+                *width = (*width).max(text.chars().count().max(1));
+            }
+        }
+        let header: Vec<String> = self.header.iter().map(|name| name.to_string()).collect();
+        for line in std::iter::once(&header).chain(&self.held) {
+            let mut text = String::new();
+            for (column, (entry, width)) in line.iter().zip(&widths).enumerate() {
+                let entry = if entry.is_empty() {
+                    "-"
+                } else {
+                    entry.as_str()
+                };
+                if column > 0 {
+                    text.push_str("  ");
+                }
+                if column < 4 {
+                    text.push_str(&format!("{entry:<width$}"));
+                } else {
+                    text.push_str(&format!("{entry:>width$}"));
+                }
+            }
+            writeln!(out, "{}", text.trim_end())?;
+        }
+        self.held.clear();
+        Ok(())
+    }
 }
 
 #[cfg(test)]
@@ -365,5 +471,54 @@ mod tests {
         assert_eq!(lines[0][3], "source");
         assert_eq!(lines[1][4], format!("{:.3}", 2.0 * 2f64.ln()));
         assert_eq!(lines[1][6], "2.000");
+    }
+
+    #[test]
+    fn text_columns_take_the_longest_entry_in_either_order() {
+        let options = sample_options(0.0);
+        let short = vec![
+            "n".to_string(),
+            "a:Y".into(),
+            "".into(),
+            "source".into(),
+            "0.000".into(),
+            "1.000".into(),
+            "0.000".into(),
+            "0.000".into(),
+        ];
+        let long = vec![
+            "n".to_string(),
+            "u_core/a_reg[15]:A".into(),
+            "nokit_inv".into(),
+            "direct".into(),
+            "12.500".into(),
+            "1.000".into(),
+            "100.000".into(),
+            "0.000".into(),
+        ];
+        let print = |lines: Vec<Vec<String>>| {
+            let mut table = PinTable::new(Format::Text, &options);
+            let mut out = Vec::new();
+            table.add(&mut out, lines).unwrap();
+            assert!(out.is_empty(), "text is held until the end");
+            table.finish(&mut out).unwrap();
+            String::from_utf8(out).unwrap()
+        };
+        let forward = print(vec![short.clone(), long.clone()]);
+        let backward = print(vec![long, short]);
+        println!("{forward}{backward}");
+        let widths = |text: &str| -> Vec<usize> { text.lines().map(|line| line.len()).collect() };
+        assert_eq!(widths(&forward), widths(&backward));
+        let header = forward.lines().next().unwrap();
+        for line in forward.lines().chain(backward.lines()) {
+            assert_eq!(line.len(), header.len(), "{line}");
+        }
+        assert!(
+            forward.lines().nth(1).unwrap().contains(" -  "),
+            "an empty cell prints as -"
+        );
+
+        // No net, no table
+        assert_eq!(print(Vec::new()), "");
     }
 }

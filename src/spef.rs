@@ -29,13 +29,14 @@ pub struct Refusal {
 
 impl fmt::Display for Refusal {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        match &self.net {
-            Some(net) => write!(
+        match (&self.net, self.line) {
+            (Some(net), _) => write!(
                 f,
                 "{}:{}: net {net} refused: {}",
                 self.file, self.line, self.reason
             ),
-            None => write!(f, "{}:{}: {}", self.file, self.line, self.reason),
+            (None, 0) => write!(f, "{}: {}", self.file, self.reason),
+            (None, line) => write!(f, "{}:{line}: {}", self.file, self.reason),
         }
     }
 }
@@ -54,6 +55,8 @@ pub struct Header {
     pub resistance: f64,
     /// Henries in one `*L_UNIT`
     pub inductance: f64,
+    /// Ports of `*PORTS`, with their directions
+    pub ports: Vec<(String, Direction)>,
 }
 
 type Parsed<'a, T> = IResult<&'a str, T>;
@@ -195,6 +198,8 @@ pub struct Reader<R: BufRead> {
     number: usize,
     header: Header,
     names: HashMap<String, String>,
+    /// Line of every net read so far, by name
+    seen: HashMap<String, usize>,
     /// A net statement read ahead while looking for the end of the previous net
     ahead: Option<(usize, String)>,
     done: bool,
@@ -227,8 +232,10 @@ impl<R: BufRead> Reader<R> {
                 capacitance: 0.0,
                 resistance: 0.0,
                 inductance: 0.0,
+                ports: Vec::new(),
             },
             names: HashMap::new(),
+            seen: HashMap::new(),
             ahead: None,
             done: false,
         };
@@ -295,11 +302,15 @@ impl<R: BufRead> Reader<R> {
                 // Name map and port entries have no keyword of their own
                 match section {
                     Section::Ports => {
-                        if parse_line(port, &line).is_none() {
+                        let Some((name, direction)) = parse_line(port, &line) else {
                             return Err(
                                 self.refusal(number, format!("garbled *PORTS entry: {line}"))
                             );
-                        }
+                        };
+                        let name = self
+                            .resolve(name)
+                            .map_err(|reason| self.refusal(number, reason))?;
+                        self.header.ports.push((name, direction));
                         continue;
                     }
                     Section::NetLists => continue,
@@ -387,7 +398,7 @@ impl<R: BufRead> Reader<R> {
         }
 
         if !seen_spef {
-            return Err(self.refusal(self.number, "empty file: no *SPEF header"));
+            return Err(self.refusal(0, "the file is empty: it has no *SPEF header"));
         }
         for unit in ["T_UNIT", "C_UNIT", "R_UNIT"] {
             if !units.contains(unit) {
@@ -417,8 +428,14 @@ impl<R: BufRead> Reader<R> {
         let mut refusals = Vec::new();
         let words: Vec<&str> = line.split_whitespace().collect();
         let reduced = words[0] == "*R_NET";
+        let total = match words.as_slice() {
+            [_, _, total] => value(total)
+                .ok()
+                .map(|total| total * self.header.capacitance),
+            _ => None,
+        };
         let name = match words.get(1).map(|w| self.resolve(w)) {
-            Some(Ok(name)) if words.len() == 3 && value(words[2]).is_ok() => name,
+            Some(Ok(name)) if total.is_some() => name,
             Some(Ok(name)) => {
                 refusals.push(self.refusal(number, format!("garbled {}: {line}", words[0])));
                 name
@@ -435,8 +452,18 @@ impl<R: BufRead> Reader<R> {
         if reduced {
             refusals.push(self.refusal(number, "reduced nets (*R_NET) are not read"));
         }
+        match self.seen.get(&name) {
+            Some(&first) => refusals.push(self.refusal(
+                number,
+                format!("net {name} is given twice, first at line {first}"),
+            )),
+            None => {
+                self.seen.insert(name.clone(), number);
+            }
+        }
 
         let mut builder = Builder::new(&name, number, self.header.delimiter);
+        builder.net.total = total.unwrap_or(f64::NAN);
         let mut section = "";
         loop {
             let next = match self.next_line() {
@@ -625,6 +652,34 @@ pub fn read_str(file: &str, text: &str) -> Result<Vec<Result<Net, Vec<Refusal>>>
 /// A `*L` may differ from the Liberty's pin capacitance by this share and no more.
 pub const LOAD_TOLERANCE: f64 = 0.01;
 
+/// A `*D_NET` total may differ from the sum of its `*CAP` entries by this share without a warning.
+pub const TOTAL_TOLERANCE: f64 = 0.01;
+
+/// Warning for a net whose `*D_NET` total is more than `TOTAL_TOLERANCE` away from the sum of its
+/// `*CAP` entries, coupling capacitors included.
+pub fn total_warning(net: &Net) -> Option<String> {
+    let sum: f64 = net
+        .capacitors
+        .iter()
+        .map(|capacitor| capacitor.farads)
+        .sum();
+    if net.total == sum {
+        return None;
+    }
+    let share = (net.total - sum).abs() / sum;
+    if share <= TOTAL_TOLERANCE {
+        return None;
+    }
+    Some(format!(
+        "net {} has a *D_NET total of {:.5} fF, but its *CAP entries add up to {:.5} fF, {:.2}% apart (more than {}%)",
+        net.name,
+        net.total * 1e15,
+        sum * 1e15,
+        share * 100.0,
+        TOTAL_TOLERANCE * 100.0
+    ))
+}
+
 /// Pin load at every node of a net: each sink's input capacitance in the Liberty of the run.
 ///
 /// An output port has no cell, so its load is its `*L`, which it must have.
@@ -632,6 +687,64 @@ pub fn sink_loads(
     net: &Net,
     delimiter: char,
     library: &PinCapacitances,
+    file: &str,
+) -> Result<Vec<f64>, Vec<Refusal>> {
+    pin_loads(net, delimiter, library, &PortLoads::default(), file)
+}
+
+/// Loads of output ports, given as `set_load` gives them in OpenSTA.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct PortLoads {
+    /// Every output port without `*L`
+    pub every: Option<f64>,
+    /// One port by name, in place of its `*L`
+    pub named: Vec<(String, f64)>,
+}
+
+impl PortLoads {
+    /// Load of one output port: its own value, then its `*L`, then the value for every port.
+    pub fn load(&self, port: &str, star_l: Option<f64>) -> Option<f64> {
+        let port = unescape(port);
+        self.named
+            .iter()
+            .rev()
+            .find(|(name, _)| unescape(name) == port)
+            .map(|(_, farads)| *farads)
+            .or(star_l)
+            .or(self.every)
+    }
+
+    /// Ports named here that are not among `known`, compared without escapes.
+    pub fn unknown<'a>(&'a self, known: &HashSet<String>) -> Vec<&'a str> {
+        let known: HashSet<String> = known.iter().map(|name| unescape(name)).collect();
+        self.named
+            .iter()
+            .filter(|(name, _)| !known.contains(&unescape(name)))
+            .map(|(name, _)| name.as_str())
+            .collect()
+    }
+}
+
+/// A SPEF name without its escapes, so that `out\[3\]` and `out[3]` are one port.
+pub fn unescape(name: &str) -> String {
+    let mut plain = String::with_capacity(name.len());
+    let mut characters = name.chars();
+    while let Some(character) = characters.next() {
+        match character {
+            '\\' => plain.extend(characters.next()),
+            _ => plain.push(character),
+        }
+    }
+    plain
+}
+
+/// Pin loads as `sink_loads` gives them, with output ports loaded from `ports` where the SPEF
+/// gives no `*L`.
+pub fn pin_loads(
+    net: &Net,
+    delimiter: char,
+    library: &PinCapacitances,
+    ports: &PortLoads,
     file: &str,
 ) -> Result<Vec<f64>, Vec<Refusal>> {
     let mut loads = vec![0.0; net.nodes.len()];
@@ -644,11 +757,11 @@ pub fn sink_loads(
             reason,
         };
         if pin.port {
-            match pin.load {
+            match ports.load(&pin.name, pin.load) {
                 Some(load) => loads[pin.node] += load,
                 None => refusals.push(refuse(format!(
-                    "output port {} has no *L, so its load is unknown",
-                    pin.name
+                    "output port {} has no *L, so its load is unknown; give it with --port-load CAP or --port-load {}=CAP",
+                    pin.name, pin.name
                 ))),
             }
             continue;
@@ -706,6 +819,7 @@ impl Builder {
             net: Net {
                 name: name.to_string(),
                 line,
+                total: 0.0,
                 nodes: Vec::new(),
                 cap: Vec::new(),
                 resistors: Vec::new(),

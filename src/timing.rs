@@ -479,7 +479,7 @@ fn add_exact(response: &StepResponse, options: &Options, rows: &mut [Row]) -> Re
             if point.outcome == Outcome::Exact {
                 let crossing = response
                     .ramp_crossing(node, point.alpha, options.tr)
-                    .map_err(|reason| format!("own solver: node {}: {reason}", row.node))?;
+                    .map_err(|reason| format!("own solver: {reason}"))?;
                 point.crossing = Some(crossing);
             }
         }
@@ -500,7 +500,7 @@ fn add_reference(
             let crossing = |tr: f64| {
                 response
                     .ramp_crossing(node, alpha, tr)
-                    .map_err(|reason| format!("reference solver: node {}: {reason}", row.node))
+                    .map_err(|reason| format!("reference solver: {reason}"))
             };
             point.reference = Some(Reference {
                 input: crossing(options.tr)?,

@@ -4,7 +4,7 @@ use std::collections::HashMap;
 
 use crate::gamma;
 use crate::moments::{Engine, Factor, Refine, System};
-use crate::net::{Net, Network};
+use crate::net::{Names, Net, Network};
 
 /// A net that needs more steps than this, accepted and rejected together, is an error.
 pub const STEP_LIMIT: usize = 2_000_000;
@@ -39,6 +39,7 @@ pub struct StepResponse {
     values: Vec<Vec<f64>>,
     /// Integral of each unknown's voltage from 0 to each time point
     integrals: Vec<Vec<f64>>,
+    names: Names,
     pub engine: Engine,
     /// Steps taken, rejected ones included
     pub steps: usize,
@@ -223,6 +224,7 @@ pub fn step_response(
         unknown,
         values,
         integrals,
+        names: network.names.clone(),
         engine,
         steps: run.steps,
         rejected,
@@ -232,7 +234,7 @@ pub fn step_response(
 
 /// Factorisations of G + 2 C / h, one for each step h = base 2^exponent.
 struct Run<'a> {
-    system: &'a System,
+    system: &'a System<'a>,
     engine: Engine,
     base: f64,
     factors: HashMap<i32, Factor>,
@@ -423,7 +425,8 @@ impl StepResponse {
         };
         if below + 1 == series.len() {
             return Err(format!(
-                "node {node} stays below {alpha} until the end of the run at {:e} s",
+                "{} stays below {alpha} until the end of the run at {:e} s",
+                self.names.node(node),
                 self.end()
             ));
         }
@@ -432,7 +435,7 @@ impl StepResponse {
             (value - alpha, slope)
         };
         gamma::solve_increasing(f, self.times[below], self.times[below + 1])
-            .map_err(|reason| format!("node {node} at {alpha}: {reason}"))
+            .map_err(|reason| format!("{} at {alpha}: {reason}", self.names.node(node)))
     }
 
     /// Crossing of `alpha` at a node under a ramp of full time `tr`, by superposition:
@@ -459,11 +462,16 @@ impl StepResponse {
         let end = self.end();
         if !(f(end).0 >= 0.0) {
             return Err(format!(
-                "node {node} does not reach {alpha} under a ramp of {tr:e} s before the end of the run at {end:e} s"
+                "{} does not reach {alpha} under a ramp of {tr:e} s before the end of the run at {end:e} s",
+                self.names.node(node)
             ));
         }
-        gamma::solve_increasing(f, 0.0, end)
-            .map_err(|reason| format!("node {node} at {alpha} under a ramp of {tr:e} s: {reason}"))
+        gamma::solve_increasing(f, 0.0, end).map_err(|reason| {
+            format!(
+                "{} at {alpha} under a ramp of {tr:e} s: {reason}",
+                self.names.node(node)
+            )
+        })
     }
 }
 
@@ -484,6 +492,7 @@ mod tests {
             root: 0,
             cap: vec![0.0, farads],
             resistors: vec![(0, 1, ohms)],
+            ..Default::default()
         }
     }
 

@@ -104,6 +104,35 @@ fn aborted_transient_names_the_deck() {
 }
 
 #[test]
+fn the_run_line_names_the_selected_corner_and_cell() {
+    let cell = format!(".subckt olva_inv_svt A Y VPWR VGND VPB VNB\n{PULL_DOWN}{PULL_UP}.ends\n");
+    let dir = project("selection", &cell);
+    let output = olva(
+        &dir,
+        &[
+            "char",
+            "signoff/olva_1v8.toml",
+            "--corner",
+            "tt_025C_1v80",
+            "--cell",
+            "olva_inv_svt",
+        ],
+    );
+    assert!(output.status.success(), "{}", stderr(&output));
+    let library =
+        std::fs::read_to_string(dir.join("build/lib/olva_1v8__tt_025C_1v80.lib")).unwrap();
+    let run = library
+        .lines()
+        .find(|line| line.contains("Run: olva char"))
+        .unwrap_or_else(|| panic!("no run line in\n{library}"));
+    println!("{run}");
+    assert!(
+        run.contains("Run: olva char signoff/olva_1v8.toml --corner tt_025C_1v80 --cell olva_inv_svt --out build/lib,"),
+        "{run}"
+    );
+}
+
+#[test]
 fn misspelt_flag_fails_by_name() {
     let output = olva(&root(), &["char", "--cornr", "tt_025C_1v80"]);
     assert!(!output.status.success());
@@ -134,6 +163,7 @@ fn every_subcommand_has_help() {
         &["prove", "study", "--help"],
         &["prove", "unseen", "--help"],
         &["prove", "region", "--help"],
+        &["tables", "--help"],
     ] {
         let output = olva(&root(), args);
         let text = String::from_utf8_lossy(&output.stdout);

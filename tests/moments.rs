@@ -83,6 +83,7 @@ fn ladder() -> Network {
         root: 0,
         cap: vec![0.0, 10e-15, 10e-15],
         resistors: vec![(0, 1, 1e3), (1, 2, 1e3)],
+        ..Default::default()
     }
 }
 
@@ -124,6 +125,7 @@ fn random_tree(rng: &mut ChaCha8Rng, nodes: usize) -> Network {
         root: label[0],
         cap: (0..nodes).map(|_| stiff_farads(rng)).collect(),
         resistors,
+        ..Default::default()
     }
 }
 
@@ -143,6 +145,7 @@ fn line(rng: &mut ChaCha8Rng, sections: usize) -> Network {
         resistors: (0..sections)
             .map(|node| (node, node + 1, stiff_ohms(rng)))
             .collect(),
+        ..Default::default()
     }
 }
 
@@ -179,6 +182,7 @@ fn two_section_ladder_by_hand() {
         root: 2,
         cap: vec![10e-15, 10e-15, 0.0],
         resistors: vec![(1, 0, 1e3), (2, 1, 1e3)],
+        ..Default::default()
     };
     let backwards: Vec<_> = hand.iter().rev().copied().collect();
     expect_all(&turned, None, &backwards);
@@ -212,6 +216,7 @@ fn single_pole_by_hand() {
         root: 0,
         cap: vec![0.0, 7e-15],
         resistors: vec![(0, 1, 3.3e3)],
+        ..Default::default()
     };
     let mut with_source = vec![(0.0, 0.0, 0.0)];
     with_source.extend_from_slice(&hand);
@@ -222,6 +227,7 @@ fn single_pole_by_hand() {
         root: 0,
         cap: vec![7e-15],
         resistors: vec![],
+        ..Default::default()
     };
     expect_all(&lone, Some(3.3e3), &hand);
 
@@ -230,6 +236,7 @@ fn single_pole_by_hand() {
         root: 0,
         cap: vec![0.0, 7e-15],
         resistors: vec![(0, 1, 6.6e3), (1, 0, 6.6e3)],
+        ..Default::default()
     };
     let dense = dense_solve(&parallel, None).unwrap();
     let sparse = sparse_solve(&parallel, None).unwrap();
@@ -243,6 +250,7 @@ fn lone_root_without_driver_has_zero_moments() {
         root: 0,
         cap: vec![5e-15],
         resistors: vec![],
+        ..Default::default()
     };
     expect_all(&lone, None, &[(0.0, 0.0, 0.0)]);
 }
@@ -334,6 +342,7 @@ fn grid_goes_sparse_and_matches_dense() {
         root: side * side / 2 + side / 2,
         cap: (0..side * side).map(|_| stiff_farads(&mut rng)).collect(),
         resistors,
+        ..Default::default()
     };
     let (sparse, engine) = matrix_solve(&network, Some(500.0)).unwrap();
     assert_eq!(engine, Engine::Sparse);
@@ -455,6 +464,7 @@ fn garbled_networks_are_refused() {
         root: 0,
         cap: vec![],
         resistors: vec![],
+        ..Default::default()
     };
     refuse_all(&empty, Some(100.0), "root node 0 is out of range");
 }
@@ -476,6 +486,7 @@ fn overflowing_moments_are_refused() {
         root: 0,
         cap: vec![0.0, 1.0],
         resistors: vec![(0, 1, 1e120)],
+        ..Default::default()
     };
     refuse_all(&network, None, "m3 at node 1 is -inf");
 }
@@ -488,6 +499,7 @@ fn matrix_engines_refuse_conductances_too_far_apart() {
         root: 0,
         cap: vec![0.0, 1e-15, 1e-15],
         resistors: vec![(0, 1, 1e6), (1, 2, 2f64.powi(-40))],
+        ..Default::default()
     };
     let traced = path_tracing(&network, None).unwrap();
     assert!(
@@ -546,4 +558,117 @@ fn elmore_alone_is_minus_m1_on_trees_and_meshes() {
     let mut broken = ladder();
     broken.resistors[1].2 = 0.0;
     assert!(elmore(&broken, None).is_err());
+}
+
+/// A ring of three sections from drv:Y, closed by resistor 24, with `*RES` ids that are not
+/// the resistors' indices.
+const RING: &str = "\
+*SPEF \"IEEE 1481-1998\"
+*DESIGN \"ring\"
+*DATE \"\"
+*VENDOR \"OLVA\"
+*PROGRAM \"test\"
+*VERSION \"0\"
+*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET ring 3.0
+*CONN
+*I drv:Y O *D nokit
+*I s1:A I *D nokit
+*CAP
+11 ring:1 1.0
+12 ring:2 1.0
+13 s1:A 1.0
+*RES
+21 drv:Y ring:1 100
+22 ring:1 ring:2 100
+23 ring:2 s1:A 100
+24 s1:A ring:1 100
+*END
+";
+
+/// The ring as read, with resistor 24 left out when `tree` is set.
+fn ring(tree: bool) -> (olva::net::Net, Network) {
+    let text = match tree {
+        true => RING.replace("24 s1:A ring:1 100\n", ""),
+        false => RING.to_string(),
+    };
+    let mut nets = olva::spef::read_str("ring.spef", &text).unwrap_or_else(|r| panic!("{r}"));
+    let net = nets
+        .remove(0)
+        .unwrap_or_else(|refusals| panic!("{}", refusals[0]));
+    let network = net.network(&vec![0.0; net.nodes.len()]);
+    (net, network)
+}
+
+/// Whether a message names a node by its index, as in `node 2`.
+fn names_an_index(message: &str) -> bool {
+    message
+        .match_indices("node ")
+        .any(|(at, _)| message[at + 5..].starts_with(|c: char| c.is_ascii_digit()))
+}
+
+#[test]
+fn path_tracing_names_the_spef_nodes_and_resistor_of_a_loop() {
+    let (net, network) = ring(false);
+    assert_eq!(net.nodes, ["drv:Y", "s1:A", "ring:1", "ring:2"]);
+    let message = path_tracing(&network, None).unwrap_err();
+    println!("ring by path tracing: {message}");
+    assert!(
+        message.contains("resistor 23 (node ring:2 to node s1:A) closes a loop"),
+        "{message}"
+    );
+    assert!(!message.contains("resistor 2 "), "{message}");
+    assert!(!names_an_index(&message), "{message}");
+}
+
+#[test]
+fn capacitance_not_finite_names_the_spef_node() {
+    for (tree, shape) in [(true, "tree"), (false, "ring")] {
+        let (_, mut network) = ring(tree);
+        network.cap[3] = f64::INFINITY;
+        let message = match tree {
+            true => path_tracing(&network, None).unwrap_err(),
+            false => matrix_solve(&network, None).unwrap_err(),
+        };
+        println!("{shape} with an infinite capacitance: {message}");
+        assert!(
+            message.contains("node ring:2 has capacitance inf F"),
+            "{message}"
+        );
+        assert!(!names_an_index(&message), "{message}");
+    }
+}
+
+#[test]
+fn moment_not_finite_names_the_spef_node() {
+    // 1e200 F behind 100 ohm leaves m1 near 1e202 s, and m2 overflows
+    for (tree, shape) in [(true, "tree"), (false, "ring")] {
+        let (net, mut network) = ring(tree);
+        network.cap[3] = 1e200;
+        let mut results = vec![
+            ("dense", dense_solve(&network, None)),
+            ("sparse", sparse_solve(&network, None)),
+        ];
+        if tree {
+            results.push(("path tracing", path_tracing(&network, None)));
+        }
+        for (engine, result) in results {
+            let message = result.expect_err(engine);
+            println!("{shape} by {engine}: {message}");
+            let named = net
+                .nodes
+                .iter()
+                .any(|name| message.contains(&format!("moment m2 at node {name} is ")));
+            assert!(named, "{engine}: {message}");
+            assert!(!names_an_index(&message), "{engine}: {message}");
+        }
+    }
 }

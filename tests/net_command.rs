@@ -301,34 +301,100 @@ fn an_extra_threshold_adds_rows() {
     );
 }
 
+/// Run olva net with a report path, and return the run and whether the report was written.
+fn net_without_report(spef: &Path, extra: &[&str]) -> (Output, bool) {
+    let csv = spef.with_extension("csv");
+    std::fs::create_dir_all(csv.parent().unwrap()).unwrap();
+    std::fs::write(&csv, "a report of an earlier run\n").unwrap();
+    let mut args = vec![
+        "net",
+        spef.to_str().unwrap(),
+        "--lib",
+        "lib/olva_1v8__tt_025C_1v80.lib",
+        "--out",
+        csv.to_str().unwrap(),
+    ];
+    args.extend_from_slice(extra);
+    let output = olva(&args);
+    (output, csv.exists())
+}
+
 #[test]
 fn refused_nets_exit_with_status_two() {
+    // The only net refused: one line says that nothing was timed, and no report is left
     let bad = LADDER.replace("2 ladder:1 s1:A 1", "2 ladder:1 s1:A 0");
-    let (output, report) = net(&scratch("zero.spef", &bad), "0", &[]);
+    let (output, written) = net_without_report(&scratch("zero.spef", &bad), &["--slew", "0"]);
     assert_eq!(output.status.code(), Some(2));
     let stderr = text(&output.stderr);
+    println!("{stderr}");
     assert!(
         stderr.contains("zero.spef:25: net ladder refused: resistor 2 has zero resistance"),
         "{stderr}"
     );
-    assert_eq!(report.lines().count(), 1, "only the header is written");
-    assert_eq!(
-        text(&output.stdout).lines().count(),
-        1,
-        "only the header is printed"
+    assert!(
+        stderr.contains("olva net: no net timed, so no report is written: 1 net refused"),
+        "{stderr}"
     );
+    assert!(!written, "a report was left for a run that timed nothing");
+    assert_eq!(text(&output.stdout), "", "no pin table is printed");
 
     // A truncated file
     let cut = &LADDER[..LADDER.find("*RES").unwrap()];
-    let (output, _) = net(&scratch("cut.spef", cut), "0", &[]);
+    let (output, _) = net_without_report(&scratch("cut.spef", cut), &["--slew", "0"]);
     assert_eq!(output.status.code(), Some(2));
     assert!(text(&output.stderr).contains("ends inside net ladder"));
 
     // A *L more than 1% from the Liberty
     let loaded = LADDER.replace("*I s1:A I *D", "*I s1:A I *L 4.2 *D");
-    let (output, _) = net(&scratch("loaded.spef", &loaded), "0", &[]);
+    let (output, _) = net_without_report(&scratch("loaded.spef", &loaded), &["--slew", "0"]);
     assert_eq!(output.status.code(), Some(2));
     assert!(text(&output.stderr).contains("*L 4.2000 fF"));
+}
+
+#[test]
+fn a_run_that_times_nothing_says_so_in_one_line() {
+    // A missing file is a file that could not be read, not a refused net
+    let missing = root().join("target/test-net-command/nokit_missing.spef");
+    let (output, written) = net_without_report(&missing, &["--slew", "0"]);
+    let stderr = text(&output.stderr);
+    println!("{stderr}");
+    assert_eq!(output.status.code(), Some(2));
+    assert!(!written, "a report was left for a missing file");
+    assert!(
+        stderr.contains("nokit_missing.spef: cannot open"),
+        "{stderr}"
+    );
+    assert!(!stderr.contains(":0:"), "{stderr}");
+    assert!(!stderr.contains("nets refused"), "{stderr}");
+    assert_eq!(
+        stderr.lines().last(),
+        Some("olva net: no net timed, so no report is written: 1 file could not be read")
+    );
+    assert_eq!(stderr.lines().count(), 2, "{stderr}");
+
+    // An empty file
+    let (output, written) = net_without_report(&scratch("nokit_empty.spef", ""), &["--slew", "0"]);
+    let stderr = text(&output.stderr);
+    println!("{stderr}");
+    assert_eq!(output.status.code(), Some(2));
+    assert!(!written);
+    assert!(
+        stderr.contains("nokit_empty.spef: the file is empty: it has no *SPEF header"),
+        "{stderr}"
+    );
+
+    // A SPEF with a header and no net
+    let headless = &LADDER[..LADDER.find("*D_NET").unwrap()];
+    let (output, written) =
+        net_without_report(&scratch("nokit_no_nets.spef", headless), &["--slew", "0"]);
+    let stderr = text(&output.stderr);
+    println!("{stderr}");
+    assert_eq!(output.status.code(), Some(2));
+    assert!(!written);
+    assert!(
+        stderr.contains("no net timed, so no report is written: the SPEF files hold no nets"),
+        "{stderr}"
+    );
 }
 
 #[test]
@@ -375,7 +441,7 @@ fn bad_arguments_fail_by_name() {
 
     let output = olva(&["net", "nokit.spef", "--lib", lib, "--slew", "0"]);
     assert_eq!(output.status.code(), Some(2));
-    assert!(text(&output.stderr).contains("nokit.spef:0: cannot open"));
+    assert!(text(&output.stderr).contains("nokit.spef: cannot open"));
 }
 
 #[test]
@@ -398,7 +464,7 @@ fn a_sink_just_outside_the_region_sends_the_net_to_the_exact_route() {
     }
     assert_eq!(row(&report, "drv:Y", "0.5")[15], "source");
     assert!(
-        text(&output.stderr).contains("h-gamma on 0 nets and 0 nodes, exact on 1 nets and 3 nodes")
+        text(&output.stderr).contains("h-gamma on 0 nets and 0 nodes, exact on 1 net and 3 nodes")
     );
 
     // h-gamma alone never takes it
@@ -411,7 +477,7 @@ fn a_sink_just_outside_the_region_sends_the_net_to_the_exact_route() {
     assert!(output.status.success(), "{}", text(&output.stderr));
     assert!(!report.contains(",exact,"), "{report}");
     assert!(
-        text(&output.stderr).contains("h-gamma on 1 nets and 3 nodes, exact on 0 nets and 0 nodes")
+        text(&output.stderr).contains("h-gamma on 1 net and 3 nodes, exact on 0 nets and 0 nodes")
     );
 }
 
@@ -464,4 +530,488 @@ fn the_near_sink_of_fork_li1_meets_the_solver_in_the_default_mode() {
     assert!(auto.abs() < 1e-3, "default mode {:+.4}%", auto * 100.0);
     let hgamma = delay("hgamma");
     assert!(hgamma < -0.3, "h-gamma {:+.4}%", hgamma * 100.0);
+}
+
+/// The kit's own Liberty, whose cells the routed design uses.
+fn kit_liberty() -> String {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT names the folder of the process kits");
+    format!("{root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+}
+
+/// olva net on OpenROAD's SPEF of gcd, as written, with the kit's Liberty.
+fn routed(extra: &[&str]) -> (Output, String) {
+    let liberty = kit_liberty();
+    let mut args = vec![
+        "net",
+        "tests/fixtures/gcd_sky130hd/6_final.spef",
+        "--lib",
+        liberty.as_str(),
+        "--slew",
+        "50ps",
+    ];
+    args.extend_from_slice(extra);
+    let output = olva(&args);
+    let stderr = text(&output.stderr);
+    let summary: Vec<&str> = stderr
+        .lines()
+        .filter(|line| !line.contains(" refused: "))
+        .collect();
+    println!("{}", summary.join("\n"));
+    (output, stderr)
+}
+
+#[test]
+fn a_routed_design_is_timed_with_port_loads() {
+    // OpenROAD writes no *L on output ports: 18 of its 504 nets reach one
+    let (output, stderr) = routed(&[]);
+    assert_eq!(output.status.code(), Some(2));
+    assert_eq!(
+        stderr.matches(" refused: output port ").count(),
+        18,
+        "{stderr}"
+    );
+    assert!(stderr.contains("olva net: 486 nets,"), "{stderr}");
+    assert!(stderr.contains("olva net: 18 nets refused"), "{stderr}");
+    assert!(
+        stderr.contains("net resp_val refused: output port resp_val has no *L, so its load is unknown; give it with --port-load CAP or --port-load resp_val=CAP"),
+        "{stderr}"
+    );
+
+    // One value for every port times them all
+    let (output, stderr) = routed(&["--port-load", "10fF"]);
+    assert!(output.status.success(), "{stderr}");
+    assert!(stderr.contains("olva net: 504 nets,"), "{stderr}");
+    assert!(!stderr.contains("warning"), "{stderr}");
+
+    // A value for one port, named as the SPEF escapes it or without the escapes
+    let (output, stderr) = routed(&[
+        "--port-load",
+        "resp_val=10fF",
+        "--port-load",
+        "resp_msg[3]=5 fF",
+    ]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(stderr.contains("olva net: 488 nets,"), "{stderr}");
+    assert_eq!(
+        stderr.matches(" refused: output port ").count(),
+        16,
+        "{stderr}"
+    );
+
+    // A port that the design does not have is named
+    let (output, stderr) = routed(&["--port-load", "10fF", "--port-load", "nokit_port=1fF"]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(
+        stderr.contains("--port-load nokit_port: no such output port in the SPEF files"),
+        "{stderr}"
+    );
+}
+
+/// A single pole of 1 kohm whose only sink is the output port `out`, with no wire capacitance.
+const PORT_POLE: &str = "\
+*SPEF \"IEEE 1481-1998\"
+*DESIGN \"port_pole\"
+*DATE \"\"
+*VENDOR \"OLVA\"
+*PROGRAM \"test\"
+*VERSION \"0\"
+*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 KOHM
+*L_UNIT 1 HENRY
+
+*PORTS
+out O
+
+*D_NET pole 0
+*CONN
+*I drv:Y O *D olva_inv_svt
+*P out O
+*RES
+1 drv:Y out 1
+*END
+";
+
+#[test]
+fn port_load_gives_the_single_pole_its_hand_delay() {
+    // 1 kohm into 10 fF: RC ln 2 = 6.93147 ps at 50% under a step, in every form of the value
+    let hand = 10e-12 * 2f64.ln();
+    for load in ["10fF", "out=10fF", "0.01 pF", "1e-14F"] {
+        let spef = scratch("port_pole.spef", PORT_POLE);
+        let (output, report) = net(&spef, "0", &["--port-load", load]);
+        assert!(output.status.success(), "{load}: {}", text(&output.stderr));
+        let pole = row(&report, "out", "0.5");
+        let delay = number(&pole[column("delay_s")]);
+        println!(
+            "--port-load {load}: {:.5} ps on route {}",
+            delay * 1e12,
+            pole[15]
+        );
+        let tolerance = if pole[15].ends_with("_table") {
+            5e-4
+        } else {
+            1e-6
+        };
+        assert!(
+            ((delay - hand) / hand).abs() < tolerance,
+            "{load}: {delay:e}"
+        );
+        assert_eq!(pole[2], "sink");
+    }
+
+    // Without a load the refusal names the option
+    let (output, written) =
+        net_without_report(&scratch("port_pole_bare.spef", PORT_POLE), &["--slew", "0"]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(!written);
+    assert!(text(&output.stderr).contains("--port-load CAP or --port-load out=CAP"));
+}
+
+#[test]
+fn port_load_values_are_checked() {
+    let spef = scratch("port_pole_values.spef", PORT_POLE);
+    let spef = spef.to_str().unwrap();
+    let lib = "lib/olva_1v8__tt_025C_1v80.lib";
+    for (load, message) in [
+        ("10", "has no unit: a capacitance needs one"),
+        ("-10fF", "is negative"),
+        ("out=-1fF", "is negative"),
+        ("=10fF", "names no port"),
+        ("10ps", "not a unit of F"),
+    ] {
+        let output = olva(&[
+            "net",
+            spef,
+            "--lib",
+            lib,
+            "--slew",
+            "0",
+            "--port-load",
+            load,
+        ]);
+        let stderr = text(&output.stderr);
+        println!(
+            "--port-load {load}: {}",
+            stderr.lines().next().unwrap_or("")
+        );
+        assert_eq!(output.status.code(), Some(2), "{load}");
+        assert!(stderr.contains(message), "{load}: {stderr}");
+    }
+    let output = olva(&[
+        "net",
+        spef,
+        "--lib",
+        lib,
+        "--slew",
+        "0",
+        "--port-load",
+        "1fF",
+        "--port-load",
+        "2fF",
+    ]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(text(&output.stderr).contains("--port-load CAP is given twice"));
+}
+
+#[test]
+fn slew_takes_exponents_spaces_and_refuses_what_is_no_slew() {
+    // 5e-11 s, 50 ps and 0.05 ns are one slew
+    let mut delays = Vec::new();
+    for slew in ["5e-11s", "50 ps", "0.05ns", "1e3ps"] {
+        let (output, report) = net(&scratch("ladder_units.spef", LADDER), slew, &[]);
+        assert!(output.status.success(), "{slew}: {}", text(&output.stderr));
+        delays.push(number(&row(&report, "s1:A", "0.5")[column("delay_s")]));
+    }
+    println!("delays: {delays:?}");
+    assert_eq!(delays[0], delays[1]);
+    assert_eq!(delays[0], delays[2]);
+    assert!(delays[3] > delays[0]);
+
+    let spef = scratch("ladder_bad_units.spef", LADDER);
+    let spef = spef.to_str().unwrap();
+    let lib = "lib/olva_1v8__tt_025C_1v80.lib";
+    for (slew, message) in [
+        (
+            "50",
+            "'50' has no unit: a slew needs one, as in 50ps or 0.05ns",
+        ),
+        ("-50ps", "'-50ps' is negative: a slew must be 0 or more"),
+        ("50 pF", "'pF' is not a unit of s"),
+    ] {
+        let output = olva(&["net", spef, "--lib", lib, "--slew", slew]);
+        let stderr = text(&output.stderr);
+        println!("--slew {slew}: {}", stderr.lines().next().unwrap_or(""));
+        assert_eq!(output.status.code(), Some(2));
+        assert!(stderr.contains(message), "{slew}: {stderr}");
+        assert!(!stderr.contains("use '--"), "{slew}: {stderr}");
+    }
+}
+
+#[test]
+fn a_net_given_twice_is_refused_and_a_wrong_total_warned() {
+    let net = &LADDER[LADDER.find("*D_NET").unwrap()..];
+    let twice = format!("{LADDER}\n{net}");
+    let (output, report) = net_result(&scratch("ladder_twice.spef", &twice), &["--slew", "0"]);
+    let report = report.expect("the first net's report");
+    let stderr = text(&output.stderr);
+    println!("{stderr}");
+    assert_eq!(output.status.code(), Some(2));
+    assert!(
+        stderr.contains(
+            "ladder_twice.spef:28: net ladder refused: net ladder is given twice, first at line 16"
+        ),
+        "{stderr}"
+    );
+    assert_eq!(
+        report.matches("\nladder,s1:A,").count(),
+        3,
+        "the first is timed once"
+    );
+
+    // The *CAP entries add up to 16.21904 fF: 2% off warns, 0.5% off does not
+    for (total, warned) in [("16.543421", true), ("16.300135", false)] {
+        let text_of_net =
+            LADDER.replace("*D_NET ladder 16.21904", &format!("*D_NET ladder {total}"));
+        let (output, _) = net_result(
+            &scratch("ladder_total.spef", &text_of_net),
+            &["--slew", "0"],
+        );
+        let stderr = text(&output.stderr);
+        println!("total {total}: {}", stderr.lines().next().unwrap_or(""));
+        assert!(output.status.success(), "a warning does not fail the run");
+        assert_eq!(
+            stderr.contains("ladder_total.spef:16: warning: net ladder has a *D_NET total of 16.54342 fF, but its *CAP entries add up to 16.21904 fF, 2.00% apart (more than 1%)"),
+            warned,
+            "{stderr}"
+        );
+        assert_eq!(stderr.contains("warning"), warned, "{stderr}");
+    }
+}
+
+/// Run olva net with a report, whether it succeeds or not, and return the report if written.
+fn net_result(spef: &Path, extra: &[&str]) -> (Output, Option<String>) {
+    let csv = spef.with_extension("csv");
+    let _ = std::fs::remove_file(&csv);
+    let mut args = vec![
+        "net",
+        spef.to_str().unwrap(),
+        "--lib",
+        "lib/olva_1v8__tt_025C_1v80.lib",
+        "--out",
+        csv.to_str().unwrap(),
+    ];
+    args.extend_from_slice(extra);
+    let output = olva(&args);
+    (output, std::fs::read_to_string(&csv).ok())
+}
+
+/// The ladder and a copy of it under the name `ladder_two`.
+fn two_nets() -> String {
+    let net = &LADDER[LADDER.find("*D_NET").unwrap()..];
+    let second = net
+        .replace("*D_NET ladder", "*D_NET ladder_two")
+        .replace("ladder:1", "ladder_two:1")
+        .replace("drv:Y", "drv2:Y")
+        .replace("s1:A", "s2:A");
+    format!("{LADDER}\n{second}")
+}
+
+#[test]
+fn net_times_only_the_named_nets() {
+    let spef = scratch("two_nets.spef", &two_nets());
+    let (output, report) = net_result(&spef, &["--slew", "0"]);
+    let report = report.expect("a report");
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    assert!(report.contains("\nladder,") && report.contains("\nladder_two,"));
+
+    let (output, report) = net_result(&spef, &["--slew", "0", "--net", "ladder_two"]);
+    let report = report.expect("a report");
+    let stderr = text(&output.stderr);
+    println!("{stderr}");
+    assert!(output.status.success(), "{stderr}");
+    assert!(!report.contains("\nladder,"), "{report}");
+    assert_eq!(
+        report.matches("\nladder_two,").count(),
+        9,
+        "three nodes, three thresholds"
+    );
+    assert!(stderr.contains("olva net: 1 net, 3 nodes"), "{stderr}");
+
+    // A name that no file holds fails the run, naming it
+    let (output, _) = net_result(
+        &spef,
+        &["--slew", "0", "--net", "ladder", "--net", "nokit_net"],
+    );
+    let stderr = text(&output.stderr);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(
+        stderr.contains("--net nokit_net: no such net in the SPEF files"),
+        "{stderr}"
+    );
+}
+
+#[test]
+fn the_pin_table_puts_the_driver_first_and_aligns_long_names() {
+    // Move the driver's *CONN entry after the sink's, and give the sink a long escaped name
+    let long = "u_core\\/u_datapath\\/a_reg\\[15\\]";
+    let text_of_net = LADDER
+        .replace(
+            "*I drv:Y O *D olva_inv_svt\n*I s1:A I *D olva_inv_svt",
+            "*I s1:A I *D olva_inv_svt\n*I drv:Y O *D olva_inv_svt",
+        )
+        .replace("s1:A", &format!("{long}:A"));
+    let spef = scratch("ladder_long_names.spef", &text_of_net);
+    let (output, _) = net(&spef, "0", &[]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    let table = text(&output.stdout);
+    println!("{table}");
+    let lines: Vec<&str> = table.lines().collect();
+    assert_eq!(lines.len(), 3);
+    assert!(lines[1].starts_with("ladder  drv:Y "), "{table}");
+    assert!(lines[2].contains(&format!("{long}:A")), "{table}");
+
+    // Every column starts where its header starts, and every line is as long as the others
+    let start = |line: &str, word: &str| line.find(word).unwrap();
+    assert_eq!(start(lines[1], "olva_inv_svt"), start(lines[0], "cell"));
+    assert_eq!(start(lines[2], "olva_inv_svt"), start(lines[0], "cell"));
+    assert_eq!(lines[1].len(), lines[2].len(), "{table}");
+    assert_eq!(lines[0].len(), lines[1].len(), "{table}");
+
+    // CSV on stdout quotes nothing that needs no quotes and keeps the same order
+    let (output, _) = net(&spef, "0", &["--format", "csv"]);
+    let csv = text(&output.stdout);
+    println!("{csv}");
+    let lines: Vec<&str> = csv.lines().collect();
+    assert_eq!(
+        lines[0],
+        "net,pin,cell,route,delay_ps,slew_ps,elmore_ps,dominant_pole_ps"
+    );
+    assert!(
+        lines[1].starts_with("ladder,drv:Y,olva_inv_svt,source,0.000,"),
+        "{csv}"
+    );
+    assert!(
+        lines[2].starts_with(&format!("ladder,{long}:A,olva_inv_svt,")),
+        "{csv}"
+    );
+}
+
+#[test]
+fn a_refused_mesh_names_its_spef_nodes() {
+    // A third resistor closes a loop, so path tracing refuses the net
+    let mesh = LADDER.replace("2 ladder:1 s1:A 1\n", "2 ladder:1 s1:A 1\n3 drv:Y s1:A 2\n");
+    let (output, _) = net_without_report(
+        &scratch("ladder_mesh.spef", &mesh),
+        &["--slew", "0", "--engine", "path"],
+    );
+    let stderr = text(&output.stderr);
+    println!("{stderr}");
+    assert_eq!(output.status.code(), Some(2));
+    let refusal = stderr.lines().next().unwrap();
+    assert!(refusal.contains("net ladder refused"), "{stderr}");
+    assert!(
+        refusal.contains("s1:A") || refusal.contains("drv:Y") || refusal.contains("ladder:1"),
+        "{stderr}"
+    );
+    assert!(
+        !refusal.contains("node 0") && !refusal.contains("node 1") && !refusal.contains("node 2"),
+        "{stderr}"
+    );
+}
+
+#[test]
+fn cases_check_names_an_unknown_case() {
+    let output = olva(&["cases", "check", "nokit_case"]);
+    let stderr = text(&output.stderr);
+    println!("{stderr}");
+    assert!(!output.status.success());
+    assert!(
+        stderr.contains("tests/cases/index.toml lists no case nokit_case, so nothing was checked"),
+        "{stderr}"
+    );
+    assert!(!stderr.contains("technology LEF"), "{stderr}");
+}
+
+#[test]
+fn a_wrong_pdk_root_names_the_liberty_header() {
+    let empty = root().join("target/test-net-command/nokit_pdk");
+    std::fs::create_dir_all(empty.join("sky130A")).unwrap();
+    let spef = scratch("ladder_pdk.spef", LADDER);
+    let output = Command::new(env!("CARGO_BIN_EXE_olva"))
+        .args([
+            "net",
+            spef.to_str().unwrap(),
+            "--lib",
+            "lib/olva_1v8__tt_025C_1v80.lib",
+            "--slew",
+            "0",
+        ])
+        .current_dir(root())
+        .env("PDK_ROOT", &empty)
+        .output()
+        .expect("olva runs");
+    let stderr = text(&output.stderr);
+    println!("{stderr}");
+    assert_eq!(output.status.code(), Some(2));
+    assert!(
+        stderr.contains("sky130_fd_sc_hd__tt_025C_1v80.lib"),
+        "{stderr}"
+    );
+    assert!(
+        stderr.contains("thresholds, slew derate and units"),
+        "{stderr}"
+    );
+    assert!(!stderr.contains("sky130.lib.spice"), "{stderr}");
+
+    let output = Command::new(env!("CARGO_BIN_EXE_olva"))
+        .args([
+            "net",
+            spef.to_str().unwrap(),
+            "--lib",
+            "lib/olva_1v8__tt_025C_1v80.lib",
+            "--slew",
+            "0",
+        ])
+        .current_dir(root())
+        .env(
+            "PDK_ROOT",
+            root().join("target/test-net-command/nokit_nowhere"),
+        )
+        .output()
+        .expect("olva runs");
+    assert!(text(&output.stderr).contains("holds no sky130A folder"));
+}
+
+#[test]
+fn tables_prints_the_build_figures_and_the_build_prints_nothing() {
+    let output = olva(&["tables"]);
+    let stdout = text(&output.stdout);
+    println!("{stdout}");
+    assert!(output.status.success());
+    let lines: Vec<&str> = stdout.lines().collect();
+    assert!(lines[0].starts_with("table  threshold"), "{stdout}");
+    for (table, alpha) in [("step", "20%"), ("ramp", "50%"), ("step", "80%")] {
+        assert!(
+            lines
+                .iter()
+                .any(|line| line.starts_with(table) && line.contains(alpha)),
+            "{table} at {alpha}: {stdout}"
+        );
+    }
+    let figures = olva::tables::build_figures().unwrap();
+    assert!(
+        stdout.contains(&format!("{} bytes", figures.bytes)),
+        "{stdout}"
+    );
+
+    // The build script writes its figures to a file and nothing to cargo
+    let build = std::fs::read_to_string(root().join("build.rs")).unwrap();
+    assert!(
+        !build.contains("cargo:warning"),
+        "build.rs prints cargo warnings"
+    );
 }

@@ -33,6 +33,7 @@ fn rc_of_ten_picoseconds() -> StepResponse {
         root: 0,
         cap: vec![0.0, 10e-15],
         resistors: vec![(0, 1, 1e3)],
+        ..Default::default()
     };
     transient::step_response(&network, None, Settings::until(0.0)).unwrap()
 }
@@ -79,6 +80,7 @@ fn single_pole_ramp_of_rc_matches_hand_values() {
         root: 0,
         cap: vec![0.0, 10e-15],
         resistors: vec![(0, 1, 1e3)],
+        ..Default::default()
     };
     let response = transient::step_response(&network, None, Settings::until(100e-12)).unwrap();
     for (alpha, exact) in hand {
@@ -105,6 +107,7 @@ fn two_section_ladder_matches_hand_values() {
         root: 0,
         cap: vec![0.0, 10e-15, 10e-15],
         resistors: vec![(0, 1, 1e3), (1, 2, 1e3)],
+        ..Default::default()
     };
     let response = transient::step_response(&network, None, Settings::until(0.0)).unwrap();
     for (node, values) in [(2, far), (1, near)] {
@@ -205,6 +208,7 @@ fn net_above_the_dense_limit_takes_sparse_cholesky() {
         root: 0,
         cap,
         resistors,
+        ..Default::default()
     };
     let response = transient::step_response(&network, None, Settings::until(0.0)).unwrap();
     assert_eq!(response.engine, Engine::Sparse);
@@ -255,6 +259,7 @@ fn driver_resistance_adds_to_the_pole() {
         root: 0,
         cap: vec![0.0, 10e-15],
         resistors: vec![(0, 1, 1e3)],
+        ..Default::default()
     };
     let response = transient::step_response(&network, Some(500.0), Settings::until(0.0)).unwrap();
     let exact = single_pole_crossing(1.5e3 * 10e-15, 0.5, 0.0).unwrap();
@@ -262,5 +267,19 @@ fn driver_resistance_adds_to_the_pole() {
     assert!(
         relative(crossing, exact) <= 1e-6,
         "{crossing:e} against {exact:e}"
+    );
+}
+
+#[test]
+fn crossing_errors_name_the_spef_node() {
+    let net = case("single_pole");
+    let sink = net.sinks().next().unwrap().node;
+    let loads = vec![0.0; net.nodes.len()];
+    let response = transient::simulate(&net, &loads, None, Settings::until(0.0)).unwrap();
+    let message = response.ramp_crossing(sink, 0.8, 1e-6).unwrap_err();
+    println!("single_pole under a 1 us ramp: {message}");
+    assert!(
+        message.starts_with("node s1:A does not reach 0.8 under a ramp of 1e-6 s"),
+        "{message}"
     );
 }

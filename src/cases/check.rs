@@ -371,6 +371,29 @@ fn check_case(
     check_net(technology, label, net, &sidecar, faults)
 }
 
+/// Refuse names that the index of `dir` does not list, naming each one.
+pub fn listed(dir: &Path, names: &[String]) -> Result<(), String> {
+    let index_path = dir.join("index.toml");
+    let index: Index = read_toml(&index_path)?;
+    let unknown: Vec<&str> = names
+        .iter()
+        .filter(|name| !index.case.iter().any(|entry| &entry.name == *name))
+        .map(String::as_str)
+        .collect();
+    match unknown.as_slice() {
+        [] => Ok(()),
+        [name] => Err(format!(
+            "{} lists no case {name}, so nothing was checked",
+            index_path.display()
+        )),
+        many => Err(format!(
+            "{} lists no case {}, so nothing was checked",
+            index_path.display(),
+            many.join(", ")
+        )),
+    }
+}
+
 pub fn run(lef: &Path, dir: &Path, only: &[String]) -> Result<Checked, Vec<String>> {
     let technology = Technology::read(lef).map_err(|e| vec![e])?;
     let index_path = dir.join("index.toml");

@@ -71,6 +71,8 @@ pub fn generate(lef: &Path, out: &Path) -> Result<Generated, String> {
     Ok(made)
 }
 
+pub use check::listed;
+
 /// Recompute every element of the cases in `dir` (or only those named) from the LEF.
 pub fn check(lef: &Path, dir: &Path, only: &[String]) -> Result<Checked, Vec<String>> {
     check::run(lef, dir, only)

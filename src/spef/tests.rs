@@ -311,7 +311,10 @@ fn refuses_a_truncated_file() {
 
 #[test]
 fn refuses_files_that_are_not_spef() {
-    assert!(read_str("x", "").unwrap_err().reason.contains("empty file"));
+    assert!(read_str("x", "")
+        .unwrap_err()
+        .reason
+        .contains("the file is empty"));
     assert!(read_str("x", "hello\n")
         .unwrap_err()
         .reason
@@ -434,5 +437,153 @@ fn output_port_load_is_its_star_l() {
     assert!(
         refusals[0].reason.contains("output port out has no *L"),
         "{refusals:?}"
+    );
+}
+
+/// The net with its only sink an output port, with or without `*L`.
+fn port_net(star_l: &str) -> Net {
+    let text = format!("{HEAD}{NET}").replace(
+        "*I *3:A I *L 3.78 *D olva_inv_svt",
+        &format!("*P out O {star_l}"),
+    );
+    one(&text.replace("*3:A", "out"))
+}
+
+fn port_loads(every: Option<f64>, named: &[(&str, f64)]) -> PortLoads {
+    PortLoads {
+        every,
+        named: named
+            .iter()
+            .map(|(name, farads)| (name.to_string(), *farads))
+            .collect(),
+    }
+}
+
+#[test]
+fn port_load_for_every_port_or_one_port() {
+    let net = port_net("");
+    let loaded = |ports: &PortLoads| pin_loads(&net, ':', &library(), ports, "demo.spef");
+
+    // A value for every port, and one for this port, which comes first
+    let loads = loaded(&port_loads(Some(10e-15), &[])).unwrap();
+    assert!(close(loads[1], 10e-15));
+    let loads = loaded(&port_loads(Some(10e-15), &[("out", 2e-15)])).unwrap();
+    assert!(close(loads[1], 2e-15));
+    let loads = loaded(&port_loads(None, &[("out", 2e-15)])).unwrap();
+    assert!(close(loads[1], 2e-15));
+
+    // Another port's value leaves this one unknown, and the refusal names the option
+    let refusals = loaded(&port_loads(None, &[("out2", 2e-15)])).unwrap_err();
+    println!("{}", refusals[0]);
+    assert!(refusals[0].reason.contains("--port-load"), "{refusals:?}");
+    assert!(refusals[0].reason.contains("output port out has no *L"));
+
+    // A *L comes before the value for every port, and after the port's own
+    let net = port_net("*L 2.5");
+    let loaded = |ports: &PortLoads| pin_loads(&net, ':', &library(), ports, "demo.spef");
+    assert!(close(
+        loaded(&port_loads(Some(10e-15), &[])).unwrap()[1],
+        2.5e-15
+    ));
+    assert!(close(
+        loaded(&port_loads(Some(10e-15), &[("out", 7e-15)])).unwrap()[1],
+        7e-15
+    ));
+}
+
+#[test]
+fn port_names_match_with_and_without_escapes() {
+    let ports = port_loads(None, &[("out[3]", 1e-15), ("nokit_port", 2e-15)]);
+    assert_eq!(ports.load("out\\[3\\]", None), Some(1e-15));
+    assert_eq!(ports.load("out[3]", None), Some(1e-15));
+    assert_eq!(ports.load("out[4]", None), None);
+    let known: HashSet<String> = ["out\\[3\\]".to_string()].into();
+    assert_eq!(ports.unknown(&known), ["nokit_port"]);
+}
+
+#[test]
+fn ports_section_is_kept_in_the_header() {
+    let text = format!("{HEAD}{NET}");
+    let reader = Reader::new("demo.spef", text.as_bytes()).unwrap();
+    assert_eq!(
+        reader.header().ports,
+        [
+            ("in".to_string(), Direction::Input),
+            ("out".to_string(), Direction::Output)
+        ]
+    );
+}
+
+#[test]
+fn a_net_given_twice_is_refused_naming_both_lines() {
+    let other = NET.replace("*D_NET *1", "*D_NET *4").replace("*1:", "*4:");
+    let nets = read(&format!("{HEAD}{NET}{other}{NET}"));
+    assert_eq!(nets.len(), 3);
+    assert!(nets[0].is_ok() && nets[1].is_ok());
+    let refusals = nets[2].as_ref().unwrap_err();
+    println!("{}", refusals[0]);
+    assert_eq!(refusals.len(), 1, "{refusals:?}");
+    assert_eq!(refusals[0].line, 57);
+    assert!(
+        refusals[0]
+            .reason
+            .contains("net n1 is given twice, first at line 27"),
+        "{refusals:?}"
+    );
+}
+
+#[test]
+fn a_total_more_than_one_percent_off_warns() {
+    // The *CAP entries add up to 3.0 fF
+    for (total, warned) in [
+        ("3.0", false),
+        ("3.015", false),
+        ("2.985", false),
+        ("3.0297", false),
+        ("3.0303", true),
+        ("2.9697", true),
+        ("3.06", true),
+        ("2.94", true),
+    ] {
+        let net =
+            one(&format!("{HEAD}{NET}").replace("*D_NET *1 3.0", &format!("*D_NET *1 {total}")));
+        let warning = total_warning(&net);
+        println!("total {total} fF: {warning:?}");
+        assert_eq!(warning.is_some(), warned, "total {total}");
+        if let Some(text) = warning {
+            assert!(text.contains("net n1"), "{text}");
+            assert!(
+                text.contains(&format!("{:.5} fF", total.parse::<f64>().unwrap())),
+                "{text}"
+            );
+            assert!(text.contains("3.00000 fF"), "{text}");
+        }
+    }
+
+    // A garbled total refuses the net
+    let refusals = refused(&format!("{HEAD}{NET}").replace("*D_NET *1 3.0", "*D_NET *1 three"));
+    assert!(
+        refusals[0].reason.contains("garbled *D_NET"),
+        "{refusals:?}"
+    );
+}
+
+#[test]
+fn whole_file_refusals_have_no_line() {
+    let refusal = Reader::open(Path::new("nokit.spef"))
+        .err()
+        .expect("no such file");
+    assert_eq!(refusal.to_string().split(':').next(), Some("nokit.spef"));
+    assert!(
+        refusal.to_string().starts_with("nokit.spef: cannot open"),
+        "{refusal}"
+    );
+    let refusal = Reader::new("empty.spef", "".as_bytes())
+        .err()
+        .expect("empty");
+    println!("{refusal}");
+    assert_eq!(
+        refusal.to_string(),
+        "empty.spef: the file is empty: it has no *SPEF header"
     );
 }

@@ -2,6 +2,20 @@
 
 OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. Its own transient solver gives the exact crossings of an RC net as a reference, and is held against ngspice, and the h-gamma study holds the method against that solver with the Elmore and dominant-pole delays as baselines. By default OLVA applies h-gamma only inside the region of (k, l) where the study found it within 4%, and times every other net with the own solver. SDF and the driver model are being built part by part, and `signoff/pending` lists every part that is not built yet.
 
+## Quick start
+
+Build OLVA with `cargo build --release`. The first build fetches the crates from crates.io, compiles them and solves the h-gamma tables, which took 4 min 52 s on two cores in a run on this machine on 2026-12-20 (`taskset -c 0,1 cargo build --release` with an empty cargo home and target folder). Later builds take seconds. The binary is `target/release/olva`, and with `$PDK_ROOT` naming the folder of the process kits this times a committed net under a 50 ps input:
+
+```
+$ target/release/olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps
+net       pin    cell          route   delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)
+fork_li1  drv:Y  olva_inv_svt  source       0.000     50.000        0.000               0.000
+fork_li1  s1:A   olva_inv_svt  exact       21.205     61.732       43.613              36.317
+fork_li1  s2:A   olva_inv_svt  exact      175.778    260.050      229.411             160.275
+```
+
+Wire delays below explains the columns and the options.
+
 ## Set-up
 
 You need Rust (cargo), ngspice, the sky130A kit under `$PDK_ROOT`, Debian's `python3-matplotlib` for the histograms (run by `/usr/bin/python3`), and the sign-off command `signoff`, which is installed on the team's machines. These commands cover daily use:
@@ -121,29 +135,46 @@ Every net is driven by `drv:Y` and loads `s1:A`, `s2:A` and so on, all `olva_inv
 
 ## Wire delays
 
-`olva net` prints the delay and slew of the driver pin and every sink of each net in one or more SPEF files, and `--out` writes the per-node report:
+`olva net` prints the delay and slew of the driver pin and every sink of each net in one or more SPEF files, the driver pin first, and `--out` writes the per-node report:
 
 ```
 $ olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --model hgamma --out fork_li1.csv
-net              pin              cell           route        delay (ps)   slew (ps)    Elmore (ps)  dominant pole (ps)
-fork_li1         drv:Y            olva_inv_svt   source       0.000        50.000       0.000        0.000
-fork_li1         s1:A             olva_inv_svt   direct       20.107       65.701       43.615       36.319
-fork_li1         s2:A             olva_inv_svt   ramp_table   174.516      265.720      229.421      160.282
+net       pin    cell          route       delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)
+fork_li1  drv:Y  olva_inv_svt  source           0.000     50.000        0.000               0.000
+fork_li1  s1:A   olva_inv_svt  direct          20.107     65.700       43.613              36.317
+fork_li1  s2:A   olva_inv_svt  ramp_table     174.509    265.708      229.411             160.275
 ```
 
-`--model hgamma` applies h-gamma at every node, as above. The default, `--model auto`, applies it only where the study has shown that it meets the bound (see Validated region and default mode). A net with any sink outside that region is solved by the own transient solver at every node, and every row of the net names the route `exact`. Without `--model hgamma`, the same command prints:
+`--model hgamma` applies h-gamma at every node, as above. The default, `--model auto`, applies it only where the study has shown that it meets the bound (see Validated region and default mode). A net with any sink outside that region is solved by the own transient solver at every node, and every row of the net names the route `exact`:
 
 ```
-fork_li1         drv:Y            olva_inv_svt   source       0.000        50.000       0.000        0.000
-fork_li1         s1:A             olva_inv_svt   exact        21.206       61.733       43.615       36.319
-fork_li1         s2:A             olva_inv_svt   exact        175.785      260.062      229.421      160.282
+$ olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps
+net       pin    cell          route   delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)
+fork_li1  drv:Y  olva_inv_svt  source       0.000     50.000        0.000               0.000
+fork_li1  s1:A   olva_inv_svt  exact       21.205     61.732       43.613              36.317
+fork_li1  s2:A   olva_inv_svt  exact      175.778    260.050      229.411             160.275
 ```
 
-The near sink `s1:A` has k = 0.20 at l = 1.9, far outside the region, where h-gamma gives a slew 6.4% long. The summary on stderr gives the nets and nodes that took each model (`model auto; h-gamma on 0 nets and 0 nodes, exact on 1 nets and 24 nodes`).
+The near sink `s1:A` has k = 0.20 at l = 1.9, far outside the region, where h-gamma gives a slew 6.4% long. The summary on stderr gives the nets and nodes that took each model (`model auto; h-gamma on 0 nets and 0 nodes, exact on 1 net and 24 nodes`).
+
+The text table is printed once every net is timed, so that each column is as wide as its longest entry, and a pin without a cell (a port) shows `-`. `--format csv` prints the same table as CSV net by net, with the columns `net`, `pin`, `cell`, `route`, `delay_ps`, `slew_ps`, `elmore_ps` and `dominant_pole_ps`, so that its memory does not grow with the design. `--net NAME` (repeatable) times only the nets of that SPEF name, and a name that no file holds fails the run.
+
+OpenROAD writes the SPEF of a routed design with `PIN_CAP NONE` and no `*L` on output ports, so you give their loads with `--port-load`. `tests/fixtures/gcd_sky130hd/6_final.spef` is such a file, written by the flow for its gcd design on sky130hd and committed as written. Its sinks are the kit's cells, so the kit's Liberty gives their loads:
+
+```
+$ olva net tests/fixtures/gcd_sky130hd/6_final.spef --lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --slew 50ps --port-load 10fF --net _102_ --net resp_val
+net       pin                               cell                      route   delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)
+_102_     _188_:X                           sky130_fd_sc_hd__a221o_1  source       0.000     50.000        0.000               0.000
+_102_     ctrl\.state\.out\[0\]\$_DFF_P_:D  sky130_fd_sc_hd__dfxtp_4  direct       0.123     50.000        0.123               0.123
+resp_val  output55:X                        sky130_fd_sc_hd__buf_2    source       0.000     50.000        0.000               0.000
+resp_val  resp_val                          -                         direct       0.378     50.000        0.378               0.378
+```
+
+Without `--port-load` the 18 of its 504 nets that reach an output port are refused and the other 486 are timed. With it all 504 are timed.
 
 The delay runs from the input's crossing of the kit header's input threshold to the pin's crossing of its output threshold, and the slew is the time between the slew thresholds divided by the slew derate, so the driver pin shows the input slew itself. The thresholds and derate are read from the sky130_fd_sc_hd `tt_025C_1v80` Liberty header under `$PDK_ROOT` at run time. Its rising and falling thresholds must be equal, because a linear net crosses p% falling when it crosses 100 - p% rising. `--alpha SHARE` adds one more threshold to the report.
 
-Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. An output port has no cell, so its `*L` is its load, and a port without one refuses the net. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--driver CELL` names a driver cell, which must be in the Liberty. Its source model is not built yet, so it does not change the report. `--reference` adds the crossings of the own transient solver (see Reference solver) to the report and the reference delay and slew to the pin table.
+Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. An output port has no cell, so its load is its `*L`, or the capacitance that you give as `set_load` gives it in OpenSTA: `--port-load CAP` loads every output port without `*L`, and `--port-load PORT=CAP` (repeatable) loads one port, in place of its `*L`. A port name matches with or without the SPEF's escapes (`resp_msg[3]` or `resp_msg\[3\]`), and a name that no SPEF file holds fails the run. A port with no load refuses its net, and the message names the option. The slew and the port loads take a number and a unit, with an exponent and a space if you like (`50ps`, `50 ps`, `5e-11s`, `10fF`, `0.01 pF`). A bare number is refused for its missing unit, except 0, which is a step, and so is a negative value. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--driver CELL` names a driver cell, which must be in the Liberty. Its source model is not built yet, so it does not change the report. `--reference` adds the crossings of the own transient solver (see Reference solver) to the report and the reference delay and slew to the pin table.
 
 | Column | Meaning |
 |---|---|
@@ -183,18 +214,18 @@ The step model starts at 1 and dips for n above 1 and starts at minus infinity f
 | n | 0.3 to 3.0 | 109, at 0.025, with n = 1 on a grid line |
 | l | 0.1 to 10 | 21, ten to a decade |
 
-Interpolation is bilinear on the step table (k, n) and trilinear on the ramp table (k, l, n), linear in l within a cell, which missed the direct solve half as often as interpolation in log l. After the build solves a table, it compares the interpolated value with the direct solve at the centre of every cell and the midpoint of every cell edge, and flags every cell in which one of them differs by more than 0.05%. A flagged cell sends its nodes to the direct route. The build prints, for each table, its points, checks and flagged cells and its worst check, then the tables' size and its own time:
+Interpolation is bilinear on the step table (k, n) and trilinear on the ramp table (k, l, n), linear in l within a cell, which missed the direct solve half as often as interpolation in log l. After the build solves a table, it compares the interpolated value with the direct solve at the centre of every cell and the midpoint of every cell edge, and flags every cell in which one of them differs by more than 0.05%. A flagged cell sends its nodes to the direct route. The build prints nothing and stores its figures in the binary, and `olva tables` prints, for each table, its points, checks and flagged cells and its worst check, then the tables' size and the time that the build took to solve them. The worst check is the largest relative difference of a check from the direct solve. It lies in a flagged cell, whose nodes take the direct route, so it reaches no crossing. The flagged cells were:
 
 | Table | 20% | 50% | 80% |
 |---|---|---|---|
 | step, flagged of 9,936 cells | 1,263 | 963 | 717 |
 | ramp, flagged of 198,720 cells | 121,728 | 95,288 | 58,003 |
 
-The step table's flagged cells lie where the dip of the step model just reaches the threshold, and where n is just below 1 and the crossing is vanishingly small. The ramp table's l axis is too coarse for 0.05% at ten points to a decade, so about half of its cells are flagged, and those nodes take the direct route, which is exact and only slower. The tables take 5,978,304 bytes in the binary, and the build took 8.0 s on two cores (`taskset -c 0,1 cargo build --release` after a change to `src/grid.rs`).
+The step table's flagged cells lie where the dip of the step model just reaches the threshold, and where n is just below 1 and the crossing is vanishingly small. The ramp table's l axis is too coarse for 0.05% at ten points to a decade, so about half of its cells are flagged, and those nodes take the direct route, which is exact and only slower. The tables take 5,978,304 bytes in the binary.
 
 The moments of a tree come from path tracing, two passes per order in linear time. A mesh takes the matrix solve G m_j = -C m_(j-1), with one dense LU factorisation up to 50 unknowns and a sparse Cholesky factorisation above, each followed by one step of iterative refinement. The limit of 50 is the crossover that `cargo bench --bench crossover` measured on lines, trees and meshes of 10 to 2,000 nodes: sparse Cholesky was faster from 50 nodes on lines and from 100 on trees and meshes, in the moments and in transient runs alike, and dense LU of 2,000 nodes took 4.4 s against 1.2 ms sparse. `--engine path` or `--engine matrix` forces one engine. Nets are read one at a time and solved in parallel chunks, so memory follows the largest net.
 
-The reader accepts IEEE 1481 SPEF with `*NAME_MAP`, `*PORTS`, `*CONN` (`*P`, `*I`, `*D`, `*L`), `*CAP` and `*RES`. Coupling capacitors are grounded and counted. It refuses, with file, line and reason, a net with no driver or two, a resistance that is zero, negative or not finite, a negative capacitance, a node that no resistor reaches from the driver, a loop of zero resistance, inductors, reduced nets, min:typ:max triplets and an unknown unit. A fit quantity that is not finite and positive refuses the net with the node named. Nothing is written for a refused net, and `olva net` exits with status 2.
+The reader accepts IEEE 1481 SPEF with `*NAME_MAP`, `*PORTS`, `*CONN` (`*P`, `*I`, `*D`, `*L`), `*CAP` and `*RES`, as OpenROAD and `olva cases` write it. Coupling capacitors are grounded and counted. It refuses, with file, line and reason, a net with no driver or two, a resistance that is zero, negative or not finite, a negative capacitance, a node that no resistor reaches from the driver, a loop of zero resistance, inductors, reduced nets, min:typ:max triplets, an unknown unit, and a `*D_NET` whose name an earlier net of the same file has, naming both lines. A `*D_NET` total more than 1% away from the sum of its `*CAP` entries, coupling capacitors included, is warned of with the net and both values, and the net is timed. A fit quantity that is not finite and positive refuses the net, and every message names the SPEF's own nodes and `*RES` ids (`resistor 2 (node ladder:1 to node s1:A) closes a loop, so the network is not a tree`, from `--engine path` on the two-section ladder with a third resistor). Nothing is written for a refused net, and `olva net` exits with status 2. A file that cannot be read is named without a line. When no net is timed, `olva net` says so in one line, with the reason, writes no report and exits with status 2.
 
 On the 615 committed cases, wire-only under a step, 369 of the 2,417 sinks have k or n outside the tables (k down to 0.0060 and n down to 0.047), and their crossings take the direct route.
 
@@ -290,17 +321,19 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 |---|---|
 | `invariants.rs` | path tracing equals the dense and sparse matrix solves to 1e-9 on every tree in `tests/cases`; n and lambda are positive at every fitted node of every tree and mesh; `single_pole` gives k = n = 1 to 1e-12 and l = 1 at a ramp of RC; a wire-only run leaves the driver pin out of the fit; the 50% step delay of h-gamma is at most the Elmore delay at every node of every tree (a node over it must stand in `signoff/pending` as `olva:miss:step-below-elmore/CASE/NODE` with its ratio) |
 | `routes.rs` | bilinear and trilinear interpolation off the grid in every axis and in the last interval, on tables whose corners all differ; the single pole's x = ln 2 at 50% through the table and the direct solve to 1e-12; the named route at l = 0, just under 0.1, exactly 0.1 and 10, just over 10, k and n just outside the tables, in a flagged cell and where the step model stays above; the last crossing of both models; Equations 29 and 33 and the single pole against mpmath; the kit header's thresholds all have tables; garbled shapes are refused |
-| `moments.rs` | the engines against hand values of a two- and a three-section ladder and a single pole, against each other on random stiff trees and meshes and above the dense limit, the Elmore delay alone against -m1 of both engines, and their refusals |
+| `moments.rs` | the engines against hand values of a two- and a three-section ladder and a single pole, against each other on random stiff trees and meshes and above the dense limit, the Elmore delay alone against -m1 of both engines, and their refusals, which name the SPEF's nodes and `*RES` ids of a loop, a capacitance that is not finite and a moment that overflows |
 | `cases_index.rs` | every case in the index is tracked by git and every case file is listed; `olva cases` repeats the committed files byte for byte; the check passes, and fails on planted edits |
-| `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), the `--reference` columns against the exact response in mpmath, l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments; the ladder at l just below 2 (outside the region) takes the exact route at every node and just above it stays on h-gamma, `--model hgamma` never takes it, the exact crossings equal the `--reference` columns, and the near sink of `fork_li1` under a step comes within 0.1% of the own solver in the default mode while h-gamma misses it by more than 30% |
-| `transient.rs` | the own solver against the single pole's closed form (step and ramps, 1e-6) and mpmath hand values of a ramp of RC and of the two-section ladder; the step limit just at and one short of the steps taken; dense and sparse factorisations on two meshes to 1e-9, and each node's area above the step response against its Elmore delay; 2,500 single poles by sparse Cholesky; the source, the driver resistance and crossings past the run |
+| `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), the `--reference` columns against the exact response in mpmath, l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments; the ladder at l just below 2 (outside the region) takes the exact route at every node and just above it stays on h-gamma, `--model hgamma` never takes it, the exact crossings equal the `--reference` columns, and the near sink of `fork_li1` under a step comes within 0.1% of the own solver in the default mode while h-gamma misses it by more than 30%; on OpenROAD's SPEF of gcd, 18 nets refused without `--port-load` and naming the option, every net timed with one value, two ports loaded by name and a port that the design lacks named; a single pole into an output port of 10 fF gives RC ln 2 in four forms of the value; `--slew` reads `5e-11s`, `50 ps`, `0.05ns` alike and refuses `50`, `-50ps` and a unit of F; a duplicated `*D_NET` refused naming both lines; a total 2% off warned and 0.5% off not; a missing, an empty and a net-less file each said in one line with no report left; `--net` on a two-net file; the driver first and the columns aligned for a long escaped name, and `--format csv`; a mesh refused by path tracing names its SPEF nodes; `olva cases check` on an unknown case; a `PDK_ROOT` without the kit names the Liberty header; `olva tables` prints the build's figures |
+| `transient.rs` | the own solver against the single pole's closed form (step and ramps, 1e-6) and mpmath hand values of a ramp of RC and of the two-section ladder; the step limit just at and one short of the steps taken; dense and sparse factorisations on two meshes to 1e-9, and each node's area above the step response against its Elmore delay; 2,500 single poles by sparse Cholesky; the source, the driver resistance and crossings past the run, named by the SPEF node |
 | `prove_solver.rs` | `olva prove solver` on `single_pole` prints its figures, and fails naming the net on a missing measurement, a garbled log, a missing ngspice and a SPEF that does not parse; its default-mode figures meet ngspice, the dominant pole (the single pole's closed form) never misses and Elmore does |
 | unit tests of `src/moments.rs` | a subnormal row a few units in the last place off is accepted, and the same relative slip in normal numbers is refused |
 | unit tests of `src/region.rs`, `src/prove/region.rs`, `src/prove/unseen.rs` | a point on an l edge counts in both bins beside it; 19 points are outside and 20 judged; 4.00% is inside and 4.01% outside, in delay and in slew; worst errors do not depend on order; an empty bin is outside; a point is inside only when every bin that holds it is; the generator refuses a missing column, a garbled number, a row without k or l and an empty CSV, naming the line; the unseen l values miss every swept value, and the index holds 100 trees and 100 meshes of seed 2 |
 | `prove_study.rs` | on `single_pole` the dominant pole's 50% step delay is RC ln 2 and Elmore's error +44.27%; on the two-section ladder 22.25 ps exact, 20.79 ps dominant pole and 30.00 ps Elmore; the ramp class holds on `single_pole`; the `fork_li1` rows are judged by value (0.4 points grown passes, 0.6 fails, the other sign, a dropped row, a passing sink and a stray row fail); a missing or garbled pending list, SPEF or Liberty fails |
 | `histograms.rs` | `plots/hist.py` draws both selections, prints Table 2 figures that match a hand case, and fails on a missing column, an empty file, a short row and a number that does not parse, naming the line |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
-| `char_command.rs` | `olva char` on a cell whose operating point fails and on one whose transient aborts, each failing with the deck named and no Liberty written; a misspelt flag and a missing flag value each fail naming the flag; every subcommand prints its `--help` |
+| `char_command.rs` | `olva char` on a cell whose operating point fails and on one whose transient aborts, each failing with the deck named and no Liberty written; a misspelt flag and a missing flag value each fail naming the flag; every subcommand prints its `--help`; the run line of a Liberty written for one corner and one cell names `--corner` and `--cell` |
+| `readme.rs` | every `$` command example of this README prints what the README shows below it |
+| unit tests of `src/spef.rs`, `src/units.rs`, `src/tables.rs` | port loads for every port, for one port and from `*L` in their order, port names with and without escapes, a `*D_NET` total just inside and just past 1% either way, a duplicated net, whole-file refusals without a line; values with exponents, spaces and either case, a bare number, negative values and garbled units; the build's table figures read, and a missing size line, a garbled number, a missing header and a second size line fail |
 | unit tests of `src/char/` and `src/kit.rs` | named deck blocks repeat their own points, and a block left unnamed or a name that is no block is refused; four devices at 64 points fill one run and five take two, every point in one run and the pin point and leakage in the first; a subcircuit's devices are counted without comments, continuations and dot lines, and an unclosed one is refused; a library with no table axes is refused; a model from two runs' logs keeps slew rows and load columns; energy less load and leakage; output just past the settle limit; a non-positive transition, a missing measurement and a truncated log fail naming the deck and point |
 
 `tests/libraries.rs` reads the committed libraries of both configurations and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80` and for `olva_inv_5v` at `tt_025C_5v00`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2. It also runs the pin capacitance and the leakage of `olva_inv_svt` at `tt_025C_1v80` each alone in a run of `decks/char.sp`, and requires the characterisation's one run to give the same four figures within 0.1%.
@@ -310,12 +343,13 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | Path | Contents |
 |---|---|
 | `src/cases/` | the technology LEF reader, the net families, their writers and `olva cases check` |
-| `src/spef.rs` | the SPEF reader and the sink loads from the Liberty |
+| `src/spef.rs` | the SPEF reader, and the sink and port loads |
+| `src/units.rs` | values with units on the command line |
 | `src/moments.rs` | path tracing and the matrix solves |
 | `src/hgamma.rs` | the gamma fit |
 | `src/gamma.rs` | the step and ramp models and their last-crossing solves, shared with `build.rs` |
 | `src/grid.rs` | the table axes, interpolation and the flagging of cells, shared with `build.rs` |
-| `src/tables.rs` | the tables that `build.rs` writes, and the routes |
+| `src/tables.rs` | the tables that `build.rs` writes, their build figures, and the routes |
 | `src/timing.rs` | net timing: moments, fit, route and crossings of every node, h-gamma or exact |
 | `src/region.rs`, `src/validity.rs` | the bins of the validated region, and the region that `olva prove region` generated |
 | `src/report.rs` | the per-node report and the pin table, formatted from what `src/timing.rs` returns |
@@ -333,6 +367,7 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `lib/` | committed Liberty samples |
 | `signoff/` | the sign-off configurations of both libraries, their locked limits and the pending list |
 | `tests/cases/` | test inputs that the project writes, the generated nets among them |
+| `tests/fixtures/` | files from elsewhere: OpenROAD's SPEF of the flow's gcd design on sky130hd, with the flow configuration that made it |
 | `benches/moments.rs`, `benches/crossover.rs`, `benches/solver.rs`, `benches/hgamma.rs` | the moment engines' throughput, the dense and sparse crossover, the own solver over ngspice, and h-gamma over Elmore per node with the default mode over h-gamma per net, run by `make bench` |
 | `tests/faults/` | planted faults, each applied to a copy by the sign-off faults check |
 | `doc/design_review.rst` | the design review table |
