@@ -29,22 +29,33 @@ fn olva(args: &[&str]) -> Output {
     output
 }
 
-/// Run olva net with the CSV report written beside the SPEF.
-fn net(spef: &Path, slew: &str, extra: &[&str]) -> (Output, String) {
+/// Run olva net on a SPEF with the 1.8 V Liberty and the report beside the SPEF, where an
+/// earlier report is left first or removed; returns the run and the report's path.
+fn run_net(spef: &Path, extra: &[&str], earlier_report: bool) -> (Output, PathBuf) {
     let csv = spef.with_extension("csv");
-    let _ = std::fs::remove_file(&csv);
+    std::fs::create_dir_all(csv.parent().unwrap()).unwrap();
+    if earlier_report {
+        std::fs::write(&csv, "a report of an earlier run\n").unwrap();
+    } else {
+        let _ = std::fs::remove_file(&csv);
+    }
     let mut args = vec![
         "net",
         spef.to_str().unwrap(),
         "--lib",
         "lib/olva_1v8__tt_025C_1v80.lib",
-        "--slew",
-        slew,
         "--out",
         csv.to_str().unwrap(),
     ];
     args.extend_from_slice(extra);
-    let output = olva(&args);
+    (olva(&args), csv)
+}
+
+/// Run olva net with the CSV report written beside the SPEF.
+fn net(spef: &Path, slew: &str, extra: &[&str]) -> (Output, String) {
+    let mut args = vec!["--slew", slew];
+    args.extend_from_slice(extra);
+    let (output, csv) = run_net(spef, &args, false);
     let report = std::fs::read_to_string(&csv)
         .unwrap_or_else(|e| panic!("olva net wrote no report {}: {e}", csv.display()));
     (output, report)
@@ -301,21 +312,9 @@ fn an_extra_threshold_adds_rows() {
     );
 }
 
-/// Run olva net with a report path, and return the run and whether the report was written.
+/// Run olva net over an earlier report, and return the run and whether a report is there.
 fn net_without_report(spef: &Path, extra: &[&str]) -> (Output, bool) {
-    let csv = spef.with_extension("csv");
-    std::fs::create_dir_all(csv.parent().unwrap()).unwrap();
-    std::fs::write(&csv, "a report of an earlier run\n").unwrap();
-    let mut args = vec![
-        "net",
-        spef.to_str().unwrap(),
-        "--lib",
-        "lib/olva_1v8__tt_025C_1v80.lib",
-        "--out",
-        csv.to_str().unwrap(),
-    ];
-    args.extend_from_slice(extra);
-    let output = olva(&args);
+    let (output, csv) = run_net(spef, extra, true);
     (output, csv.exists())
 }
 
@@ -671,11 +670,30 @@ fn port_load_gives_the_single_pole_its_hand_delay() {
     assert!(text(&output.stderr).contains("--port-load CAP or --port-load out=CAP"));
 }
 
+/// Run olva net on a SPEF with the 1.8 V Liberty and these arguments, which it must refuse with
+/// status 2; returns stderr.
+fn refused_arguments(spef: &Path, extra: &[&str]) -> String {
+    let mut args = vec![
+        "net",
+        spef.to_str().unwrap(),
+        "--lib",
+        "lib/olva_1v8__tt_025C_1v80.lib",
+    ];
+    args.extend_from_slice(extra);
+    let output = olva(&args);
+    let stderr = text(&output.stderr);
+    println!(
+        "{}: {}",
+        extra.join(" "),
+        stderr.lines().next().unwrap_or("")
+    );
+    assert_eq!(output.status.code(), Some(2), "{}", extra.join(" "));
+    stderr
+}
+
 #[test]
 fn port_load_values_are_checked() {
     let spef = scratch("port_pole_values.spef", PORT_POLE);
-    let spef = spef.to_str().unwrap();
-    let lib = "lib/olva_1v8__tt_025C_1v80.lib";
     for (load, message) in [
         ("10", "has no unit: a capacitance needs one"),
         ("-10fF", "is negative"),
@@ -683,38 +701,11 @@ fn port_load_values_are_checked() {
         ("=10fF", "names no port"),
         ("10ps", "not a unit of F"),
     ] {
-        let output = olva(&[
-            "net",
-            spef,
-            "--lib",
-            lib,
-            "--slew",
-            "0",
-            "--port-load",
-            load,
-        ]);
-        let stderr = text(&output.stderr);
-        println!(
-            "--port-load {load}: {}",
-            stderr.lines().next().unwrap_or("")
-        );
-        assert_eq!(output.status.code(), Some(2), "{load}");
+        let stderr = refused_arguments(&spef, &["--slew", "0", "--port-load", load]);
         assert!(stderr.contains(message), "{load}: {stderr}");
     }
-    let output = olva(&[
-        "net",
-        spef,
-        "--lib",
-        lib,
-        "--slew",
-        "0",
-        "--port-load",
-        "1fF",
-        "--port-load",
-        "2fF",
-    ]);
-    assert_eq!(output.status.code(), Some(2));
-    assert!(text(&output.stderr).contains("--port-load CAP is given twice"));
+    let twice = ["--slew", "0", "--port-load", "1fF", "--port-load", "2fF"];
+    assert!(refused_arguments(&spef, &twice).contains("--port-load CAP is given twice"));
 }
 
 #[test]
@@ -732,8 +723,6 @@ fn slew_takes_exponents_spaces_and_refuses_what_is_no_slew() {
     assert!(delays[3] > delays[0]);
 
     let spef = scratch("ladder_bad_units.spef", LADDER);
-    let spef = spef.to_str().unwrap();
-    let lib = "lib/olva_1v8__tt_025C_1v80.lib";
     for (slew, message) in [
         (
             "50",
@@ -742,10 +731,7 @@ fn slew_takes_exponents_spaces_and_refuses_what_is_no_slew() {
         ("-50ps", "'-50ps' is negative: a slew must be 0 or more"),
         ("50 pF", "'pF' is not a unit of s"),
     ] {
-        let output = olva(&["net", spef, "--lib", lib, "--slew", slew]);
-        let stderr = text(&output.stderr);
-        println!("--slew {slew}: {}", stderr.lines().next().unwrap_or(""));
-        assert_eq!(output.status.code(), Some(2));
+        let stderr = refused_arguments(&spef, &["--slew", slew]);
         assert!(stderr.contains(message), "{slew}: {stderr}");
         assert!(!stderr.contains("use '--"), "{slew}: {stderr}");
     }
@@ -794,18 +780,7 @@ fn a_net_given_twice_is_refused_and_a_wrong_total_warned() {
 
 /// Run olva net with a report, whether it succeeds or not, and return the report if written.
 fn net_result(spef: &Path, extra: &[&str]) -> (Output, Option<String>) {
-    let csv = spef.with_extension("csv");
-    let _ = std::fs::remove_file(&csv);
-    let mut args = vec![
-        "net",
-        spef.to_str().unwrap(),
-        "--lib",
-        "lib/olva_1v8__tt_025C_1v80.lib",
-        "--out",
-        csv.to_str().unwrap(),
-    ];
-    args.extend_from_slice(extra);
-    let output = olva(&args);
+    let (output, csv) = run_net(spef, extra, false);
     (output, std::fs::read_to_string(&csv).ok())
 }
 
@@ -938,25 +913,25 @@ fn cases_check_names_an_unknown_case() {
 
 #[test]
 fn a_wrong_pdk_root_names_the_liberty_header() {
+    let spef = scratch("ladder_pdk.spef", LADDER);
+    let run_with = |pdk_root: &Path| {
+        let output = Command::new(env!("CARGO_BIN_EXE_olva"))
+            .args(["net", spef.to_str().unwrap(), "--lib"])
+            .args(["lib/olva_1v8__tt_025C_1v80.lib", "--slew", "0"])
+            .current_dir(root())
+            .env("PDK_ROOT", pdk_root)
+            .output()
+            .expect("olva runs");
+        let stderr = text(&output.stderr);
+        println!("PDK_ROOT={}: {stderr}", pdk_root.display());
+        assert_eq!(output.status.code(), Some(2));
+        stderr
+    };
+
+    // A kit folder without the Liberty: the message names the header and not the models
     let empty = root().join("target/test-net-command/nokit_pdk");
     std::fs::create_dir_all(empty.join("sky130A")).unwrap();
-    let spef = scratch("ladder_pdk.spef", LADDER);
-    let output = Command::new(env!("CARGO_BIN_EXE_olva"))
-        .args([
-            "net",
-            spef.to_str().unwrap(),
-            "--lib",
-            "lib/olva_1v8__tt_025C_1v80.lib",
-            "--slew",
-            "0",
-        ])
-        .current_dir(root())
-        .env("PDK_ROOT", &empty)
-        .output()
-        .expect("olva runs");
-    let stderr = text(&output.stderr);
-    println!("{stderr}");
-    assert_eq!(output.status.code(), Some(2));
+    let stderr = run_with(&empty);
     assert!(
         stderr.contains("sky130_fd_sc_hd__tt_025C_1v80.lib"),
         "{stderr}"
@@ -967,23 +942,9 @@ fn a_wrong_pdk_root_names_the_liberty_header() {
     );
     assert!(!stderr.contains("sky130.lib.spice"), "{stderr}");
 
-    let output = Command::new(env!("CARGO_BIN_EXE_olva"))
-        .args([
-            "net",
-            spef.to_str().unwrap(),
-            "--lib",
-            "lib/olva_1v8__tt_025C_1v80.lib",
-            "--slew",
-            "0",
-        ])
-        .current_dir(root())
-        .env(
-            "PDK_ROOT",
-            root().join("target/test-net-command/nokit_nowhere"),
-        )
-        .output()
-        .expect("olva runs");
-    assert!(text(&output.stderr).contains("holds no sky130A folder"));
+    // No kit folder at all
+    let nowhere = root().join("target/test-net-command/nokit_nowhere");
+    assert!(run_with(&nowhere).contains("holds no sky130A folder"));
 }
 
 #[test]
