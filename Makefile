@@ -24,9 +24,10 @@ demo-char: build
 lib: build
 	for config in $(CONFIGS); do $(OLVA) char $$config --out build/lib || exit 1; done
 
-# Renew the committed Liberty samples of both libraries from a fresh build
+# Renew the committed Liberty samples and driver models of both libraries from a fresh build
 samples: lib
 	cp build/lib/olva_1v8__*.lib build/lib/olva_5v0__*.lib lib/
+	cp build/lib/olva_1v8__*.driver.toml build/lib/olva_5v0__*.driver.toml lib/
 
 # Write the generated nets of tests/cases afresh from the technology LEF
 cases: build

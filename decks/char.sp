@@ -6,7 +6,8 @@
 
 * Delay, transition and internal energy: one instance for each table point, with its own
 * input, supply and load. The input rises at t_rise (output falls) and falls at t_fall
-* (output rises).
+* (output rises). The at20, at50 and at80 lines time 20%, 50% and 80% of each output swing
+* from the input's delay threshold, for the driver model.
 *@begin delay
 * point {point}: slew {slew} ns, load {load} pF
 Vin{point} a{point} 0 PWL(0 0 {t_rise} 0 {t_rise_end} {vdd} {t_fall} {vdd} {t_fall_end} 0)
@@ -17,6 +18,12 @@ Cload{point} y{point} 0 {load_farad}
 .meas tran fall_transition_{point} TRIG v(y{point}) VAL={slew_upper_fall} FALL=1 TARG v(y{point}) VAL={slew_lower_fall} FALL=1
 .meas tran cell_rise_{point} TRIG v(a{point}) VAL={in_fall} FALL=1 TARG v(y{point}) VAL={out_rise} RISE=1
 .meas tran rise_transition_{point} TRIG v(y{point}) VAL={slew_lower_rise} RISE=1 TARG v(y{point}) VAL={slew_upper_rise} RISE=1
+.meas tran fall_at20_{point} TRIG v(a{point}) VAL={in_rise} RISE=1 TARG v(y{point}) VAL={level_80} FALL=1
+.meas tran fall_at50_{point} TRIG v(a{point}) VAL={in_rise} RISE=1 TARG v(y{point}) VAL={level_50} FALL=1
+.meas tran fall_at80_{point} TRIG v(a{point}) VAL={in_rise} RISE=1 TARG v(y{point}) VAL={level_20} FALL=1
+.meas tran rise_at20_{point} TRIG v(a{point}) VAL={in_fall} FALL=1 TARG v(y{point}) VAL={level_20} RISE=1
+.meas tran rise_at50_{point} TRIG v(a{point}) VAL={in_fall} FALL=1 TARG v(y{point}) VAL={level_50} RISE=1
+.meas tran rise_at80_{point} TRIG v(a{point}) VAL={in_fall} FALL=1 TARG v(y{point}) VAL={level_80} RISE=1
 .meas tran low_before_fall_{point} FIND v(y{point}) AT={t_fall}
 .meas tran high_at_end_{point} FIND v(y{point}) AT={t_stop}
 .meas tran charge_fall_{point} INTEG i(Vsup{point}) FROM={t_rise} TO={t_fall}

@@ -298,8 +298,12 @@ cases were filed without one.
      - The source parameters are looked up at a capacitance iterated to match
        the charge that the RC network draws during the transition, and CI
        fails if a required driver is absent from the SDF.
-     - Not built, pending as ``olva:todo:case:source-at-total-cap`` with
-       ``olva:todo:driver-model`` and ``olva:todo:sdf``.
+     - The charge-matched load is built: on the case it settles at 8.66 fF
+       in 4 rounds, and against the transistor in ngspice the far node's
+       slew is 6.0% long, listed in ``signoff/pending``
+       (``driver_model::the_shielded_case_holds_against_the_transistor_in_ngspice``).
+       The SDF part is not built, pending as
+       ``olva:todo:case:source-at-total-cap`` with ``olva:todo:sdf``.
    * - 3
      - The validated region is measured only at l = 0, 0.2, 1 and 5, while
        real nets use every l. A sink at l = 0.5 misses by -7% in a bin
@@ -644,3 +648,125 @@ short of what a timing engineer expects.
      - A quick start with the first build's time and one command, and every
        ``$`` example of the README run by a test.
      - ``readme::every_command_example_prints_what_the_readme_shows``.
+
+Review of the default mode and the driver model
+-----------------------------------------------
+
+One reviewer read the plan of the driver model before it was filed. The
+first finding came from a run made while the plan was written. Findings 1 to
+3 are met by the fit and the model file, and finding 4 as far as the shielded
+case of the second review reaches it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A transistor's late half (50% to 80% of the swing) is faster than its
+       early half at slow inputs (olva_inv_svt at 1.8 V, 0.3 ns input:
+       0.81 of it at 0.5 fF), and the exact fit of three crossings through
+       one resistor has no solution there.
+     - High
+     - Where the ratio is below 1, Rd is 0 and the ramp matches the 50%
+       crossing and the slew. The plan's claim that the two rules meet at
+       ratio 1 does not hold, see below.
+     - ``driver::tests::shape_steps_at_ratio_one``,
+       ``driver::tests::fit_reproduces_crossings_above_ratio_one``,
+       ``driver::tests::fit_below_ratio_one_is_a_bare_ramp``
+       and, on the committed files, the share of points with Rd = 0 that
+       ``driver_model::every_model_file_has_every_cell_of_its_liberty``
+       prints (13% to 73% of a cell and edge).
+   * - 2
+     - The load axis ended at 80 fF, below ``bus50``, ``grid_m1m2`` and
+       ``line_met1``, so every driver would have refused them.
+     - High
+     - The load axis of ``olva_1v8`` runs to 0.64 pF, each cell's
+       ``max_capacitance`` is its last point, and a net above it is refused
+       as a max-capacitance violation naming the cell, the load and the
+       limit.
+     - ``driver_model::every_case_but_clock188_fits_under_the_load_axis``,
+       which also refuses ``clock188`` by ``olva net --driver``, and the
+       sign-off arcs check on the new points.
+   * - 3
+     - A negative t0 failed the characterisation, though it is the normal
+       case at fast inputs and heavy loads.
+     - High
+     - t0 is signed. Only values that are not finite, tr <= 0 and Rd < 0
+       fail, and each names its point.
+     - ``driver_model::a_fast_input_into_80_ff_starts_the_ramp_early``
+       (olva_inv_svt at 1.8 V, 0.01 ns, 80 fF, falling),
+       ``driver::tests::negative_t0_is_fitted_back`` and
+       ``char::tests::missing_or_garbled_crossing_names_its_point``.
+   * - 4
+     - The single ramp at the charge-matched load missed on ``fork_li1``
+       (driver pin slew +79%, far sink +7.9% at 0.01 ns, -7.3% at 0.3 ns),
+       and the planned test of the shielded case checked only the pin's
+       arrival.
+     - High
+     - The shielded case now holds the pin's and the far node's arrival
+       and slew against the transistor in ngspice, and its miss (far slew
+       +6.0%) is listed by value. The net playback and the choice of source
+       are not built.
+     - ``driver_model::the_shielded_case_holds_against_the_transistor_in_ngspice``;
+       the rest pending as ``olva:todo:driver-playback`` and
+       ``olva:todo:proof:driver-playback``.
+   * - 5
+     - Linear sink loads cost 10% of slew on resistive nets.
+     - High
+     - Not built. The receiver capacitances and the current-source stage
+       route are later parts of the plan.
+     - None yet.
+
+Found while building the driver model
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A single pole's late-half ratio is not monotonic in Rd C / tr. It
+       falls from 1 to 0.93 at 0.233, comes back to 1 at 0.357 and then
+       rises to 1.9495. A ratio just above 1 therefore gives Rd C / tr of
+       0.357, not 0, and t0, tr and Rd step where a table's ratio passes 1
+       (in ``olva_1v8`` at 1.8 V, olva_inv_svt rising at 0.3 ns, t0 goes
+       from +77 ps at 40 fF to +7 ps at 80 fF). Each point still matches
+       its own delay and slew.
+     - Medium
+     - None in the fit, because no rule that matches all three crossings
+       is continuous at ratio 1. Bilinear lookup between two points on
+       either side of the step is judged by the lumped playback, which is
+       not built yet.
+     - ``driver::tests::shape_steps_at_ratio_one`` holds the step, and
+       ``olva:todo:driver-playback`` holds the playback open.
+   * - 2
+     - At 0.64 pF the kit's inv_1 at 1.2 V had reached 1.053 V of 1.2 V
+       after a settle of 32 ns, and the settle check refused it.
+     - Medium
+     - Heavy loads settle in decks of their own, 32 ns for 0.16 and
+       0.32 pF and 64 ns for 0.64 pF, and a deck's points never exceed
+       256 device-points (the split could exceed it before, when the points
+       did not divide evenly).
+     - ``char::tests::decks_split_by_settle_and_just_past_the_run_limit``,
+       ``char::tests::heavy_points_settle_longer`` and the settle check of
+       every run.
+   * - 3
+     - The driver model file gives its axes in ns and pF, and 0.01 ns read
+       back as 1.0000000000000001e-11 s, so a slew of exactly 10 ps fell
+       outside the grid.
+     - Medium
+     - A value within 1e-9 of an end point is taken as that point. A value
+       further out is still refused.
+     - ``driver::tests::lookup_is_bilinear_inside_the_grid`` and
+       ``driver_model::a_slew_outside_the_grid_refuses_the_net`` (9.99 ps
+       refused, 10 ps timed).

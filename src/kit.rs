@@ -2,6 +2,8 @@
 
 use std::path::{Path, PathBuf};
 
+use crate::liberty::read;
+
 /// Units, thresholds and derate of the kit's standard-cell library.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Header {
@@ -128,101 +130,10 @@ pub fn unit_scale(text: &str, base: &str) -> Result<f64, String> {
     Ok(count * factor)
 }
 
-/// Read the library-level attributes that stand before the first cell.
+/// Read the header from the library group's own attributes, those ahead of its first cell.
 pub fn parse_header(text: &str, source: &str) -> Result<Header, String> {
-    let head = match text.find("cell (").or_else(|| text.find("cell(")) {
-        Some(end) => &text[..end],
-        None => text,
-    };
-    let mut values = std::collections::HashMap::new();
-    let mut capacitive = None;
-    for line in head.lines() {
-        let line = line.trim();
-        if let Some(rest) = line.strip_prefix("capacitive_load_unit") {
-            let inner = rest
-                .trim()
-                .trim_start_matches('(')
-                .trim_end_matches(';')
-                .trim_end_matches(')');
-            let mut parts = inner.split(',');
-            let count = parts.next().and_then(|c| c.trim().parse::<f64>().ok());
-            let unit = parts.next().map(|u| u.trim().trim_matches('"').to_string());
-            match (count, unit) {
-                (Some(count), Some(unit)) if !unit.is_empty() => capacitive = Some((count, unit)),
-                _ => return Err(format!("{source}: garbled capacitive_load_unit: {line}")),
-            }
-            continue;
-        }
-        if let Some((name, value)) = line.split_once(':') {
-            let name = name.trim();
-            let value = value.trim().trim_end_matches(';').trim().trim_matches('"');
-            values.insert(name.to_string(), value.to_string());
-        }
-    }
-
-    let text_of = |name: &str| -> Result<String, String> {
-        values
-            .get(name)
-            .cloned()
-            .ok_or_else(|| format!("{source}: the kit header lacks {name}"))
-    };
-    let number_of = |name: &str| -> Result<f64, String> {
-        let text = text_of(name)?;
-        let value: f64 = text
-            .parse()
-            .map_err(|_| format!("{source}: {name} is not a number: '{text}'"))?;
-        if !value.is_finite() || value <= 0.0 {
-            return Err(format!(
-                "{source}: {name} must be positive and finite, not {value}"
-            ));
-        }
-        Ok(value)
-    };
-
-    let header = Header {
-        source: source.to_string(),
-        time_unit: text_of("time_unit")?,
-        voltage_unit: text_of("voltage_unit")?,
-        current_unit: text_of("current_unit")?,
-        pulling_resistance_unit: text_of("pulling_resistance_unit")?,
-        leakage_power_unit: text_of("leakage_power_unit")?,
-        capacitive_load_unit: capacitive
-            .ok_or_else(|| format!("{source}: the kit header lacks capacitive_load_unit"))?,
-        input_threshold_pct_rise: number_of("input_threshold_pct_rise")?,
-        input_threshold_pct_fall: number_of("input_threshold_pct_fall")?,
-        output_threshold_pct_rise: number_of("output_threshold_pct_rise")?,
-        output_threshold_pct_fall: number_of("output_threshold_pct_fall")?,
-        slew_lower_threshold_pct_rise: number_of("slew_lower_threshold_pct_rise")?,
-        slew_lower_threshold_pct_fall: number_of("slew_lower_threshold_pct_fall")?,
-        slew_upper_threshold_pct_rise: number_of("slew_upper_threshold_pct_rise")?,
-        slew_upper_threshold_pct_fall: number_of("slew_upper_threshold_pct_fall")?,
-        slew_derate_from_library: number_of("slew_derate_from_library")?,
-    };
-
-    // Refuse thresholds that cannot describe a slew
-    for (lower, upper, edge) in [
-        (
-            header.slew_lower_threshold_pct_rise,
-            header.slew_upper_threshold_pct_rise,
-            "rise",
-        ),
-        (
-            header.slew_lower_threshold_pct_fall,
-            header.slew_upper_threshold_pct_fall,
-            "fall",
-        ),
-    ] {
-        if !(lower < upper && upper < 100.0) {
-            return Err(format!(
-                "{source}: slew thresholds of {edge} are {lower}% and {upper}%"
-            ));
-        }
-    }
-    header.time_scale()?;
-    header.capacitance_scale()?;
-    header.leakage_scale()?;
-    header.voltage_scale()?;
-    Ok(header)
+    let library = read::parse_head(text, source)?;
+    read::header(&library, source)
 }
 
 /// The kit's installation, found through $PDK_ROOT.
@@ -468,6 +379,209 @@ mod tests {
             "slew_upper_threshold_pct_rise : 10",
         );
         assert!(parse_header(&text, "test").unwrap_err().contains("rise"));
+    }
+
+    /// The sample header with its library-level statement `name` rewritten.
+    fn replaced(name: &str, statement: &str) -> String {
+        let prefix = format!("    {name}");
+        HEADER
+            .lines()
+            .map(|line| match line.starts_with(&prefix) {
+                true => format!("    {statement}\n"),
+                false => format!("{line}\n"),
+            })
+            .collect()
+    }
+
+    #[test]
+    fn limits_of_thresholds_and_derate() {
+        let read = |name: &str, value: &str| {
+            parse_header(&replaced(name, &format!("{name} : {value};")), "test")
+        };
+
+        // Check an upper slew threshold at and just under 100%
+        for edge in ["rise", "fall"] {
+            let upper = format!("slew_upper_threshold_pct_{edge}");
+            eprintln!("{upper} at 100 and 99.99");
+            let error = read(&upper, "100").unwrap_err();
+            assert!(
+                error.contains(&format!("slew thresholds of {edge}")),
+                "{error}"
+            );
+            assert!(read(&upper, "99.99").is_ok());
+        }
+
+        // Check lower and upper in both orders, and equal
+        for edge in ["rise", "fall"] {
+            let lower = format!("slew_lower_threshold_pct_{edge}");
+            let upper = format!("slew_upper_threshold_pct_{edge}");
+            eprintln!("{lower} against {upper}");
+            let text = replaced(&lower, &format!("{lower} : 30;"));
+            let swapped =
+                text.replace(&format!("{upper} :  80.00000000"), &format!("{upper} : 20"));
+            let error = parse_header(&swapped, "test").unwrap_err();
+            assert!(
+                error.contains(&format!("of {edge} are 30% and 20%")),
+                "{error}"
+            );
+            let ordered =
+                text.replace(&format!("{upper} :  80.00000000"), &format!("{upper} : 40"));
+            assert!(parse_header(&ordered, "test").is_ok());
+            let error = read(&lower, "80").unwrap_err();
+            assert!(
+                error.contains(&format!("of {edge} are 80% and 80%")),
+                "{error}"
+            );
+            assert!(read(&lower, "79.99").is_ok());
+        }
+
+        // Refuse a derate of zero, below zero or without bound, and take a small one
+        for value in ["0", "-1", "inf", "NaN"] {
+            let error = read("slew_derate_from_library", value).unwrap_err();
+            assert!(
+                error.contains("slew_derate_from_library must be positive"),
+                "{value}: {error}"
+            );
+        }
+        let header = read("slew_derate_from_library", "1e-9").unwrap();
+        assert_eq!(header.slew_derate_from_library, 1e-9);
+        let error = read("input_threshold_pct_rise", "fifty").unwrap_err();
+        assert!(
+            error.contains("input_threshold_pct_rise is not a number: 'fifty'"),
+            "{error}"
+        );
+        let error = parse_header(
+            &replaced("time_unit", "time_unit (\"1ns\", \"1ps\");"),
+            "test",
+        )
+        .unwrap_err();
+        assert!(error.contains("garbled time_unit"), "{error}");
+    }
+
+    #[test]
+    fn garbled_capacitive_load_unit_fails() {
+        for statement in [
+            "capacitive_load_unit (1.0);",
+            "capacitive_load_unit (1.0, \"pf\", 2);",
+            "capacitive_load_unit (lots, \"pf\");",
+            "capacitive_load_unit (1.0, \"\");",
+            "capacitive_load_unit : \"1pf\";",
+        ] {
+            let error =
+                parse_header(&replaced("capacitive_load_unit", statement), "test").unwrap_err();
+            eprintln!("{statement} gives {error}");
+            assert!(error.contains("capacitive_load_unit"), "{error}");
+        }
+        let error = parse_header(
+            &replaced("capacitive_load_unit", "capacitive_load_unit (0, pf);"),
+            "test",
+        )
+        .unwrap_err();
+        assert!(
+            error.contains("capacitive_load_unit must be positive"),
+            "{error}"
+        );
+        let error = parse_header(
+            &replaced("capacitive_load_unit", "capacitive_load_unit (1, nokit);"),
+            "test",
+        )
+        .unwrap_err();
+        assert!(error.contains("'1nokit'"), "{error}");
+
+        // Take a femtofarad unit
+        let header = parse_header(
+            &replaced("capacitive_load_unit", "capacitive_load_unit (1, ff);"),
+            "test",
+        )
+        .unwrap();
+        assert!((header.capacitance_scale().unwrap() - 1e-15).abs() < 1e-27);
+    }
+
+    #[test]
+    fn attributes_inside_groups_are_not_the_header() {
+        // Keep the derate only in the cell, which sets its own 0.5
+        let text = HEADER.replace("    slew_derate_from_library : 1.0000000000;\n", "");
+        assert!(text.contains("slew_derate_from_library : 0.5;"));
+        let error = parse_header(&text, "test").unwrap_err();
+        assert!(
+            error.contains("the kit header lacks slew_derate_from_library"),
+            "{error}"
+        );
+
+        // Close the library so the whole reader sees the cell's derate too
+        let closed = format!("{text}}}\n");
+        let library = read::parse(&closed, "test").unwrap();
+        let cell = library.subgroups("cell").next().unwrap();
+        assert_eq!(cell.attribute("slew_derate_from_library").unwrap(), ["0.5"]);
+        let error = parse_header(&closed, "test").unwrap_err();
+        assert!(error.contains("lacks slew_derate_from_library"), "{error}");
+
+        // Move time_unit into a group ahead of the cells
+        let text = HEADER.replace(
+            "    time_unit : \"1ns\";\n",
+            "    operating_conditions (\"nokit\") {\n        time_unit : \"1ns\";\n    }\n",
+        );
+        let error = parse_header(&text, "test").unwrap_err();
+        assert!(error.contains("the kit header lacks time_unit"), "{error}");
+    }
+
+    #[test]
+    fn garbled_header_fails_with_the_line() {
+        // Close the library early, so the next statement is stray
+        let text = HEADER.replace(
+            "    time_unit : \"1ns\";\n",
+            "    time_unit : \"1ns\";\n}\n",
+        );
+        let line = text
+            .lines()
+            .position(|line| line.contains("voltage_unit"))
+            .unwrap()
+            + 1;
+        let error = parse_header(&text, "test").unwrap_err();
+        assert_eq!(error, format!("test:{line}: Liberty syntax error"));
+
+        // Leave a group open, so the reader runs out of text
+        let text = HEADER.replace(
+            "    nom_voltage : 1.8000000000;\n",
+            "    operating_conditions (\"nokit\") {\n",
+        );
+        let line = text.matches('\n').count() + 1;
+        let error = parse_header(&text, "test").unwrap_err();
+        assert_eq!(error, format!("test:{line}: Liberty syntax error"));
+
+        // Refuse a file that is not Liberty, and a group that is not a library
+        let lef = "MACRO nokit_inv\n  SIZE 1.38 BY 2.72 ;\nEND nokit_inv\n";
+        let error = parse_header(lef, "nokit.lef").unwrap_err();
+        assert_eq!(error, "nokit.lef:1: Liberty syntax error");
+        assert!(parse_header("", "test").unwrap_err().starts_with("test:1:"));
+        let error = parse_header("cell (nokit_inv) { }", "test").unwrap_err();
+        assert!(error.contains("a cell group, not a library"), "{error}");
+    }
+
+    #[test]
+    fn kit_header_matches_the_committed_library() {
+        let kit = Kit::from_env().expect("kit");
+        let header = kit.header().expect("kit header");
+        eprintln!("kit header: {header:?}");
+
+        // Compare with the header written into the committed library
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/olva_1v8__tt_025C_1v80.lib");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let committed = parse_header(&text, "committed").unwrap();
+        assert_eq!(header.thresholds(), committed.thresholds());
+        assert_eq!(header.units(), committed.units());
+        assert_eq!(header.capacitive_load_unit, committed.capacitive_load_unit);
+
+        // Check the 20/50/80 thresholds and unit derate
+        for (name, value) in header.thresholds() {
+            let expected = match name {
+                "slew_derate_from_library" => 1.0,
+                _ if name.starts_with("slew_lower") => 20.0,
+                _ if name.starts_with("slew_upper") => 80.0,
+                _ => 50.0,
+            };
+            assert_eq!(value, expected, "{name}");
+        }
     }
 
     #[test]

@@ -2,6 +2,7 @@
 
 pub mod cases;
 pub mod char;
+pub mod driver;
 pub mod gamma;
 pub mod grid;
 pub mod hgamma;

@@ -104,9 +104,12 @@ struct NetArgs {
     /// Liberty of the corner being run, which gives each sink's load through its *D cell
     #[arg(long)]
     lib: PathBuf,
-    /// Driver cell, which must be in the Liberty (default: each driver pin's *D cell)
-    #[arg(long)]
+    /// Drive every net with this cell's ramp-plus-resistance source, from the model file beside the Liberty
+    #[arg(long, requires = "edge", conflicts_with = "rd")]
     driver: Option<String>,
+    /// Output edge of the driver
+    #[arg(long, value_enum, requires = "driver")]
+    edge: Option<olva::driver::Edge>,
     /// Input slew between the kit's slew thresholds, with its unit (50ps, 50 ps, 5e-11s), or 0 for a step
     #[arg(long, value_parser = parse_slew, allow_hyphen_values = true)]
     slew: f64,
@@ -480,11 +483,23 @@ fn net_command(args: NetArgs) -> Result<NetRun, String> {
     let mut thresholds = report::Thresholds::from_header(&header)?;
     thresholds.extra = args.alpha;
     let library = olva::liberty::read::PinCapacitances::read(&args.lib)?;
-    if let Some(driver) = &args.driver {
-        if !library.has_cell(driver) {
-            return Err(format!("driver {driver} is not in {}", args.lib.display()));
+    let model_file = args.lib.with_extension("driver.toml");
+    let driver = match (&args.driver, args.edge) {
+        (Some(cell), Some(edge)) => {
+            if !library.has_cell(cell) {
+                return Err(format!("driver {cell} is not in {}", args.lib.display()));
+            }
+            let file = olva::driver::read_file(&model_file)?;
+            let model = file.cell(cell).cloned().ok_or_else(|| {
+                format!(
+                    "driver {cell} has no source model in {}",
+                    model_file.display()
+                )
+            })?;
+            Some((model, edge))
         }
-    }
+        _ => None,
+    };
     if let Some(rd) = args.rd {
         if !(rd.is_finite() && rd > 0.0) {
             return Err(format!("--rd {rd} is not a positive resistance"));
@@ -506,13 +521,13 @@ fn net_command(args: NetArgs) -> Result<NetRun, String> {
             let file =
                 std::fs::File::create(path).map_err(|e| format!("{}: {e}", path.display()))?;
             let mut csv = std::io::BufWriter::new(file);
-            writeln!(csv, "{}", report::header(&options)).map_err(write_error)?;
+            writeln!(csv, "{}", report::header(&options, driver.is_some())).map_err(write_error)?;
             Some(csv)
         }
         None => None,
     };
     let mut stdout = std::io::stdout().lock();
-    let mut table = report::PinTable::new(args.format, &options);
+    let mut table = report::PinTable::new(args.format, &options, driver.is_some());
 
     // Read net by net in chunks, so memory follows the chunk and not the design
     const CHUNK: usize = 256;
@@ -586,16 +601,27 @@ fn net_command(args: NetArgs) -> Result<NetRun, String> {
                         .map(|text| format!("{file}:{}: warning: {text}", net.line));
                     let timed = olva::spef::pin_loads(&net, delimiter, &library, &ports, &file)
                         .and_then(|loads| {
-                            olva::timing::time(&net, &loads, &options, args.model).map_err(
-                                |reason| {
-                                    vec![olva::spef::Refusal {
-                                        file: file.clone(),
-                                        line: net.line,
-                                        net: Some(net.name.clone()),
-                                        reason,
-                                    }]
-                                },
-                            )
+                            let timed = match &driver {
+                                Some((model, edge)) => olva::timing::time_driven(
+                                    &net,
+                                    &loads,
+                                    &options,
+                                    args.model,
+                                    model,
+                                    *edge,
+                                    args.slew,
+                                    olva::timing::MATCH_ROUNDS,
+                                ),
+                                None => olva::timing::time(&net, &loads, &options, args.model),
+                            };
+                            timed.map_err(|reason| {
+                                vec![olva::spef::Refusal {
+                                    file: file.clone(),
+                                    line: net.line,
+                                    net: Some(net.name.clone()),
+                                    reason,
+                                }]
+                            })
                         });
                     (warning, timed)
                 })
@@ -714,11 +740,14 @@ fn net_command(args: NetArgs) -> Result<NetRun, String> {
         ),
         olva::timing::Model::Hgamma => eprintln!("olva net: model hgamma on every net"),
     }
-    let source = match (args.rd, &args.driver) {
+    let source = match (args.rd, &driver) {
         (Some(rd), _) => format!("an ideal ramp behind {rd} ohm"),
-        (None, Some(driver)) => {
-            format!("the driver pin, because the source model of {driver} is not built yet")
-        }
+        (None, Some((model, edge))) => format!(
+            "the ramp-plus-resistance model of {} ({} output) from {}, at each net's charge-matched load",
+            model.name,
+            edge.label(),
+            model_file.display()
+        ),
         (None, None) => "the driver pin".to_string(),
     };
     let shares: Vec<String> = options
@@ -727,9 +756,12 @@ fn net_command(args: NetArgs) -> Result<NetRun, String> {
         .iter()
         .map(|alpha| format!("{}%", alpha * 100.0))
         .collect();
+    let input = match &driver {
+        Some(_) => format!("input slew {:.4} ps", args.slew * 1e12),
+        None => format!("input ramp {:.4} ps full swing", options.tr * 1e12),
+    };
     eprintln!(
-        "olva net: source is {source}; input ramp {:.4} ps full swing; thresholds {}",
-        options.tr * 1e12,
+        "olva net: source is {source}; {input}; thresholds {}",
         shares.join(", ")
     );
     if run.unread > 0 {
@@ -885,6 +917,29 @@ fn char_command(args: CharArgs) -> Result<(), String> {
         ];
         let text = liberty::write(&name, &setup.header, corner, &kept, &provenance)?;
         let path = args.out.join(format!("{name}.lib"));
+        std::fs::write(&path, text).map_err(|e| format!("{}: {e}", path.display()))?;
+        eprintln!("olva: wrote {} ({} cells)", path.display(), kept.len());
+
+        // Write the driver model of the same cells beside it
+        let drivers = olva::driver::DriverFile {
+            library: name.clone(),
+            time_unit: setup.header.time_unit.clone(),
+            capacitive_load_unit: setup.header.capacitive_load_unit.clone(),
+            pulling_resistance_unit: setup.header.pulling_resistance_unit.clone(),
+            cells: kept.iter().map(|model| model.driver.clone()).collect(),
+        };
+        let mut lines = vec![format!(
+            "{name} driver model: ramp-plus-resistance sources written by olva char {} from {}.",
+            env!("CARGO_PKG_VERSION"),
+            args.config.display()
+        )];
+        lines.extend(provenance[1..].iter().cloned());
+        lines.push(
+            "t0 and tr of the ramp, and rd, fitted at each point to the 20%, 50% and 80% crossings of the output."
+                .to_string(),
+        );
+        let text = olva::driver::write(&drivers, &lines)?;
+        let path = args.out.join(format!("{name}.driver.toml"));
         std::fs::write(&path, text).map_err(|e| format!("{}: {e}", path.display()))?;
         eprintln!("olva: wrote {} ({} cells)", path.display(), kept.len());
     }

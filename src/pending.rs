@@ -238,8 +238,7 @@ mod tests {
 
     const COMMITTED: &str = include_str!("../signoff/pending");
 
-    const AGREED_KEYS: [&str; 16] = [
-        "olva:todo:driver-model",
+    const AGREED_KEYS: [&str; 15] = [
         "olva:todo:driver-playback",
         "olva:todo:sdf",
         "olva:todo:sta-read",

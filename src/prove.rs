@@ -13,6 +13,7 @@ use crate::report::Thresholds;
 use crate::timing::{self, EngineChoice, Model, Options};
 use crate::transient::{self, Settings};
 
+pub mod driver;
 pub mod region;
 pub mod study;
 pub mod unseen;

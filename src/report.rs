@@ -17,13 +17,20 @@ dominant_pole_delay_s,dominant_pole_slew_s";
 pub const REFERENCE_HEADER: &str = "reference_crossing_s,reference_delay_s,reference_slew_s,\
 reference_step_crossing_s,reference_crossing_0.2_elmore_s,reference_crossing_1_elmore_s,reference_crossing_5_elmore_s";
 
+/// Columns that a driver model adds to `HEADER`, the same on every row of a net.
+pub const DRIVER_HEADER: &str =
+    "driver_cell,driver_edge,total_load_f,matched_load_f,match_rounds,t0_s,tr_s,rd_ohm";
+
 /// Header of the per-node report.
-pub fn header(options: &Options) -> String {
+pub fn header(options: &Options, driven: bool) -> String {
+    let mut header = HEADER.to_string();
     if options.reference {
-        format!("{HEADER},{REFERENCE_HEADER}")
-    } else {
-        HEADER.to_string()
+        header = format!("{header},{REFERENCE_HEADER}");
     }
+    if driven {
+        header = format!("{header},{DRIVER_HEADER}");
+    }
+    header
 }
 
 /// Quote a CSV field when it needs it.
@@ -42,10 +49,29 @@ fn number(value: Option<f64>) -> String {
         .unwrap_or_default()
 }
 
-/// One row for each node and threshold.
+/// One row for each node and threshold; delays are taken from the input's crossing of the same
+/// threshold, or with a driver model from the input's delay threshold.
 pub fn write_rows(out: &mut impl Write, report: &NetReport, options: &Options) -> io::Result<()> {
     let thresholds = &options.thresholds;
-    let tr = options.tr;
+    let tr = report.tr;
+    let origin = report.origin(thresholds.input);
+    let driver = match &report.drive {
+        Some(drive) => {
+            let source = &drive.matched.source;
+            format!(
+                ",{},{},{:.9e},{:.9e},{},{:.9e},{:.9e},{:.9e}",
+                field(&drive.cell),
+                drive.edge.label(),
+                drive.total,
+                drive.matched.load,
+                drive.matched.rounds,
+                source.t0 + 0.0,
+                source.tr,
+                source.rd
+            )
+        }
+        None => String::new(),
+    };
     for row in &report.rows {
         let fitted = match &row.fit {
             Some(fit) => format!(
@@ -54,11 +80,11 @@ pub fn write_rows(out: &mut impl Write, report: &NetReport, options: &Options) -
             ),
             None => ",,,,,".to_string(),
         };
-        let delay = number(row.delay(thresholds, tr));
+        let delay = number(row.delay_after(thresholds, origin));
         let slew = number(row.slew(thresholds));
-        let pole_delay = number(row.dominant_pole_delay(thresholds, tr));
+        let pole_delay = number(row.dominant_pole_delay_after(thresholds, origin));
         let pole_slew = number(row.dominant_pole_slew(thresholds));
-        let reference_delay = number(row.reference_delay(thresholds, tr));
+        let reference_delay = number(row.reference_delay_after(thresholds, origin));
         let reference_slew = number(row.reference_slew(thresholds));
         for point in &row.points {
             let elmore_crossing = if point.alpha == thresholds.output {
@@ -66,8 +92,9 @@ pub fn write_rows(out: &mut impl Write, report: &NetReport, options: &Options) -
             } else {
                 None
             };
-            let point_delay = number(point.crossing.map(|t| t - point.alpha * tr));
-            let pole_point_delay = number(point.dominant_pole.map(|t| t - point.alpha * tr));
+            let start = report.origin(point.alpha);
+            let point_delay = number(point.crossing.map(|t| t - start));
+            let pole_point_delay = number(point.dominant_pole.map(|t| t - start));
             let (delay, slew, pole_delay, pole_slew) = if point.alpha == thresholds.output {
                 (
                     delay.as_str(),
@@ -85,7 +112,7 @@ pub fn write_rows(out: &mut impl Write, report: &NetReport, options: &Options) -
                     let (delay, slew) = if point.alpha == thresholds.output {
                         (reference_delay.clone(), reference_slew.clone())
                     } else {
-                        (number(Some(found.input - point.alpha * tr)), String::new())
+                        (number(Some(found.input - start)), String::new())
                     };
                     format!(
                         ",{},{delay},{slew},{},{},{},{}",
@@ -99,7 +126,7 @@ pub fn write_rows(out: &mut impl Write, report: &NetReport, options: &Options) -
             };
             writeln!(
                 out,
-                "{},{},{},{},{:.9e},{:.9e},{:.9e},{fitted},{:.9e},{},{},{},{},{},{delay},{slew},{pole_delay},{pole_slew}{reference}",
+                "{},{},{},{},{:.9e},{:.9e},{:.9e},{fitted},{:.9e},{},{},{},{},{},{delay},{slew},{pole_delay},{pole_slew}{reference}{driver}",
                 field(&report.net),
                 field(&row.node),
                 row.kind.label(),
@@ -119,73 +146,113 @@ pub fn write_rows(out: &mut impl Write, report: &NetReport, options: &Options) -
     Ok(())
 }
 
-pub const PIN_HEADER: [&str; 8] = [
-    "net",
-    "pin",
-    "cell",
-    "route",
-    "delay (ps)",
-    "slew (ps)",
-    "Elmore (ps)",
-    "dominant pole (ps)",
+/// Columns of the pin table, as text and as CSV.
+pub const PIN_COLUMNS: [(&str, &str); 8] = [
+    ("net", "net"),
+    ("pin", "pin"),
+    ("cell", "cell"),
+    ("route", "route"),
+    ("delay (ps)", "delay_ps"),
+    ("slew (ps)", "slew_ps"),
+    ("Elmore (ps)", "elmore_ps"),
+    ("dominant pole (ps)", "dominant_pole_ps"),
 ];
 
-/// Columns of the pin table, with the reference delay and slew under `--reference`.
-pub fn pin_header(options: &Options) -> Vec<&'static str> {
-    let mut header = PIN_HEADER.to_vec();
+/// Columns that `--reference` adds.
+pub const PIN_REFERENCE_COLUMNS: [(&str, &str); 2] = [
+    ("reference delay (ps)", "reference_delay_ps"),
+    ("reference slew (ps)", "reference_slew_ps"),
+];
+
+/// Columns that a driver model adds, filled on the driver pin's line.
+pub const PIN_DRIVER_COLUMNS: [(&str, &str); 2] = [
+    ("matched load (fF)", "matched_load_ff"),
+    ("rounds", "match_rounds"),
+];
+
+/// Columns of the pin table as (text, CSV) names.
+pub fn pin_columns(options: &Options, driven: bool) -> Vec<(&'static str, &'static str)> {
+    let mut columns = PIN_COLUMNS.to_vec();
     if options.reference {
-        header.extend(["reference delay (ps)", "reference slew (ps)"]);
+        columns.extend(PIN_REFERENCE_COLUMNS);
     }
-    header
+    if driven {
+        columns.extend(PIN_DRIVER_COLUMNS);
+    }
+    columns
 }
 
-/// Column names of the pin table in CSV, in the order of `pin_header`.
-pub const PIN_CSV_HEADER: [&str; 10] = [
-    "net",
-    "pin",
-    "cell",
-    "route",
-    "delay_ps",
-    "slew_ps",
-    "elmore_ps",
-    "dominant_pole_ps",
-    "reference_delay_ps",
-    "reference_slew_ps",
-];
-
 /// Delay and slew at the driver pin and every sink, one line each, in picoseconds, driver first.
+///
+/// A net driven by a driver model gives the driver pin's arrival after the input's delay
+/// threshold (the IOPATH delay) and each sink's delay after the driver pin (the INTERCONNECT
+/// delay), by each method alike.
 pub fn pin_lines(report: &NetReport, options: &Options) -> Vec<Vec<String>> {
     let thresholds = &options.thresholds;
+    let tr = report.tr;
+    let origin = report.origin(thresholds.input);
     let ps = |value: Option<f64>| {
         value
             .map(|v| format!("{:.3}", v * 1e12 + 0.0))
             .unwrap_or_else(|| "failed".into())
     };
-    let drivers = report
+    let arrivals = |row: &Row| {
+        [
+            row.delay_after(thresholds, origin),
+            row.elmore_delay_after(thresholds, tr, origin),
+            row.dominant_pole_delay_after(thresholds, origin),
+            row.reference_delay_after(thresholds, origin),
+        ]
+    };
+    let drivers: Vec<&Row> = report
         .rows
         .iter()
-        .filter(|row| row.kind == NodeKind::Driver);
+        .filter(|row| row.kind == NodeKind::Driver)
+        .collect();
+    let pin = drivers.first().map(|row| arrivals(row));
     let sinks = report.rows.iter().filter(|row| row.kind == NodeKind::Sink);
     drivers
+        .iter()
+        .copied()
         .chain(sinks)
         .map(|row| {
             let route = row
                 .point(thresholds.output)
                 .map(|p| p.outcome.label())
                 .unwrap_or("failed");
+
+            // Take a sink's times after the driver pin's when a driver model drove the net
+            let mut times = arrivals(row);
+            if let (Some(_), Some(pin), NodeKind::Sink) = (&report.drive, &pin, row.kind) {
+                for (time, start) in times.iter_mut().zip(pin) {
+                    *time = match (*time, start) {
+                        (Some(time), Some(start)) => Some(time - start),
+                        _ => None,
+                    };
+                }
+            }
             let mut line = vec![
                 report.net.clone(),
                 row.node.clone(),
                 row.cell.clone().unwrap_or_default(),
                 route.to_string(),
-                ps(row.delay(thresholds, options.tr)),
+                ps(times[0]),
                 ps(row.slew(thresholds)),
-                ps(Some(row.elmore())),
-                ps(row.dominant_pole_delay(thresholds, options.tr)),
+                ps(times[1]),
+                ps(times[2]),
             ];
             if options.reference {
-                line.push(ps(row.reference_delay(thresholds, options.tr)));
+                line.push(ps(times[3]));
                 line.push(ps(row.reference_slew(thresholds)));
+            }
+            if let Some(drive) = &report.drive {
+                match row.kind {
+                    NodeKind::Driver => {
+                        line.push(format!("{:.4}", drive.matched.load * 1e15));
+                        line.push(drive.matched.rounds.to_string());
+                    }
+                    _ => line.extend([String::new(), String::new()]),
+                }
             }
             line
         })
@@ -213,11 +280,14 @@ pub struct PinTable {
 }
 
 impl PinTable {
-    pub fn new(format: Format, options: &Options) -> PinTable {
-        let header = match format {
-            Format::Text => pin_header(options),
-            Format::Csv => PIN_CSV_HEADER[..pin_header(options).len()].to_vec(),
-        };
+    pub fn new(format: Format, options: &Options, driven: bool) -> PinTable {
+        let header = pin_columns(options, driven)
+            .into_iter()
+            .map(|(text, csv)| match format {
+                Format::Text => text,
+                Format::Csv => csv,
+            })
+            .collect();
         PinTable {
             format,
             header,
@@ -331,6 +401,8 @@ mod tests {
             net: "nokit,net".into(),
             engine: Engine::PathTracing,
             mesh: false,
+            tr: options.tr,
+            drive: None,
             rows: vec![
                 Row {
                     node: "drv:Y".into(),
@@ -497,7 +569,7 @@ mod tests {
             "0.000".into(),
         ];
         let print = |lines: Vec<Vec<String>>| {
-            let mut table = PinTable::new(Format::Text, &options);
+            let mut table = PinTable::new(Format::Text, &options, false);
             let mut out = Vec::new();
             table.add(&mut out, lines).unwrap();
             assert!(out.is_empty(), "text is held until the end");

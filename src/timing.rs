@@ -1,5 +1,6 @@
 // Net timing
 
+use crate::driver::{self, CellDriver, Edge, Matched, PiModel};
 use crate::gamma;
 use crate::hgamma::{self, Fit};
 use crate::kit::Header;
@@ -203,7 +204,25 @@ impl Row {
 
     /// Delay on the node's route, from the input's crossing of the input threshold to the node's crossing of the output one.
     pub fn delay(&self, thresholds: &Thresholds, tr: f64) -> Option<f64> {
-        Some(self.point(thresholds.output)?.crossing? - thresholds.input * tr)
+        self.delay_after(thresholds, thresholds.input * tr)
+    }
+
+    /// The node's crossing of the output threshold on its route, after `origin`.
+    pub fn delay_after(&self, thresholds: &Thresholds, origin: f64) -> Option<f64> {
+        Some(self.point(thresholds.output)?.crossing? - origin)
+    }
+
+    /// The Elmore estimate of that crossing: the ramp's own crossing delayed by -m1.
+    pub fn elmore_delay_after(&self, thresholds: &Thresholds, tr: f64, origin: f64) -> Option<f64> {
+        Some(thresholds.input * tr + self.elmore() - origin)
+    }
+
+    pub fn dominant_pole_delay_after(&self, thresholds: &Thresholds, origin: f64) -> Option<f64> {
+        Some(self.point(thresholds.output)?.dominant_pole? - origin)
+    }
+
+    pub fn reference_delay_after(&self, thresholds: &Thresholds, origin: f64) -> Option<f64> {
+        Some(self.point(thresholds.output)?.reference.as_ref()?.input - origin)
     }
 
     /// Slew on the node's route between the slew thresholds, in library units of the derate.
@@ -214,7 +233,7 @@ impl Row {
     }
 
     pub fn dominant_pole_delay(&self, thresholds: &Thresholds, tr: f64) -> Option<f64> {
-        Some(self.point(thresholds.output)?.dominant_pole? - thresholds.input * tr)
+        self.dominant_pole_delay_after(thresholds, thresholds.input * tr)
     }
 
     pub fn dominant_pole_slew(&self, thresholds: &Thresholds) -> Option<f64> {
@@ -224,7 +243,7 @@ impl Row {
     }
 
     pub fn reference_delay(&self, thresholds: &Thresholds, tr: f64) -> Option<f64> {
-        Some(self.point(thresholds.output)?.reference.as_ref()?.input - thresholds.input * tr)
+        self.reference_delay_after(thresholds, thresholds.input * tr)
     }
 
     pub fn reference_slew(&self, thresholds: &Thresholds) -> Option<f64> {
@@ -242,15 +261,38 @@ impl Row {
     }
 }
 
+/// A driver cell's source model on one net, looked up at the charge-matched load.
+#[derive(Clone, Debug)]
+pub struct Drive {
+    pub cell: String,
+    pub edge: Edge,
+    /// Total capacitance of the net with its pin loads
+    pub total: f64,
+    pub matched: Matched,
+}
+
 #[derive(Clone, Debug)]
 pub struct NetReport {
     pub net: String,
     pub engine: Engine,
     pub mesh: bool,
+    /// Full 0 to 100% time of the ramp that drove the net
+    pub tr: f64,
+    /// The driver model, when one drove the net
+    pub drive: Option<Drive>,
     pub rows: Vec<Row>,
 }
 
 impl NetReport {
+    /// Time of the input's crossing of `alpha` after the ramp's start, from which delays are
+    /// taken: the ramp's own crossing, or the input's delay threshold t0 before a driver's ramp.
+    pub fn origin(&self, alpha: f64) -> f64 {
+        match &self.drive {
+            Some(drive) => -drive.matched.source.t0,
+            None => alpha * self.tr,
+        }
+    }
+
     /// Whether the net took the exact route.
     pub fn exact(&self) -> bool {
         self.rows
@@ -342,20 +384,7 @@ pub fn time(
     model: Model,
 ) -> Result<NetReport, String> {
     let network = net.network(loads);
-
-    // Solve the moments
-    let (moments, engine): (Moments, Engine) = match options.engine {
-        EngineChoice::Path => (
-            moments::path_tracing(&network, options.rd)?,
-            Engine::PathTracing,
-        ),
-        EngineChoice::Matrix => moments::matrix_solve(&network, options.rd)?,
-        EngineChoice::Auto if network.is_tree() => (
-            moments::path_tracing(&network, options.rd)?,
-            Engine::PathTracing,
-        ),
-        EngineChoice::Auto => moments::matrix_solve(&network, options.rd)?,
-    };
+    let (moments, engine) = solve(&network, options.engine, options.rd)?;
 
     // Fit every node but the source, which has no response
     let source = if options.rd.is_some() {
@@ -421,8 +450,89 @@ pub fn time(
         net: net.name.clone(),
         engine,
         mesh: !network.is_tree(),
+        tr: options.tr,
+        drive: None,
         rows,
     })
+}
+
+/// The moments of a network by the engine asked for.
+fn solve(
+    network: &crate::net::Network,
+    engine: EngineChoice,
+    rd: Option<f64>,
+) -> Result<(Moments, Engine), String> {
+    match engine {
+        EngineChoice::Path => Ok((moments::path_tracing(network, rd)?, Engine::PathTracing)),
+        EngineChoice::Matrix => moments::matrix_solve(network, rd),
+        EngineChoice::Auto if network.is_tree() => {
+            Ok((moments::path_tracing(network, rd)?, Engine::PathTracing))
+        }
+        EngineChoice::Auto => moments::matrix_solve(network, rd),
+    }
+}
+
+/// Rounds of the charge match after which a net is refused.
+pub const MATCH_ROUNDS: usize = 20;
+
+/// The pi model of a net seen from its driver pin, from its driving-point admittance.
+pub fn pi_model(net: &Net, loads: &[f64], engine: EngineChoice) -> Result<PiModel, String> {
+    let network = net.network(loads);
+    let (moments, _) = solve(&network, engine, None)?;
+    let (mut y1, mut y2, mut y3) = (0.0, 0.0, 0.0);
+    for (node, cap) in network.cap.iter().enumerate() {
+        y1 += cap;
+        y2 -= cap * moments.m1[node];
+        y3 += cap * moments.m2[node];
+    }
+    PiModel::from_moments(y1, y2, y3)
+}
+
+/// Time a net driven by a cell's source model at the input slew `slew` (between the kit's
+/// slew thresholds), at the load that draws the net's charge by the pin's 50% crossing.
+///
+/// The ramp's Rd joins the net as its root resistor, and an Rd of 0 leaves the driver pin as
+/// the source. A total above the cell's max_capacitance, a load outside the model's grid and
+/// a load that has not settled in `rounds` rounds refuse the net.
+#[allow(clippy::too_many_arguments)]
+pub fn time_driven(
+    net: &Net,
+    loads: &[f64],
+    options: &Options,
+    model: Model,
+    driver: &CellDriver,
+    edge: Edge,
+    slew: f64,
+    rounds: usize,
+) -> Result<NetReport, String> {
+    let refused =
+        |reason: String| format!("driver {} ({} output): {reason}", driver.name, edge.label());
+    let table = driver.edge(edge);
+    let pi = pi_model(net, loads, options.engine).map_err(refused)?;
+    let total = pi.near + pi.far;
+    let limit = table.max_capacitance();
+    if total > limit {
+        return Err(refused(format!(
+            "max-capacitance violation: the net's load of {:.4} fF is above the cell's max_capacitance of {:.4} fF",
+            total * 1e15,
+            limit * 1e15
+        )));
+    }
+    let matched = driver::matched_load(&pi, table, slew, rounds).map_err(refused)?;
+    let source = matched.source;
+    let driven = Options {
+        tr: source.tr,
+        rd: (source.rd > 0.0).then_some(source.rd),
+        ..*options
+    };
+    let mut report = time(net, loads, &driven, model)?;
+    report.drive = Some(Drive {
+        cell: driver.name.clone(),
+        edge,
+        total,
+        matched,
+    });
+    Ok(report)
 }
 
 /// Points of a node on the exact route, with the dominant pole and without the solver's crossings yet.

@@ -75,7 +75,7 @@ fn failed_operating_point_names_the_deck() {
         .find(|line| line.contains("operating point"))
         .unwrap_or_else(|| panic!("no line names the operating point: {error}"));
     assert!(
-        line.contains("olva_inv_svt tt_025C_1v80 char.sp: log line"),
+        line.contains("olva_inv_svt tt_025C_1v80 char.sp") && line.contains(": log line"),
         "{line}"
     );
 }
@@ -97,7 +97,9 @@ fn aborted_transient_names_the_deck() {
         .find(|line| line.contains("Timestep too small"))
         .unwrap_or_else(|| panic!("no line names the time step: {error}"));
     assert!(
-        line.contains("olva_inv_svt tt_025C_1v80 char.sp: log line") && line.contains("TRAN"),
+        line.contains("olva_inv_svt tt_025C_1v80 char.sp")
+            && line.contains(": log line")
+            && line.contains("TRAN"),
         "{line}"
     );
     assert!(error.contains("tran simulation(s) aborted"), "{error}");

@@ -430,9 +430,24 @@ fn bad_arguments_fail_by_name() {
         "0",
         "--driver",
         "nokit_inv",
+        "--edge",
+        "fall",
     ]);
     assert_eq!(output.status.code(), Some(2));
     assert!(text(&output.stderr).contains("nokit_inv is not in"));
+
+    let output = olva(&[
+        "net",
+        spef,
+        "--lib",
+        lib,
+        "--slew",
+        "10ps",
+        "--driver",
+        "olva_inv_svt",
+    ]);
+    assert_eq!(output.status.code(), Some(2));
+    assert!(text(&output.stderr).contains("--edge"));
 
     let output = olva(&["net", spef, "--lib", "nokit.lib", "--slew", "0"]);
     assert_eq!(output.status.code(), Some(2));

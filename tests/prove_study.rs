@@ -279,7 +279,7 @@ fn broken_inputs_fail() {
     );
 
     // A library whose delay falls with load gives no driver resistance
-    let falling = text.replace("0.120471, 0.229397", "0.229397, 0.120471");
+    let falling = text.replace("0.882453, 1.75310\"", "1.75310, 0.882453\"");
     assert_ne!(falling, text);
     let path = dir.join("falling.lib");
     std::fs::write(&path, falling).unwrap();

@@ -307,11 +307,13 @@ fn merged_run_matches_separate_runs() {
     let deck = |part: &Part| char::render(&setup, &library.axes, &cell, &corner, part).unwrap();
     let pincap = Part {
         delay: Vec::new(),
+        settle: library.axes.settle,
         pincap: true,
         leakage: false,
     };
     let leakage = Part {
         delay: Vec::new(),
+        settle: library.axes.settle,
         pincap: false,
         leakage: true,
     };

@@ -8,6 +8,7 @@ pub mod run;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 
+use crate::driver::{self, CellDriver, Crossings, EdgeModel};
 use crate::kit::{self, Header, Kit};
 use config::{Cell, Corner, Library};
 
@@ -24,6 +25,15 @@ pub struct Axes {
     pub pin_point: (usize, usize),
     /// Time from an input edge's end to the next edge, and from the second edge to the end.
     pub settle: f64,
+    /// Heavy loads, which run in decks of their own with longer settle times, lightest first
+    pub heavy: Vec<Heavy>,
+}
+
+/// Loads from index `from` of the load axis on, and their settle time.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Heavy {
+    pub from: usize,
+    pub settle: f64,
 }
 
 impl Axes {
@@ -39,6 +49,16 @@ impl Axes {
         )
     }
 
+    /// Settle time of point `index`.
+    pub fn settle_of(&self, index: usize) -> f64 {
+        let load = index % self.loads.len();
+        self.heavy
+            .iter()
+            .rev()
+            .find(|heavy| load >= heavy.from)
+            .map_or(self.settle, |heavy| heavy.settle)
+    }
+
     /// The name of point `index` in messages.
     pub fn point_name(&self, index: usize) -> String {
         let (slew, load) = self.point(index);
@@ -52,9 +72,9 @@ impl Axes {
 
 /// The axes of a library, by its name.
 ///
-/// The 1.8 V library's points are eight on each axis because the check between grid points
-/// needs them (the README's Characterisation section). The 5 V library's are chosen for its
-/// own delays and loads, as the README gives.
+/// The 1.8 V library's slews are eight because the check between grid points needs them (the
+/// README's Characterisation section), and its loads run on to 0.64 pF. The 5 V library's are
+/// chosen for its own delays and loads, as the README gives.
 pub fn axes(library: &str) -> Result<Axes, String> {
     match library {
         "olva_1v8" => Ok(Axes {
@@ -62,10 +82,21 @@ pub fn axes(library: &str) -> Result<Axes, String> {
                 0.01e-9, 0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9,
             ],
             loads: vec![
-                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 40e-15, 80e-15,
+                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 40e-15, 80e-15, 160e-15, 320e-15,
+                640e-15,
             ],
             pin_point: (2, 2),
             settle: 8e-9,
+            heavy: vec![
+                Heavy {
+                    from: 8,
+                    settle: HEAVY_SETTLE,
+                },
+                Heavy {
+                    from: 10,
+                    settle: HEAVIEST_SETTLE,
+                },
+            ],
         }),
         "olva_5v0" => Ok(Axes {
             slews: vec![
@@ -77,6 +108,7 @@ pub fn axes(library: &str) -> Result<Axes, String> {
             ],
             pin_point: (1, 2),
             settle: 16e-9,
+            heavy: Vec::new(),
         }),
         other => Err(format!(
             "library {other} has no table axes; olva char knows olva_1v8 and olva_5v0"
@@ -88,6 +120,10 @@ pub fn axes(library: &str) -> Result<Axes, String> {
 /// over several runs by its points, so that no run holds the worker pool up (the kit's inv_4,
 /// eight devices, took about 75 s in one run against about 17 s for a two-device cell).
 pub const RUN_DEVICE_POINTS: usize = 256;
+
+/// Settle times of the 1.8 V library's loads of 0.16 and 0.32 pF, and of 0.64 pF.
+const HEAVY_SETTLE: f64 = 32e-9;
+const HEAVIEST_SETTLE: f64 = 64e-9;
 
 /// Output within this share of the rail counts as settled before the next edge.
 const SETTLED: f64 = 0.01;
@@ -112,6 +148,8 @@ pub struct CellModel {
     pub fall_transition: Vec<Vec<f64>>,
     pub rise_energy: Vec<Vec<f64>>,
     pub fall_energy: Vec<Vec<f64>>,
+    /// Ramp-plus-resistance source of each output edge at every grid point
+    pub driver: CellDriver,
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
     /// Leakage power with the input low and high.
@@ -205,6 +243,9 @@ pub fn globals(setup: &Setup, cell: &Cell, corner: &Corner) -> Result<Values, St
         "slew_upper_fall",
         level(header.slew_upper_threshold_pct_fall),
     );
+    set("level_20", level(20.0));
+    set("level_50", level(50.0));
+    set("level_80", level(80.0));
     set("t_step", num(T_STEP));
     set("t_max", num(T_MAX));
     Ok(values)
@@ -257,28 +298,42 @@ const PIN: &str = "pin";
 const LOW: &str = "low";
 const HIGH: &str = "high";
 
-/// What one ngspice run of a cell and corner measures: some of the table points, and in the
-/// first run also the pin capacitance and the leakage.
+/// What one ngspice run of a cell and corner measures: some of the table points, all with the
+/// same settle time, and in the first run also the pin capacitance and the leakage.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Part {
     pub delay: Vec<usize>,
+    pub settle: f64,
     pub pincap: bool,
     pub leakage: bool,
 }
 
-/// Split a cell's measurements over runs of at most `RUN_DEVICE_POINTS` device-points.
+/// Split a cell's measurements by settle time, and each group over runs of at most
+/// `RUN_DEVICE_POINTS` device-points.
 pub fn parts(axes: &Axes, devices: usize) -> Vec<Part> {
-    let points = axes.points();
-    let runs = (devices.max(1) * points).div_ceil(RUN_DEVICE_POINTS).max(1);
-    let size = points.div_ceil(runs);
-    (0..runs)
-        .map(|run| Part {
-            delay: (run * size..((run + 1) * size).min(points)).collect(),
-            pincap: run == 0,
-            leakage: run == 0,
-        })
-        .filter(|part| !part.delay.is_empty() || part.pincap)
-        .collect()
+    let mut groups: Vec<(f64, Vec<usize>)> = Vec::new();
+    for index in 0..axes.points() {
+        let settle = axes.settle_of(index);
+        match groups.iter_mut().find(|(s, _)| *s == settle) {
+            Some((_, points)) => points.push(index),
+            None => groups.push((settle, vec![index])),
+        }
+    }
+    let mut parts = Vec::new();
+    for (settle, points) in groups {
+        let most = (RUN_DEVICE_POINTS / devices.max(1)).max(1);
+        let runs = points.len().div_ceil(most);
+        let size = points.len().div_ceil(runs);
+        for chunk in points.chunks(size) {
+            parts.push(Part {
+                delay: chunk.to_vec(),
+                settle,
+                pincap: parts.is_empty(),
+                leakage: parts.is_empty(),
+            });
+        }
+    }
+    parts
 }
 
 /// The deck of one run: the template filled with the points of `part`.
@@ -292,8 +347,8 @@ pub fn render(
     let header = &setup.header;
     let mut fields = globals(setup, cell, corner)?;
 
-    // Table points share one schedule, set by the longest slew
-    let when = schedule(header, axes.slews[axes.slews.len() - 1], axes.settle);
+    // Table points share one schedule, set by the longest slew and the part's settle time
+    let when = schedule(header, axes.slews[axes.slews.len() - 1], part.settle);
     fields.insert("t_stop".into(), num(when.t_stop));
     fields.insert("t_end".into(), num(when.t_stop + T_END));
     let delay: Vec<Values> = part
@@ -458,9 +513,46 @@ fn assemble(
         }
         Ok(value)
     };
-    let when = schedule(&setup.header, axes.slews[axes.slews.len() - 1], axes.settle);
-    let fall_window = when.t_fall - when.t_rise;
-    let rise_window = when.t_stop - when.t_fall;
+    let longest = axes.slews[axes.slews.len() - 1];
+    let windows = |index: usize| {
+        let when = schedule(&setup.header, longest, axes.settle_of(index));
+        (when.t_fall - when.t_rise, when.t_stop - when.t_fall)
+    };
+    // Fit the driver model at every point from its three crossings
+    let edge = |edge: &str| -> Result<EdgeModel, String> {
+        let mut tables = [Vec::new(), Vec::new(), Vec::new()];
+        for (i, _) in axes.slews.iter().enumerate() {
+            let mut rows = [Vec::new(), Vec::new(), Vec::new()];
+            for (j, &load) in axes.loads.iter().enumerate() {
+                let k = i * axes.loads.len() + j;
+                let measured = Crossings {
+                    early: get(&format!("{edge}_at20"), k)?,
+                    middle: get(&format!("{edge}_at50"), k)?,
+                    late: get(&format!("{edge}_at80"), k)?,
+                };
+                let source = driver::fit(&measured, load).map_err(|reason| {
+                    format!(
+                        "{deck}: {}: {edge} output driver model: {reason}",
+                        axes.point_name(k)
+                    )
+                })?;
+                for (row, value) in rows.iter_mut().zip([source.t0, source.tr, source.rd]) {
+                    row.push(value);
+                }
+            }
+            for (table, row) in tables.iter_mut().zip(rows) {
+                table.push(row);
+            }
+        }
+        let [t0, tr, rd] = tables;
+        Ok(EdgeModel {
+            slews: axes.slews.clone(),
+            loads: axes.loads.clone(),
+            t0,
+            tr,
+            rd,
+        })
+    };
     Ok(CellModel {
         name: cell.name.clone(),
         area: None,
@@ -473,11 +565,16 @@ fn assemble(
         // The supply delivers C V^2 to a rising output; half of it is stored in the load
         rise_energy: grid(axes, |k| {
             let load = axes.point(k).1;
-            Ok(-vdd * get("charge_rise", k)? - leakage_low * rise_window - load * vdd * vdd)
+            Ok(-vdd * get("charge_rise", k)? - leakage_low * windows(k).1 - load * vdd * vdd)
         })?,
         fall_energy: grid(axes, |k| {
-            Ok(-vdd * get("charge_fall", k)? - leakage_high * fall_window)
+            Ok(-vdd * get("charge_fall", k)? - leakage_high * windows(k).0)
         })?,
+        driver: CellDriver {
+            name: cell.name.clone(),
+            rise: edge("rise")?,
+            fall: edge("fall")?,
+        },
         rise_capacitance,
         fall_capacitance,
         leakage_low,
@@ -507,7 +604,10 @@ pub fn characterise(
                 .join(&cell.name);
             let first = jobs.len();
             for (index, part) in parts.iter().enumerate() {
-                costs.push(devices * (part.delay.len() + usize::from(part.pincap)));
+                let span =
+                    schedule(&setup.header, axes.slews[axes.slews.len() - 1], part.settle).t_stop;
+                let points = part.delay.len() + usize::from(part.pincap);
+                costs.push(devices * points * (span / T_MAX) as usize);
                 let label = if parts.len() == 1 {
                     format!("{} {} {DECK}", cell.name, corner.name)
                 } else {
@@ -639,6 +739,12 @@ mod tests {
                 ("high_at_end", VDD - 0.001),
                 ("charge_rise", -(load * VDD + 2e-15)),
                 ("charge_fall", -1e-15),
+                ("rise_at20", 20e-12 + k as f64 * 1e-12),
+                ("rise_at50", 30e-12 + k as f64 * 1e-12),
+                ("rise_at80", 45e-12 + k as f64 * 1e-12),
+                ("fall_at20", -5e-12 + k as f64 * 1e-12),
+                ("fall_at50", 20e-12 + k as f64 * 1e-12),
+                ("fall_at80", 40e-12 + k as f64 * 1e-12),
             ] {
                 if let Some(value) = change(name, k, value) {
                     log.push_str(&format!("{name}_{k} = {value:e}\n"));
@@ -673,34 +779,69 @@ mod tests {
     }
 
     #[test]
-    fn decks_split_just_past_the_run_limit() {
-        // 64 points: four devices fill one run exactly, five take two
+    fn decks_split_by_settle_and_just_past_the_run_limit() {
+        // 64 light points: four devices fill one run exactly, five take two. The 16 points at
+        // 0.16 and 0.32 pF take one run up to 16 devices, and the 8 at 0.64 pF one up to 32.
         let axes = axes();
-        assert_eq!(parts(&axes, 4).len(), 1);
+        assert_eq!(parts(&axes, 4).len(), 3);
         let split = parts(&axes, 5);
-        assert_eq!(split.len(), 2);
-        assert_eq!(parts(&axes, 8).len(), 2);
-        assert_eq!(parts(&axes, 9).len(), 3);
-        // Every point is in one run, and only the first holds the pin point and the leakage
-        let points: Vec<usize> = split.iter().flat_map(|p| p.delay.clone()).collect();
+        assert_eq!(split.len(), 4);
+        assert_eq!(parts(&axes, 8).len(), 4);
+        assert_eq!(parts(&axes, 9).len(), 5);
+        assert_eq!(parts(&axes, 16).len(), 4 + 1 + 1);
+        assert_eq!(parts(&axes, 17).len(), 5 + 2 + 1);
+        assert_eq!(parts(&axes, 33).len(), 10 + 3 + 2);
+        for devices in [4, 5, 9, 17, 33] {
+            for part in parts(&axes, devices) {
+                assert!(
+                    part.delay.len() * devices <= RUN_DEVICE_POINTS,
+                    "{devices} devices"
+                );
+            }
+        }
+
+        // Every point is in one run with its own settle time
+        let mut points: Vec<usize> = split.iter().flat_map(|p| p.delay.clone()).collect();
+        points.sort();
         assert_eq!(points, (0..axes.points()).collect::<Vec<_>>());
+        for part in &split {
+            for &index in &part.delay {
+                assert_eq!(axes.settle_of(index), part.settle);
+            }
+        }
+
+        // Only the first run holds the pin point and the leakage
         assert!(split[0].pincap && split[0].leakage);
-        assert!(!split[1].pincap && !split[1].leakage);
+        assert!(split[1..].iter().all(|p| !p.pincap && !p.leakage));
+    }
+
+    #[test]
+    fn heavy_points_settle_longer() {
+        let axes = axes();
+        assert_eq!(axes.settle_of(7), 8e-9);
+        assert_eq!(axes.settle_of(8), HEAVY_SETTLE);
+        assert_eq!(axes.settle_of(9), HEAVY_SETTLE);
+        assert_eq!(axes.settle_of(10), HEAVIEST_SETTLE);
+        assert_eq!(axes.settle_of(11), 8e-9);
+        assert_eq!(axes.settle_of(86), HEAVY_SETTLE);
+        assert_eq!(axes.settle_of(87), HEAVIEST_SETTLE);
+        let five = super::axes("olva_5v0").unwrap();
+        assert!((0..five.points()).all(|k| five.settle_of(k) == 16e-9));
     }
 
     #[test]
     fn measurements_name_their_point() {
         let axes = axes();
         assert_eq!(
-            point_of(&axes, "cell_rise_9"),
-            "point 9 (slew 0.03 ns, load 0.0012 pF)"
+            point_of(&axes, "cell_rise_12"),
+            "point 12 (slew 0.03 ns, load 0.0012 pF)"
         );
         assert_eq!(
             point_of(&axes, "charge_in_rise_pin"),
             "pin capacitance point"
         );
         assert_eq!(point_of(&axes, "leakage_high"), "input high");
-        assert_eq!(point_of(&axes, "cell_rise_64"), "measurement cell_rise_64");
+        assert_eq!(point_of(&axes, "cell_rise_88"), "measurement cell_rise_88");
     }
 
     #[test]
@@ -722,14 +863,72 @@ mod tests {
         );
         assert_eq!(model.leakage_low, LEAKAGE);
         assert!((model.leakage_high - 3.0 * LEAKAGE).abs() < 1e-24);
+
+        // A heavy point leaks over its own, longer window
+        let heavy = schedule(&setup.header, 0.9e-9, HEAVY_SETTLE);
+        let rise = 2e-15 * VDD - LEAKAGE * (heavy.t_stop - heavy.t_fall);
+        assert!(
+            (model.rise_energy[3][9] - rise).abs() < 1e-21,
+            "{} against {rise}",
+            model.rise_energy[3][9]
+        );
+    }
+
+    #[test]
+    fn missing_or_garbled_crossing_names_its_point() {
+        let pincap = pincap_log(-4e-15, 4.2e-15);
+        let missing = delay_log(&|name, k, v| {
+            if name == "rise_at20" && k == 70 {
+                None
+            } else {
+                Some(v)
+            }
+        });
+        let error = model(&missing, &pincap).unwrap_err();
+        assert!(
+            error.contains("rise_at20_70")
+                && error.contains("point 70 (slew 0.7 ns, load 0.01 pF)"),
+            "{error}"
+        );
+        let garbled = delay_log(&|_, _, v| Some(v)).replace("fall_at20_5 = ", "fall_at20_5 = x");
+        let error = model(&garbled, &pincap).unwrap_err();
+        assert!(
+            error.contains("fall_at20_5") && error.contains("point 5 (slew 0.01 ns, load 0.02 pF)"),
+            "{error}"
+        );
+
+        // A point that no single pole can follow fails the cell, named
+        let beyond = delay_log(&|name, k, v| {
+            Some(if name == "rise_at80" && k == 40 {
+                v + 60e-12
+            } else {
+                v
+            })
+        });
+        let error = model(&beyond, &pincap).unwrap_err();
+        assert!(
+            error.contains("point 40 (slew 0.15 ns, load 0.08 pF)")
+                && error.contains("rise output"),
+            "{error}"
+        );
     }
 
     #[test]
     fn tables_keep_slew_rows_and_load_columns() {
         let model = model(&delay_log(&|_, _, v| Some(v)), &pincap_log(-4e-15, 4.2e-15)).unwrap();
-        // Point k is slew k / 8 and load k % 8
-        assert!((model.cell_rise[2][5] - (30e-12 + 21e-12)).abs() < 1e-20);
-        assert!((model.fall_transition[6][0] - (25e-12 + 48e-12)).abs() < 1e-20);
+        // Point k is slew k / 11 and load k % 11
+        assert!((model.cell_rise[2][5] - (30e-12 + 27e-12)).abs() < 1e-20);
+        assert!((model.fall_transition[6][0] - (25e-12 + 66e-12)).abs() < 1e-20);
+        let source = model.driver.rise.lookup(0.9e-9, 0.64e-12).unwrap();
+        let fitted = source.crossings(0.64e-12);
+        assert!(
+            (fitted.late - (45e-12 + 87e-12)).abs() < 1e-18,
+            "{fitted:?}"
+        );
+        assert!(
+            (fitted.early - (20e-12 + 87e-12)).abs() < 1e-18,
+            "{fitted:?}"
+        );
     }
 
     #[test]
@@ -803,7 +1002,7 @@ mod tests {
         });
         let error = model(&log, &pincap).unwrap_err();
         assert!(
-            error.contains("char.sp") && error.contains("point 63 (slew 0.9 ns, load 0.08 pF)"),
+            error.contains("char.sp") && error.contains("point 63 (slew 0.5 ns, load 0.16 pF)"),
             "{error}"
         );
     }

@@ -335,6 +335,7 @@ fn write_cell(out: &mut String, model: &CellModel, scales: &Scales, templates: &
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::driver::{CellDriver, EdgeModel};
     use crate::kit::parse_header;
 
     /// The sample header with rise slew thresholds unlike the fall ones.
@@ -353,6 +354,13 @@ mod tests {
 
     fn model() -> CellModel {
         let table = vec![vec![1e-11, 2e-11], vec![3e-11, 4e-11]];
+        let edge = EdgeModel {
+            slews: vec![1e-11, 1e-10],
+            loads: vec![1e-15, 1e-14],
+            t0: table.clone(),
+            tr: table.clone(),
+            rd: vec![vec![0.0, 1e3], vec![0.0, 2e3]],
+        };
         CellModel {
             name: "olva_inv_svt".into(),
             area: None,
@@ -361,9 +369,14 @@ mod tests {
             cell_rise: table.clone(),
             cell_fall: table.clone(),
             rise_transition: table.clone(),
-            fall_transition: table,
+            fall_transition: table.clone(),
             rise_energy: vec![vec![1e-15, 2e-15], vec![3e-15, 4e-15]],
             fall_energy: vec![vec![1e-15, 2e-15], vec![3e-15, 4e-15]],
+            driver: CellDriver {
+                name: "olva_inv_svt".into(),
+                rise: edge.clone(),
+                fall: edge,
+            },
             rise_capacitance: 2.1e-15,
             fall_capacitance: 1.9e-15,
             leakage_low: 1e-11,

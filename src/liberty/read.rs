@@ -11,7 +11,7 @@ use nom::multi::{many0, separated_list0};
 use nom::sequence::{delimited, preceded, terminated};
 use nom::{IResult, Parser};
 
-use crate::kit::unit_scale;
+use crate::kit::{unit_scale, Header};
 
 /// A Liberty group with its attributes and subgroups, values kept as text.
 #[derive(Clone, Debug, PartialEq)]
@@ -103,44 +103,184 @@ fn statement(input: &str) -> Parsed<'_, Statement> {
         let (rest, statements) = many0(statement).parse(rest)?;
         let (rest, _) = cut(preceded(skip, char('}'))).parse(rest)?;
         let (rest, _) = semicolon(rest)?;
-        let mut group = Group {
-            kind: name,
-            args,
-            attributes: Vec::new(),
-            groups: Vec::new(),
-        };
-        for statement in statements {
-            match statement {
-                Statement::Attribute(key, values) => group.attributes.push((key, values)),
-                Statement::Group(sub) => group.groups.push(sub),
-            }
-        }
-        return Ok((rest, Statement::Group(group)));
+        return Ok((rest, Statement::Group(assemble(name, args, statements))));
     }
     let (rest, _) = semicolon(rest)?;
     Ok((rest, Statement::Attribute(name, args)))
 }
 
+/// Sort a group's statements into its attributes and subgroups.
+fn assemble(kind: String, args: Vec<String>, statements: Vec<Statement>) -> Group {
+    let mut group = Group {
+        kind,
+        args,
+        attributes: Vec::new(),
+        groups: Vec::new(),
+    };
+    for statement in statements {
+        match statement {
+            Statement::Attribute(key, values) => group.attributes.push((key, values)),
+            Statement::Group(sub) => group.groups.push(sub),
+        }
+    }
+    group
+}
+
+/// Whether a `cell` group opens next.
+fn cell_ahead(input: &str) -> bool {
+    (skip, tag("cell"), skip, char('(')).parse(input).is_ok()
+}
+
+/// The line-numbered message for a parse that stopped at `rest`.
+fn syntax_error(text: &str, rest: &str, source: &str) -> String {
+    let line = text[..text.len() - rest.len()].matches('\n').count() + 1;
+    format!("{source}:{line}: Liberty syntax error")
+}
+
+/// The line-numbered message for a failed parse.
+fn failure_at(text: &str, error: nom::Err<nom::error::Error<&str>>, source: &str) -> String {
+    match error {
+        nom::Err::Error(error) | nom::Err::Failure(error) => {
+            syntax_error(text, error.input, source)
+        }
+        nom::Err::Incomplete(_) => syntax_error(text, "", source),
+    }
+}
+
 /// Parse Liberty text into its top-level library group.
 pub fn parse(text: &str, source: &str) -> Result<Group, String> {
-    let failure = |rest: &str| {
-        let line = text[..text.len() - rest.len()].matches('\n').count() + 1;
-        format!("{source}:{line}: Liberty syntax error")
-    };
+    let failure = |rest: &str| syntax_error(text, rest, source);
     match statement(text) {
         Ok((rest, Statement::Group(group))) => match skip(rest) {
             Ok(("", _)) if group.kind == "library" => Ok(group),
-            Ok(("", _)) => Err(format!(
-                "{source}: the file holds a {} group, not a library",
-                group.kind
-            )),
+            Ok(("", _)) => Err(not_a_library(&group.kind, source)),
             Ok((rest, _)) => Err(failure(rest)),
             Err(_) => Err(failure(rest)),
         },
         Ok((rest, Statement::Attribute(..))) => Err(failure(rest)),
-        Err(nom::Err::Error(error)) | Err(nom::Err::Failure(error)) => Err(failure(error.input)),
-        Err(nom::Err::Incomplete(_)) => Err(failure("")),
+        Err(error) => Err(failure_at(text, error, source)),
     }
+}
+
+fn not_a_library(kind: &str, source: &str) -> String {
+    format!("{source}: the file holds a {kind} group, not a library")
+}
+
+/// Parse the library group's own statements ahead of its first cell, leaving the cells out.
+///
+/// Use this where only the header is wanted. Nearly all of the 13 MB sky130_fd_sc_hd library
+/// is cells, and parsing them takes about 0.3 s on every `olva net` run.
+pub fn parse_head(text: &str, source: &str) -> Result<Group, String> {
+    let failure = |error| failure_at(text, error, source);
+
+    // Open the library group
+    let (mut rest, (kind, args, _)) = (preceded(skip, bare), arguments, preceded(skip, char('{')))
+        .parse(text)
+        .map_err(failure)?;
+    if kind != "library" {
+        return Err(not_a_library(&kind, source));
+    }
+
+    // Read statements up to the first cell or the closing brace
+    let mut statements = Vec::new();
+    while !cell_ahead(rest) {
+        if let Ok((after, _)) = (skip, char('}'), semicolon, skip).parse(rest) {
+            if !after.is_empty() {
+                return Err(syntax_error(text, after, source));
+            }
+            break;
+        }
+        let (after, next) = statement(rest).map_err(failure)?;
+        statements.push(next);
+        rest = after;
+    }
+    Ok(assemble(kind, args, statements))
+}
+
+/// Units, thresholds and slew derate from the library group's own attributes.
+pub fn header(library: &Group, source: &str) -> Result<Header, String> {
+    let lacks = |name: &str| format!("{source}: the kit header lacks {name}");
+    let text_of = |name: &str| -> Result<String, String> {
+        match library.attribute(name) {
+            Some([value]) => Ok(value.clone()),
+            Some(values) => Err(format!("{source}: garbled {name}: {}", values.join(", "))),
+            None => Err(lacks(name)),
+        }
+    };
+    let positive = |name: &str, text: &str| -> Result<f64, String> {
+        let value: f64 = text
+            .parse()
+            .map_err(|_| format!("{source}: {name} is not a number: '{text}'"))?;
+        if !value.is_finite() || value <= 0.0 {
+            return Err(format!(
+                "{source}: {name} must be positive and finite, not {value}"
+            ));
+        }
+        Ok(value)
+    };
+    let number_of = |name: &str| positive(name, &text_of(name)?);
+
+    // Take the capacitance unit as a count and a unit name
+    let capacitive_load_unit = match library.attribute("capacitive_load_unit") {
+        Some([count, unit]) if !unit.is_empty() => {
+            (positive("capacitive_load_unit", count)?, unit.clone())
+        }
+        Some(values) => {
+            return Err(format!(
+                "{source}: garbled capacitive_load_unit: ({})",
+                values.join(", ")
+            ))
+        }
+        None => return Err(lacks("capacitive_load_unit")),
+    };
+
+    let header = Header {
+        source: source.to_string(),
+        time_unit: text_of("time_unit")?,
+        voltage_unit: text_of("voltage_unit")?,
+        current_unit: text_of("current_unit")?,
+        pulling_resistance_unit: text_of("pulling_resistance_unit")?,
+        leakage_power_unit: text_of("leakage_power_unit")?,
+        capacitive_load_unit,
+        input_threshold_pct_rise: number_of("input_threshold_pct_rise")?,
+        input_threshold_pct_fall: number_of("input_threshold_pct_fall")?,
+        output_threshold_pct_rise: number_of("output_threshold_pct_rise")?,
+        output_threshold_pct_fall: number_of("output_threshold_pct_fall")?,
+        slew_lower_threshold_pct_rise: number_of("slew_lower_threshold_pct_rise")?,
+        slew_lower_threshold_pct_fall: number_of("slew_lower_threshold_pct_fall")?,
+        slew_upper_threshold_pct_rise: number_of("slew_upper_threshold_pct_rise")?,
+        slew_upper_threshold_pct_fall: number_of("slew_upper_threshold_pct_fall")?,
+        slew_derate_from_library: number_of("slew_derate_from_library")?,
+    };
+
+    // Refuse thresholds that cannot describe a slew
+    for (lower, upper, edge) in [
+        (
+            header.slew_lower_threshold_pct_rise,
+            header.slew_upper_threshold_pct_rise,
+            "rise",
+        ),
+        (
+            header.slew_lower_threshold_pct_fall,
+            header.slew_upper_threshold_pct_fall,
+            "fall",
+        ),
+    ] {
+        if !(lower < upper && upper < 100.0) {
+            return Err(format!(
+                "{source}: slew thresholds of {edge} are {lower}% and {upper}%"
+            ));
+        }
+    }
+
+    // Check that every unit scales
+    let scaled =
+        |result: Result<f64, String>| result.map_err(|reason| format!("{source}: {reason}"));
+    scaled(header.time_scale())?;
+    scaled(header.capacitance_scale())?;
+    scaled(header.leakage_scale())?;
+    scaled(header.voltage_scale())?;
+    Ok(header)
 }
 
 /// Input pin capacitances of every cell of a library, in farads.
@@ -464,6 +604,42 @@ library ("nokit_tt") {
     }
 
     #[test]
+    fn head_stops_at_the_first_cell() {
+        let head = parse_head(TEXT, "nokit.lib").unwrap();
+        let whole = parse(TEXT, "nokit.lib").unwrap();
+        assert_eq!(head.args, ["nokit_tt"]);
+        assert_eq!(head.attributes, whole.attributes);
+        assert_eq!(head.groups, whole.groups[..1]);
+        assert_eq!(head.subgroups("cell").count(), 0);
+        assert_eq!(whole.subgroups("cell").count(), 2);
+
+        // Leave a garbled cell unread
+        let text = TEXT.replace("capacitance : 0.00378151;", "capacitance : ;");
+        assert!(parse(&text, "nokit.lib").is_err());
+        assert_eq!(parse_head(&text, "nokit.lib").unwrap(), head);
+
+        // Take a library without cells, and nothing after it
+        let head = parse_head("library (nokit) { time_unit : \"1ns\"; }\n", "nokit.lib").unwrap();
+        assert_eq!(head.attribute("time_unit").unwrap(), ["1ns"]);
+        let error =
+            parse_head("library (nokit) { }\nlibrary (nokit) { }", "nokit.lib").unwrap_err();
+        assert_eq!(error, "nokit.lib:2: Liberty syntax error");
+        let error = parse_head("library (nokit) { time_unit : \"1ns\";", "nokit.lib").unwrap_err();
+        assert_eq!(error, "nokit.lib:1: Liberty syntax error");
+        assert!(parse_head("cell (nokit_inv) { }", "nokit.lib")
+            .unwrap_err()
+            .contains("not a library"));
+
+        // Name the line of a bad statement ahead of the cells
+        let error = parse_head(
+            &TEXT.replace("time_unit : \"1ns\";", "time_unit : ;"),
+            "nokit.lib",
+        )
+        .unwrap_err();
+        assert_eq!(error, "nokit.lib:4: Liberty syntax error");
+    }
+
+    #[test]
     fn timing_tables_come_in_seconds_and_farads() {
         let text = TEXT.replace(
             "                cell_rise (\"t\") {\n",
@@ -532,13 +708,13 @@ library ("nokit_tt") {
             assert!((1e-15..20e-15).contains(&farads), "{cell}: {farads}");
         }
 
-        // The first and last fall delays of olva_inv_svt, 0.01 ns and 80 fF, as written
+        // The first and last fall delays of olva_inv_svt, 0.01 ns and 0.64 pF, as written
         let text = std::fs::read_to_string(&path).unwrap();
         let group = parse(&text, "committed").unwrap();
         let table = timing_table(&group, "committed", "olva_inv_svt", "cell_fall").unwrap();
-        assert_eq!((table.slews.len(), table.loads.len()), (8, 8));
+        assert_eq!((table.slews.len(), table.loads.len()), (8, 11));
         assert!((table.slews[0] - 0.01e-9).abs() < 1e-21);
-        assert!((table.loads[7] - 0.08e-12).abs() < 1e-24);
-        assert!(table.values[0][7] > table.values[0][0]);
+        assert!((table.loads[10] - 0.64e-12).abs() < 1e-24);
+        assert!(table.values[0][10] > table.values[0][0]);
     }
 }

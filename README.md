@@ -59,13 +59,13 @@ The reduced supplies are those of the low-voltage sensor chips. The kit ships no
 
 | Block of `decks/char.sp` | Measures |
 |---|---|
-| `delay` | delay and transition at every table point, both output edges, and the internal energy of each edge from the instance's own supply |
+| `delay` | delay and transition at every table point, both output edges, the internal energy of each edge from the instance's own supply, and the times of 20%, 50% and 80% of each output swing after the input's delay threshold, which the driver model is fitted to |
 | `pincap` | input capacitance, rise and fall, as the charge drawn from the input source over a full swing divided by the swing, at one table point with its own shorter edges |
 | `leakage` | supply current with A low and A high, from an operating point run before the transient in the same deck |
 
 `decks/pincap_ac.sp` measures the small-signal input capacitance over the input swing, and the tests use it as a second simulation.
 
-Every instance in the deck is independent, with its own input, supply and load. A deck with more than 256 device-points (devices in the cell times table points) is split by its points over several runs, the first of which also holds the pin capacitance and the leakage, so that no run holds the worker pool up: the kit's inv_4 (8 devices) takes two runs, every other cell one. The runs start longest first. Every run has its own folder under `build/runs/`, with a `.spiceinit` that sets one thread and a fixed seed, and the runs share the machine's cores through one worker pool (`OLVA_JOBS` sets its size). `olva char` prints each finished run as its count out of the runs planned, with the time it took, and on a terminal a bar shows the same count.
+Every instance in the deck is independent, with its own input, supply and load. The table points are grouped by their settling time (see below), and a group with more than 256 device-points (devices in the cell times table points) is split over several runs, so that no run holds the worker pool up. The first run also holds the pin capacitance and the leakage. In `olva_1v8` a two-device cell takes three runs (the loads up to 80 fF, the loads of 0.16 and 0.32 pF, and 0.64 pF) and the kit's inv_4 (8 devices) four. The runs start longest first. Every run has its own folder under `build/runs/`, with a `.spiceinit` that sets one thread and a fixed seed, and the runs share the machine's cores through one worker pool (`OLVA_JOBS` sets its size). `olva char` prints each finished run as its count out of the runs planned, with the time it took, and on a terminal a bar shows the same count.
 
 A run whose log reports an error (a failed operating point, an aborted transient, a failed measurement), or whose measurement is missing or not finite, fails the characterisation with the deck and point named. No value is substituted. An output that has not settled to within 1% of the rail before the next edge fails in the same way.
 
@@ -76,11 +76,11 @@ The grids are (`src/char/mod.rs`, `axes`):
 | Library | Axis | Points |
 |---|---|---|
 | `olva_1v8` | input slew (ns) | 0.01, 0.03, 0.07, 0.15, 0.3, 0.5, 0.7, 0.9 |
-| `olva_1v8` | load (pF) | 0.0005, 0.0012, 0.0025, 0.005, 0.01, 0.02, 0.04, 0.08 |
+| `olva_1v8` | load (pF) | 0.0005, 0.0012, 0.0025, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64 |
 | `olva_5v0` | input slew (ns) | 0.03, 0.07, 0.15, 0.3, 0.6, 1.0, 1.4, 1.9, 2.5 |
 | `olva_5v0` | load (pF) | 0.001, 0.0025, 0.005, 0.0075, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64 |
 
-The tables are read between grid points, so each axis has points added where the check between points needs them. In `olva_1v8` each axis has eight points rather than seven. With seven, the fall delay of the kit's inv_1, inv_4 and of `olva_inv_hvt` at 1.8 V missed 5% or 2 ps at the centre of grid cells with slow inputs (0.55 to 0.9 ns), where the fall delay bends most. These centres were simulated in a separate ngspice run for this choice, which is not part of the project.
+The tables are read between grid points, so each axis has points added where the check between points needs them. In `olva_1v8` the slew axis has eight points rather than seven, and the first eight loads were chosen the same way. With seven, the fall delay of the kit's inv_1, inv_4 and of `olva_inv_hvt` at 1.8 V missed 5% or 2 ps at the centre of grid cells with slow inputs (0.55 to 0.9 ns), where the fall delay bends most. These centres were simulated in a separate ngspice run for this choice, which is not part of the project.
 
 The `olva_5v0` grid is chosen for the 5 V cell's own delays and loads. Its load axis runs from 1 fF, a tenth of the cell's input capacitance (10.4 fF at 5 V), to 0.64 pF, the heaviest load that the project's drivers serve. Its slew axis runs to 2.5 ns, the cell's own output slew into 0.64 pF at 3.3 V (2.53 ns, rising), and starts at 0.03 ns, just under the fastest edge that the cell gives into one input of its own kind (32 ps, falling, at 5 V with a 0.03 ns input and 10 fF). Below 0.03 ns the tables are extrapolated.
 
@@ -97,7 +97,9 @@ At slow inputs and light loads the falling delay bends most, because the output 
 
 The slew axis first started at 0.01 ns, as in `olva_1v8`. At that slew the sign-off arcs check could not simulate the 5 V pair: one of its decks at 5 V (a rising input of 0.01 ns into 1 fF) ran for more than six minutes, and one at 3.3 V (a falling input of 0.01 ns into 1 fF) stopped with "Timestep too small" at the pull-down's body node, where a fast falling input pulls the output 0.46 V below ground through the gate-drain capacitance. A separate ngspice run of decks built like the sign-off's, with its models, options and straight input ramp (2026-12-20, not part of the project), found 10 of 32 points at 0.01 and 0.02 ns with loads from 1 to 10 fF that did not finish within 90 s (8 at 0.01 ns at both corners, 2 at 0.02 ns at 5 V, 9 of them with a falling input), and found that the one it tried further (5 V, 0.02 ns, 2.5 fF, falling input) finishes when the sign-off's options (`method=gear chgtol=1e-16 trtol=0.15`) are changed in any one of these: trapezoidal integration, or ngspice's default `chgtol` or `trtol`. The configuration's `[spice] options` are written before the sign-off's own `.option` line, so they cannot change these. Every point from 0.03 to 0.07 ns with loads from 1 to 7.5 fF (84 points, both edges and both corners) finished in the same run, so the grid starts at 0.03 ns, which still covers every edge that the cell gives into a gate of its own kind.
 
-Each input edge is followed by a settling time before the next edge and before the end of the run: 8 ns in `olva_1v8` and 16 ns in `olva_5v0`, whose heaviest load takes up to 2.5 ns to slew.
+The load axis of both libraries runs to 0.64 pF, the heaviest net that the drivers must serve (`bus50` presents 0.50 pF with its sinks, and the kit rates its inv_4 to 0.56 pF at `tt_025C_1v80`). In `olva_1v8` the points 0.16, 0.32 and 0.64 pF are added above the grid chosen for the check between points, and each cell's `max_capacitance` is the last point.
+
+Each input edge is followed by a settling time before the next edge and before the end of the run: 8 ns in `olva_1v8` up to 80 fF and 16 ns in `olva_5v0`, whose heaviest load takes up to 2.5 ns to slew. The heavy loads of `olva_1v8` settle in decks of their own, 32 ns for 0.16 and 0.32 pF and 64 ns for 0.64 pF, so that their long transients do not hold up the light points. The kit's inv_1 at 1.2 V is the slowest case. Its rising output into 0.64 pF crosses 80% of the swing 29 ns after the input and had reached only 1.053 V at the end of a 32 ns settle, which the settle check refuses. With 100 ns it was within 6 uV of the rail, and at 0.32 pF it reaches 1.1989 V in 32 ns (`olva char --corner tt_025C_1v20 --cell sky130_fd_sc_hd__inv_1 --cell olva_inv_hvt`, 2026-12-20).
 
 Characterisation time on two cores (`OLVA_JOBS=2 taskset -c 0,1 olva char CONFIG`, on this machine on 2026-12-20):
 
@@ -109,9 +111,32 @@ Characterisation time on two cores (`OLVA_JOBS=2 taskset -c 0,1 olva char CONFIG
 
 In the merged run of `olva_1v8` the runs' own times add up to 98% of twice the whole, so both cores were busy throughout: the transients, not the model loads, now set the time.
 
+The longer load axis was timed in one session, with other work on the machine's other cores, which is why the first run is slower than the 219 s above:
+
+| `olva_1v8` load axis | Runs | Time |
+|---|---|---|
+| 8 loads to 80 fF | 14 | 371 s |
+| 11 loads to 0.64 pF, heavy loads in decks of their own | 38 | 566 s |
+
 ## Libraries
 
 `make lib` writes `build/lib/LIBRARY__CORNER.lib` for both libraries (`olva_1v8__tt_025C_1v80.lib`, `olva_5v0__tt_025C_3v30.lib` and so on), and `make samples` copies them to `lib/`, where they are committed. Each file begins with a comment that names its generator and the run that made it. The sign-off `rebuilt` check of each library compares `lib/` with the fresh build. A cell or corner whose model misses the sign-off arcs check is left out of the written library and listed in `signoff/pending` as `LIBRARY:liberty:CELL/CORNER/present` with its measured error. `olva char` reads those rows and leaves the cell out.
+
+Beside each Liberty, `olva char` writes the driver model of the same cells, `LIBRARY__CORNER.driver.toml`, which `make samples` copies to `lib/` too, and a second `rebuilt` check compares it with the fresh build.
+
+## Driver model
+
+Each cell, corner and output edge has a ramp-plus-resistance source at every point of the Liberty's grid: a saturated ramp that starts t0 after the input's 50% crossing, rises for tr, and drives the load through Rd. It is fitted to the times of 20%, 50% and 80% of the output swing that the delay deck measures at that point:
+
+1. The ratio of the late half (50% to 80%) to the early half (20% to 50%) fixes Rd C / tr, where C is the point's load, through the closed-form response of a single pole to a ramp.
+2. tr and t0 then follow from the 20% to 80% time and the 50% crossing, so all three crossings of the point are matched. t0 is signed, and it is negative at fast inputs and heavy loads, where the ramp has to start before the input's 50% crossing.
+3. Where the ratio is below 1, Rd is 0, and the ramp alone matches the 50% crossing and the 20% to 80% time. A transistor's output sharpens as its input passes the switching point, so this is common at slow inputs.
+
+A point whose ratio is at or above 1.9495, the most that a single pole gives, or whose fit gives a value that is not finite, tr <= 0 or Rd < 0, fails the characterisation of its cell and corner with the point named. No value is substituted.
+
+The single pole's ratio is not monotonic in Rd C / tr. It falls from 1 to 0.93 at 0.233 and comes back to 1 at 0.357 before it rises to 1.9495, so a ratio just above 1 gives Rd C / tr of 0.357, while a ratio just below 1 gives 0. The fitted t0, tr and Rd therefore step where a table's ratio passes 1, though both sides match their own delay and slew. The bilinear lookup between two such points is judged by the playback of the model in ngspice, which is not built yet (`olva:todo:driver-playback`).
+
+The file is TOML, in the Liberty's units, with the Liberty's index names (`index_1` is the input slew, `index_2` the load) and one table each of `t0`, `tr` and `rd` for the `rise` and `fall` output edges of every cell. Its first lines name the generator and the run. In the committed files Rd is 0 at 13% to 73% of the points of a cell and edge, t0 is negative at 22% to 70%, and the non-zero Rd runs from 0.57 kohm (inv_4, falling, 1.8 V) to 46 kohm (inv_1, rising, 1.2 V). `cargo test --release --test driver_model -- --nocapture every_model_file` prints these counts for each cell.
 
 ## Nets
 
@@ -157,7 +182,7 @@ fork_li1  s2:A   olva_inv_svt  exact      175.778    260.050      229.411       
 
 The near sink `s1:A` has k = 0.20 at l = 1.9, far outside the region, where h-gamma gives a slew 6.4% long. The summary on stderr gives the nets and nodes that took each model (`model auto; h-gamma on 0 nets and 0 nodes, exact on 1 net and 24 nodes`).
 
-The text table is printed once every net is timed, so that each column is as wide as its longest entry, and a pin without a cell (a port) shows `-`. `--format csv` prints the same table as CSV net by net, with the columns `net`, `pin`, `cell`, `route`, `delay_ps`, `slew_ps`, `elmore_ps` and `dominant_pole_ps`, so that its memory does not grow with the design. `--net NAME` (repeatable) times only the nets of that SPEF name, and a name that no file holds fails the run.
+The text table is printed once every net is timed, so that each column is as wide as its longest entry, and a pin without a cell (a port) shows `-`. `--format csv` prints the same table as CSV net by net, with the columns `net`, `pin`, `cell`, `route`, `delay_ps`, `slew_ps`, `elmore_ps` and `dominant_pole_ps` (and `reference_delay_ps`, `reference_slew_ps`, `matched_load_ff` and `match_rounds` where they apply), so that its memory does not grow with the design. `--net NAME` (repeatable) times only the nets of that SPEF name, and a name that no file holds fails the run.
 
 OpenROAD writes the SPEF of a routed design with `PIN_CAP NONE` and no `*L` on output ports, so you give their loads with `--port-load`. `tests/fixtures/gcd_sky130hd/6_final.spef` is such a file, written by the flow for its gcd design on sky130hd and committed as written. Its sinks are the kit's cells, so the kit's Liberty gives their loads:
 
@@ -174,7 +199,19 @@ Without `--port-load` the 18 of its 504 nets that reach an output port are refus
 
 The delay runs from the input's crossing of the kit header's input threshold to the pin's crossing of its output threshold, and the slew is the time between the slew thresholds divided by the slew derate, so the driver pin shows the input slew itself. The thresholds and derate are read from the sky130_fd_sc_hd `tt_025C_1v80` Liberty header under `$PDK_ROOT` at run time. Its rising and falling thresholds must be equal, because a linear net crosses p% falling when it crosses 100 - p% rising. `--alpha SHARE` adds one more threshold to the report.
 
-Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. An output port has no cell, so its load is its `*L`, or the capacitance that you give as `set_load` gives it in OpenSTA: `--port-load CAP` loads every output port without `*L`, and `--port-load PORT=CAP` (repeatable) loads one port, in place of its `*L`. A port name matches with or without the SPEF's escapes (`resp_msg[3]` or `resp_msg\[3\]`), and a name that no SPEF file holds fails the run. A port with no load refuses its net, and the message names the option. The slew and the port loads take a number and a unit, with an exponent and a space if you like (`50ps`, `50 ps`, `5e-11s`, `10fF`, `0.01 pF`). A bare number is refused for its missing unit, except 0, which is a step, and so is a negative value. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--driver CELL` names a driver cell, which must be in the Liberty. Its source model is not built yet, so it does not change the report. `--reference` adds the crossings of the own transient solver (see Reference solver) to the report and the reference delay and slew to the pin table.
+Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. An output port has no cell, so its load is its `*L`, or the capacitance that you give as `set_load` gives it in OpenSTA: `--port-load CAP` loads every output port without `*L`, and `--port-load PORT=CAP` (repeatable) loads one port, in place of its `*L`. A port name matches with or without the SPEF's escapes (`resp_msg[3]` or `resp_msg\[3\]`), and a name that no SPEF file holds fails the run. A port with no load refuses its net, and the message names the option. The slew and the port loads take a number and a unit, with an exponent and a space if you like (`50ps`, `50 ps`, `5e-11s`, `10fF`, `0.01 pF`). A bare number is refused for its missing unit, except 0, which is a step, and so is a negative value. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` or `--driver` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--reference` adds the crossings of the own transient solver (see Reference solver) to the report and the reference delay and slew to the pin table.
+
+`--driver CELL --edge rise|fall` drives every net with the cell's driver model (see Driver model) for that output edge, read from the model file beside the Liberty, so the corner is that of `--lib`. The source is looked up at the input slew and at the charge-matched load: starting from the net's total capacitance, each round looks t0, tr and Rd up at the load, drives the net's pi model (O'Brien and Savarino, from the first three moments of the admittance seen from the driver pin) through Rd with the ramp, and takes as the next load twice the charge that it holds when the pin crosses 50%, which is the load that a lumped capacitor behind Rd would need to draw the same charge by its own 50% crossing. The rounds stop when the load moves by less than 0.1%. Rd then joins the net as its root resistor, the ramp drives it, and h-gamma or the own solver times the whole as before. The driver pin's delay is its arrival after the input's 50% crossing (the IOPATH delay), and each sink's delay, by every method in the table, is taken after the driver pin's (the INTERCONNECT delay). The table gains the load found and the rounds taken:
+
+```
+$ olva net tests/cases/nets/fork_met1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --driver olva_inv_svt --edge fall
+net        pin    cell          route  delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)  matched load (fF)  rounds
+fork_met1  drv:Y  olva_inv_svt  exact      77.589     73.712       84.145              78.211            26.0789       2
+fork_met1  s1:A   olva_inv_svt  exact       0.787     73.754        0.792               0.529                  -       -
+fork_met1  s2:A   olva_inv_svt  exact       2.931     73.816        2.943               1.947                  -       -
+```
+
+The net is refused, with the reason, where its total capacitance is above the cell's `max_capacitance` (a max-capacitance violation, naming the cell, the load and the limit, as on `clock188`), where the slew or the load falls outside the model's grid, and where the load has not settled in 20 rounds. A cell that is not in the model file fails the run. On the second review's case of 8 fF on the driver pin and 8 fF behind 15 kohm (olva_inv_svt at `tt_025C_1v80`, falling output, 0.01 ns input) the load settles at 8.66 fF in 4 rounds. Against the transistor driver on the same net in ngspice, with `--reference`, the pin's arrival is 1.4% late and its slew 3.5% long, and the far node's arrival is 3.1% late while its slew is 6.0% long, a miss listed in `signoff/pending` (`cargo test --release --test driver_model -- --nocapture shielded`).
 
 | Column | Meaning |
 |---|---|
@@ -193,6 +230,7 @@ Each sink's load is the input capacitance of its `*D` cell in the Liberty given 
 | `reference_crossing_s`, `reference_delay_s`, `reference_slew_s` | with `--reference`: the own solver's crossing under the same input, and its delay and slew as above |
 | `reference_step_crossing_s` | with `--reference`: the own solver's crossing under a step |
 | `reference_crossing_0.2_elmore_s`, `_1_elmore_s`, `_5_elmore_s` | with `--reference`: the own solver's crossings under ramps of 0.2, 1 and 5 times the node's Elmore delay |
+| `driver_cell`, `driver_edge`, `total_load_f`, `matched_load_f`, `match_rounds`, `t0_s`, `tr_s`, `rd_ohm` | with `--driver`: the source of the net and the load that it was looked up at, the same on every row of the net; the delays of this report are then taken after the input's 50% crossing, t0 before the ramp starts |
 
 Each crossing takes one of these routes, which depend on l, the input's full ramp time over the node's Elmore delay:
 
@@ -295,7 +333,7 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 
 ## Sign-off
 
-`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build. The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. The same bench times every case in the default mode from those ngspice runs, and the row `shipped_mode` holds its worst share of 5% or 2 ps to at most 1, while `shipped_elmore_control` and `shipped_dominant_pole_control` require the Elmore delay and the dominant pole to miss somewhere. The `unseen` bench runs `olva prove unseen`, and the row `region_unseen` holds its worst share to at most 1. Both are accuracy rows, so a miss fails the run and no pending row may stand for it. The `study` bench runs `olva prove study`, and its rows hold each class's list faults at 0, the study's stray pending rows at 0, and the Elmore and dominant-pole misses of each class at 1 or more. Each planted fault is applied to a copy of the project and must make its check fail:
+`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build, the driver models included. In the run of 2026-12-20 (`signoff run signoff/olva_1v8.toml`, SIGNOFF PASS) the arcs check judged 26 delay and slew items at loads above 80 fF, on and between grid points, and the worst was 0.27 of 5% or 2 ps (the kit's inv_4 at 1.8 V, rising slew between grid points at 400 ps and 120 fF: 334.5 ps in the table, 330.1 ps in ngspice). Over all 96 delay and slew items the worst was 0.64, between grid points at a light load (inv_4 falling delay at 600 ps and 7.5 fF: 39.76 ps against 41.06 ps). The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. The same bench times every case in the default mode from those ngspice runs, and the row `shipped_mode` holds its worst share of 5% or 2 ps to at most 1, while `shipped_elmore_control` and `shipped_dominant_pole_control` require the Elmore delay and the dominant pole to miss somewhere. The `unseen` bench runs `olva prove unseen`, and the row `region_unseen` holds its worst share to at most 1. Both are accuracy rows, so a miss fails the run and no pending row may stand for it. The `study` bench runs `olva prove study`, and its rows hold each class's list faults at 0, the study's stray pending rows at 0, and the Elmore and dominant-pole misses of each class at 1 or more. Each planted fault is applied to a copy of the project and must make its check fail:
 
 | Fault | Bug | Caught by |
 |---|---|---|
@@ -304,7 +342,7 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `l_sign.patch` | l formed with the wrong sign of m1 | the hand value l = 1 on `single_pole` at a ramp of RC |
 | `kohm_as_ohm.patch` | one li1 resistor of `line_li1` in kilo-ohms written as ohms | `olva cases check line_li1`, naming the net and resistor |
 
-`signoff/olva_5v0.toml` configures the sign-off of the 5 V library in the same way. It includes the locked `signoff/olva_5v0.limits.toml` and names `olva_inv_5v`, its Liberty files at both corners and a `rebuilt` entry for `lib/olva_5v0__*.lib`. The wire benches bear on no corner and run once, under `olva_1v8`, so the 5 V configuration has none yet. `make check` runs `signoff run` on both configurations, and only a last line of `SIGNOFF PASS` in both is signed off. In the run of 2026-12-20 (`signoff run signoff/olva_5v0.toml`, SIGNOFF PASS), the worst delay or slew of `olva_inv_5v` against ngspice, as a share of 5% or 2 ps, was:
+`signoff/olva_5v0.toml` configures the sign-off of the 5 V library in the same way. It includes the locked `signoff/olva_5v0.limits.toml` and names `olva_inv_5v`, its Liberty files at both corners and `rebuilt` entries for `lib/olva_5v0__*.lib` and its driver models. The wire benches bear on no corner and run once, under `olva_1v8`, so the 5 V configuration has none yet. `make check` runs `signoff run` on both configurations, and only a last line of `SIGNOFF PASS` in both is signed off. In the run of 2026-12-20 (`signoff run signoff/olva_5v0.toml`, SIGNOFF PASS), the worst delay or slew of `olva_inv_5v` against ngspice, as a share of 5% or 2 ps, was:
 
 | Corner | Worst share | Item |
 |---|---|---|
@@ -332,9 +370,11 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `histograms.rs` | `plots/hist.py` draws both selections, prints Table 2 figures that match a hand case, and fails on a missing column, an empty file, a short row and a number that does not parse, naming the line |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
 | `char_command.rs` | `olva char` on a cell whose operating point fails and on one whose transient aborts, each failing with the deck named and no Liberty written; a misspelt flag and a missing flag value each fail naming the flag; every subcommand prints its `--help`; the run line of a Liberty written for one corner and one cell names `--corner` and `--cell` |
+| `driver_model.rs` | the committed model files name their run and units and hold every cell of their Liberty; one grid point's t0, tr and Rd, put into the single-pole ramp response by hand, give that point's Liberty delay and transition within 0.1%; the 80 fF point of olva_inv_svt at 1.8 V with a 0.01 ns input has a negative t0; every case but `clock188` fits under the load axis with its own sink loads, and `olva net --driver` refuses `clock188` as a max-capacitance violation; 9.99 ps and 901 ps are refused and 10 ps and 900 ps timed; a lumped 20 fF load gives the Liberty's delay and slew in one round; the shielded case of the second review refuses a round limit of 1, settles between 8 and 16 fF, and is held against the transistor driver in ngspice, its misses by value against `signoff/pending` |
 | `readme.rs` | every `$` command example of this README prints what the README shows below it |
 | unit tests of `src/spef.rs`, `src/units.rs`, `src/tables.rs` | port loads for every port, for one port and from `*L` in their order, port names with and without escapes, a `*D_NET` total just inside and just past 1% either way, a duplicated net, whole-file refusals without a line; values with exponents, spaces and either case, a bare number, negative values and garbled units; the build's table figures read, and a missing size line, a garbled number, a missing header and a second size line fail |
-| unit tests of `src/char/` and `src/kit.rs` | named deck blocks repeat their own points, and a block left unnamed or a name that is no block is refused; four devices at 64 points fill one run and five take two, every point in one run and the pin point and leakage in the first; a subcircuit's devices are counted without comments, continuations and dot lines, and an unclosed one is refused; a library with no table axes is refused; a model from two runs' logs keeps slew rows and load columns; energy less load and leakage; output just past the settle limit; a non-positive transition, a missing measurement and a truncated log fail naming the deck and point |
+| unit tests of `src/driver.rs` and `src/prove/driver.rs` | the fit reproduces the three crossings of a single pole to 1e-6, a bare ramp below ratio 1, a negative t0 and the step at ratio 1; ratios beyond a single pole's reach, crossings out of order, NaN and a load of 0 are refused; bilinear lookup off the grid and in the last interval on tables whose corners all differ, end points within rounding, and values just outside refused; the model file reads back what it writes and refuses ragged, missing and garbled tables; the pi model's closed form against a Runge-Kutta integration; the charge-matched load of a lumped load in one round, of 8 fF behind 15 kohm between 8 and 16 fF, refused at a round limit of 1 and above the grid; driver-plus-net figures at 5.01% and 4.99% both ways, the 2 ps floor, and listed misses held by value |
+| unit tests of `src/char/` and `src/kit.rs` | named deck blocks repeat their own points, and a block left unnamed or a name that is no block is refused; points split by settle time and by device-points just past the run limit, every point in one run and the pin point and leakage in the first; heavy loads settle longer; a missing or garbled crossing and a point that no single pole follows fail naming the point; the kit header comes from the library group only, and a garbled one fails with its line; a subcircuit's devices are counted without comments, continuations and dot lines, and an unclosed one is refused; a library with no table axes is refused; a model from two runs' logs keeps slew rows and load columns; energy less load and leakage; output just past the settle limit; a non-positive transition, a missing measurement and a truncated log fail naming the deck and point |
 
 `tests/libraries.rs` reads the committed libraries of both configurations and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80` and for `olva_inv_5v` at `tt_025C_5v00`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2. It also runs the pin capacitance and the leakage of `olva_inv_svt` at `tt_025C_1v80` each alone in a run of `decks/char.sp`, and requires the characterisation's one run to give the same four figures within 0.1%.
 
@@ -360,11 +400,13 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `plots/hist.py` | the delay error histograms and their Table 2 figures |
 | `src/char/` | configuration, the table axes of each library, deck filling, the split of a cell's points over runs, the ngspice worker pool and log reading |
 | `src/kit.rs` | the kit header, netlist and LEF look-ups |
-| `src/liberty/` | the Liberty writer, and a reader of pin capacitances |
+| `src/liberty/` | the Liberty writer, and one reader for the kit header, pin capacitances and timing tables |
+| `src/driver.rs` | the driver model: the fit, the model file, its lookup, and the charge-matched load |
+| `src/prove/driver.rs` | the transistor driver on an RC net in ngspice, and its figures held against `signoff/pending` |
 | `src/pending.rs` | the check of `signoff/pending` |
 | `cells/` | transistor netlists of the own drivers |
-| `decks/` | SPICE deck templates: `char.sp` for characterisation, `pincap_ac.sp` for the second simulation of pin capacitance, `rc_net.sp` for the RC-only nets |
-| `lib/` | committed Liberty samples |
+| `decks/` | SPICE deck templates: `char.sp` for characterisation, `pincap_ac.sp` for the second simulation of pin capacitance, `rc_net.sp` for the RC-only nets, `driver_net.sp` for a transistor driver on an RC net |
+| `lib/` | committed Liberty samples and driver models |
 | `signoff/` | the sign-off configurations of both libraries, their locked limits and the pending list |
 | `tests/cases/` | test inputs that the project writes, the generated nets among them |
 | `tests/fixtures/` | files from elsewhere: OpenROAD's SPEF of the flow's gcd design on sky130hd, with the flow configuration that made it |

@@ -19,12 +19,14 @@ A driver's resistance is the slope of its committed Liberty delay table against 
 
 | Cell | tt_025C_1v80 (ohm) | tt_025C_1v20 (ohm) |
 |---|---|---|
-| `olva_inv_svt` | 3,399 | 8,047 |
-| `olva_inv_lvt` | 3,219 | 7,164 |
-| `olva_inv_hvt` | 4,049 | 12,619 |
-| `sky130_fd_sc_hd__inv_1` | 7,626 | 23,259 |
-| `sky130_fd_sc_hd__inv_2` | 3,816 | 11,632 |
-| `sky130_fd_sc_hd__inv_4` | 1,913 | 5,821 |
+| `olva_inv_svt` | 3,396 | 8,045 |
+| `olva_inv_lvt` | 3,217 | 7,162 |
+| `olva_inv_hvt` | 4,047 | 12,616 |
+| `sky130_fd_sc_hd__inv_1` | 7,625 | 23,257 |
+| `sky130_fd_sc_hd__inv_2` | 3,812 | 11,629 |
+| `sky130_fd_sc_hd__inv_4` | 1,906 | 5,814 |
+
+These come from the libraries whose load axis runs to 0.64 pF, so the slope is taken between 0.32 and 0.64 pF. The study's figures below were made when the axis ended at 80 fF and the slope was taken between 40 and 80 fF, which gave resistances from 0.01% to 0.34% larger (inv_4 at 1.8 V most). With the resistances above, the study bench of `signoff run signoff/olva_1v8.toml` (2026-12-20) found no listed miss grown by more than 0.5 points and no unlisted one.
 
 The inputs are those of the paper's figures: a step, and ramps of 0.2, 1 and 5 times each sink's own Elmore delay, so l is exactly 0, 0.2, 1 or 5 at the sink under test. Behind a driver the Elmore delay includes the driver's resistance. The delay runs from the input's 50% crossing to the sink's, and the slew is the 20% to 80% time over the kit header's slew derate.
 
