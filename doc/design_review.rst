@@ -770,3 +770,28 @@ Found while building the driver model
      - ``driver::tests::lookup_is_bilinear_inside_the_grid`` and
        ``driver_model::a_slew_outside_the_grid_refuses_the_net`` (9.99 ps
        refused, 10 ps timed).
+   * - 4
+     - The Liberty writer's number format prints a value that is not finite
+       as 0, so a NaN reaching a table would have been written silently as
+       a zero delay. The characterisation refuses such values when it reads
+       the logs, so no library was affected.
+     - Low
+     - The writer refuses a table, pin capacitance or leakage that is not
+       finite, naming the cell and the table, and the driver model's writer
+       does the same.
+     - ``liberty::tests::values_that_are_not_finite_are_refused`` and
+       ``driver::tests::write_refuses_a_value_that_is_not_a_number``.
+   * - 5
+     - The charge of a net's pi model (O'Brien and Savarino, from the first
+       three moments of the admittance seen from the driver pin) is far from
+       the net's own at the driver pin's 50% crossing on resistive nets. On
+       ``fork_li1`` (olva_inv_svt at 1.8 V, falling output, 0.01 ns input)
+       the charge match settled at 7.39 fF on the pi model and at 3.38 fF
+       on the net itself.
+     - High
+     - The charge of each round is the net's own, from the own solver, as
+       the plan says. The pi model's closed form is kept as a second
+       calculation on the shielded case, whose net is a pi. Each round
+       costs one transient of the net, which the bench does not time yet.
+     - ``driver_model::the_matched_load_of_the_shielded_case_agrees_with_its_closed_form``
+       (8.66 fF in 4 rounds by both, and the two figures of ``fork_li1``).

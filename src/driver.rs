@@ -816,8 +816,15 @@ pub fn pi_response(pi: &PiModel, rd: f64, tr: f64, t: f64) -> (f64, f64) {
     (ramp_of(&near, tr, t), ramp_of(&far, tr, t))
 }
 
-/// Charge of the pi model when its pin crosses 50% under the source.
-fn charge(pi: &PiModel, source: &Source) -> Result<f64, String> {
+/// Charge of the pi model, per volt of swing, when its pin crosses 50% under the source.
+pub fn pi_charge(pi: &PiModel, source: &Source) -> Result<f64, String> {
+    let parts = [pi.near, pi.resistance, pi.far];
+    if !parts.iter().all(|part| part.is_finite() && *part >= 0.0) {
+        return Err(format!(
+            "pi model of {:e} F, {:e} ohm and {:e} F has a negative or non-finite part",
+            pi.near, pi.resistance, pi.far
+        ));
+    }
     let (near, far) = step_terms(pi, source.rd);
     let tr = source.tr;
 
@@ -857,34 +864,33 @@ fn charge(pi: &PiModel, source: &Source) -> Result<f64, String> {
     Ok(pi.near * ramp_of(&near, tr, time) + pi.far * ramp_of(&far, tr, time))
 }
 
-/// Lumped load that draws the pi model's charge by the pin's 50% crossing, iterated
-/// through the source tables from the total capacitance.
+/// Lumped load that draws a net's charge by the pin's 50% crossing, iterated through the
+/// source tables from the net's total capacitance `total`.
+///
+/// `charge` gives the charge that the net holds, per volt of swing, when its driver pin crosses
+/// 50% under a source. A lumped capacitor behind Rd holds half its own capacitance at its 50%
+/// crossing, so each round's next load is twice that charge.
 pub fn matched_load(
-    pi: &PiModel,
+    total: f64,
     model: &EdgeModel,
     slew: f64,
     limit: usize,
+    mut charge: impl FnMut(&Source) -> Result<f64, String>,
 ) -> Result<Matched, String> {
-    let parts = [pi.near, pi.resistance, pi.far];
-    if !parts.iter().all(|part| part.is_finite() && *part >= 0.0) {
-        return Err(format!(
-            "pi model of {:e} F, {:e} ohm and {:e} F has a negative or non-finite part",
-            pi.near, pi.resistance, pi.far
-        ));
+    if !(total.is_finite() && total > 0.0) {
+        return Err(format!("total capacitance {total:e} F is not positive"));
     }
-    let total = pi.near + pi.far;
-    let lumped = pi.far == 0.0 || pi.resistance == 0.0;
     let mut load = total;
     let mut previous = total;
     for round in 1..=limit {
         let source = model.lookup(slew, load)?;
-
-        // A lumped capacitor holds half its charge at its own 50% crossing
-        let next = if lumped {
-            load
-        } else {
-            2.0 * charge(pi, &source)?
-        };
+        let next = 2.0 * charge(&source)?;
+        if !(next.is_finite() && next > 0.0) {
+            return Err(format!(
+                "the net holds a charge of {:e} C per volt at the pin's 50% crossing",
+                next / 2.0
+            ));
+        }
         if (next - load).abs() < SETTLED * load {
             let source = model.lookup(slew, next)?;
             return Ok(Matched {
@@ -1125,7 +1131,7 @@ mod tests {
     }
 
     #[test]
-    fn lookup_of_a_curved_table_matches_hand_interpolation() {
+    fn lookup_of_a_curved_table_matches_its_weighted_corners() {
         let slews = vec![10.0 * PS, 30.0 * PS];
         let loads = vec![2.0 * FF, 6.0 * FF];
         let model = EdgeModel {
@@ -1140,7 +1146,7 @@ mod tests {
         let expected =
             (0.5 * 0.75 * 1.0 + 0.5 * 0.25 * 5.0 + 0.5 * 0.75 * 2.0 + 0.5 * 0.25 * 11.0) * PS;
         let source = model.lookup(20.0 * PS, 3.0 * FF).unwrap();
-        println!("t0 {:e} s, by hand {expected:e} s", source.t0);
+        println!("t0 {:e} s, weighted corners {expected:e} s", source.t0);
         assert!(relative(source.t0, expected) < 1e-12);
         assert!(relative(source.t0, 3.125 * PS) < 1e-12);
     }
@@ -1458,15 +1464,30 @@ rd = [[1.5, 1.6, 1.7], [1.4, 1.5, 1.6]]
         }
     }
 
+    /// The charge match on a pi model, as the closed form gives its charge.
+    fn match_pi(
+        pi: &PiModel,
+        model: &EdgeModel,
+        slew: f64,
+        limit: usize,
+    ) -> Result<Matched, String> {
+        matched_load(pi.near + pi.far, model, slew, limit, |source| {
+            pi_charge(pi, source)
+        })
+    }
+
     #[test]
     fn matched_load_of_a_lumped_net_is_its_own() {
         let model = synthetic();
         let pi = PiModel::from_moments(20.0 * FF, 0.0, 0.0).unwrap();
-        let matched = matched_load(&pi, &model, 50.0 * PS, 20).unwrap();
+        let matched = match_pi(&pi, &model, 50.0 * PS, 20).unwrap();
         println!("{matched:?}");
-        assert_eq!(matched.load, 20.0 * FF);
+        assert!(relative(matched.load, 20.0 * FF) < 1e-9);
         assert_eq!(matched.rounds, 1);
-        assert_eq!(matched.source, model.lookup(50.0 * PS, 20.0 * FF).unwrap());
+        assert_eq!(
+            matched.source,
+            model.lookup(50.0 * PS, matched.load).unwrap()
+        );
     }
 
     #[test]
@@ -1477,7 +1498,7 @@ rd = [[1.5, 1.6, 1.7], [1.4, 1.5, 1.6]]
             resistance: 15e3,
             far: 8.0 * FF,
         };
-        let matched = matched_load(&pi, &model, 50.0 * PS, 20).unwrap();
+        let matched = match_pi(&pi, &model, 50.0 * PS, 20).unwrap();
         println!("{matched:?}");
         assert!(matched.load > 8.0 * FF && matched.load < 16.0 * FF);
         assert!(matched.rounds < 20);
@@ -1487,14 +1508,14 @@ rd = [[1.5, 1.6, 1.7], [1.4, 1.5, 1.6]]
         );
 
         // One round is not enough
-        let error = matched_load(&pi, &model, 50.0 * PS, 1).unwrap_err();
+        let error = match_pi(&pi, &model, 50.0 * PS, 1).unwrap_err();
         println!("{error}");
         assert!(error.contains("did not settle in 1 round"), "{error}");
         assert!(error.contains(&format!("{:e}", 16.0 * FF)), "{error}");
 
         // A garbled pi model
         let garbled = PiModel { far: -FF, ..pi };
-        let error = matched_load(&garbled, &model, 50.0 * PS, 20).unwrap_err();
+        let error = match_pi(&garbled, &model, 50.0 * PS, 20).unwrap_err();
         println!("{error}");
         assert!(error.contains("negative"), "{error}");
     }
@@ -1517,7 +1538,7 @@ rd = [[1.5, 1.6, 1.7], [1.4, 1.5, 1.6]]
             resistance: 15e3,
             far: 8.0 * FF,
         };
-        let matched = matched_load(&pi, &ideal, 50.0 * PS, 20).unwrap();
+        let matched = match_pi(&pi, &ideal, 50.0 * PS, 20).unwrap();
         println!("ideal source: {matched:?}");
         let far = ramp_response(15e3 * 8.0 * FF / matched.source.tr, 0.5);
         let expected = 2.0 * (8.0 * FF * 0.5 + 8.0 * FF * far);
@@ -1525,7 +1546,7 @@ rd = [[1.5, 1.6, 1.7], [1.4, 1.5, 1.6]]
 
         // No near capacitance
         let bare = PiModel { near: 0.0, ..pi };
-        let matched = matched_load(&bare, &synthetic(), 50.0 * PS, 20).unwrap();
+        let matched = match_pi(&bare, &synthetic(), 50.0 * PS, 20).unwrap();
         println!("no near C: {matched:?}");
         assert!(matched.load > 0.0 && matched.load < 8.0 * FF);
     }
@@ -1535,7 +1556,7 @@ rd = [[1.5, 1.6, 1.7], [1.4, 1.5, 1.6]]
         let model = synthetic();
         let total = 700.0 * FF;
         let pi = PiModel::from_moments(total, 0.0, 0.0).unwrap();
-        let error = matched_load(&pi, &model, 50.0 * PS, 20).unwrap_err();
+        let error = match_pi(&pi, &model, 50.0 * PS, 20).unwrap_err();
         println!("{error}");
         assert!(error.contains(&format!("{total:.6e}")), "{error}");
         assert!(

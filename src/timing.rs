@@ -1,6 +1,6 @@
 // Net timing
 
-use crate::driver::{self, CellDriver, Edge, Matched, PiModel};
+use crate::driver::{self, CellDriver, Edge, Matched, Source};
 use crate::gamma;
 use crate::hgamma::{self, Fit};
 use crate::kit::Header;
@@ -475,21 +475,24 @@ fn solve(
 /// Rounds of the charge match after which a net is refused.
 pub const MATCH_ROUNDS: usize = 20;
 
-/// The pi model of a net seen from its driver pin, from its driving-point admittance.
-pub fn pi_model(net: &Net, loads: &[f64], engine: EngineChoice) -> Result<PiModel, String> {
-    let network = net.network(loads);
-    let (moments, _) = solve(&network, engine, None)?;
-    let (mut y1, mut y2, mut y3) = (0.0, 0.0, 0.0);
+/// The charge that a network holds, per volt of swing, when its root crosses 50% under a
+/// source, by the own solver.
+pub fn charge_at_half(network: &crate::net::Network, source: &Source) -> Result<f64, String> {
+    let rd = (source.rd > 0.0).then_some(source.rd);
+    let response = transient::step_response(network, rd, Settings::until(source.tr))?;
+    let time = response.ramp_crossing(network.root, 0.5, source.tr)?;
+    let mut charge = 0.0;
     for (node, cap) in network.cap.iter().enumerate() {
-        y1 += cap;
-        y2 -= cap * moments.m1[node];
-        y3 += cap * moments.m2[node];
+        let now = response.integral(node, time)?;
+        let before = response.integral(node, time - source.tr)?;
+        charge += cap * (now - before) / source.tr;
     }
-    PiModel::from_moments(y1, y2, y3)
+    Ok(charge)
 }
 
 /// Time a net driven by a cell's source model at the input slew `slew` (between the kit's
-/// slew thresholds), at the load that draws the net's charge by the pin's 50% crossing.
+/// slew thresholds), at the load that draws the net's charge by the pin's 50% crossing, with
+/// the net's charge taken from the own solver in each round.
 ///
 /// The ramp's Rd joins the net as its root resistor, and an Rd of 0 leaves the driver pin as
 /// the source. A total above the cell's max_capacitance, a load outside the model's grid and
@@ -508,8 +511,8 @@ pub fn time_driven(
     let refused =
         |reason: String| format!("driver {} ({} output): {reason}", driver.name, edge.label());
     let table = driver.edge(edge);
-    let pi = pi_model(net, loads, options.engine).map_err(refused)?;
-    let total = pi.near + pi.far;
+    let network = net.network(loads);
+    let total: f64 = network.cap.iter().sum();
     let limit = table.max_capacitance();
     if total > limit {
         return Err(refused(format!(
@@ -518,7 +521,10 @@ pub fn time_driven(
             limit * 1e15
         )));
     }
-    let matched = driver::matched_load(&pi, table, slew, rounds).map_err(refused)?;
+    let matched = driver::matched_load(total, table, slew, rounds, |source| {
+        charge_at_half(&network, source).map_err(|reason| format!("own solver: {reason}"))
+    })
+    .map_err(refused)?;
     let source = matched.source;
     let driven = Options {
         tr: source.tr,

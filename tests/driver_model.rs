@@ -35,6 +35,24 @@ fn olva(args: &[&str]) -> Output {
     output
 }
 
+/// Run olva net with olva_inv_svt's driver model on one edge.
+fn driven(spef: &str, lib: &str, slew: &str, edge: &str, extra: &[&str]) -> Output {
+    let mut args = vec![
+        "net",
+        spef,
+        "--lib",
+        lib,
+        "--slew",
+        slew,
+        "--driver",
+        "olva_inv_svt",
+        "--edge",
+        edge,
+    ];
+    args.extend(extra);
+    olva(&args)
+}
+
 fn text(bytes: &[u8]) -> String {
     String::from_utf8_lossy(bytes).into_owned()
 }
@@ -45,7 +63,8 @@ fn model_file(library: &str) -> DriverFile {
     driver::read_file(root().join(format!("{library}.driver.toml"))).expect("model file")
 }
 
-/// A SPEF of one net from the driver pin drv:Y to the output port `far`, in fF and ohms.
+/// A SPEF of one net from the driver pin drv:Y to the output port `far`, in fF and ohms; the
+/// port's load is its `*L`, which is no `*CAP`, so the `*D_NET` total holds the `*CAP` alone.
 fn spef(design: &str, near: f64, ohms: f64, far: f64) -> String {
     format!(
         "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"{design}\"\n*DATE \"\"\n*VENDOR \"OLVA\"\n*PROGRAM \"test\"\n\
@@ -53,7 +72,7 @@ fn spef(design: &str, near: f64, ohms: f64, far: f64) -> String {
 *T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n*PORTS\nfar O\n\n\
 *D_NET {design} {}\n*CONN\n*I drv:Y O *D olva_inv_svt\n*P far O *L {far}\n*CAP\n1 drv:Y {near}\n\
 *RES\n1 drv:Y far {ohms}\n*END\n",
-        near + far
+        near
     )
 }
 
@@ -227,18 +246,13 @@ fn every_case_but_clock188_fits_under_the_load_axis() {
     assert!(over[0].starts_with("clock188 "));
 
     // Time clock188 and refuse it, naming the cell, the load and the limit
-    let output = olva(&[
-        "net",
+    let output = driven(
         "tests/cases/nets/clock188.spef",
-        "--lib",
         &format!("{NOMINAL}.lib"),
-        "--slew",
         "50ps",
-        "--driver",
-        "olva_inv_svt",
-        "--edge",
         "rise",
-    ]);
+        &[],
+    );
     let stderr = text(&output.stderr);
     println!("{stderr}");
     assert_eq!(output.status.code(), Some(2));
@@ -260,18 +274,7 @@ fn a_slew_outside_the_grid_refuses_the_net() {
         ("900ps", false),
         ("901ps", true),
     ] {
-        let output = olva(&[
-            "net",
-            path.to_str().unwrap(),
-            "--lib",
-            &lib,
-            "--slew",
-            slew,
-            "--driver",
-            "olva_inv_svt",
-            "--edge",
-            "fall",
-        ]);
+        let output = driven(path.to_str().unwrap(), &lib, slew, "fall", &[]);
         let stderr = text(&output.stderr);
         println!("{slew}: {stderr}");
         assert_eq!(output.status.success(), !refused, "{slew}: {stderr}");
@@ -286,20 +289,13 @@ fn a_lumped_load_at_a_grid_point_gives_the_liberty_delay_and_slew() {
     // 20 fF behind a milliohm is lumped, so the driver pin must give the Liberty's own figures
     let path = scratch("lumped_20ff_grid.spef", &spef("lumped", 0.0, 0.001, 20.0));
     let lib = format!("{NOMINAL}.lib");
-    let output = olva(&[
-        "net",
+    let output = driven(
         path.to_str().unwrap(),
-        "--lib",
         &lib,
-        "--slew",
         "70ps",
-        "--driver",
-        "olva_inv_svt",
-        "--edge",
         "fall",
-        "--format",
-        "csv",
-    ]);
+        &["--format", "csv"],
+    );
     assert!(output.status.success(), "{}", text(&output.stderr));
     let table = pin_table(&text(&output.stdout));
     let pin = &table[0];
@@ -372,21 +368,13 @@ fn a_round_limit_of_one_refuses_the_shielded_case() {
 fn the_shielded_case_holds_against_the_transistor_in_ngspice() {
     let path = case_two();
     let lib = format!("{NOMINAL}.lib");
-    let output = olva(&[
-        "net",
+    let output = driven(
         path.to_str().unwrap(),
-        "--lib",
         &lib,
-        "--slew",
         "10ps",
-        "--driver",
-        "olva_inv_svt",
-        "--edge",
         "fall",
-        "--reference",
-        "--format",
-        "csv",
-    ]);
+        &["--reference", "--format", "csv"],
+    );
     assert!(output.status.success(), "{}", text(&output.stderr));
     let table = pin_table(&text(&output.stdout));
     let (pin, far) = (&table[0], &table[1]);
@@ -520,18 +508,13 @@ fn a_driver_missing_from_the_model_file_fails_the_run() {
     assert_ne!(renamed, model);
     std::fs::write(dir.join("olva_1v8__tt_025C_1v80.driver.toml"), renamed).unwrap();
     let path = scratch("lumped_missing.spef", &spef("lumped", 0.0, 0.001, 20.0));
-    let output = olva(&[
-        "net",
+    let output = driven(
         path.to_str().unwrap(),
-        "--lib",
         lib.to_str().unwrap(),
-        "--slew",
         "70ps",
-        "--driver",
-        "olva_inv_svt",
-        "--edge",
         "rise",
-    ]);
+        &[],
+    );
     let stderr = text(&output.stderr);
     println!("{stderr}");
     assert_eq!(output.status.code(), Some(2));
@@ -543,18 +526,84 @@ fn a_driver_missing_from_the_model_file_fails_the_run() {
 
     // A missing model file is named too
     std::fs::remove_file(dir.join("olva_1v8__tt_025C_1v80.driver.toml")).unwrap();
-    let output = olva(&[
-        "net",
+    let output = driven(
         path.to_str().unwrap(),
-        "--lib",
         lib.to_str().unwrap(),
-        "--slew",
         "70ps",
-        "--driver",
-        "olva_inv_svt",
-        "--edge",
         "rise",
-    ]);
+        &[],
+    );
     assert_eq!(output.status.code(), Some(2));
     assert!(text(&output.stderr).contains("olva_1v8__tt_025C_1v80.driver.toml"));
+}
+
+/// The charge match on the net's pi model (O'Brien and Savarino, from the first three moments
+/// of the admittance seen from the driver pin), in closed form.
+fn pi_match(network: &olva::net::Network, table: &driver::EdgeModel, slew: f64) -> driver::Matched {
+    let moments = olva::moments::path_tracing(network, None).unwrap();
+    let (mut y1, mut y2, mut y3) = (0.0, 0.0, 0.0);
+    for (node, cap) in network.cap.iter().enumerate() {
+        y1 += cap;
+        y2 -= cap * moments.m1[node];
+        y3 += cap * moments.m2[node];
+    }
+    let pi = driver::PiModel::from_moments(y1, y2, y3).unwrap();
+    driver::matched_load(y1, table, slew, olva::timing::MATCH_ROUNDS, |source| {
+        driver::pi_charge(&pi, source)
+    })
+    .unwrap()
+}
+
+#[test]
+fn the_matched_load_of_the_shielded_case_agrees_with_its_closed_form() {
+    let file = model_file(NOMINAL);
+    let svt = file.cell("olva_inv_svt").unwrap();
+    let kit = Kit::from_env().expect("kit");
+    let thresholds = olva::report::Thresholds::from_header(&kit.header().unwrap()).unwrap();
+    let options = olva::report::Options {
+        tr: 0.0,
+        rd: None,
+        engine: olva::report::EngineChoice::Auto,
+        thresholds,
+        reference: false,
+    };
+    let pins = PinCapacitances::read(&root().join(format!("{NOMINAL}.lib"))).unwrap();
+    let compare = |path: &Path| {
+        let mut reader = spef::Reader::open(path).unwrap();
+        let delimiter = reader.header().delimiter;
+        let net = reader.next().unwrap().unwrap();
+        let name = path.display().to_string();
+        let loads = spef::pin_loads(&net, delimiter, &pins, &PortLoads::default(), &name).unwrap();
+        let report = olva::timing::time_driven(
+            &net,
+            &loads,
+            &options,
+            olva::timing::Model::Hgamma,
+            svt,
+            Edge::Fall,
+            10e-12,
+            olva::timing::MATCH_ROUNDS,
+        )
+        .unwrap();
+        let solver = report.drive.unwrap().matched;
+        let closed = pi_match(&net.network(&loads), svt.edge(Edge::Fall), 10e-12);
+        println!(
+            "{}: the own solver's charge gives {:.4} fF in {} rounds, the pi model's {:.4} fF in {} ({:+.3}%)",
+            net.name,
+            solver.load * 1e15,
+            solver.rounds,
+            closed.load * 1e15,
+            closed.rounds,
+            (closed.load / solver.load - 1.0) * 100.0
+        );
+        (solver, closed)
+    };
+
+    // The shielded case is a pi itself, so its closed form is exact
+    let (solver, closed) = compare(&case_two());
+    assert!((closed.load / solver.load - 1.0).abs() < 1e-3);
+    assert_eq!(closed.rounds, solver.rounds);
+
+    // A distributed li1 net, where the pi model's charge is far from the net's
+    compare(&root().join("tests/cases/nets/fork_li1.spef"));
 }

@@ -189,6 +189,36 @@ pub fn write(
                 model.name, first.name
             ));
         }
+
+        // Refuse a value that is not finite, which the number format would print as 0
+        let tables = [
+            ("cell_rise", &model.cell_rise),
+            ("cell_fall", &model.cell_fall),
+            ("rise_transition", &model.rise_transition),
+            ("fall_transition", &model.fall_transition),
+            ("rise_power", &model.rise_energy),
+            ("fall_power", &model.fall_energy),
+        ];
+        for (table, rows) in tables {
+            if rows.iter().flatten().any(|value| !value.is_finite()) {
+                return Err(format!(
+                    "{name}: {}'s {table} holds a value that is not finite",
+                    model.name
+                ));
+            }
+        }
+        let scalars = [
+            model.rise_capacitance,
+            model.fall_capacitance,
+            model.leakage_low,
+            model.leakage_high,
+        ];
+        if scalars.iter().any(|value| !value.is_finite()) {
+            return Err(format!(
+                "{name}: {}'s pin capacitance or leakage is not finite",
+                model.name
+            ));
+        }
         write_cell(&mut out, model, &scales, &templates);
     }
     out.push_str("}\n");
@@ -467,6 +497,33 @@ mod tests {
         assert_eq!(number(1.5), "1.50000");
         assert_eq!(number(-2.5e-4), "-0.000250000");
         assert_eq!(number(0.0), "0");
+    }
+
+    #[test]
+    fn values_that_are_not_finite_are_refused() {
+        let header = header();
+        let mut broken = model();
+        broken.fall_transition[1][0] = f64::NAN;
+        let error = write(
+            "olva_1v8__tt_025C_1v20",
+            &header,
+            &reduced(),
+            &[broken],
+            &[],
+        )
+        .unwrap_err();
+        assert!(error.contains("olva_inv_svt's fall_transition"), "{error}");
+        let mut broken = model();
+        broken.leakage_high = f64::INFINITY;
+        let error = write(
+            "olva_1v8__tt_025C_1v20",
+            &header,
+            &reduced(),
+            &[broken],
+            &[],
+        )
+        .unwrap_err();
+        assert!(error.contains("leakage is not finite"), "{error}");
     }
 
     #[test]

@@ -376,6 +376,112 @@ mod tests {
         assert!(faults[0].contains("does not list"), "{faults:?}");
     }
 
+    const LADDER: &str = "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"ladder\"\n*DATE \"\"\n*VENDOR \"OLVA\"\n\
+*PROGRAM \"test\"\n*VERSION \"0\"\n*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\"\n*DIVIDER /\n*DELIMITER :\n\
+*BUS_DELIMITER [ ]\n*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 KOHM\n*L_UNIT 1 HENRY\n\n\
+*D_NET ladder 20\n*CONN\n*I drv:Y O *D olva_inv_svt\n*I s1:A I *D olva_inv_svt\n*CAP\n\
+1 ladder:1 10\n2 s1:A 6\n*RES\n1 drv:Y ladder:1 1\n2 ladder:1 s1:A 2\n*END\n";
+
+    fn ladder() -> Net {
+        let mut reader = crate::spef::Reader::new("ladder.spef", LADDER.as_bytes()).unwrap();
+        reader.next().unwrap().unwrap()
+    }
+
+    fn setup() -> Setup {
+        Setup {
+            kit: crate::kit::Kit {
+                root: "nokit".into(),
+            },
+            header: crate::kit::parse_header(crate::kit::SAMPLE_HEADER, "sample").unwrap(),
+            decks: "decks".into(),
+            runs: "runs".into(),
+            workers: 1,
+        }
+    }
+
+    #[test]
+    fn deck_holds_the_ladder_with_its_loads() {
+        let net = ladder();
+        let cell = Cell {
+            name: "olva_inv_svt".into(),
+            netlist: "cells/olva_inv_svt.spice".into(),
+            kit: false,
+        };
+        let corner = Corner {
+            name: "tt_025C_1v80".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 25.0,
+        };
+        let sink = net.nodes.iter().position(|n| n == "s1:A").unwrap();
+        let middle = net.nodes.iter().position(|n| n == "ladder:1").unwrap();
+        let mut loads = vec![0.0; net.nodes.len()];
+        loads[sink] = 4e-15;
+        let stage = Stage {
+            net: &net,
+            loads: &loads,
+            cell: &cell,
+            corner: &corner,
+            edge: Edge::Fall,
+            slew: 30e-12,
+            span: 1e-9,
+        };
+        let template = Template::read(std::path::Path::new("decks/driver_net.sp")).unwrap();
+        let deck = render(&template, &setup(), &stage).unwrap();
+        println!("{deck}");
+
+        // The driver pin is y, every element has its value, and the sink carries its load
+        let value = |prefix: &str| -> f64 {
+            let line = deck
+                .lines()
+                .find(|line| line.starts_with(prefix))
+                .unwrap_or_else(|| panic!("no line {prefix}"));
+            let last = line.rsplit(['=', ' ']).next().unwrap();
+            last.parse().unwrap()
+        };
+        let close = |found: f64, wanted: f64| (found / wanted - 1.0).abs() < 1e-9;
+        assert!(deck.contains("Xdriver a y s 0 s 0 olva_inv_svt"), "{deck}");
+        assert!(close(value(&format!("R0 y n{middle} ")), 1e3));
+        assert!(close(value(&format!("R1 n{middle} n{sink} ")), 2e3));
+        assert!(close(value(&format!("C{middle} n{middle} 0 ")), 10e-15));
+        assert!(close(value(&format!("C{sink} n{sink} 0 ")), 10e-15));
+
+        // A falling output crosses 20% of its swing at 80% of the supply
+        assert!(
+            deck.contains("Vin a 0 PWL(0 0e0 1e-10 0e0 1.5e-10 1.8e0)"),
+            "{deck}"
+        );
+        let level = |prefix: &str| -> (f64, String) {
+            let line = deck.lines().find(|l| l.starts_with(prefix)).unwrap();
+            let word = line[prefix.len()..].split_whitespace().next().unwrap();
+            (word.parse().unwrap(), line.to_string())
+        };
+        let (at20, line) = level(&format!(
+            ".meas tran sink{sink}_at20 TRIG v(a) VAL=9e-1 RISE=1 TARG v(n{sink}) VAL="
+        ));
+        assert!(close(at20, 1.44) && line.ends_with("FALL=1"), "{line}");
+        let (at80, line) = level(".meas tran pin_at80 TRIG v(a) VAL=9e-1 RISE=1 TARG v(y) VAL=");
+        assert!(close(at80, 0.36), "{line}");
+
+        // Every crossing read back, and a missing or garbled one named
+        let log = format!(
+            "pin_at20 = 1e-11\npin_at50 = 2e-11\npin_at80 = 3e-11\nsink{sink}_at20 = 4e-11\nsink{sink}_at50 = 6e-11\nsink{sink}_at80 = 9e-11\n"
+        );
+        let read_back = read(&log, "ladder deck", &net).unwrap();
+        assert_eq!(read_back[0].at, [1e-11, 2e-11, 3e-11]);
+        assert_eq!(read_back[1].at, [4e-11, 6e-11, 9e-11]);
+        let cut = log.replace(&format!("sink{sink}_at50 = 6e-11\n"), "");
+        let error = read(&cut, "ladder deck", &net).unwrap_err();
+        assert!(
+            error.contains("s1:A") && error.contains("missing"),
+            "{error}"
+        );
+        let garbled = log.replace("pin_at80 = 3e-11", "pin_at80 = x");
+        assert!(read(&garbled, "ladder deck", &net)
+            .unwrap_err()
+            .contains("pin_at80"));
+    }
+
     #[test]
     fn garbled_row_fails() {
         let error = listed(&format!("olva:miss:{KEY}  test: arrival is long\n")).unwrap_err();

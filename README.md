@@ -1,6 +1,6 @@
 # OLVA
 
-OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. Its own transient solver gives the exact crossings of an RC net as a reference, and is held against ngspice, and the h-gamma study holds the method against that solver with the Elmore and dominant-pole delays as baselines. By default OLVA applies h-gamma only inside the region of (k, l) where the study found it within 4%, and times every other net with the own solver. SDF and the driver model are being built part by part, and `signoff/pending` lists every part that is not built yet.
+OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. Its own transient solver gives the exact crossings of an RC net as a reference, and is held against ngspice, and the h-gamma study holds the method against that solver with the Elmore and dominant-pole delays as baselines. By default OLVA applies h-gamma only inside the region of (k, l) where the study found it within 4%, and times every other net with the own solver. Each driver also has a ramp-plus-resistance model, fitted from the same ngspice runs, that `olva net --driver` joins to the net at the load that draws the net's charge. SDF and the playback of the driver model are being built part by part, and `signoff/pending` lists every part that is not built yet.
 
 ## Quick start
 
@@ -201,12 +201,12 @@ The delay runs from the input's crossing of the kit header's input threshold to 
 
 Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. An output port has no cell, so its load is its `*L`, or the capacitance that you give as `set_load` gives it in OpenSTA: `--port-load CAP` loads every output port without `*L`, and `--port-load PORT=CAP` (repeatable) loads one port, in place of its `*L`. A port name matches with or without the SPEF's escapes (`resp_msg[3]` or `resp_msg\[3\]`), and a name that no SPEF file holds fails the run. A port with no load refuses its net, and the message names the option. The slew and the port loads take a number and a unit, with an exponent and a space if you like (`50ps`, `50 ps`, `5e-11s`, `10fF`, `0.01 pF`). A bare number is refused for its missing unit, except 0, which is a step, and so is a negative value. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` or `--driver` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--reference` adds the crossings of the own transient solver (see Reference solver) to the report and the reference delay and slew to the pin table.
 
-`--driver CELL --edge rise|fall` drives every net with the cell's driver model (see Driver model) for that output edge, read from the model file beside the Liberty, so the corner is that of `--lib`. The source is looked up at the input slew and at the charge-matched load: starting from the net's total capacitance, each round looks t0, tr and Rd up at the load, drives the net's pi model (O'Brien and Savarino, from the first three moments of the admittance seen from the driver pin) through Rd with the ramp, and takes as the next load twice the charge that it holds when the pin crosses 50%, which is the load that a lumped capacitor behind Rd would need to draw the same charge by its own 50% crossing. The rounds stop when the load moves by less than 0.1%. Rd then joins the net as its root resistor, the ramp drives it, and h-gamma or the own solver times the whole as before. The driver pin's delay is its arrival after the input's 50% crossing (the IOPATH delay), and each sink's delay, by every method in the table, is taken after the driver pin's (the INTERCONNECT delay). The table gains the load found and the rounds taken:
+`--driver CELL --edge rise|fall` drives every net with the cell's driver model (see Driver model) for that output edge, read from the model file beside the Liberty, so the corner is that of `--lib`. The source is looked up at the input slew and at the charge-matched load: starting from the net's total capacitance, each round looks t0, tr and Rd up at the load, drives the whole net through Rd with the ramp in the own solver, and takes as the next load twice the charge that the net holds when the pin crosses 50%, which is the load that a lumped capacitor behind Rd would need to draw the same charge by its own 50% crossing. The rounds stop when the load moves by less than 0.1%. The charge is the net's own and not that of its pi model (O'Brien and Savarino), because the pi model overstates it on resistive nets: on `fork_li1` (olva_inv_svt at `tt_025C_1v80`, falling output, 0.01 ns input) the own solver's charge settles at 3.38 fF in 9 rounds and the pi model's at 7.39 fF (`cargo test --release --test driver_model -- --nocapture closed_form`). Rd then joins the net as its root resistor, the ramp drives it, and h-gamma or the own solver times the whole as before. The driver pin's delay is its arrival after the input's 50% crossing (the IOPATH delay), and each sink's delay, by every method in the table, is taken after the driver pin's (the INTERCONNECT delay). The table gains the load found and the rounds taken:
 
 ```
 $ olva net tests/cases/nets/fork_met1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --driver olva_inv_svt --edge fall
 net        pin    cell          route  delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)  matched load (fF)  rounds
-fork_met1  drv:Y  olva_inv_svt  exact      77.589     73.712       84.145              78.211            26.0789       2
+fork_met1  drv:Y  olva_inv_svt  exact      77.589     73.712       84.145              78.211            26.0790       2
 fork_met1  s1:A   olva_inv_svt  exact       0.787     73.754        0.792               0.529                  -       -
 fork_met1  s2:A   olva_inv_svt  exact       2.931     73.816        2.943               1.947                  -       -
 ```
@@ -370,10 +370,10 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `histograms.rs` | `plots/hist.py` draws both selections, prints Table 2 figures that match a hand case, and fails on a missing column, an empty file, a short row and a number that does not parse, naming the line |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
 | `char_command.rs` | `olva char` on a cell whose operating point fails and on one whose transient aborts, each failing with the deck named and no Liberty written; a misspelt flag and a missing flag value each fail naming the flag; every subcommand prints its `--help`; the run line of a Liberty written for one corner and one cell names `--corner` and `--cell` |
-| `driver_model.rs` | the committed model files name their run and units and hold every cell of their Liberty; one grid point's t0, tr and Rd, put into the single-pole ramp response by hand, give that point's Liberty delay and transition within 0.1%; the 80 fF point of olva_inv_svt at 1.8 V with a 0.01 ns input has a negative t0; every case but `clock188` fits under the load axis with its own sink loads, and `olva net --driver` refuses `clock188` as a max-capacitance violation; 9.99 ps and 901 ps are refused and 10 ps and 900 ps timed; a lumped 20 fF load gives the Liberty's delay and slew in one round; the shielded case of the second review refuses a round limit of 1, settles between 8 and 16 fF, and is held against the transistor driver in ngspice, its misses by value against `signoff/pending` |
+| `driver_model.rs` | the committed model files name their run and units and hold every cell of their Liberty; one grid point's t0, tr and Rd, put into the test's own single-pole ramp response, give that point's Liberty delay and transition within 0.1%; the 80 fF point of olva_inv_svt at 1.8 V with a 0.01 ns input has a negative t0; every case but `clock188` fits under the load axis with its own sink loads, and `olva net --driver` refuses `clock188` as a max-capacitance violation; 9.99 ps and 901 ps are refused and 10 ps and 900 ps timed; a lumped 20 fF load gives the Liberty's delay and slew in one round; the shielded case of the second review refuses a round limit of 1, settles between 8 and 16 fF, agrees with its pi model's closed form to 0.1%, and is held against the transistor driver in ngspice, its misses by value against `signoff/pending`; a driver missing from the model file and a missing model file fail the run, naming them |
 | `readme.rs` | every `$` command example of this README prints what the README shows below it |
 | unit tests of `src/spef.rs`, `src/units.rs`, `src/tables.rs` | port loads for every port, for one port and from `*L` in their order, port names with and without escapes, a `*D_NET` total just inside and just past 1% either way, a duplicated net, whole-file refusals without a line; values with exponents, spaces and either case, a bare number, negative values and garbled units; the build's table figures read, and a missing size line, a garbled number, a missing header and a second size line fail |
-| unit tests of `src/driver.rs` and `src/prove/driver.rs` | the fit reproduces the three crossings of a single pole to 1e-6, a bare ramp below ratio 1, a negative t0 and the step at ratio 1; ratios beyond a single pole's reach, crossings out of order, NaN and a load of 0 are refused; bilinear lookup off the grid and in the last interval on tables whose corners all differ, end points within rounding, and values just outside refused; the model file reads back what it writes and refuses ragged, missing and garbled tables; the pi model's closed form against a Runge-Kutta integration; the charge-matched load of a lumped load in one round, of 8 fF behind 15 kohm between 8 and 16 fF, refused at a round limit of 1 and above the grid; driver-plus-net figures at 5.01% and 4.99% both ways, the 2 ps floor, and listed misses held by value |
+| unit tests of `src/driver.rs` and `src/prove/driver.rs` | the fit reproduces the three crossings of a single pole to 1e-6, a bare ramp below ratio 1, a negative t0 and the step at ratio 1; ratios beyond a single pole's reach, crossings out of order, NaN and a load of 0 are refused; bilinear lookup off the grid and in the last interval on tables whose corners all differ, end points within rounding, and values just outside refused; the model file reads back what it writes and refuses ragged, missing and garbled tables; the pi model's closed form against a Runge-Kutta integration; the charge-matched load on a pi model's closed form, of a lumped load in one round, of 8 fF behind 15 kohm between 8 and 16 fF, refused at a round limit of 1 and above the grid; the driver deck of a two-section ladder with its element values, node names and levels, and its crossings read back, a missing or garbled one named; driver-plus-net figures at 5.01% and 4.99% both ways, the 2 ps floor, and listed misses held by value |
 | unit tests of `src/char/` and `src/kit.rs` | named deck blocks repeat their own points, and a block left unnamed or a name that is no block is refused; points split by settle time and by device-points just past the run limit, every point in one run and the pin point and leakage in the first; heavy loads settle longer; a missing or garbled crossing and a point that no single pole follows fail naming the point; the kit header comes from the library group only, and a garbled one fails with its line; a subcircuit's devices are counted without comments, continuations and dot lines, and an unclosed one is refused; a library with no table axes is refused; a model from two runs' logs keeps slew rows and load columns; energy less load and leakage; output just past the settle limit; a non-positive transition, a missing measurement and a truncated log fail naming the deck and point |
 
 `tests/libraries.rs` reads the committed libraries of both configurations and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80` and for `olva_inv_5v` at `tt_025C_5v00`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2. It also runs the pin capacitance and the leakage of `olva_inv_svt` at `tt_025C_1v80` each alone in a run of `decks/char.sp`, and requires the characterisation's one run to give the same four figures within 0.1%.
