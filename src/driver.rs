@@ -669,6 +669,9 @@ fn edge(table: &toml::Table, scales: &Scales) -> Result<EdgeModel, String> {
 }
 
 /// Pi model of a net seen from its driver pin (O'Brien and Savarino).
+///
+/// Its closed form is a second calculation of the charge match. The match itself takes the
+/// net's own charge, because the pi model's is far off on resistive nets.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct PiModel {
     pub near: f64,

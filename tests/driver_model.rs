@@ -315,6 +315,18 @@ fn a_lumped_load_at_a_grid_point_gives_the_liberty_delay_and_slew() {
     assert!((ps(pin, "slew_ps") / slew.values[i][j] - 1.0).abs() < 1e-3);
 }
 
+/// Options of a driven run; the driver model sets the ramp and the resistance.
+fn driven_options() -> olva::report::Options {
+    let kit = Kit::from_env().expect("kit");
+    olva::report::Options {
+        tr: 0.0,
+        rd: None,
+        engine: olva::report::EngineChoice::Auto,
+        thresholds: olva::report::Thresholds::from_header(&kit.header().unwrap()).unwrap(),
+        reference: false,
+    }
+}
+
 /// The second review's case 2: 8 fF on the driver pin and 8 fF behind 15 kohm.
 fn case_two() -> PathBuf {
     scratch(
@@ -331,15 +343,7 @@ fn a_round_limit_of_one_refuses_the_shielded_case() {
     let loads = vec![0.0, 8e-15];
     let file = model_file(NOMINAL);
     let svt = file.cell("olva_inv_svt").unwrap();
-    let kit = Kit::from_env().expect("kit");
-    let thresholds = olva::report::Thresholds::from_header(&kit.header().unwrap()).unwrap();
-    let options = olva::report::Options {
-        tr: 0.0,
-        rd: None,
-        engine: olva::report::EngineChoice::Auto,
-        thresholds,
-        reference: false,
-    };
+    let options = driven_options();
     let time = |rounds: usize| {
         olva::timing::time_driven(
             &net,
@@ -558,15 +562,7 @@ fn pi_match(network: &olva::net::Network, table: &driver::EdgeModel, slew: f64) 
 fn the_matched_load_of_the_shielded_case_agrees_with_its_closed_form() {
     let file = model_file(NOMINAL);
     let svt = file.cell("olva_inv_svt").unwrap();
-    let kit = Kit::from_env().expect("kit");
-    let thresholds = olva::report::Thresholds::from_header(&kit.header().unwrap()).unwrap();
-    let options = olva::report::Options {
-        tr: 0.0,
-        rd: None,
-        engine: olva::report::EngineChoice::Auto,
-        thresholds,
-        reference: false,
-    };
+    let options = driven_options();
     let pins = PinCapacitances::read(&root().join(format!("{NOMINAL}.lib"))).unwrap();
     let compare = |path: &Path| {
         let mut reader = spef::Reader::open(path).unwrap();
