@@ -4,7 +4,7 @@ CONFIG := signoff/olva_1v8.toml
 CONFIGS := signoff/olva_1v8.toml signoff/olva_5v0.toml
 OLVA := target/release/olva
 
-.PHONY: all build demo demo-char lib samples cases cases-check study region histograms bench test signoff check clean
+.PHONY: all build demo demo-char lib samples cases cases-check study region histograms playback bench test signoff check clean
 
 all: build
 
@@ -51,12 +51,29 @@ histograms:
 	/usr/bin/python3 plots/hist.py build/study/errors.csv --select wire --out doc/figures/delay_errors_wire.png
 	/usr/bin/python3 plots/hist.py build/study/errors.csv --select drivers --out doc/figures/delay_errors_drivers.png
 
-# Throughput of the moment engines, their dense and sparse crossover, the own solver over ngspice and h-gamma over Elmore, as ratios in one run each
-bench:
+# Play the driver models of olva_1v8 back on the nets in ngspice at both corners, write each
+# cell's misses.txt and figures.txt under build/prove/driver, and doc/driver.md from the figures
+PLAYBACK_CELLS := olva_inv_svt olva_inv_lvt olva_inv_hvt sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4
+PLAYBACK_CORNERS := tt_025C_1v80 tt_025C_1v20
+playback: build
+	for corner in $(PLAYBACK_CORNERS); do for cell in $(PLAYBACK_CELLS); do \
+		out=build/prove/driver/$${cell}__$$corner; mkdir -p $$out; \
+		$(OLVA) prove driver --cell $$cell --corner $$corner --lib lib --part nets --out $$out > $$out/figures.txt || exit 1; \
+	done; done
+	/usr/bin/python3 scripts/driver_doc.py build/prove/driver --run "make playback at $$(git rev-parse --short HEAD)" > doc/driver.md
+
+# Throughput of the moment engines, their dense and sparse crossover, the own solver over ngspice,
+# h-gamma over Elmore, and the driver playback's ngspice time over the characterisation's, as
+# ratios in one run each
+bench: build
 	cargo bench --bench moments
 	cargo bench --bench crossover
 	cargo bench --bench solver
 	cargo bench --bench hgamma
+	mkdir -p build/bench
+	$(OLVA) char $(CONFIG) --corner tt_025C_1v80 --cell olva_inv_svt --out build/bench/lib 2> build/bench/char.log
+	$(OLVA) prove driver --cell olva_inv_svt --corner tt_025C_1v80 --lib build/bench/lib --out build/bench/playback > build/bench/playback.txt 2> build/bench/playback.log
+	/usr/bin/python3 scripts/ngspice_ratio.py build/bench/char.log build/bench/playback.log
 
 test:
 	cargo test --release

@@ -744,11 +744,11 @@ Found while building the driver model
        its own delay and slew.
      - Medium
      - None in the fit, because no rule that matches all three crossings
-       is continuous at ratio 1. Bilinear lookup between two points on
-       either side of the step is judged by the lumped playback, which is
-       not built yet.
-     - ``driver::tests::shape_steps_at_ratio_one`` holds the step, and
-       ``olva:todo:driver-playback`` holds the playback open.
+       is continuous at ratio 1. The lookup between two points on either
+       side of the step is judged by the lumped playback (see Found while
+       building the driver playback, row 1).
+     - ``driver::tests::shape_steps_at_ratio_one`` holds the step, and the
+       ``driver_lumped_*`` rows of ``signoff run`` hold the lookup.
    * - 2
      - At 0.64 pF the kit's inv_1 at 1.2 V had reached 1.053 V of 1.2 V
        after a settle of 32 ns, and the settle check refused it.
@@ -767,7 +767,7 @@ Found while building the driver model
      - Medium
      - A value within 1e-9 of an end point is taken as that point. A value
        further out is still refused.
-     - ``driver::tests::lookup_is_bilinear_inside_the_grid`` and
+     - ``driver::tests::lookup_interpolates_the_crossings_inside_the_grid`` and
        ``driver_model::a_slew_outside_the_grid_refuses_the_net`` (9.99 ps
        refused, 10 ps timed).
    * - 4
@@ -795,3 +795,104 @@ Found while building the driver model
        costs one transient of the net, which the bench does not time yet.
      - ``driver_model::the_matched_load_of_the_shielded_case_agrees_with_its_closed_form``
        (8.66 fF in 4 rounds by both, and the two figures of ``fork_li1``).
+
+Found while building the driver playback
+----------------------------------------
+
+The figures below are from the run of 2026-12-20 that wrote the
+``olva:miss:driver/`` rows of ``signoff/pending``: ``olva prove driver`` with
+the changes of this section, for each cell and corner of ``olva_1v8``, with
+signoff's model header and two ngspice workers each (``make playback`` runs
+the same benches on the kit's model library, whose ``tt`` section includes
+the same model files).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The lookup interpolated t0, tr and Rd bilinearly. Between a grid
+       point whose Rd is 0 and one whose Rd is not, the mixed source was
+       neither, and its slew on a lumped load fell 12.6% short of the
+       transistor's (olva_inv_svt at 1.8 V, rising output, 0.79 ns and
+       113 fF); 18 of 280 figures of that cell missed 5% or 2 ps.
+     - High
+     - The lookup interpolates the three crossings of the four grid points
+       around it, as a Liberty table is interpolated, and fits the source
+       to them at the load. The lumped playback's worst share over every
+       cell and corner is then 0.85 at most.
+     - The ``driver_lumped_*`` rows of ``signoff run``, and
+       ``driver::tests::lookup_interpolates_the_crossings_inside_the_grid``.
+   * - 2
+     - Between grid points whose Rd is 0, the interpolated crossings of two
+       bare ramps have a late-half ratio of exactly 1, and the fit took the
+       rising branch, giving Rd C / tr of 0.357 instead of a bare ramp.
+     - Medium
+     - A ratio within 1e-9 of 1 is taken as a bare ramp's.
+     - ``driver::tests::lookup_of_bare_ramps_gives_the_weighted_corners_t0_by_hand``.
+   * - 3
+     - The charge match did not settle in 20 rounds on some nets. Its map
+       ran within 0.13 fF of the identity from 19.5 to 22.8 fF on
+       ``random_tree_s2_030`` (kit inv_2 at 1.8 V, rising output, 0.3 ns
+       input), so plain rounds crept by 0.1% a round, and where the fit
+       steps the rounds could hunt about the fixed point.
+     - High
+     - The search steps towards the map, further each round that it stays
+       on one side, and once it has loads on both sides it takes their
+       false position (Illinois); it is done when the load moves by less
+       than 0.1% or the two sides are within 0.1%.
+     - ``driver::tests::the_search_brackets_the_fixed_point_and_takes_the_secant``,
+       and the net playback, which refused no stage.
+   * - 4
+     - ngspice stopped with its time step too small in decks of 48
+       instances, at a source's corner, where two instances' PWL corners
+       fell 1e-20 s apart (olva_inv_svt and the kit's inv_1 at 1.2 V,
+       lumped loads).
+     - Medium
+     - Every time in a deck is rounded to a 0.01 ps grid, and ngspice merges
+       breakpoints closer than half of it (``minbreak``).
+     - The ``driver_lumped_*`` runs of every cell and corner.
+   * - 5
+     - The two-slope source, the richer of the two candidates, was worse
+       than the single ramp at every cell and corner: on olva_inv_svt at
+       1.8 V its worst error on the named families and the seed-1 nets was
+       22.9 times the bound against 18.9, with 866 misses against 405.
+     - Medium
+     - The single ramp ships, and both are played back side by side in
+       every run of the net playback. ``doc/driver.md`` gives both.
+     - ``shipped_is_better`` in each bench's output, and ``doc/driver.md``.
+   * - 6
+     - Finding 4 of the review of the default mode and the driver model,
+       ``fork_li1`` driven by olva_inv_svt at 1.8 V, falling output, model
+       and transistor both in ngspice with transistor load cells: at 0.01 ns
+       the driver pin's slew is 80.5% long and the far sink's (s2:A) arrival
+       7.9% late and its slew 11.1% long; at 0.3 ns the far sink's arrival
+       is 6.9% early and the pin's 10.4% early.
+     - High
+     - None in the source: no ramp behind one resistance follows the pin's
+       long tail on li1. Each miss stands in ``signoff/pending`` with its
+       error, so the default mode's answer for such stages can be decided
+       from the figures.
+     - The net playback's rows
+       ``olva:miss:driver/olva_inv_svt/tt_025C_1v80/fork_li1/*/0.01ns/fall``
+       and ``.../0.3ns/fall``.
+   * - 7
+     - The net playback costs more than CI has. With two workers for each
+       cell and corner, four at a time on eight cores, olva_inv_svt at 1.8 V
+       took 158 s (90 s of ngspice, the rest in the own solver's charge
+       match of 450 stages and two candidates), and the 12 cells and corners
+       took 2,139 s together, about 36 minutes on two cores, against the
+       8 minutes that the plan gives the driver benches.
+     - High
+     - None yet. The lumped playback runs in CI, the net playback runs by
+       ``make playback``, and ``signoff/pending`` holds the net class open
+       with this figure. The own solver's charge is now summed once over
+       the whole net (1.35 times faster on ``bus50``), and each instance
+       plays one slew, both edges, so that a run's time step suits all its
+       instances.
+     - ``olva:todo:proof:driver-playback-nets``.

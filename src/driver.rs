@@ -23,6 +23,9 @@ const LATE: f64 = 0.8;
 const LOWEST_SHAPE: f64 = 0.25;
 const HIGHEST_SHAPE: f64 = 2.15;
 
+/// Crossing ratio above 1 that is still taken as a bare ramp's, for rounding.
+const BARE_RAMP: f64 = 1e-9;
+
 /// Share of the total capacitance by which the near capacitance may fall below 0 in rounding.
 const ROUNDING: f64 = 1e-9;
 
@@ -144,9 +147,11 @@ pub fn fit(crossings: &Crossings, load: f64) -> Result<Source, String> {
     // Find the shape from the crossing ratio
     //
     // The solve takes the rising branch, so a ratio just above 1 gives x near 0.357 while
-    // one just below gives 0. The fit steps there, because both shapes give a ratio of 1.
+    // one just below gives 0. The fit steps there, because both shapes give a ratio of 1. A
+    // ratio within rounding of 1 is a bare ramp's, which the lookup gives between points
+    // whose Rd is 0, so it stays a bare ramp.
     let ratio = (late - middle) / (middle - early);
-    let x = if ratio < 1.0 {
+    let x = if ratio < 1.0 + BARE_RAMP {
         0.0
     } else {
         solve_shape(ratio)?
@@ -209,29 +214,52 @@ pub struct EdgeModel {
 }
 
 impl EdgeModel {
-    /// Source at a slew and load inside the grid, interpolated bilinearly.
+    /// Source at a slew and load inside the grid. The 20%, 50% and 80% crossings that the four
+    /// grid points around it give on their own loads are interpolated bilinearly, as a Liberty
+    /// table is, and the source is fitted to them at the load. Interpolating t0, tr and Rd
+    /// themselves would not do: between a point where Rd is 0 and one where it is not, the
+    /// slew of the mixed source fell up to 12.6% short of the transistor's.
     pub fn lookup(&self, slew: f64, load: f64) -> Result<Source, String> {
         let (row, across) = locate(&self.slews, slew, "slew", "s")?;
         let (column, down) = locate(&self.loads, load, "load", "F")?;
-        let value = |table: &[Vec<f64>], name: &str| -> Result<f64, String> {
-            let next_row = (row + 1).min(self.slews.len() - 1);
-            let next_column = (column + 1).min(self.loads.len() - 1);
-            let at = |i: usize, j: usize| {
+        let next_row = (row + 1).min(self.slews.len() - 1);
+        let next_column = (column + 1).min(self.loads.len() - 1);
+        let at = |i: usize, j: usize| -> Result<Crossings, String> {
+            let value = |table: &[Vec<f64>], name: &str| {
                 table
                     .get(i)
                     .and_then(|cells| cells.get(j))
                     .copied()
                     .ok_or_else(|| format!("table {name} has no value at row {i}, column {j}"))
             };
-            Ok((1.0 - across) * (1.0 - down) * at(row, column)?
-                + (1.0 - across) * down * at(row, next_column)?
-                + across * (1.0 - down) * at(next_row, column)?
-                + across * down * at(next_row, next_column)?)
+            let source = Source {
+                t0: value(&self.t0, "t0")?,
+                tr: value(&self.tr, "tr")?,
+                rd: value(&self.rd, "rd")?,
+            };
+            Ok(source.crossings(self.loads[j]))
         };
-        Ok(Source {
-            t0: value(&self.t0, "t0")?,
-            tr: value(&self.tr, "tr")?,
-            rd: value(&self.rd, "rd")?,
+        let corners = [
+            ((1.0 - across) * (1.0 - down), at(row, column)?),
+            ((1.0 - across) * down, at(row, next_column)?),
+            (across * (1.0 - down), at(next_row, column)?),
+            (across * down, at(next_row, next_column)?),
+        ];
+        let mix = |part: fn(&Crossings) -> f64| -> f64 {
+            corners
+                .iter()
+                .map(|(weight, point)| weight * part(point))
+                .sum()
+        };
+        let crossings = Crossings {
+            early: mix(|c| c.early),
+            middle: mix(|c| c.middle),
+            late: mix(|c| c.late),
+        };
+        fit(&crossings, load).map_err(|reason| {
+            format!(
+                "at slew {slew:e} s and load {load:e} F, the interpolated crossings give no source: {reason}"
+            )
         })
     }
 
@@ -867,6 +895,80 @@ pub fn pi_charge(pi: &PiModel, source: &Source) -> Result<f64, String> {
     Ok(pi.near * ramp_of(&near, tr, time) + pi.far * ramp_of(&far, tr, time))
 }
 
+/// Search for the load at which a map f gives the load back. Each round gives f of the last
+/// load. Until two loads lie on either side of the fixed point (f above the load at one, below
+/// at the other), the next load steps towards f by f(load) - load, and by twice as far again, up
+/// to 64 times, each round that f stays on the same side. Once they
+/// do, it is the false position between the two closest loads on either side, the Illinois way
+/// (an end kept twice has its step halved), and the search is done when that interval is within
+/// the tolerance. Plain rounds crept by 0.1% a round where f ran close to the identity (kit
+/// inv_2 rising at 0.3 ns on random_tree_s2_030, f within 0.13 fF of the load from 19.5 to
+/// 22.8 fF), and hunted about the fixed point on other nets.
+#[derive(Clone, Copy, Debug, Default)]
+pub struct Search {
+    growth: f64,
+    last: Option<f64>,
+    below: Option<(f64, f64)>,
+    above: Option<(f64, f64)>,
+    /// Side of the fixed point of the last load once there is an interval, true below
+    side: Option<bool>,
+}
+
+/// Most that one step from one side is stretched.
+const GROWTH: f64 = 64.0;
+
+impl Search {
+    /// The next load, after f gave `mapped` at `load`.
+    pub fn next(&mut self, load: f64, mapped: f64) -> f64 {
+        let step = mapped - load;
+        let last = self.last.replace(step);
+        let bracketed = self.bracket().is_some();
+        if step > 0.0 && self.below.is_none_or(|(held, _)| load > held) {
+            self.below = Some((load, step));
+        }
+        if step < 0.0 && self.above.is_none_or(|(held, _)| load < held) {
+            self.above = Some((load, step));
+        }
+
+        // Between two loads on either side of the fixed point
+        if let Some((low, high)) = self.bracket() {
+            let below = step > 0.0;
+            if bracketed && self.side == Some(below) {
+                match below {
+                    true => self.above = self.above.map(|(at, fall)| (at, 0.5 * fall)),
+                    false => self.below = self.below.map(|(at, rise)| (at, 0.5 * rise)),
+                }
+            }
+            self.side = Some(below);
+            let ((_, rise), (_, fall)) = (self.below.unwrap(), self.above.unwrap());
+            let position = low - rise * (high - low) / (fall - rise);
+            return match position > low && position < high {
+                true => position,
+                false => 0.5 * (low + high),
+            };
+        }
+
+        // From one side, further each round that f stays on it
+        self.growth = match last {
+            Some(before) if before.signum() == step.signum() => (2.0 * self.growth).min(GROWTH),
+            _ => 1.0,
+        };
+        let next = load + self.growth * step;
+        match next > 0.0 {
+            true => next,
+            false => mapped,
+        }
+    }
+
+    /// The closest loads on either side of the fixed point, lower first, once there are both.
+    pub fn bracket(&self) -> Option<(f64, f64)> {
+        match (self.below, self.above) {
+            (Some((low, _)), Some((high, _))) if low < high => Some((low, high)),
+            _ => None,
+        }
+    }
+}
+
 /// Lumped load that draws a net's charge by the pin's 50% crossing, iterated through the
 /// source tables from the net's total capacitance `total`.
 ///
@@ -885,6 +987,7 @@ pub fn matched_load(
     }
     let mut load = total;
     let mut previous = total;
+    let mut search = Search::default();
     for round in 1..=limit {
         let source = model.lookup(slew, load)?;
         let next = 2.0 * charge(&source)?;
@@ -903,7 +1006,22 @@ pub fn matched_load(
             });
         }
         previous = load;
-        load = next;
+        load = search.next(load, next);
+        if load < model.loads[0] || load > model.max_capacitance() {
+            load = next;
+        }
+
+        // Take a bracket narrower than the tolerance as the fixed point
+        if let Some((low, high)) = search.bracket() {
+            if high - low < SETTLED * low {
+                let load = 0.5 * (low + high);
+                return Ok(Matched {
+                    load,
+                    rounds: round,
+                    source: model.lookup(slew, load)?,
+                });
+            }
+        }
     }
     let rounds = if limit == 1 { "round" } else { "rounds" };
     Err(format!(
@@ -1071,7 +1189,7 @@ mod tests {
     }
 
     #[test]
-    fn lookup_is_bilinear_inside_the_grid() {
+    fn lookup_interpolates_the_crossings_inside_the_grid() {
         let slews = [10.0, 30.0, 100.0, 300.0].map(|s| s * PS).to_vec();
         let loads = [1.0, 4.0, 20.0, 100.0].map(|c| c * FF).to_vec();
         let t0 = |s: f64, c: f64| {
@@ -1080,8 +1198,11 @@ mod tests {
         let tr = |s: f64, c: f64| {
             (20.0 + 0.4 * (s / PS) + 1.5 * (c / FF) + 0.002 * (s / PS) * (c / FF)) * PS
         };
-        let rd =
-            |s: f64, c: f64| 2500.0 + 3.0 * (s / PS) + 7.0 * (c / FF) + 0.05 * (s / PS) * (c / FF);
+        // Rd from a shape Rd C / tr between 0.5 and 1.6, past the single pole's dip, so that
+        // every corner is a source that the fit could give
+        let shape =
+            |s: f64, c: f64| 0.5 + 0.002 * (s / PS) + 0.005 * (c / FF) + 1e-5 * (s / PS) * (c / FF);
+        let rd = |s: f64, c: f64| shape(s, c) * tr(s, c) / c;
         let model = EdgeModel {
             t0: table(&slews, &loads, t0),
             tr: table(&slews, &loads, tr),
@@ -1090,20 +1211,50 @@ mod tests {
             loads,
         };
 
-        // Off the grid, in the last interval, and on the corners
-        for (s, c) in [
+        // Off the grid in both axes, in the last interval, and on the corners: the source gives
+        // the weighted corners' 50% crossing and 20-80% time on the load, and their 20% crossing
+        // too where their late-half ratio is 1 or more
+        let points = [
             (20.0, 10.0),
             (200.0, 50.0),
             (300.0, 100.0),
             (10.0, 1.0),
             (30.0, 4.0),
-        ] {
+        ];
+        for (s, c) in points {
             let (s, c) = (s * PS, c * FF);
             let source = model.lookup(s, c).unwrap();
-            println!("slew {s:e}, load {c:e}: {source:?}");
-            assert!(relative(source.t0, t0(s, c)) < 1e-12);
-            assert!(relative(source.tr, tr(s, c)) < 1e-12);
-            assert!(relative(source.rd, rd(s, c)) < 1e-12);
+            let (row, across) = locate(&model.slews, s, "slew", "s").unwrap();
+            let (column, down) = locate(&model.loads, c, "load", "F").unwrap();
+            let mut expected = [0.0; 3];
+            for (i, weight_i) in [(row, 1.0 - across), ((row + 1).min(3), across)] {
+                for (j, weight_j) in [(column, 1.0 - down), ((column + 1).min(3), down)] {
+                    let (slew, load) = (model.slews[i], model.loads[j]);
+                    let corner = Source {
+                        t0: t0(slew, load),
+                        tr: tr(slew, load),
+                        rd: rd(slew, load),
+                    };
+                    let at = corner.crossings(load);
+                    let weight = weight_i * weight_j;
+                    expected[0] += weight * at.early;
+                    expected[1] += weight * at.middle;
+                    expected[2] += weight * at.late;
+                }
+            }
+            let at = source.crossings(c);
+            let ratio = (expected[2] - expected[1]) / (expected[1] - expected[0]);
+            println!("slew {s:e}, load {c:e}: {source:?}, ratio {ratio:.4}");
+            assert!(relative(at.middle, expected[1]) < 1e-9);
+            assert!(relative(at.late - at.early, expected[2] - expected[0]) < 1e-9);
+            if ratio >= 1.0 {
+                assert!(relative(at.early, expected[0]) < 1e-9);
+            }
+            if (across == 0.0 || across == 1.0) && (down == 0.0 || down == 1.0) {
+                assert!(relative(source.t0, t0(s, c)) < 1e-9);
+                assert!(relative(source.tr, tr(s, c)) < 1e-9);
+                assert!(relative(source.rd, rd(s, c)) < 1e-9);
+            }
         }
         assert_eq!(model.max_capacitance(), 100.0 * FF);
 
@@ -1134,18 +1285,19 @@ mod tests {
     }
 
     #[test]
-    fn lookup_of_a_curved_table_matches_its_weighted_corners() {
+    fn lookup_of_bare_ramps_gives_the_weighted_corners_t0_by_hand() {
         let slews = vec![10.0 * PS, 30.0 * PS];
         let loads = vec![2.0 * FF, 6.0 * FF];
         let model = EdgeModel {
             t0: vec![vec![1.0 * PS, 5.0 * PS], vec![2.0 * PS, 11.0 * PS]],
             tr: table(&slews, &loads, |_, _| 40.0 * PS),
-            rd: table(&slews, &loads, |_, _| 3000.0),
+            rd: table(&slews, &loads, |_, _| 0.0),
             slews,
             loads,
         };
 
-        // Halfway in slew and a quarter in load
+        // Halfway in slew and a quarter in load. With Rd of 0 the pin is the ramp, whose 50%
+        // crossing is t0 + tr / 2, so t0 is the weighted corners' t0
         let expected =
             (0.5 * 0.75 * 1.0 + 0.5 * 0.25 * 5.0 + 0.5 * 0.75 * 2.0 + 0.5 * 0.25 * 11.0) * PS;
         let source = model.lookup(20.0 * PS, 3.0 * FF).unwrap();
@@ -1581,5 +1733,37 @@ rd = [[1.5, 1.6, 1.7], [1.4, 1.5, 1.6]]
         assert!(ramp_response(1e-3, 5.0).is_finite());
         assert!(crossing(0.5, 1.0).is_nan());
         assert!(crossing(-0.1, 0.5).is_nan());
+    }
+
+    #[test]
+    fn the_search_brackets_the_fixed_point_and_takes_the_secant() {
+        // From one side: f(C) = 1 + 3 C / 4 has its fixed point at 4; 1 maps to 1.75, then the
+        // step of 0.5625 at 1.75 is taken twice over
+        let mut search = Search::default();
+        assert_eq!(search.next(1.0, 1.75), 1.75);
+        assert_eq!(search.next(1.75, 2.3125), 2.875);
+        assert_eq!(search.bracket(), None);
+
+        // Loads on either side, given in both orders: f(C) = 4 - C, fixed point 2
+        for (first, second) in [(1.0, 3.0), (3.0, 1.0)] {
+            let mut search = Search::default();
+            search.next(first, 4.0 - first);
+            let next = search.next(second, 4.0 - second);
+            println!("{first} then {second}: {next}");
+            assert!((next - 2.0).abs() < 1e-12);
+            assert_eq!(search.bracket(), Some((1.0, 3.0)));
+        }
+
+        // The end kept twice has its step halved: f(C) = 4 - C^2 / 2 has its fixed point at 2
+        let f = |c: f64| 4.0 - c * c / 2.0;
+        let mut search = Search::default();
+        let mut load = 1.0;
+        let mut loads = Vec::new();
+        for _ in 0..10 {
+            load = search.next(load, f(load));
+            loads.push(load);
+        }
+        println!("false position: {loads:?}");
+        assert!((load - 2.0).abs() < 1e-9, "{loads:?}");
     }
 }

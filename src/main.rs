@@ -77,6 +77,33 @@ enum ProvePart {
         #[arg(long)]
         dense: bool,
     },
+    /// The driver model played back in ngspice against the transistor netlist, on lumped loads
+    /// and on the nets, with the models and netlist of signoff where it sets $SIGNOFF_HEADER
+    Driver {
+        /// Driver cell
+        #[arg(long)]
+        cell: String,
+        /// Corner (default: $SIGNOFF_CORNER)
+        #[arg(long)]
+        corner: Option<String>,
+        /// Sign-off configuration of the cell's library
+        #[arg(long, default_value = "signoff/olva_1v8.toml")]
+        config: PathBuf,
+        /// Folder of the built Liberty and model files
+        #[arg(long, default_value = "build/lib")]
+        lib: PathBuf,
+        #[arg(long, value_enum, default_value = "all")]
+        part: PlaybackPart,
+        /// The list of unmet figures, whose olva:miss:driver/ rows name the nets' misses
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Index of the cases, beside the folder `driver` of the driver's own cases
+        #[arg(long, default_value = "tests/cases/index.toml")]
+        index: PathBuf,
+        /// Folder of the runs and of misses.txt (default: build/prove/driver/CELL__CORNER)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// h-gamma at the in-region sinks of the seed-2 nets and their R and C copies, at l values the study did not sweep
     Unseen {
         /// SPEF files of one net each (default: the seed-2 random nets of tests/cases/index.toml)
@@ -94,6 +121,17 @@ enum ProvePart {
         #[arg(long, default_value = "src/validity.rs")]
         out: PathBuf,
     },
+}
+
+/// What `olva prove driver` plays back.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, clap::ValueEnum)]
+enum PlaybackPart {
+    /// Lumped loads at the centre of every grid interval, and the nets
+    All,
+    /// Lumped loads only
+    Lumped,
+    /// The nets only
+    Nets,
 }
 
 #[derive(Args)]
@@ -328,6 +366,76 @@ fn prove_command(part: ProvePart) -> Result<(), String> {
                 thresholds: report::Thresholds::from_header(&header)?,
             };
             print_figures("study", olva::prove::study::run(&setup))
+        }
+        ProvePart::Driver {
+            cell,
+            corner,
+            config,
+            lib,
+            part,
+            pending,
+            index,
+            out,
+        } => {
+            let corner = match corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()) {
+                Some(corner) => corner,
+                None => {
+                    return Err(
+                        "give --corner, or run under signoff, which sets $SIGNOFF_CORNER".into(),
+                    )
+                }
+            };
+            let kit = Kit::from_env()?;
+            let library = config::load(&config, Path::new("."), &kit)?;
+            let found = library.cells.iter().find(|c| c.name == cell);
+            let cell_entry =
+                found.ok_or_else(|| format!("{}: no cell {cell}", config.display()))?;
+            let corner_entry = library
+                .corners
+                .iter()
+                .find(|c| c.name == corner)
+                .ok_or_else(|| format!("{}: no corner {corner}", config.display()))?;
+
+            // Take signoff's header and netlist when it runs the bench
+            let signoff = (
+                std::env::var_os("SIGNOFF_HEADER"),
+                std::env::var_os("SIGNOFF_NETLIST"),
+            );
+            let (models, netlist) = match signoff {
+                (Some(header), Some(netlist)) => (
+                    olva::prove::driver::Models::Header(PathBuf::from(header)),
+                    PathBuf::from(netlist),
+                ),
+                (None, None) => (
+                    olva::prove::driver::Models::Library {
+                        path: kit.models(),
+                        section: corner_entry.process.clone(),
+                    },
+                    std::fs::canonicalize(&cell_entry.netlist)
+                        .map_err(|e| format!("{}: {e}", cell_entry.netlist.display()))?,
+                ),
+                _ => return Err("$SIGNOFF_HEADER and $SIGNOFF_NETLIST must be set together".into()),
+            };
+            let stem = format!("{}__{corner}", library.name);
+            let bench = olva::prove::playback::Bench {
+                library: &library,
+                cell: cell_entry,
+                corner: corner_entry,
+                models,
+                netlist,
+                liberty: lib.join(format!("{stem}.lib")),
+                model: lib.join(format!("{stem}.driver.toml")),
+                template: PathBuf::from("decks").join(olva::prove::driver::DECK),
+                index,
+                pending,
+                out: out.unwrap_or_else(|| {
+                    PathBuf::from("build/prove/driver").join(format!("{cell}__{corner}"))
+                }),
+                lumped: part != PlaybackPart::Nets,
+                nets: part != PlaybackPart::Lumped,
+                workers: char::run::workers(),
+            };
+            print_figures("driver", olva::prove::playback::run(&bench))
         }
         ProvePart::Region { csv, out } => region_command(&csv, &out),
         ProvePart::Unseen { spef, lib } => {

@@ -239,12 +239,12 @@ mod tests {
     const COMMITTED: &str = include_str!("../signoff/pending");
 
     const AGREED_KEYS: [&str; 15] = [
-        "olva:todo:driver-playback",
+        "olva:todo:driver-playback-5v0",
         "olva:todo:sdf",
         "olva:todo:sta-read",
         "olva:todo:yosys-map",
         "olva:todo:bench",
-        "olva:todo:proof:driver-playback",
+        "olva:todo:proof:driver-playback-nets",
         "olva:todo:proof:driver-plus-net",
         "olva:todo:proof:driver-plus-net-hgamma",
         "olva:todo:proof:whole-paths",

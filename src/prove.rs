@@ -14,6 +14,7 @@ use crate::timing::{self, EngineChoice, Model, Options};
 use crate::transient::{self, Settings};
 
 pub mod driver;
+pub mod playback;
 pub mod region;
 pub mod study;
 pub mod unseen;
@@ -251,7 +252,8 @@ impl Planned {
     }
 }
 
-fn read_net(path: &Path) -> Result<Net, String> {
+/// The one net of a case's SPEF.
+pub(crate) fn read_net(path: &Path) -> Result<Net, String> {
     let file = path.display().to_string();
     let mut nets = crate::spef::read_file(path).map_err(|refusal| refusal.to_string())?;
     if nets.len() != 1 {

@@ -481,13 +481,112 @@ pub fn charge_at_half(network: &crate::net::Network, source: &Source) -> Result<
     let rd = (source.rd > 0.0).then_some(source.rd);
     let response = transient::step_response(network, rd, Settings::until(source.tr))?;
     let time = response.ramp_crossing(network.root, 0.5, source.tr)?;
-    let mut charge = 0.0;
-    for (node, cap) in network.cap.iter().enumerate() {
-        let now = response.integral(node, time)?;
-        let before = response.integral(node, time - source.tr)?;
-        charge += cap * (now - before) / source.tr;
+    let points = [(0.0, 0.0), (source.tr, 1.0)];
+    response.pwl_charge(time, &points)
+}
+
+/// Share of the swing between the pin's 50% and 80% crossings.
+const LATE_HALF: f64 = 0.3;
+
+/// The ramp at the charge-matched load up to half the swing, then at the slope of the model's
+/// ramp at the load that draws the net's charge between the pin's 50% and 80% crossings, all
+/// behind the matched ramp's Rd.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct TwoSlope {
+    pub early: Source,
+    pub late_load: f64,
+    pub late: Source,
+    pub rounds: usize,
+}
+
+impl TwoSlope {
+    /// Corners of the source, as (time after the input's delay threshold, share of the swing).
+    pub fn points(&self) -> Vec<(f64, f64)> {
+        let half = self.early.t0 + 0.5 * self.early.tr;
+        vec![
+            (self.early.t0, 0.0),
+            (half, 0.5),
+            (half + 0.5 * self.late.tr, 1.0),
+        ]
     }
-    Ok(charge)
+}
+
+/// Fit the late slope of a two-slope source on a network, starting from its matched ramp.
+pub fn two_slope(
+    network: &crate::net::Network,
+    table: &driver::EdgeModel,
+    slew: f64,
+    matched: &driver::Matched,
+    rounds: usize,
+) -> Result<TwoSlope, String> {
+    let early = matched.source;
+    let rd = (early.rd > 0.0).then_some(early.rd);
+    let mut load = matched.load;
+    let mut previous = load;
+    let mut search = driver::Search::default();
+    let mut response: Option<StepResponse> = None;
+    for round in 1..=rounds {
+        let late = table.lookup(slew, load)?;
+        let source = TwoSlope {
+            early,
+            late_load: load,
+            late,
+            rounds: round,
+        };
+        let points = source.points();
+        let span = points[2].0 - points[0].0;
+        let fresh = match &response {
+            Some(held) if held.end() >= 2.0 * span => None,
+            _ => Some(
+                transient::step_response(network, rd, Settings::until(2.0 * span))
+                    .map_err(|reason| format!("own solver: {reason}"))?,
+            ),
+        };
+        if fresh.is_some() {
+            response = fresh;
+        }
+        let run = response.as_ref().expect("a response");
+        let at = |alpha: f64| {
+            run.pwl_crossing(network.root, alpha, &points)
+                .map_err(|reason| format!("own solver: {reason}"))
+        };
+        let (middle, late_time) = (at(0.5)?, at(0.8)?);
+        let charge = run.pwl_charge(late_time, &points)? - run.pwl_charge(middle, &points)?;
+        let next = charge / LATE_HALF;
+        if !(next.is_finite() && next > 0.0) {
+            return Err(format!(
+                "the net draws {charge:e} C per volt between the pin's 50% and 80% crossings"
+            ));
+        }
+        if (next - load).abs() < 1e-3 * load {
+            let late = table.lookup(slew, next)?;
+            return Ok(TwoSlope {
+                early,
+                late_load: next,
+                late,
+                rounds: round,
+            });
+        }
+        previous = load;
+        load = search.next(load, next);
+        if load < table.loads[0] || load > table.max_capacitance() {
+            load = next;
+        }
+        if let Some((low, high)) = search.bracket() {
+            if high - low < 1e-3 * low {
+                let load = 0.5 * (low + high);
+                return Ok(TwoSlope {
+                    early,
+                    late_load: load,
+                    late: table.lookup(slew, load)?,
+                    rounds: round,
+                });
+            }
+        }
+    }
+    Err(format!(
+        "the late load did not settle in {rounds} rounds (last two loads {previous:e} F and {load:e} F)"
+    ))
 }
 
 /// Time a net driven by a cell's source model at the input slew `slew` (between the kit's
@@ -630,4 +729,49 @@ fn add_reference(
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn flat(value: f64) -> Vec<Vec<f64>> {
+        vec![vec![value; 2]; 2]
+    }
+
+    #[test]
+    fn a_lumped_load_is_its_own_late_half_load() {
+        // One capacitor behind Rd holds 30% of itself between its 50% and 80% crossings
+        let load = 20e-15;
+        let network = crate::net::Network {
+            root: 0,
+            cap: vec![load],
+            resistors: Vec::new(),
+            ..Default::default()
+        };
+        let table = driver::EdgeModel {
+            slews: vec![10e-12, 100e-12],
+            loads: vec![1e-15, 100e-15],
+            t0: flat(5e-12),
+            tr: flat(40e-12),
+            rd: flat(3e3),
+        };
+        let matched = driver::matched_load(load, &table, 30e-12, MATCH_ROUNDS, |source| {
+            charge_at_half(&network, source)
+        })
+        .unwrap();
+        let two = two_slope(&network, &table, 30e-12, &matched, MATCH_ROUNDS).unwrap();
+        println!(
+            "matched {:e} F in {} rounds, late {:e} F in {} rounds",
+            matched.load, matched.rounds, two.late_load, two.rounds
+        );
+        assert!((matched.load / load - 1.0).abs() < 2e-3);
+        assert!((two.late_load / load - 1.0).abs() < 2e-3);
+        assert_eq!(two.rounds, 1);
+        let points = two.points();
+        let early = matched.source;
+        assert_eq!(points[0], (early.t0, 0.0));
+        assert_eq!(points[1], (early.t0 + 0.5 * early.tr, 0.5));
+        assert!((points[2].0 - points[1].0 - 0.5 * two.late.tr).abs() < 1e-18);
+    }
 }

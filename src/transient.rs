@@ -1,6 +1,7 @@
 // Transient reference solver
 
 use std::collections::HashMap;
+use std::sync::OnceLock;
 
 use crate::gamma;
 use crate::moments::{Engine, Factor, Refine, System};
@@ -37,8 +38,11 @@ pub struct StepResponse {
     unknown: Vec<usize>,
     /// Voltage of each unknown at each time point
     values: Vec<Vec<f64>>,
-    /// Integral of each unknown's voltage from 0 to each time point
-    integrals: Vec<Vec<f64>>,
+    /// Integral of each unknown's voltage from 0 to each time point, formed when first asked for
+    integrals: Vec<OnceLock<Vec<f64>>>,
+    /// Charge of the whole network per volt of step, at each time point, and its integral
+    charge: Vec<f64>,
+    charge_integral: Vec<f64>,
     names: Names,
     pub engine: Engine,
     /// Steps taken, rejected ones included
@@ -214,16 +218,29 @@ pub fn step_response(
         }
     }
     drop(stored);
-    let integrals = values
-        .iter()
-        .map(|series| running_integral(&times, series))
-        .collect();
+    let integrals = values.iter().map(|_| OnceLock::new()).collect();
+
+    // Sum the charge of every capacitor, the source's own at 1 V
+    let mut charge = vec![0.0; times.len()];
+    for (node, cap) in network.cap.iter().enumerate() {
+        match unknown.get(node) {
+            Some(&NONE) | None => charge.iter_mut().for_each(|q| *q += cap),
+            Some(&index) => {
+                for (q, value) in charge.iter_mut().zip(&values[index]) {
+                    *q += cap * value;
+                }
+            }
+        }
+    }
+    let charge_integral = running_integral(&times, &charge);
 
     Ok(StepResponse {
         times,
         unknown,
         values,
         integrals,
+        charge,
+        charge_integral,
         names: network.names.clone(),
         engine,
         steps: run.steps,
@@ -399,8 +416,27 @@ impl StepResponse {
         }
         self.within(t)?;
         let interval = self.interval(t);
-        Ok(self.integrals[index][interval]
-            + partial_integral(&self.times, &self.values[index], interval, t))
+        let series = &self.values[index];
+        let running = self.integrals[index].get_or_init(|| running_integral(&self.times, series));
+        Ok(running[interval] + partial_integral(&self.times, series, interval, t))
+    }
+
+    /// Integral from 0 to `t` of the network's charge per volt under a unit step, which is the
+    /// sum over its capacitors of each one's capacitance times its node's integral.
+    pub fn charge_integral(&self, t: f64) -> Result<f64, String> {
+        if t <= 0.0 {
+            return Ok(0.0);
+        }
+        self.within(t)?;
+        let interval = self.interval(t);
+        Ok(self.charge_integral[interval]
+            + partial_integral(&self.times, &self.charge, interval, t))
+    }
+
+    /// The network's charge per volt at `t` under an input through (time, share) points, as
+    /// `pwl_value` takes it.
+    pub fn pwl_charge(&self, t: f64, points: &[(f64, f64)]) -> Result<f64, String> {
+        superpose(t, points, |time| self.charge_integral(time))
     }
 
     fn within(&self, t: f64) -> Result<(), String> {
@@ -473,6 +509,79 @@ impl StepResponse {
             )
         })
     }
+
+    /// Response at a node, at time `t`, to an input through (time, share) points that rise
+    /// from 0 to 1, by superposition of ramps on the step response's integral. The input is 0
+    /// before its first point and 1 after its last.
+    pub fn pwl_value(&self, node: usize, t: f64, points: &[(f64, f64)]) -> Result<f64, String> {
+        superpose(t, points, |time| self.integral(node, time))
+    }
+
+    /// Time at which a node's response to a PWL input, as `pwl_value` takes it, crosses `alpha`.
+    pub fn pwl_crossing(
+        &self,
+        node: usize,
+        alpha: f64,
+        points: &[(f64, f64)],
+    ) -> Result<f64, String> {
+        check_alpha(alpha)?;
+        let (Some(first), Some(last)) = (points.first(), points.last()) else {
+            return Err("an input with no points".into());
+        };
+        let rising = points
+            .windows(2)
+            .all(|pair| pair[1].0 > pair[0].0 && pair[1].1 >= pair[0].1);
+        if first.1 != 0.0 || last.1 != 1.0 || !rising {
+            return Err(format!("input points {points:?} do not rise from 0 to 1"));
+        }
+        // Stop a hair short of the run's end, which t - first.0 would pass by a rounding
+        let end = first.0 + self.end() * (1.0 - 1e-12);
+        let value = |t: f64| self.pwl_value(node, t, points);
+        if !(value(end)? >= alpha) {
+            return Err(format!(
+                "{} does not reach {alpha} before the end of the run at {:e} s",
+                self.names.node(node),
+                self.end()
+            ));
+        }
+
+        // Bisect, as the response of a grounded RC network to a rising input only rises
+        let (mut low, mut high) = (first.0, end);
+        for _ in 0..200 {
+            let middle = 0.5 * (low + high);
+            if middle <= low || middle >= high {
+                break;
+            }
+            if value(middle)? < alpha {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        Ok(0.5 * (low + high))
+    }
+}
+
+/// Response at `t` to an input through (time, share) points, as the sum over its corners of the
+/// change in slope there times the step response's integral since.
+fn superpose(
+    t: f64,
+    points: &[(f64, f64)],
+    integral: impl Fn(f64) -> Result<f64, String>,
+) -> Result<f64, String> {
+    let mut value = 0.0;
+    let mut before = 0.0;
+    for (index, &(time, share)) in points.iter().enumerate() {
+        let after = match points.get(index + 1) {
+            Some(&(next, level)) => (level - share) / (next - time),
+            None => 0.0,
+        };
+        if after != before {
+            value += (after - before) * integral(t - time)?;
+        }
+        before = after;
+    }
+    Ok(value)
 }
 
 fn check_alpha(alpha: f64) -> Result<(), String> {
@@ -522,5 +631,74 @@ mod tests {
             response.steps
         );
         assert!((crossing / exact - 1.0).abs() <= 1e-6);
+    }
+
+    /// Two sections, 1 and 2 kohm, with 10 fF and 6 fF, and 3 fF on the driver pin.
+    fn ladder() -> Network {
+        Network {
+            root: 0,
+            cap: vec![3e-15, 10e-15, 6e-15],
+            resistors: vec![(0, 1, 1e3), (1, 2, 2e3)],
+            ..Default::default()
+        }
+    }
+
+    #[test]
+    fn a_two_point_input_is_the_ramp() {
+        let tr = 40e-12;
+        let response = step_response(&ladder(), Some(2e3), Settings::until(tr)).unwrap();
+        for alpha in [0.2, 0.5, 0.8] {
+            for node in [0, 2] {
+                let ramp = response.ramp_crossing(node, alpha, tr).unwrap();
+                let pwl = response
+                    .pwl_crossing(node, alpha, &[(0.0, 0.0), (tr, 1.0)])
+                    .unwrap();
+                let shifted = response
+                    .pwl_crossing(node, alpha, &[(5e-12, 0.0), (5e-12 + tr, 1.0)])
+                    .unwrap();
+                println!(
+                    "node {node} at {alpha}: ramp {ramp:e} s, pwl {pwl:e} s, shifted {shifted:e} s"
+                );
+                assert!((pwl / ramp - 1.0).abs() < 1e-9);
+                assert!(((shifted - 5e-12) / ramp - 1.0).abs() < 1e-9);
+            }
+        }
+    }
+
+    #[test]
+    fn network_charge_is_the_sum_over_capacitors() {
+        // Two slopes, and the source itself as the root without Rd
+        let points = [(0.0, 0.0), (20e-12, 0.5), (70e-12, 1.0)];
+        for rd in [Some(2e3), None] {
+            let network = ladder();
+            let response = step_response(&network, rd, Settings::until(70e-12)).unwrap();
+            for t in [10e-12, 45e-12, 200e-12] {
+                let summed: f64 = (0..3)
+                    .map(|node| network.cap[node] * response.pwl_value(node, t, &points).unwrap())
+                    .sum();
+                let charge = response.pwl_charge(t, &points).unwrap();
+                println!("rd {rd:?} at {t:e} s: charge {charge:e}, summed {summed:e} C per volt");
+                assert!((charge / summed - 1.0).abs() < 1e-9);
+            }
+        }
+
+        // A full swing leaves the whole capacitance charged
+        let response = step_response(&ladder(), Some(2e3), Settings::until(1e-9)).unwrap();
+        let late = response.pwl_charge(0.99 * response.end(), &points).unwrap();
+        assert!((late / 19e-15 - 1.0).abs() < 1e-3, "{late:e}");
+    }
+
+    #[test]
+    fn an_input_that_does_not_rise_to_one_is_refused() {
+        let response = step_response(&ladder(), Some(2e3), Settings::until(1e-10)).unwrap();
+        for points in [
+            vec![(0.0, 0.0), (1e-11, 0.9)],
+            vec![(0.0, 0.1), (1e-11, 1.0)],
+            vec![(1e-11, 0.0), (0.0, 1.0)],
+            vec![],
+        ] {
+            let error = response.pwl_crossing(2, 0.5, &points).unwrap_err();
+            println!("{points:?}: {error}");
+        }
     }
 }

@@ -192,7 +192,12 @@ fn every_case_file_is_in_the_index() {
     let mut found = BTreeSet::new();
     files_under(&cases_dir(), "", &mut found);
     let mut count = 0;
+    // The driver playback's own cases are written by tests/driver_model.rs and indexed by no one
+    let own = format!("{}/", olva::prove::playback::DRIVER_CASES);
     for file in &found {
+        if file.starts_with(&own) {
+            continue;
+        }
         if file.ends_with(".spef") || file.ends_with(".src.toml") {
             assert!(
                 listed.contains(file),

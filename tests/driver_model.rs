@@ -5,13 +5,15 @@ use std::process::{Command, Output};
 
 use olva::char::config;
 use olva::char::deck::Template;
-use olva::char::{run, Setup};
+use olva::char::run;
 use olva::driver::{self, DriverFile, Edge};
 use olva::kit::Kit;
 use olva::liberty::read::{self, PinCapacitances};
-use olva::prove::driver::{self as playback, Stage};
+use olva::prove::driver::{self as playback, Instance, Load, Models, Setting, Sinks, Window};
 use olva::prove::Compared;
 use olva::spef::{self, PortLoads};
+
+mod common;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -76,19 +78,29 @@ fn spef(design: &str, near: f64, ohms: f64, far: f64) -> String {
     )
 }
 
-/// The pin table of a CSV run, as (pin, fields by column name).
-fn pin_table(stdout: &str) -> Vec<std::collections::HashMap<String, String>> {
-    let mut lines = stdout.lines();
-    let header: Vec<&str> = lines.next().expect("header").split(',').collect();
-    lines
-        .map(|line| {
-            header
-                .iter()
-                .map(|name| name.to_string())
-                .zip(line.split(',').map(str::to_string))
-                .collect()
-        })
-        .collect()
+/// The shielded case as the driver playback reads it, with the line that names its writer.
+fn shielded_case_file() -> String {
+    spef("source_at_total_cap", 8.0, 15_000.0, 8.0).replacen(
+        "*L_UNIT 1 HENRY\n",
+        "*L_UNIT 1 HENRY\n\n// Written by the_shielded_case_file_is_its_writers_output in tests/driver_model.rs, the\n// second review's case 2; set OLVA_WRITE_CASES=1 to renew it\n",
+        1,
+    )
+}
+
+#[test]
+fn the_shielded_case_file_is_its_writers_output() {
+    let path = root().join("tests/cases/driver/source_at_total_cap.spef");
+    let text = shielded_case_file();
+    if std::env::var_os("OLVA_WRITE_CASES").is_some() {
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, &text).unwrap();
+    }
+    println!("checking {}", path.display());
+    let committed = std::fs::read_to_string(&path).expect("the committed shielded case");
+    assert_eq!(committed, text);
+    let nets = spef::read_file(&path).unwrap();
+    assert_eq!(nets.len(), 1);
+    assert!(nets[0].is_ok());
 }
 
 fn ps(row: &std::collections::HashMap<String, String>, column: &str) -> f64 {
@@ -297,7 +309,7 @@ fn a_lumped_load_at_a_grid_point_gives_the_liberty_delay_and_slew() {
         &["--format", "csv"],
     );
     assert!(output.status.success(), "{}", text(&output.stderr));
-    let table = pin_table(&text(&output.stdout));
+    let table = common::csv_rows(&text(&output.stdout));
     let pin = &table[0];
     assert_eq!(pin["pin"], "drv:Y");
     assert_eq!(pin["match_rounds"], "1");
@@ -380,7 +392,7 @@ fn the_shielded_case_holds_against_the_transistor_in_ngspice() {
         &["--reference", "--format", "csv"],
     );
     assert!(output.status.success(), "{}", text(&output.stderr));
-    let table = pin_table(&text(&output.stdout));
+    let table = common::csv_rows(&text(&output.stdout));
     let (pin, far) = (&table[0], &table[1]);
     assert_eq!((pin["pin"].as_str(), far["pin"].as_str()), ("drv:Y", "far"));
 
@@ -403,35 +415,60 @@ fn the_shielded_case_holds_against_the_transistor_in_ngspice() {
         .iter()
         .find(|c| c.name == "olva_inv_svt")
         .unwrap();
-    let setup = Setup {
-        kit,
-        header: header.clone(),
-        decks: root().join("decks"),
-        runs: root().join("target/test-runs/driver_model"),
-        workers: 1,
-    };
     let mut reader = spef::Reader::open(&path).unwrap();
     let net = reader.next().unwrap().unwrap();
     let loads = vec![0.0, 8e-15];
-    let stage = Stage {
-        net: &net,
-        loads: &loads,
-        cell,
+    let setting = Setting {
+        header: &header,
         corner,
-        edge: Edge::Fall,
-        slew: 10e-12,
-        span: 2e-9,
+        models: Models::Library {
+            path: kit.models(),
+            section: corner.process.clone(),
+        },
+        netlists: vec![cell.netlist.clone()],
+        cell: cell.name.clone(),
+        ports: playback::ports_of(&cell.netlist, &cell.name).unwrap(),
+        load_ports: std::collections::HashMap::new(),
+        t_max: (2e-12, 2e-12),
+    };
+    let instance = Instance {
+        name: "t".into(),
+        about: format!("{} on {}", cell.name, net.name),
+        load: Load::Net {
+            net: &net,
+            sinks: Sinks::Capacitors(&loads),
+        },
+        windows: vec![Window {
+            edge: Edge::Fall,
+            slew: 10e-12,
+            lead: playback::T_IN,
+            length: playback::T_IN + 2e-9,
+            edge_time: 10e-12,
+            source: None,
+        }],
     };
     let template = Template::read(&root().join("decks").join(playback::DECK)).unwrap();
-    let deck = playback::render(&template, &setup, &stage).unwrap();
+    let deck = playback::render(
+        &template,
+        &setting,
+        "source_at_total_cap",
+        std::slice::from_ref(&instance),
+    )
+    .unwrap();
     let job = run::Job {
-        dir: setup.runs.join("source_at_total_cap"),
+        dir: root().join("target/test-runs/driver_model/source_at_total_cap"),
         deck,
         label: "source_at_total_cap driver_net.sp".into(),
         env: Vec::new(),
     };
     let log = run::run(&job).expect("ngspice run");
-    let crossings = playback::read(&log, &job.label, &net).expect("crossings");
+    let windows = playback::read(&log, &job.label, &setting, &instance).expect("crossings");
+    let crossings = &windows[0];
+    let pins: Vec<&str> = crossings
+        .iter()
+        .map(|c| net.nodes[c.node].as_str())
+        .collect();
+    assert_eq!(pins, ["drv:Y", "far"]);
     let derate = header.slew_derate_from_library;
 
     // Hold the pin's and the far node's arrival and slew to 5% or 2 ps
@@ -447,7 +484,7 @@ fn the_shielded_case_holds_against_the_transistor_in_ngspice() {
     let pending = std::fs::read_to_string(root().join("signoff/pending")).unwrap();
     let listed = playback::listed(&pending).unwrap();
     let mut faults = Vec::new();
-    for ((name, arrival, slew), measured) in model.iter().zip(&crossings) {
+    for ((name, arrival, slew), measured) in model.iter().zip(crossings) {
         let transistor = (measured.at[1], (measured.at[2] - measured.at[0]) / derate);
         let compared = |figure: &str, value: f64, reference: f64| Compared {
             net: "source_at_total_cap".into(),

@@ -1,11 +1,13 @@
-// Transistor driver on an RC net in ngspice
+// Driver playback decks: a transistor or a fitted source on a lumped load or an RC net
 
 use std::collections::HashMap;
+use std::path::{Path, PathBuf};
 
-use crate::char::config::{Cell, Corner};
+use crate::char::config::Corner;
 use crate::char::deck::{Template, Values};
-use crate::char::{self, measure, Setup};
+use crate::char::measure;
 use crate::driver::Edge;
+use crate::kit::Header;
 use crate::net::Net;
 use crate::prove::study::LISTED_GROWTH;
 use crate::prove::{Bound, Compared};
@@ -13,54 +15,180 @@ use crate::prove::{Bound, Compared};
 /// The driver deck template in `decks/`.
 pub const DECK: &str = "driver_net.sp";
 
-/// Time before the input ramp starts.
-const T_IN: f64 = 0.1e-9;
+/// Least time from a window's start to its input ramp's start.
+pub const T_IN: f64 = 0.1e-9;
 
-/// Steps of the transient, so that a crossing moves by far less than a picosecond.
-const STEPS: f64 = 20_000.0;
+/// Output within this share of the supply of its rail counts as settled at a window's end.
+pub const SETTLED: f64 = 0.002;
 
-/// One stage: a driver cell on a net with its sink loads, under one input edge.
-pub struct Stage<'a> {
-    pub net: &'a Net,
-    /// Capacitance added at each node, as the sink loads of `Net::network`
-    pub loads: &'a [f64],
-    pub cell: &'a Cell,
+/// ngspice options of every playback run. The characterisation's tolerance, and breakpoints
+/// closer than half the time grid merged: without that, ngspice stopped with its time step too
+/// small at a source's corner in a deck of 48 instances (kit inv_1 at 1.2 V, lumped loads).
+const OPTIONS: &str = "reltol=1e-4 trtol=1 minbreak=5e-15";
+
+/// The transient runs this far past the last window's end, at which a level is found.
+const T_END: f64 = 0.1e-9;
+
+/// Rise of a branch's switch control, inside the quiet time between windows.
+const T_SWITCH: f64 = 1e-12;
+
+/// Models and cell netlists of a run: the sign-off's header and netlist, or the kit's section.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Models {
+    /// `$SIGNOFF_HEADER`, which sets the temperature too
+    Header(PathBuf),
+    /// The kit's model library and its section, with the corner's temperature
+    Library { path: PathBuf, section: String },
+}
+
+/// What a run simulates, and how.
+pub struct Setting<'a> {
+    pub header: &'a Header,
     pub corner: &'a Corner,
-    /// Output edge of the driver
-    pub edge: Edge,
-    /// Input slew between the kit's slew thresholds
-    pub slew: f64,
-    /// End of the transient after the input's start
-    pub span: f64,
+    pub models: Models,
+    /// Files that define the driver cell and every load cell, each once
+    pub netlists: Vec<PathBuf>,
+    /// The driver cell and its ports in netlist order
+    pub cell: String,
+    pub ports: Vec<String>,
+    /// Ports of each load cell in netlist order
+    pub load_ports: HashMap<String, Vec<String>>,
+    /// Least and greatest largest time step of a run, which takes a fiftieth of its fastest
+    /// edge between them
+    pub t_max: (f64, f64),
 }
 
-/// Times of 20%, 50% and 80% of a pin's swing after the input's delay threshold.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct PinCrossings {
-    pub node: usize,
-    pub at: [f64; 3],
+/// Share of a run's fastest edge that its largest time step may take.
+const STEPS_PER_EDGE: f64 = 25.0;
+
+/// A source for one edge: a PWL through (time after the input's delay threshold, share of the
+/// swing) points, from 0 to 1, behind rd.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pwl {
+    pub points: Vec<(f64, f64)>,
+    pub rd: f64,
 }
 
-/// SPICE name of a net node; the driver pin is `y`, on the cell's output.
-fn node_name(net: &Net, node: usize) -> String {
-    if node == net.driver_node() {
-        "y".to_string()
-    } else {
-        format!("n{node}")
+impl Pwl {
+    /// The single ramp of the source model.
+    pub fn ramp(source: &crate::driver::Source) -> Pwl {
+        Pwl {
+            points: vec![(source.t0, 0.0), (source.t0 + source.tr, 1.0)],
+            rd: source.rd,
+        }
+    }
+
+    /// Time at which the source reaches its full swing, after the input's threshold.
+    pub fn end(&self) -> f64 {
+        self.points.last().map_or(0.0, |point| point.0)
+    }
+
+    fn check(&self) -> Result<(), String> {
+        let first = self.points.first().map(|point| point.1);
+        let last = self.points.last().map(|point| point.1);
+        let rising = self.points.windows(2).all(|pair| pair[1].0 > pair[0].0);
+        let finite = self
+            .points
+            .iter()
+            .all(|(time, share)| time.is_finite() && share.is_finite());
+        if first != Some(0.0) || last != Some(1.0) || !rising || !finite {
+            return Err(format!(
+                "source points {:?} do not run from 0 to 1 at increasing times",
+                self.points
+            ));
+        }
+        if !(self.rd.is_finite() && self.rd >= 0.0) {
+            return Err(format!("source Rd {:e} ohm is not a resistance", self.rd));
+        }
+        Ok(())
     }
 }
 
-/// Name of a pin's measurements.
-fn pin_label(net: &Net, node: usize) -> String {
-    if node == net.driver_node() {
-        "pin".to_string()
-    } else {
-        format!("sink{node}")
+/// One output edge of an instance's run, in a window of its own.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Window {
+    pub edge: Edge,
+    /// Input slew between the kit's slew thresholds
+    pub slew: f64,
+    /// Time from the window's start to its input ramp's start
+    pub lead: f64,
+    /// Whole length of the window, lead included
+    pub length: f64,
+    /// Shortest ramp of the edge's sources, which sets how fast the outputs turn
+    pub edge_time: f64,
+    /// The edge's source, in a source instance
+    pub source: Option<Pwl>,
+}
+
+/// What the driver pin carries.
+pub enum Load<'a> {
+    Lumped(f64),
+    /// A net as read, with each sink's pin load as `Net::network` takes it
+    Net {
+        net: &'a Net,
+        sinks: Sinks<'a>,
+    },
+}
+
+/// How a net's sinks are loaded.
+pub enum Sinks<'a> {
+    /// Each sink's `*D` cell as a transistor instance, whose output carries the given load;
+    /// output ports carry their loads from `ports`, by node.
+    Cells {
+        output: &'a HashMap<String, f64>,
+        ports: &'a [f64],
+    },
+    /// Capacitors at the nodes, as `Net::network` adds them
+    Capacitors(&'a [f64]),
+}
+
+/// A driver and its load through a sequence of windows.
+pub struct Instance<'a> {
+    pub name: String,
+    pub about: String,
+    /// A source instance when every window has its source, else the transistor
+    pub load: Load<'a>,
+    pub windows: Vec<Window>,
+}
+
+impl Instance<'_> {
+    pub fn is_source(&self) -> bool {
+        self.windows.iter().all(|window| window.source.is_some())
+    }
+
+    /// Start of each window and the end of the last.
+    pub fn starts(&self) -> Vec<f64> {
+        let mut starts = vec![0.0];
+        for window in &self.windows {
+            starts.push(starts.last().unwrap() + window.length);
+        }
+        starts
+    }
+
+    pub fn length(&self) -> f64 {
+        self.windows.iter().map(|window| window.length).sum()
+    }
+
+    /// Pins measured: the driver pin first, then every sink, each node once.
+    pub fn pins(&self) -> Vec<(String, usize, String)> {
+        match &self.load {
+            Load::Lumped(_) => vec![("pin".into(), 0, "driver pin".into())],
+            Load::Net { net, .. } => pin_nodes(net)
+                .into_iter()
+                .map(|node| {
+                    let name = match node == net.driver_node() {
+                        true => "pin".to_string(),
+                        false => format!("n{node}"),
+                    };
+                    (name, node, net.nodes[node].clone())
+                })
+                .collect(),
+        }
     }
 }
 
 /// The driver pin first, then every sink, each node once.
-fn pin_nodes(net: &Net) -> Vec<usize> {
+pub fn pin_nodes(net: &Net) -> Vec<usize> {
     let mut nodes = vec![net.driver_node()];
     for pin in net.sinks() {
         if !nodes.contains(&pin.node) {
@@ -70,106 +198,497 @@ fn pin_nodes(net: &Net) -> Vec<usize> {
     nodes
 }
 
-/// The deck of one stage.
-pub fn render(template: &Template, setup: &Setup, stage: &Stage) -> Result<String, String> {
-    let net = stage.net;
-    if stage.loads.len() != net.nodes.len() {
+/// Numbers formatted for SPICE.
+fn num(value: f64) -> String {
+    format!("{value:e}")
+}
+
+/// Grid of every time written into a deck. ngspice stopped with its time step too small where
+/// two instances' PWL corners fell 1e-20 s apart, so corners either meet or lie a grid apart.
+/// OPTIONS merges breakpoints closer than half of it.
+const TIME_GRID: f64 = 1e-14;
+
+/// A time on the deck's grid, formatted for SPICE.
+fn at(value: f64) -> String {
+    num((value / TIME_GRID).round() * TIME_GRID)
+}
+
+/// Node of an instance's net node; the driver pin is `y` with the instance's name.
+fn node_name(stage: &str, net: &Net, node: usize) -> String {
+    match node == net.driver_node() {
+        true => format!("y{stage}"),
+        false => format!("n{stage}_{node}"),
+    }
+}
+
+/// A cell's port list with A, Y and the supplies on the given nodes.
+fn port_list(ports: &[String], input: &str, output: &str, cell: &str) -> Result<String, String> {
+    let mut nodes = Vec::new();
+    for port in ports {
+        let node = match port.to_ascii_uppercase().as_str() {
+            "A" => input,
+            "Y" => output,
+            "VPWR" | "VPB" => "s",
+            "VGND" | "VNB" => "0",
+            other => return Err(format!("{cell} has port {other}, which no deck drives")),
+        };
+        nodes.push(node.to_string());
+    }
+    for needed in [input, output, "s", "0"] {
+        if !nodes.iter().any(|node| node == needed) {
+            return Err(format!("{cell} lacks a port for {needed}"));
+        }
+    }
+    Ok(nodes.join(" "))
+}
+
+/// Rising input for a falling output.
+fn input_rises(edge: Edge) -> bool {
+    edge == Edge::Fall
+}
+
+/// Time of the input's delay threshold after its ramp's start, and the ramp's length.
+fn threshold_after(header: &Header, window: &Window) -> (f64, f64) {
+    let rising = input_rises(window.edge);
+    let ramp = header.ramp_time(window.slew, rising);
+    let share = match rising {
+        true => header.input_threshold_pct_rise / 100.0,
+        false => 1.0 - header.input_threshold_pct_fall / 100.0,
+    };
+    (ramp * share, ramp)
+}
+
+/// Check that the windows alternate, starting from either edge.
+fn check_windows(instance: &Instance) -> Result<(), String> {
+    if instance.windows.is_empty() {
+        return Err(format!("{}: no window", instance.name));
+    }
+    for pair in instance.windows.windows(2) {
+        if pair[0].edge == pair[1].edge {
+            return Err(format!(
+                "{}: two {} edges follow each other",
+                instance.name,
+                pair[0].edge.label()
+            ));
+        }
+    }
+    for window in &instance.windows {
+        let usable = window.slew.is_finite()
+            && window.slew > 0.0
+            && window.lead.is_finite()
+            && window.lead > 0.0
+            && window.length > window.lead;
+        if !usable {
+            return Err(format!(
+                "{}: window of slew {:e} s, lead {:e} s and length {:e} s",
+                instance.name, window.slew, window.lead, window.length
+            ));
+        }
+        if let Some(source) = &window.source {
+            source
+                .check()
+                .map_err(|e| format!("{}: {e}", instance.name))?;
+        }
+    }
+    let sources = instance
+        .windows
+        .iter()
+        .filter(|window| window.source.is_some())
+        .count();
+    if sources != 0 && sources != instance.windows.len() {
+        return Err(format!(
+            "{}: a source for {sources} of {} windows",
+            instance.name,
+            instance.windows.len()
+        ));
+    }
+    Ok(())
+}
+
+/// Breakpoints of the input through every window, from its level before the first edge.
+fn input_pwl(setting: &Setting, instance: &Instance) -> String {
+    let vdd = setting.corner.vdd;
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let starts = instance.starts();
+    let first = input_rises(instance.windows[0].edge);
+    let mut points = vec![format!("0 {}", num(level(!first)))];
+    for (window, start) in instance.windows.iter().zip(&starts) {
+        let rising = input_rises(window.edge);
+        let (_, ramp) = threshold_after(setting.header, window);
+        let begin = start + window.lead;
+        points.push(format!("{} {}", at(begin), num(level(!rising))));
+        points.push(format!("{} {}", at(begin + ramp), num(level(rising))));
+    }
+    points.join(" ")
+}
+
+/// One branch for each window: its source, its Rd and a switch that is closed for its window.
+fn branches(setting: &Setting, instance: &Instance) -> Result<String, String> {
+    let stage = &instance.name;
+    let vdd = setting.corner.vdd;
+    let starts = instance.starts();
+    let count = instance.windows.len();
+    let mut lines = Vec::new();
+    for (index, window) in instance.windows.iter().enumerate() {
+        let pwl = window.source.as_ref().ok_or("no source")?;
+        let start = starts[index];
+        let (threshold, _) = threshold_after(setting.header, window);
+        let origin = start + window.lead + threshold;
+
+        // Source from the rail before the edge to the one after
+        let volts = |share: f64| match window.edge {
+            Edge::Fall => vdd * (1.0 - share),
+            Edge::Rise => vdd * share,
+        };
+        let first = origin + pwl.points[0].0;
+        if first <= start + T_SWITCH {
+            return Err(format!(
+                "{stage}: window {index} starts its source {:e} s before the window",
+                start + T_SWITCH - first
+            ));
+        }
+        let mut points = vec![format!("0 {}", num(volts(0.0)))];
+        for (time, share) in &pwl.points {
+            points.push(format!("{} {}", at(origin + time), num(volts(*share))));
+        }
+        let branch = format!("b{stage}_{index}");
+        lines.push(format!(
+            "Vb{stage}_{index} {branch} 0 PWL({})",
+            points.join(" ")
+        ));
+
+        // Rd, or the switch straight from the source
+        let into = match pwl.rd > 0.0 {
+            true => {
+                let node = format!("r{stage}_{index}");
+                lines.push(format!("R{stage}_{index} {branch} {node} {}", num(pwl.rd)));
+                node
+            }
+            false => branch,
+        };
+
+        // Closed from the window's start to the next window's start
+        let mut control = vec![format!("0 {}", usize::from(index == 0))];
+        if index > 0 {
+            control.push(format!("{} 0", at(start)));
+            control.push(format!("{} 1", at(start + T_SWITCH)));
+        }
+        if index + 1 < count {
+            let end = starts[index + 1];
+            control.push(format!("{} 1", at(end)));
+            control.push(format!("{} 0", at(end + T_SWITCH)));
+        }
+        lines.push(format!(
+            "Vc{stage}_{index} c{stage}_{index} 0 PWL({})",
+            control.join(" ")
+        ));
+        lines.push(format!(
+            "S{stage}_{index} {into} y{stage} c{stage}_{index} 0 branch"
+        ));
+    }
+    Ok(lines.join("\n"))
+}
+
+/// The load of an instance as SPICE lines.
+fn load_lines(setting: &Setting, instance: &Instance) -> Result<String, String> {
+    let stage = &instance.name;
+    let (net, sinks) = match &instance.load {
+        Load::Lumped(farads) => {
+            if !(farads.is_finite() && *farads > 0.0) {
+                return Err(format!("{stage}: lumped load {farads:e} F"));
+            }
+            return Ok(format!("C{stage} y{stage} 0 {}", num(*farads)));
+        }
+        Load::Net { net, sinks } => (*net, sinks),
+    };
+
+    // Wire as read, with the capacitor loads where the sinks are capacitors
+    let zeros = vec![0.0; net.nodes.len()];
+    let (added, cells) = match sinks {
+        Sinks::Capacitors(loads) => (*loads, None),
+        Sinks::Cells { output, ports } => (*ports, Some(*output)),
+    };
+    if added.len() != net.nodes.len() {
         return Err(format!(
             "net {}: {} loads for {} nodes",
             net.name,
-            stage.loads.len(),
+            added.len(),
             net.nodes.len()
         ));
     }
-    if !(stage.slew.is_finite() && stage.slew > 0.0) {
-        return Err(format!("net {}: input slew {} s", net.name, stage.slew));
-    }
-
-    // Write the net with its loads
-    let network = net.network(stage.loads);
-    let mut elements = Vec::new();
+    let network = net.network(if added.is_empty() { &zeros } else { added });
+    let mut lines = Vec::new();
     for (index, (a, b, ohms)) in network.resistors.iter().enumerate() {
-        elements.push(format!(
-            "R{index} {} {} {ohms:e}",
-            node_name(net, *a),
-            node_name(net, *b)
+        lines.push(format!(
+            "R{stage}_w{index} {} {} {}",
+            node_name(stage, net, *a),
+            node_name(stage, net, *b),
+            num(*ohms)
         ));
     }
     for (node, farads) in network.cap.iter().enumerate() {
         if *farads != 0.0 {
-            elements.push(format!("C{node} {} 0 {farads:e}", node_name(net, node)));
+            lines.push(format!(
+                "C{stage}_n{node} {} 0 {}",
+                node_name(stage, net, node),
+                num(*farads)
+            ));
         }
     }
 
-    // Drive the input against the output edge
-    let header = &setup.header;
-    let vdd = stage.corner.vdd;
-    let rising_input = stage.edge == Edge::Fall;
-    let ramp = header.ramp_time(stage.slew, rising_input);
-    let (v_from, v_to, in_edge, out_edge, threshold) = match rising_input {
-        true => (0.0, vdd, "RISE", "FALL", header.input_threshold_pct_rise),
-        false => (vdd, 0.0, "FALL", "RISE", header.input_threshold_pct_fall),
-    };
-    let level = |share: f64| match rising_input {
-        true => vdd * (1.0 - share),
-        false => vdd * share,
-    };
+    // Each sink's cell, with its own output load
+    if let Some(output) = cells {
+        for (index, pin) in net.sinks().enumerate() {
+            if pin.port {
+                continue;
+            }
+            let cell = pin
+                .cell
+                .as_deref()
+                .ok_or_else(|| format!("net {}: sink {} names no cell (*D)", net.name, pin.name))?;
+            let ports = setting.load_ports.get(cell).ok_or_else(|| {
+                format!(
+                    "net {}: sink {} is a {cell}, which has no netlist in this run",
+                    net.name, pin.name
+                )
+            })?;
+            let load = output
+                .get(cell)
+                .ok_or_else(|| format!("net {}: load cell {cell} has no output load", net.name))?;
+            let input = node_name(stage, net, pin.node);
+            let out = format!("o{stage}_{index}");
+            let list = port_list(ports, &input, &out, cell)
+                .map_err(|e| format!("net {}: {e}", net.name))?;
+            lines.push(format!("X{stage}_l{index} {list} {cell}"));
+            lines.push(format!("C{stage}_o{index} {out} 0 {}", num(*load)));
+        }
+    }
+    Ok(lines.join("\n"))
+}
 
-    let mut globals = char::globals(setup, stage.cell, stage.corner)?;
+/// The deck of a run of instances, all of one driver cell and corner.
+pub fn render(
+    template: &Template,
+    setting: &Setting,
+    what: &str,
+    instances: &[Instance],
+) -> Result<String, String> {
+    if instances.is_empty() {
+        return Err(format!("{what}: no instance"));
+    }
+    let header = setting.header;
+    let vdd = setting.corner.vdd;
+    let mut globals = Values::new();
     let mut set = |key: &str, value: String| {
         globals.insert(key.to_string(), value);
     };
-    set("point", String::new());
-    set("net", net.name.replace(['{', '}'], ""));
-    set("edge", stage.edge.label().to_string());
-    set("slew", format!("{}", stage.slew * 1e9));
-    set("elements", elements.join("\n"));
-    set("v_from", format!("{v_from:e}"));
-    set("v_to", format!("{v_to:e}"));
-    set("t_in", format!("{T_IN:e}"));
-    set("t_in_end", format!("{:e}", T_IN + ramp));
-    set("in_threshold", format!("{:e}", vdd * threshold / 100.0));
-    set("in_edge", in_edge.to_string());
-    set("out_edge", out_edge.to_string());
-    set("level_20", format!("{:e}", level(0.2)));
-    set("level_50", format!("{:e}", level(0.5)));
-    set("level_80", format!("{:e}", level(0.8)));
-    let stop = T_IN + ramp + stage.span;
-    set("t_step", format!("{:e}", stop / STEPS));
-    set("t_stop", format!("{stop:e}"));
-    set("t_max", format!("{:e}", stop / STEPS));
+    set("cell", setting.cell.clone());
+    set("corner", setting.corner.name.clone());
+    set("what", what.to_string());
+    set(
+        "models",
+        match &setting.models {
+            Models::Header(path) => format!(".include \"{}\"", path.display()),
+            Models::Library { path, section } => format!(
+                ".lib \"{}\" {section}\n.temp {}",
+                path.display(),
+                num(setting.corner.temp)
+            ),
+        },
+    );
+    set(
+        "netlists",
+        setting
+            .netlists
+            .iter()
+            .map(|path| format!(".include \"{}\"", path.display()))
+            .collect::<Vec<_>>()
+            .join("\n"),
+    );
+    set("options", OPTIONS.to_string());
+    set("vdd", num(vdd));
 
-    let pins: Vec<Values> = pin_nodes(net)
-        .into_iter()
-        .map(|node| {
-            let mut pin = Values::new();
-            pin.insert("name".into(), pin_label(net, node));
-            pin.insert("node".into(), node_name(net, node));
-            pin
-        })
-        .collect();
+    let mut transistors = Vec::new();
+    let mut sources = Vec::new();
+    let mut pins = Vec::new();
+    let mut stop: f64 = 0.0;
+    for instance in instances {
+        check_windows(instance)?;
+        let stage = &instance.name;
+        stop = stop.max(instance.length());
+        let mut values = Values::new();
+        values.insert("stage".into(), stage.clone());
+        values.insert("about".into(), instance.about.clone());
+        values.insert("input".into(), input_pwl(setting, instance));
+        values.insert("load".into(), load_lines(setting, instance)?);
+        if instance.is_source() {
+            values.insert("branches".into(), branches(setting, instance)?);
+            sources.push(values);
+        } else {
+            let list = port_list(
+                &setting.ports,
+                &format!("a{stage}"),
+                &format!("y{stage}"),
+                &setting.cell,
+            )?;
+            values.insert("ports".into(), list);
+            transistors.push(values);
+        }
+
+        // Every pin in every window
+        let starts = instance.starts();
+        for (index, window) in instance.windows.iter().enumerate() {
+            let rising = input_rises(window.edge);
+            let (in_threshold, in_edge, out_edge) = match rising {
+                true => (header.input_threshold_pct_rise, "RISE", "FALL"),
+                false => (header.input_threshold_pct_fall, "FALL", "RISE"),
+            };
+            let level = |share: f64| match rising {
+                true => vdd * (1.0 - share),
+                false => vdd * share,
+            };
+            for (label, node, _) in instance.pins() {
+                let node = match &instance.load {
+                    Load::Lumped(_) => format!("y{stage}"),
+                    Load::Net { net, .. } => node_name(stage, net, node),
+                };
+                let mut pin = Values::new();
+                pin.insert("stage".into(), stage.clone());
+                pin.insert("name".into(), format!("{stage}_w{index}_{label}"));
+                pin.insert("node".into(), node);
+                pin.insert("from".into(), at(starts[index]));
+                pin.insert("until".into(), at(starts[index + 1]));
+                pin.insert("in_threshold".into(), num(vdd * in_threshold / 100.0));
+                pin.insert("in_edge".into(), in_edge.into());
+                pin.insert("out_edge".into(), out_edge.into());
+                pin.insert("level_20".into(), num(level(0.2)));
+                pin.insert("level_50".into(), num(level(0.5)));
+                pin.insert("level_80".into(), num(level(0.8)));
+                pins.push(pin);
+            }
+        }
+    }
+    let t_stop = stop + T_END;
+    let fastest = instances
+        .iter()
+        .flat_map(|instance| &instance.windows)
+        .map(|window| window.edge_time)
+        .fold(f64::INFINITY, f64::min);
+    let (least, most) = setting.t_max;
+    let t_max = (fastest / STEPS_PER_EDGE).clamp(least, most);
+    set("t_step", num(t_max / 2.0));
+    set("t_stop", at(t_stop));
+    set("t_max", num(t_max));
     template
-        .render_blocks(&globals, &[("pin", &pins)])
-        .map_err(|e| format!("net {}: {e}", net.name))
+        .render_blocks(
+            &globals,
+            &[
+                ("transistor", &transistors),
+                ("source", &sources),
+                ("pin", &pins),
+            ],
+        )
+        .map_err(|e| format!("{what}: {e}"))
 }
 
-/// The crossings of the driver pin and every sink, from the log of the stage's deck.
-pub fn read(log: &str, deck: &str, net: &Net) -> Result<Vec<PinCrossings>, String> {
-    let values: HashMap<String, f64> = measure::parse(deck, log, &|name| name.to_string())?;
-    pin_nodes(net)
-        .into_iter()
-        .map(|node| {
-            let label = pin_label(net, node);
-            let take = |share: &str| {
-                let name = format!("{label}_at{share}");
-                measure::take(&values, deck, &name, &net.nodes[node])
-            };
-            Ok(PinCrossings {
-                node,
-                at: [take("20")?, take("50")?, take("80")?],
-            })
-        })
-        .collect()
+/// Times of 20%, 50% and 80% of a pin's swing after the input's delay threshold, in one window.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PinCrossings {
+    pub node: usize,
+    pub at: [f64; 3],
+}
+
+/// Where a pin's measurements stand: instance, net, edge and pin, for messages.
+fn place(instance: &Instance, index: usize, spef: &str) -> String {
+    let window = &instance.windows[index];
+    let net = match &instance.load {
+        Load::Lumped(farads) => format!("lumped {:.4} fF", farads * 1e15),
+        Load::Net { net, .. } => format!("net {}", net.name),
+    };
+    format!(
+        "{} ({}), {net}, {} edge at {} ns, pin {spef}",
+        instance.name,
+        instance.about,
+        window.edge.label(),
+        (window.slew * 1e15).round() / 1e6
+    )
+}
+
+/// The crossings of every pin in every window of one instance, by window, from a run's log.
+pub fn read(
+    log: &str,
+    deck: &str,
+    setting: &Setting,
+    instance: &Instance,
+) -> Result<Vec<Vec<PinCrossings>>, String> {
+    let mut all = read_run(log, deck, setting, std::slice::from_ref(instance))?;
+    Ok(all.remove(0))
+}
+
+/// The crossings of every instance of a run, from its log; a log line that cannot be read
+/// names the instance, net, edge and pin of its measurement.
+pub fn read_run(
+    log: &str,
+    deck: &str,
+    setting: &Setting,
+    instances: &[Instance],
+) -> Result<Vec<Vec<Vec<PinCrossings>>>, String> {
+    let mut places = HashMap::new();
+    for instance in instances {
+        for index in 0..instance.windows.len() {
+            for (label, _, spef) in instance.pins() {
+                let name = format!("{}_w{index}_{label}", instance.name);
+                places.insert(name, place(instance, index, &spef));
+            }
+        }
+    }
+    let named = |measurement: &str| {
+        let prefix = measurement
+            .rsplit_once('_')
+            .map_or(measurement, |(head, _)| head);
+        places
+            .get(prefix)
+            .cloned()
+            .unwrap_or_else(|| measurement.to_string())
+    };
+    let values: HashMap<String, f64> = measure::parse(deck, log, &named)?;
+    let vdd = setting.corner.vdd;
+    let mut read = Vec::new();
+    for instance in instances {
+        let mut windows = Vec::new();
+        for (index, window) in instance.windows.iter().enumerate() {
+            let mut pins = Vec::new();
+            for (label, node, spef) in instance.pins() {
+                let name = format!("{}_w{index}_{label}", instance.name);
+                let place = place(instance, index, &spef);
+                let take =
+                    |what: &str| measure::take(&values, deck, &format!("{name}_{what}"), &place);
+                let at = [take("at20")?, take("at50")?, take("at80")?];
+                let rail = match window.edge {
+                    Edge::Rise => vdd,
+                    Edge::Fall => 0.0,
+                };
+                let end = take("end")?;
+                let followed = index + 1 < instance.windows.len();
+                if followed && (end - rail).abs() > SETTLED * vdd {
+                    return Err(format!(
+                        "{deck}: {place}: the pin is at {end:.4} V at the window's end, not within {}% of the {} rail",
+                        SETTLED * 100.0,
+                        window.edge.label()
+                    ));
+                }
+                pins.push(PinCrossings { node, at });
+            }
+            windows.push(pins);
+        }
+        read.push(windows);
+    }
+    Ok(read)
+}
+
+/// Ports of a cell's netlist, for a run's port lists.
+pub fn ports_of(netlist: &Path, cell: &str) -> Result<Vec<String>, String> {
+    crate::kit::netlist_ports(netlist, cell)
 }
 
 /// Driver-plus-net figures are held to 5% or 2 ps, whichever is larger.
@@ -189,7 +708,7 @@ pub struct Listed {
 pub fn key(cell: &str, corner: &str, net: &str, pin: &str, slew: f64, edge: Edge) -> String {
     format!(
         "driver/{cell}/{corner}/{net}/{pin}/{}ns/{}",
-        slew * 1e9,
+        (slew * 1e15).round() / 1e6,
         edge.label()
     )
 }
@@ -374,112 +893,6 @@ mod tests {
             "t",
         );
         assert!(faults[0].contains("does not list"), "{faults:?}");
-    }
-
-    const LADDER: &str = "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"ladder\"\n*DATE \"\"\n*VENDOR \"OLVA\"\n\
-*PROGRAM \"test\"\n*VERSION \"0\"\n*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\"\n*DIVIDER /\n*DELIMITER :\n\
-*BUS_DELIMITER [ ]\n*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 KOHM\n*L_UNIT 1 HENRY\n\n\
-*D_NET ladder 20\n*CONN\n*I drv:Y O *D olva_inv_svt\n*I s1:A I *D olva_inv_svt\n*CAP\n\
-1 ladder:1 10\n2 s1:A 6\n*RES\n1 drv:Y ladder:1 1\n2 ladder:1 s1:A 2\n*END\n";
-
-    fn ladder() -> Net {
-        let mut reader = crate::spef::Reader::new("ladder.spef", LADDER.as_bytes()).unwrap();
-        reader.next().unwrap().unwrap()
-    }
-
-    fn setup() -> Setup {
-        Setup {
-            kit: crate::kit::Kit {
-                root: "nokit".into(),
-            },
-            header: crate::kit::parse_header(crate::kit::SAMPLE_HEADER, "sample").unwrap(),
-            decks: "decks".into(),
-            runs: "runs".into(),
-            workers: 1,
-        }
-    }
-
-    #[test]
-    fn deck_holds_the_ladder_with_its_loads() {
-        let net = ladder();
-        let cell = Cell {
-            name: "olva_inv_svt".into(),
-            netlist: "cells/olva_inv_svt.spice".into(),
-            kit: false,
-        };
-        let corner = Corner {
-            name: "tt_025C_1v80".into(),
-            process: "tt".into(),
-            vdd: 1.8,
-            temp: 25.0,
-        };
-        let sink = net.nodes.iter().position(|n| n == "s1:A").unwrap();
-        let middle = net.nodes.iter().position(|n| n == "ladder:1").unwrap();
-        let mut loads = vec![0.0; net.nodes.len()];
-        loads[sink] = 4e-15;
-        let stage = Stage {
-            net: &net,
-            loads: &loads,
-            cell: &cell,
-            corner: &corner,
-            edge: Edge::Fall,
-            slew: 30e-12,
-            span: 1e-9,
-        };
-        let template = Template::read(std::path::Path::new("decks/driver_net.sp")).unwrap();
-        let deck = render(&template, &setup(), &stage).unwrap();
-        println!("{deck}");
-
-        // The driver pin is y, every element has its value, and the sink carries its load
-        let value = |prefix: &str| -> f64 {
-            let line = deck
-                .lines()
-                .find(|line| line.starts_with(prefix))
-                .unwrap_or_else(|| panic!("no line {prefix}"));
-            let last = line.rsplit(['=', ' ']).next().unwrap();
-            last.parse().unwrap()
-        };
-        let close = |found: f64, wanted: f64| (found / wanted - 1.0).abs() < 1e-9;
-        assert!(deck.contains("Xdriver a y s 0 s 0 olva_inv_svt"), "{deck}");
-        assert!(close(value(&format!("R0 y n{middle} ")), 1e3));
-        assert!(close(value(&format!("R1 n{middle} n{sink} ")), 2e3));
-        assert!(close(value(&format!("C{middle} n{middle} 0 ")), 10e-15));
-        assert!(close(value(&format!("C{sink} n{sink} 0 ")), 10e-15));
-
-        // A falling output crosses 20% of its swing at 80% of the supply
-        assert!(
-            deck.contains("Vin a 0 PWL(0 0e0 1e-10 0e0 1.5e-10 1.8e0)"),
-            "{deck}"
-        );
-        let level = |prefix: &str| -> (f64, String) {
-            let line = deck.lines().find(|l| l.starts_with(prefix)).unwrap();
-            let word = line[prefix.len()..].split_whitespace().next().unwrap();
-            (word.parse().unwrap(), line.to_string())
-        };
-        let (at20, line) = level(&format!(
-            ".meas tran sink{sink}_at20 TRIG v(a) VAL=9e-1 RISE=1 TARG v(n{sink}) VAL="
-        ));
-        assert!(close(at20, 1.44) && line.ends_with("FALL=1"), "{line}");
-        let (at80, line) = level(".meas tran pin_at80 TRIG v(a) VAL=9e-1 RISE=1 TARG v(y) VAL=");
-        assert!(close(at80, 0.36), "{line}");
-
-        // Every crossing read back, and a missing or garbled one named
-        let log = format!(
-            "pin_at20 = 1e-11\npin_at50 = 2e-11\npin_at80 = 3e-11\nsink{sink}_at20 = 4e-11\nsink{sink}_at50 = 6e-11\nsink{sink}_at80 = 9e-11\n"
-        );
-        let read_back = read(&log, "ladder deck", &net).unwrap();
-        assert_eq!(read_back[0].at, [1e-11, 2e-11, 3e-11]);
-        assert_eq!(read_back[1].at, [4e-11, 6e-11, 9e-11]);
-        let cut = log.replace(&format!("sink{sink}_at50 = 6e-11\n"), "");
-        let error = read(&cut, "ladder deck", &net).unwrap_err();
-        assert!(
-            error.contains("s1:A") && error.contains("missing"),
-            "{error}"
-        );
-        let garbled = log.replace("pin_at80 = 3e-11", "pin_at80 = x");
-        assert!(read(&garbled, "ladder deck", &net)
-            .unwrap_err()
-            .contains("pin_at80"));
     }
 
     #[test]

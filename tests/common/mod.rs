@@ -1,5 +1,8 @@
 // Test inputs shared by the integration tests
 
+// Each test crate takes only some of these
+#![allow(dead_code)]
+
 /// Two sections of 1 kohm and 10 fF; the far sink's 10 fF holds olva_inv_svt's 3.78096 fF pin.
 pub const LADDER: &str = "\
 *SPEF \"IEEE 1481-1998\"
@@ -29,3 +32,18 @@ pub const LADDER: &str = "\
 2 ladder:1 s1:A 1
 *END
 ";
+
+/// Rows of a CSV text by column name.
+pub fn csv_rows(text: &str) -> Vec<std::collections::HashMap<String, String>> {
+    let mut lines = text.lines();
+    let header: Vec<&str> = lines.next().expect("header").split(',').collect();
+    lines
+        .map(|line| {
+            header
+                .iter()
+                .map(|name| name.to_string())
+                .zip(line.split(',').map(str::to_string))
+                .collect()
+        })
+        .collect()
+}

@@ -1,6 +1,6 @@
 # OLVA
 
-OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. Its own transient solver gives the exact crossings of an RC net as a reference, and is held against ngspice, and the h-gamma study holds the method against that solver with the Elmore and dominant-pole delays as baselines. By default OLVA applies h-gamma only inside the region of (k, l) where the study found it within 4%, and times every other net with the own solver. Each driver also has a ramp-plus-resistance model, fitted from the same ngspice runs, that `olva net --driver` joins to the net at the load that draws the net's charge. SDF and the playback of the driver model are being built part by part, and `signoff/pending` lists every part that is not built yet.
+OLVA (Open Low-Voltage Arrival) is a wire-delay calculator for timing work on low-voltage sky130 sensor chips. It computes the delay and slew of every node of an RC net with the h-gamma metric, and it characterises its own inverter drivers in ngspice, writing a small NLDM Liberty for them. The wire side reads SPEF, computes the first three moments at every node, fits the gamma distribution of h-gamma to each and looks the threshold crossings up in tables that the build solves. Its own transient solver gives the exact crossings of an RC net as a reference, and is held against ngspice, and the h-gamma study holds the method against that solver with the Elmore and dominant-pole delays as baselines. By default OLVA applies h-gamma only inside the region of (k, l) where the study found it within 4%, and times every other net with the own solver. Each driver also has a ramp-plus-resistance model, fitted from the same ngspice runs, that `olva net --driver` joins to the net at the load that draws the net's charge. The model is played back in ngspice against the transistor netlists it stands for. SDF is being built part by part, and `signoff/pending` lists every part that is not built yet.
 
 ## Quick start
 
@@ -134,9 +134,22 @@ Each cell, corner and output edge has a ramp-plus-resistance source at every poi
 
 A point whose ratio is at or above 1.9495, the most that a single pole gives, or whose fit gives a value that is not finite, tr <= 0 or Rd < 0, fails the characterisation of its cell and corner with the point named. No value is substituted.
 
-The single pole's ratio is not monotonic in Rd C / tr. It falls from 1 to 0.93 at 0.233 and comes back to 1 at 0.357 before it rises to 1.9495, so a ratio just above 1 gives Rd C / tr of 0.357, while a ratio just below 1 gives 0. The fitted t0, tr and Rd therefore step where a table's ratio passes 1, though both sides match their own delay and slew. The bilinear lookup between two such points is judged by the playback of the model in ngspice, which is not built yet (`olva:todo:driver-playback`).
+The single pole's ratio is not monotonic in Rd C / tr. It falls from 1 to 0.93 at 0.233 and comes back to 1 at 0.357 before it rises to 1.9495, so a ratio just above 1 gives Rd C / tr of 0.357, while a ratio just below 1 gives 0. The fitted t0, tr and Rd therefore step where a table's ratio passes 1, though both sides match their own delay and slew.
+
+Between grid points the source is not interpolated parameter by parameter. The four points around the slew and load each give their 20%, 50% and 80% crossings on their own load, the three crossings are interpolated bilinearly, as a Liberty table is, and the source is fitted to them at the load by the same rules. So the source's delay and slew on a lumped load are the bilinear interpolation of the grid's. A ratio within rounding of 1 is taken as a bare ramp's, so that the source between points whose Rd is 0 stays a bare ramp. Interpolating t0, tr and Rd themselves put the slew 12.6% short of the transistor's between a point with Rd of 0 and one without (olva_inv_svt at `tt_025C_1v80`, rising output, 0.79 ns and 113 fF). The fit still steps where the interpolated ratio passes 1, so the charge match (see Wire delays) brackets its load: it steps towards the charge-matched load, further each round that it stays on one side, and once it has loads on both sides it takes their false position, until the load moves by less than 0.1% or the two sides are within 0.1% of each other.
 
 The file is TOML, in the Liberty's units, with the Liberty's index names (`index_1` is the input slew, `index_2` the load) and one table each of `t0`, `tr` and `rd` for the `rise` and `fall` output edges of every cell. Its first lines name the generator and the run. In the committed files Rd is 0 at 13% to 73% of the points of a cell and edge, t0 is negative at 22% to 70%, and the non-zero Rd runs from 0.57 kohm (inv_4, falling, 1.8 V) to 46 kohm (inv_1, rising, 1.2 V). `cargo test --release --test driver_model -- --nocapture every_model_file` prints these counts for each cell.
+
+## Driver playback
+
+The model is read by no other tool, so `olva prove driver --cell CELL` plays it back in ngspice against the cell's transistor netlist, at the corner of `--corner` or of signoff's `$SIGNOFF_CORNER`. Under signoff it takes signoff's model header and netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`), so that the netlist simulated is the one that the sign-off judges, and the kit's model library otherwise. Every run is one deck from `decks/driver_net.sp`, in which each instance is either the transistor netlist or the fitted source, a PWL source and Rd, on the same load. An instance takes its input through both edges of one slew, the falling output first, and settles before the second. Runs are kept to 48 cell instances, because ngspice expands each sky130 device more slowly in a larger deck.
+
+| Part | Loads | Judged | Bound |
+|---|---|---|---|
+| lumped (`--part lumped`) | a capacitor at the geometric centre of every slew and load interval of the grid, both output edges | 50% delay and slew of the driver pin | 5% or 2 ps, a gate in `signoff run` at both corners |
+| nets (`--part nets`) | the named families, the driver's own cases in `tests/cases/driver/`, every tenth random net of seeds 1 and 2, each sink's `*D` cell as a transistor instance | 50% arrival and slew of the driver pin and every sink, at the smallest, middle and largest input slew and both edges | 5% or 2 ps, each miss listed in `signoff/pending` |
+
+The net part plays two sources back side by side on the named families and the seed-1 nets: the single ramp at the charge-matched load, and a two-slope ramp that takes the slope of the model's ramp at the load that draws the net's charge between the pin's 50% and 80% crossings for the second half of the swing. The one with the smaller worst error ships in `olva net --driver`, which is the single ramp, and the seed-2 nets give its figures. Each pin that it misses stands in `signoff/pending` as `olva:miss:driver/CELL/CORNER/NET/PIN/SLEWns/EDGE`, and the bench counts a list fault for every miss that is not listed, every listed error that has grown by more than 0.5 points or changed sign, every listed pin that passes and every row that names no pin of the playback. It writes its rows to `misses.txt` in its folder. `make playback` runs the net part for every cell and corner of `olva_1v8` and writes `doc/driver.md` with both sources' figures. The net part is not yet run by `signoff run`, because it takes longer than CI has (see `signoff/pending`).
 
 ## Nets
 
@@ -201,17 +214,17 @@ The delay runs from the input's crossing of the kit header's input threshold to 
 
 Each sink's load is the input capacitance of its `*D` cell in the Liberty given with `--lib`, which is the Liberty of the corner you run. A `*L` that differs from it by more than 1% refuses the net. An output port has no cell, so its load is its `*L`, or the capacitance that you give as `set_load` gives it in OpenSTA: `--port-load CAP` loads every output port without `*L`, and `--port-load PORT=CAP` (repeatable) loads one port, in place of its `*L`. A port name matches with or without the SPEF's escapes (`resp_msg[3]` or `resp_msg\[3\]`), and a name that no SPEF file holds fails the run. A port with no load refuses its net, and the message names the option. The slew and the port loads take a number and a unit, with an exponent and a space if you like (`50ps`, `50 ps`, `5e-11s`, `10fF`, `0.01 pF`). A bare number is refused for its missing unit, except 0, which is a step, and so is a negative value. The slew is taken between the kit header's slew thresholds, so 50 ps becomes a ramp of 83.3 ps from 0 to 100%. Without `--rd` or `--driver` the driver pin is the ideal source, and its row has moments of zero and no fit. With `--rd OHMS` an ideal ramp drives the driver pin through that resistance. `--reference` adds the crossings of the own transient solver (see Reference solver) to the report and the reference delay and slew to the pin table.
 
-`--driver CELL --edge rise|fall` drives every net with the cell's driver model (see Driver model) for that output edge, read from the model file beside the Liberty, so the corner is that of `--lib`. The source is looked up at the input slew and at the charge-matched load: starting from the net's total capacitance, each round looks t0, tr and Rd up at the load, drives the whole net through Rd with the ramp in the own solver, and takes as the next load twice the charge that the net holds when the pin crosses 50%, which is the load that a lumped capacitor behind Rd would need to draw the same charge by its own 50% crossing. The rounds stop when the load moves by less than 0.1%. The charge is the net's own and not that of its pi model (O'Brien and Savarino), because the pi model overstates it on resistive nets: on `fork_li1` (olva_inv_svt at `tt_025C_1v80`, falling output, 0.01 ns input) the own solver's charge settles at 3.38 fF in 9 rounds and the pi model's at 7.39 fF (`cargo test --release --test driver_model -- --nocapture closed_form`). Rd then joins the net as its root resistor, the ramp drives it, and h-gamma or the own solver times the whole as before. The driver pin's delay is its arrival after the input's 50% crossing (the IOPATH delay), and each sink's delay, by every method in the table, is taken after the driver pin's (the INTERCONNECT delay). The table gains the load found and the rounds taken:
+`--driver CELL --edge rise|fall` drives every net with the cell's driver model (see Driver model) for that output edge, read from the model file beside the Liberty, so the corner is that of `--lib`. The source is looked up at the input slew and at the charge-matched load: starting from the net's total capacitance, each round looks t0, tr and Rd up at the load, drives the whole net through Rd with the ramp in the own solver, and takes as the next load twice the charge that the net holds when the pin crosses 50%, which is the load that a lumped capacitor behind Rd would need to draw the same charge by its own 50% crossing. The rounds stop when the load moves by less than 0.1%. The charge is the net's own and not that of its pi model (O'Brien and Savarino), because the pi model overstates it on resistive nets: on `fork_li1` (olva_inv_svt at `tt_025C_1v80`, falling output, 0.01 ns input) the own solver's charge settles at 3.34 fF in 8 rounds and the pi model's at 7.38 fF (`cargo test --release --test driver_model -- --nocapture closed_form`). Rd then joins the net as its root resistor, the ramp drives it, and h-gamma or the own solver times the whole as before. The driver pin's delay is its arrival after the input's 50% crossing (the IOPATH delay), and each sink's delay, by every method in the table, is taken after the driver pin's (the INTERCONNECT delay). The table gains the load found and the rounds taken:
 
 ```
 $ olva net tests/cases/nets/fork_met1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --driver olva_inv_svt --edge fall
 net        pin    cell          route  delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)  matched load (fF)  rounds
-fork_met1  drv:Y  olva_inv_svt  exact      77.589     73.712       84.145              78.211            26.0790       2
-fork_met1  s1:A   olva_inv_svt  exact       0.787     73.754        0.792               0.529                  -       -
-fork_met1  s2:A   olva_inv_svt  exact       2.931     73.816        2.943               1.947                  -       -
+fork_met1  drv:Y  olva_inv_svt  exact      77.532     73.691       84.093              78.154            26.0784       2
+fork_met1  s1:A   olva_inv_svt  exact       0.787     73.732        0.792               0.529                  -       -
+fork_met1  s2:A   olva_inv_svt  exact       2.931     73.795        2.943               1.946                  -       -
 ```
 
-The net is refused, with the reason, where its total capacitance is above the cell's `max_capacitance` (a max-capacitance violation, naming the cell, the load and the limit, as on `clock188`), where the slew or the load falls outside the model's grid, and where the load has not settled in 20 rounds. A cell that is not in the model file fails the run. On the second review's case of 8 fF on the driver pin and 8 fF behind 15 kohm (olva_inv_svt at `tt_025C_1v80`, falling output, 0.01 ns input) the load settles at 8.66 fF in 4 rounds. Against the transistor driver on the same net in ngspice, with `--reference`, the pin's arrival is 1.4% late and its slew 3.5% long, and the far node's arrival is 3.1% late while its slew is 6.0% long, a miss listed in `signoff/pending` (`cargo test --release --test driver_model -- --nocapture shielded`).
+The net is refused, with the reason, where its total capacitance is above the cell's `max_capacitance` (a max-capacitance violation, naming the cell, the load and the limit, as on `clock188`), where the slew or the load falls outside the model's grid, and where the load has not settled in 20 rounds. A cell that is not in the model file fails the run. On the second review's case of 8 fF on the driver pin and 8 fF behind 15 kohm (olva_inv_svt at `tt_025C_1v80`, falling output, 0.01 ns input) the load settles at 8.65 fF in 4 rounds. Against the transistor driver on the same net in ngspice, with `--reference`, the pin's arrival is 1.1% late and its slew 2.6% long, and the far node's arrival is 2.9% late while its slew is 5.9% long, a miss listed in `signoff/pending` (`cargo test --release --test driver_model -- --nocapture shielded`).
 
 | Column | Meaning |
 |---|---|
@@ -333,11 +346,11 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 
 ## Sign-off
 
-`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build, the driver models included. In the run of 2026-12-20 (`signoff run signoff/olva_1v8.toml`, SIGNOFF PASS) the arcs check judged 26 delay and slew items at loads above 80 fF, on and between grid points, and the worst was 0.27 of 5% or 2 ps (the kit's inv_4 at 1.8 V, rising slew between grid points at 400 ps and 120 fF: 334.5 ps in the table, 330.1 ps in ngspice). Over all 96 delay and slew items the worst was 0.64, between grid points at a light load (inv_4 falling delay at 600 ps and 7.5 fF: 39.76 ps against 41.06 ps). The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. The same bench times every case in the default mode from those ngspice runs, and the row `shipped_mode` holds its worst share of 5% or 2 ps to at most 1, while `shipped_elmore_control` and `shipped_dominant_pole_control` require the Elmore delay and the dominant pole to miss somewhere. The `unseen` bench runs `olva prove unseen`, and the row `region_unseen` holds its worst share to at most 1. Both are accuracy rows, so a miss fails the run and no pending row may stand for it. The `study` bench runs `olva prove study`, and its rows hold each class's list faults at 0, the study's stray pending rows at 0, and the Elmore and dominant-pole misses of each class at 1 or more. Each planted fault is applied to a copy of the project and must make its check fail:
+`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build, the driver models included. In the run of 2026-12-20 (`signoff run signoff/olva_1v8.toml`, SIGNOFF PASS) the arcs check judged 26 delay and slew items at loads above 80 fF, on and between grid points, and the worst was 0.27 of 5% or 2 ps (the kit's inv_4 at 1.8 V, rising slew between grid points at 400 ps and 120 fF: 334.5 ps in the table, 330.1 ps in ngspice). Over all 96 delay and slew items the worst was 0.64, between grid points at a light load (inv_4 falling delay at 600 ps and 7.5 fF: 39.76 ps against 41.06 ps). The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. The same bench times every case in the default mode from those ngspice runs, and the row `shipped_mode` holds its worst share of 5% or 2 ps to at most 1, while `shipped_elmore_control` and `shipped_dominant_pole_control` require the Elmore delay and the dominant pole to miss somewhere. The `unseen` bench runs `olva prove unseen`, and the row `region_unseen` holds its worst share to at most 1. Both are accuracy rows, so a miss fails the run and no pending row may stand for it. The `lumped_*` benches run `olva prove driver --part lumped` for each cell at each corner (see Driver playback), and the rows `driver_lumped_*` hold the worst share of 5% or 2 ps to at most 1, an accuracy gate too. The `study` bench runs `olva prove study`, and its rows hold each class's list faults at 0, the study's stray pending rows at 0, and the Elmore and dominant-pole misses of each class at 1 or more. Each planted fault is applied to a copy of the project and must make its check fail:
 
 | Fault | Bug | Caught by |
 |---|---|---|
-| `lvt_pulldown_2l.patch` | pull-down length of `olva_inv_lvt` doubled | the arcs check |
+| `lvt_pulldown_2l.patch` | pull-down length of `olva_inv_lvt` doubled | the arcs check, and the lumped playback of `olva_inv_lvt` against its unchanged model file (two entries) |
 | `n_mu_over_mu2.patch` | n computed as mu / mu2 | the single-pole invariant k = n = 1, and the ramp class of the study on `single_pole` (two entries) |
 | `l_sign.patch` | l formed with the wrong sign of m1 | the hand value l = 1 on `single_pole` at a ramp of RC |
 | `kohm_as_ohm.patch` | one li1 resistor of `line_li1` in kilo-ohms written as ohms | `olva cases check line_li1`, naming the net and resistor |
@@ -370,10 +383,12 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `histograms.rs` | `plots/hist.py` draws both selections, prints Table 2 figures that match a hand case, and fails on a missing column, an empty file, a short row and a number that does not parse, naming the line |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
 | `char_command.rs` | `olva char` on a cell whose operating point fails and on one whose transient aborts, each failing with the deck named and no Liberty written; a misspelt flag and a missing flag value each fail naming the flag; every subcommand prints its `--help`; the run line of a Liberty written for one corner and one cell names `--corner` and `--cell` |
-| `driver_model.rs` | the committed model files name their run and units and hold every cell of their Liberty; one grid point's t0, tr and Rd, put into the test's own single-pole ramp response, give that point's Liberty delay and transition within 0.1%; the 80 fF point of olva_inv_svt at 1.8 V with a 0.01 ns input has a negative t0; every case but `clock188` fits under the load axis with its own sink loads, and `olva net --driver` refuses `clock188` as a max-capacitance violation; 9.99 ps and 901 ps are refused and 10 ps and 900 ps timed; a lumped 20 fF load gives the Liberty's delay and slew in one round; the shielded case of the second review refuses a round limit of 1, settles between 8 and 16 fF, agrees with its pi model's closed form to 0.1%, and is held against the transistor driver in ngspice, its misses by value against `signoff/pending`; a driver missing from the model file and a missing model file fail the run, naming them |
+| `driver_model.rs` | the committed model files name their run and units and hold every cell of their Liberty; one grid point's t0, tr and Rd, put into the test's own single-pole ramp response, give that point's Liberty delay and transition within 0.1%; the 80 fF point of olva_inv_svt at 1.8 V with a 0.01 ns input has a negative t0; every case but `clock188` fits under the load axis with its own sink loads, and `olva net --driver` refuses `clock188` as a max-capacitance violation; 9.99 ps and 901 ps are refused and 10 ps and 900 ps timed; a lumped 20 fF load gives the Liberty's delay and slew in one round; the shielded case of the second review refuses a round limit of 1, settles between 8 and 16 fF, agrees with its pi model's closed form to 0.1%, and is held against the transistor driver in ngspice, its misses by value against `signoff/pending`; its committed SPEF in `tests/cases/driver` is its writer's output; a driver missing from the model file and a missing model file fail the run, naming them |
+| `driver_playback.rs` | the playback deck of a two-section ladder with its load cell, for the transistor and for sources with and without Rd, every element value, node name and `.meas` line; two windows, fall then rise, their input, times and switches, and two edges of one kind refused; crossings read back, a missing or garbled one and a pin not settled before the next window named with instance, net and pin; `olva prove driver` without ngspice fails naming the cell, corner and nets of every run; the better source and the worst point in both orders; the interval centres and the three slews; the source that `olva net --driver --reference` uses on the shielded case, played in ngspice on the same linear loads, gives the pin's and the far node's arrival of the own solver within 0.1% |
 | `readme.rs` | every `$` command example of this README prints what the README shows below it |
 | unit tests of `src/spef.rs`, `src/units.rs`, `src/tables.rs` | port loads for every port, for one port and from `*L` in their order, port names with and without escapes, a `*D_NET` total just inside and just past 1% either way, a duplicated net, whole-file refusals without a line; values with exponents, spaces and either case, a bare number, negative values and garbled units; the build's table figures read, and a missing size line, a garbled number, a missing header and a second size line fail |
-| unit tests of `src/driver.rs` and `src/prove/driver.rs` | the fit reproduces the three crossings of a single pole to 1e-6, a bare ramp below ratio 1, a negative t0 and the step at ratio 1; ratios beyond a single pole's reach, crossings out of order, NaN and a load of 0 are refused; bilinear lookup off the grid and in the last interval on tables whose corners all differ, end points within rounding, and values just outside refused; the model file reads back what it writes and refuses ragged, missing and garbled tables; the pi model's closed form against a Runge-Kutta integration; the charge-matched load on a pi model's closed form, of a lumped load in one round, of 8 fF behind 15 kohm between 8 and 16 fF, refused at a round limit of 1 and above the grid; the driver deck of a two-section ladder with its element values, node names and levels, and its crossings read back, a missing or garbled one named; driver-plus-net figures at 5.01% and 4.99% both ways, the 2 ps floor, and listed misses held by value |
+| unit tests of `src/driver.rs` and `src/prove/driver.rs` | the fit reproduces the three crossings of a single pole to 1e-6, a bare ramp below ratio 1, a negative t0 and the step at ratio 1; ratios beyond a single pole's reach, crossings out of order, NaN and a load of 0 are refused; the lookup off the grid in both axes and in the last interval on tables whose corners all differ gives the weighted corners' crossings, and bare ramps between points whose Rd is 0, end points within rounding, and values just outside refused; the charge match's search from one side, from both in either order, and the Illinois step; the model file reads back what it writes and refuses ragged, missing and garbled tables; the pi model's closed form against a Runge-Kutta integration; the charge-matched load on a pi model's closed form, of a lumped load in one round, of 8 fF behind 15 kohm between 8 and 16 fF, refused at a round limit of 1 and above the grid; driver-plus-net figures at 5.01% and 4.99% both ways, the 2 ps floor, and listed misses held by value |
+| unit tests of `src/transient.rs` and `src/timing.rs` | a two-point PWL input gives the ramp's crossings, shifted or not; the network's charge equals the sum over its capacitors with and without Rd, and reaches the whole capacitance; an input that does not rise from 0 to 1 is refused; a lumped load is its own late-half load in one round |
 | unit tests of `src/char/` and `src/kit.rs` | named deck blocks repeat their own points, and a block left unnamed or a name that is no block is refused; points split by settle time and by device-points just past the run limit, every point in one run and the pin point and leakage in the first; heavy loads settle longer; a missing or garbled crossing and a point that no single pole follows fail naming the point; the kit header comes from the library group only, and a garbled one fails with its line; a subcircuit's devices are counted without comments, continuations and dot lines, and an unclosed one is refused; a library with no table axes is refused; a model from two runs' logs keeps slew rows and load columns; energy less load and leakage; output just past the settle limit; a non-positive transition, a missing measurement and a truncated log fail naming the deck and point |
 
 `tests/libraries.rs` reads the committed libraries of both configurations and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80` and for `olva_inv_5v` at `tt_025C_5v00`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2. It also runs the pin capacitance and the leakage of `olva_inv_svt` at `tt_025C_1v80` each alone in a run of `decks/char.sp`, and requires the characterisation's one run to give the same four figures within 0.1%.
@@ -402,15 +417,18 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `src/kit.rs` | the kit header, netlist and LEF look-ups |
 | `src/liberty/` | the Liberty writer, and one reader for the kit header, pin capacitances and timing tables |
 | `src/driver.rs` | the driver model: the fit, the model file, its lookup, and the charge-matched load |
-| `src/prove/driver.rs` | the transistor driver on an RC net in ngspice, and its figures held against `signoff/pending` |
+| `src/prove/driver.rs` | the playback deck's instances, loads and crossings, and the nets' figures held against `signoff/pending` |
+| `src/prove/playback.rs` | `olva prove driver`: the lumped and net playback, the two candidate sources and their figures |
 | `src/pending.rs` | the check of `signoff/pending` |
 | `cells/` | transistor netlists of the own drivers |
-| `decks/` | SPICE deck templates: `char.sp` for characterisation, `pincap_ac.sp` for the second simulation of pin capacitance, `rc_net.sp` for the RC-only nets, `driver_net.sp` for a transistor driver on an RC net |
+| `decks/` | SPICE deck templates: `char.sp` for characterisation, `pincap_ac.sp` for the second simulation of pin capacitance, `rc_net.sp` for the RC-only nets, `driver_net.sp` for the driver playback, transistor or fitted source on a lumped load or an RC net |
 | `lib/` | committed Liberty samples and driver models |
 | `signoff/` | the sign-off configurations of both libraries, their locked limits and the pending list |
-| `tests/cases/` | test inputs that the project writes, the generated nets among them |
+| `tests/cases/` | test inputs that the project writes, the generated nets among them, and in `driver/` the driver playback's own named cases |
 | `tests/fixtures/` | files from elsewhere: OpenROAD's SPEF of the flow's gcd design on sky130hd, with the flow configuration that made it |
 | `benches/moments.rs`, `benches/crossover.rs`, `benches/solver.rs`, `benches/hgamma.rs` | the moment engines' throughput, the dense and sparse crossover, the own solver over ngspice, and h-gamma over Elmore per node with the default mode over h-gamma per net, run by `make bench` |
 | `tests/faults/` | planted faults, each applied to a copy by the sign-off faults check |
 | `doc/design_review.rst` | the design review table |
 | `doc/accuracy.md`, `doc/figures/` | the h-gamma study's figures and histograms |
+| `doc/driver.md`, `scripts/driver_doc.py` | the driver playback's figures for each cell and corner, and the script that writes them from `make playback` |
+| `scripts/ngspice_ratio.py` | the playback's ngspice time over the characterisation's, for `make bench` |
