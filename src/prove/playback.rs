@@ -448,7 +448,11 @@ pub fn run(bench: &Bench) -> Result<Vec<String>, Vec<String>> {
     };
 
     // The nets' instances, with the ports' *L loads where a sink is a port
-    let port_loads: Vec<Vec<f64>> = played.iter().map(|p| port_loads(&p.net)).collect();
+    let port_loads: Vec<Vec<f64>> = played
+        .iter()
+        .map(|p| port_loads(&p.net))
+        .collect::<Result<_, _>>()
+        .map_err(one)?;
     for (net, ports) in played.iter().zip(&port_loads) {
         let taus = stage_taus(net, &inputs).map_err(one)?;
         let cells_per = net.net.sinks().filter(|pin| !pin.port).count();
@@ -764,13 +768,15 @@ pub fn run(bench: &Bench) -> Result<Vec<String>, Vec<String>> {
     Ok(lines)
 }
 
-/// Loads of output ports from their `*L`, by node.
-fn port_loads(net: &Net) -> Vec<f64> {
+/// Loads of output ports from their `*L`, by node; a port without one refuses the net.
+fn port_loads(net: &Net) -> Result<Vec<f64>, String> {
     let mut loads = vec![0.0; net.nodes.len()];
     for pin in net.sinks().filter(|pin| pin.port) {
-        loads[pin.node] += pin.load.unwrap_or(0.0);
+        loads[pin.node] += pin
+            .load
+            .ok_or_else(|| format!("net {}: output port {} has no *L", net.name, pin.name))?;
     }
-    loads
+    Ok(loads)
 }
 
 /// Slowest Elmore delay of each stage's network behind its source's Rd.
