@@ -5,17 +5,21 @@ use std::process::ExitCode;
 use std::time::{Duration, Instant};
 
 use olva::kit::Kit;
+use olva::moments;
 use olva::prove::study::{self, Library};
 use olva::report::Thresholds;
 use olva::timing::{self, EngineChoice, Model, Options};
 
-/// Input slews of the default-mode timing, 0 for a step.
-const SLEWS: [f64; 4] = [0.0, 20e-12, 100e-12, 500e-12];
+/// Passes of each timing, of which the fastest is kept.
+const PASSES: usize = 3;
 
-/// Time every net in one model at one input, best of some passes; returns the nets on the exact route.
+/// Ramps of the study, as multiples of the slowest sink's Elmore delay, after the step.
+const INPUTS: [Option<f64>; 4] = [None, Some(0.2), Some(1.0), Some(5.0)];
+
+/// Time every net in one model, each under its own input, best of some passes; returns the
+/// nets that took the exact route.
 fn pass(
-    cases: &[study::Case],
-    options: &Options,
+    cases: &[(&study::Case, Options)],
     model: Model,
     passes: usize,
 ) -> Result<(Duration, usize), String> {
@@ -24,7 +28,7 @@ fn pass(
     for _ in 0..passes {
         let start = Instant::now();
         exact = 0;
-        for case in cases {
+        for (case, options) in cases {
             let report = timing::time(&case.net, &case.loads[0], options, model)?;
             exact += usize::from(report.exact());
             std::hint::black_box(&report);
@@ -50,32 +54,53 @@ fn bench() -> Result<(), String> {
         println!("{line}");
     }
 
-    // Default mode over h-gamma alone, per net, at each input slew
-    let header = Kit::from_env()?.header()?;
+    // Exact route over h-gamma per node, at a step and at each ramp of the study
+    let nodes: usize = cases.iter().map(|case| case.net.nodes.len()).sum();
     println!(
-        "{:>10} {:>14} {:>14} {:>8} {:>12}",
-        "slew (ps)", "hgamma (us)", "auto (us)", "ratio", "exact nets"
+        "{:>8} {:>16} {:>16} {:>8} {:>16} {:>12}",
+        "input", "hgamma (us/node)", "exact (us/node)", "ratio", "auto (us/node)", "exact nets"
     );
-    for slew in SLEWS {
-        let options = Options {
-            tr: header.ramp_time(slew, true),
-            rd: None,
-            engine: EngineChoice::Auto,
-            thresholds,
-            reference: false,
+    for input in INPUTS {
+        let driven = cases
+            .iter()
+            .map(|case| {
+                let loads = &case.loads[0];
+                let network = case.net.network(loads);
+                let elmore = moments::elmore(&network, None)?;
+                let slowest = case
+                    .net
+                    .sinks()
+                    .map(|pin| elmore[pin.node])
+                    .fold(0.0, f64::max);
+                let options = Options {
+                    tr: input.map_or(0.0, |multiple| multiple * slowest),
+                    rd: None,
+                    engine: EngineChoice::Auto,
+                    thresholds,
+                    reference: false,
+                };
+                Ok((case, options))
+            })
+            .collect::<Result<Vec<_>, String>>()?;
+
+        // Take the best of three passes, as one pass moves by up to a third with the machine's load
+        let (hgamma, _) = pass(&driven, Model::Hgamma, PASSES)?;
+        let (exact, _) = pass(&driven, Model::Exact, PASSES)?;
+        let (auto, taken) = pass(&driven, Model::Auto, PASSES)?;
+        let per_node = |time: Duration| time.as_secs_f64() * 1e6 / nodes as f64;
+        let label = match input {
+            None => "step".to_string(),
+            Some(multiple) => format!("ramp{multiple}"),
         };
-        // Take one pass of the default mode, which lasts seconds
-        let (hgamma, _) = pass(&cases, &options, Model::Hgamma, 3)?;
-        let (auto, exact) = pass(&cases, &options, Model::Auto, 1)?;
-        let per_net = |time: Duration| time.as_secs_f64() * 1e6 / cases.len() as f64;
         println!(
-            "{:>10.1} {:>14.2} {:>14.2} {:>8.2} {:>7} ({:.1}%)",
-            slew * 1e12,
-            per_net(hgamma),
-            per_net(auto),
-            auto.as_secs_f64() / hgamma.as_secs_f64(),
-            exact,
-            100.0 * exact as f64 / cases.len() as f64
+            "{:>8} {:>16.3} {:>16.3} {:>8.2} {:>16.3} {:>7} ({:.1}%)",
+            label,
+            per_node(hgamma),
+            per_node(exact),
+            exact.as_secs_f64() / hgamma.as_secs_f64(),
+            per_node(auto),
+            taken,
+            100.0 * taken as f64 / cases.len() as f64
         );
     }
     Ok(())

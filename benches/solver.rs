@@ -1,30 +1,49 @@
 // Own solver over ngspice
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Duration;
 
 use olva::char::deck::Template;
 use olva::prove::{self, summarise};
 
-/// Time the own solver and ngspice on the named cases, one net after the other on one thread.
+/// The named families and every tenth seed-1 random net of the index.
+fn nets(index: &Path) -> Result<Vec<PathBuf>, String> {
+    let mut chosen = Vec::new();
+    for path in prove::indexed(index)? {
+        let name = path.file_stem().and_then(|s| s.to_str()).unwrap_or("");
+        let tenth = name
+            .strip_prefix("random_tree_s1_")
+            .or_else(|| name.strip_prefix("random_mesh_s1_"))
+            .and_then(|number| number.parse::<u32>().ok())
+            .map(|number| number % 10 == 0);
+        match tenth {
+            Some(true) => chosen.push(path),
+            Some(false) => {}
+            None if name.starts_with("random_") => {}
+            None => chosen.push(path),
+        }
+    }
+    Ok(chosen)
+}
+
+/// Time the own solver and ngspice on each net, one net after the other on one thread.
 fn bench() -> Result<(), String> {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let template = Template::read(&root.join("decks/rc_net.sp"))?;
     let runs = root.join("target/bench-solver");
-    let mut spefs: Vec<PathBuf> = std::fs::read_dir(root.join("tests/cases/nets"))
-        .map_err(|e| format!("tests/cases/nets: {e}"))?
-        .filter_map(|entry| entry.ok().map(|e| e.path()))
-        .filter(|path| path.extension().is_some_and(|ext| ext == "spef"))
-        .collect();
-    spefs.sort();
+    let spefs = nets(&root.join("tests/cases/index.toml"))?;
     if spefs.is_empty() {
-        return Err("no SPEF in tests/cases/nets".into());
+        return Err("no nets in tests/cases/index.toml".into());
     }
+    println!(
+        "{} nets: the named families and every tenth seed-1 random net, set-up counted on both sides",
+        spefs.len()
+    );
 
     println!(
-        "{:<16} {:>7} {:>12} {:>12} {:>8}",
-        "net", "points", "own (ms)", "ngspice (ms)", "ratio"
+        "{:<20} {:>6} {:>7} {:>10} {:>13} {:>8}",
+        "net", "nodes", "points", "own (ms)", "ngspice (ms)", "ratio"
     );
     let mut own = Duration::ZERO;
     let mut ngspice = Duration::ZERO;
@@ -33,8 +52,9 @@ fn bench() -> Result<(), String> {
         let stem = spef.file_stem().and_then(|s| s.to_str()).unwrap_or("net");
         let timing = prove::timed(spef, &template, &runs.join(stem))?;
         println!(
-            "{:<16} {:>7} {:>12.1} {:>12.1} {:>8.3}",
+            "{:<20} {:>6} {:>7} {:>10.2} {:>13.1} {:>8.4}",
             timing.net,
+            timing.nodes,
             timing.compared.len(),
             timing.own.as_secs_f64() * 1e3,
             timing.ngspice.as_secs_f64() * 1e3,
@@ -55,7 +75,7 @@ fn bench() -> Result<(), String> {
         summary.worst.describe()
     );
     println!(
-        "own solver over ngspice: {:.3} ({:.2} s over {:.2} s)",
+        "own solver over ngspice: {:.4} ({:.3} s over {:.2} s)",
         own.as_secs_f64() / ngspice.as_secs_f64(),
         own.as_secs_f64(),
         ngspice.as_secs_f64()

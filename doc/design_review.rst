@@ -1,14 +1,46 @@
 Design review
 =============
 
-The plan was reviewed once, before any design work, by reviewers who had no
-part in it. They worked concrete cases through it with sky130 layer values and
-real loads, and the architecture was changed for every finding. No requirement
-was eased.
+The plan was reviewed four times as the work went on, each time by working
+concrete cases through it. Each review has a section of its own below, and its
+rows are numbered from 1 within that section.
 
-The table gives each failing case with its severity, the fix, and the test or
+.. list-table::
+   :header-rows: 1
+   :widths: 36 34 30
+
+   * - Section and rows
+     - What was reviewed
+     - When
+   * - First review of the plan, rows 1 to 9
+     - The whole plan
+     - Before any design work
+   * - Second review of the plan, rows 1 to 4
+     - The plan, read again
+     - Before the wire side was built
+   * - Review of the solver and study work, rows 1 to 5
+     - The plans of the reference solver and the h-gamma study
+     - Before the solver and study were filed
+   * - Review of the default mode and the driver model, rows 1 to 5
+     - The plans of the default mode and the driver model
+     - Before the driver model was filed
+
+The other sections hold cases that the work itself found, each under the part
+whose building or trial found it, and the last holds what a review of the code
+found. The later reviews of the current-source
+stage model, of the whole-path plan and of the stage sample and transistor
+pass have no rows here.
+
+Each table gives the failing case with its severity, the fix, and the test or
 run that covers it. Where that test comes with a part that is not built yet,
 the cell names the part's row in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+The reviewers had no part in the plan and worked their cases with sky130 layer
+values and real loads. The architecture was changed for every finding, and no
+requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -396,10 +428,15 @@ the study, and both are built.
      - Medium
      - The two backward-Euler steps are taken at a thousandth of the first
        step, a step is rejected and halved above the tolerance, and it is
-       doubled only below an eighth of it.
+       doubled only below an eighth of it. The speed repair later kept the
+       start and took steps in ratios of the square root of 2 at a tolerance
+       of 1e-9: a step above it shrinks by the notches that its estimate
+       calls for, and a step grows only while its estimate times the cube of
+       the growth stays below 0.9 of it.
      - ``transient::single_pole_matches_its_closed_form`` (the step and ramps
        of 0.2, 1 and 5 RC at 20%, 50% and 80%, all within 1e-6, the largest
-       error 9.4e-8), ``transient::single_pole_ramp_of_rc_matches_hand_values``
+       error 9.4e-8 at the first tolerance and 5.1e-7 since the repair),
+       ``transient::single_pole_ramp_of_rc_matches_hand_values``
        and ``transient::net_above_the_dense_limit_takes_sparse_cholesky``
        (2,500 single poles of different RC within 1e-6).
    * - 5
@@ -896,3 +933,43 @@ the same model files).
        plays one slew, both edges, so that a run's time step suits all its
        instances.
      - ``olva:todo:proof:driver-playback-nets``.
+
+Found by a review of the code, with the solver's speed repair
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``src/region.rs`` and the generated ``src/validity.rs`` imported each
+       other, because the generated table took its ``Bin`` type from the
+       module that reads it.
+     - Low
+     - The generated file declares its own row type and imports nothing, and
+       the region module reads it.
+     - ``prove::region::tests::the_committed_table_is_what_the_generator_writes``
+       and
+       ``prove::region::tests::generated_rows_read_back_as_the_bins_they_came_from``.
+   * - 2
+     - This document opened by saying that the plan was reviewed once,
+       before any design work, while its tables held the findings of four
+       reviews.
+     - Low
+     - The opening names each review, what it read and when, with its rows.
+     - This document.
+   * - 3
+     - The README's ``fork_li1`` example had gone stale when the committed
+       Liberty was renewed (21.206 ps in the README against 21.205 ps
+       printed at the near sink).
+     - Low
+     - The example is renewed from the command's output, and a test runs
+       every command example of the README and compares its output with the
+       block.
+     - ``readme::every_command_example_prints_what_the_readme_shows`` and
+       ``readme::a_changed_digit_in_an_example_output_fails_naming_its_example``.

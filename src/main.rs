@@ -575,14 +575,17 @@ fn counted(count: usize, noun: &str) -> String {
 }
 
 /// One net's warning and its timing, or its refusals.
-type Timed = (
-    Option<String>,
-    Result<olva::timing::NetReport, Vec<olva::spef::Refusal>>,
-);
+type Timed = (Option<String>, Result<Formatted, Vec<olva::spef::Refusal>>);
+
+/// A timed net with its report rows and pin lines, formatted on the thread that timed it.
+struct Formatted {
+    report: olva::timing::NetReport,
+    rows: Vec<u8>,
+    pin_lines: Vec<Vec<String>>,
+}
 
 /// Time every net, print the pin table and write the report.
 fn net_command(args: NetArgs) -> Result<NetRun, String> {
-    use rayon::prelude::*;
     use std::collections::HashSet;
     use std::io::Write;
 
@@ -637,8 +640,6 @@ fn net_command(args: NetArgs) -> Result<NetRun, String> {
     let mut stdout = std::io::stdout().lock();
     let mut table = report::PinTable::new(args.format, &options, driver.is_some());
 
-    // Read net by net in chunks, so memory follows the chunk and not the design
-    const CHUNK: usize = 256;
     let wanted: HashSet<&str> = args.nets.iter().map(String::as_str).collect();
     let mut found: HashSet<String> = HashSet::new();
     let mut known_ports: HashSet<String> = HashSet::new();
@@ -647,9 +648,105 @@ fn net_command(args: NetArgs) -> Result<NetRun, String> {
     let mut range = report::FitRange::default();
     let mut routes: std::collections::BTreeMap<&str, usize> = Default::default();
     let mut exact = (0, 0);
+
+    // Time one net, or pass on its refusals
+    let time = |read, file: &str, delimiter| -> Timed {
+        let net: olva::net::Net = match read {
+            Ok(net) => net,
+            Err(refusals) => return (None, Err(refusals)),
+        };
+        let warning = olva::spef::total_warning(&net)
+            .map(|text| format!("{file}:{}: warning: {text}", net.line));
+        let timed =
+            olva::spef::pin_loads(&net, delimiter, &library, &ports, file).and_then(|loads| {
+                let timed = match &driver {
+                    Some((model, edge)) => olva::timing::time_driven(
+                        &net,
+                        &loads,
+                        &options,
+                        args.model,
+                        model,
+                        *edge,
+                        args.slew,
+                        olva::timing::MATCH_ROUNDS,
+                    ),
+                    None => olva::timing::time(&net, &loads, &options, args.model),
+                };
+                timed.map_err(|reason| {
+                    vec![olva::spef::Refusal {
+                        file: file.to_string(),
+                        line: net.line,
+                        net: Some(net.name.clone()),
+                        reason,
+                    }]
+                })
+            });
+
+        // Format here, so the thread that writes the report in order is not the bottleneck
+        let formatted = timed.map(|net_report| {
+            let mut rows = Vec::new();
+            if args.out.is_some() {
+                report::write_rows(&mut rows, &net_report, &options).expect("rows fit in memory");
+            }
+            Formatted {
+                pin_lines: report::pin_lines(&net_report, &options),
+                rows,
+                report: net_report,
+            }
+        });
+        (warning, formatted)
+    };
+
+    // Write one net and count it
+    let mut write = |run: &mut NetRun, file: &str, (warning, result): Timed| {
+        if let Some(warning) = warning {
+            eprintln!("olva net: {warning}");
+        }
+        match result {
+            Ok(Formatted {
+                report: net_report,
+                rows,
+                pin_lines,
+            }) => {
+                if let Some(csv) = csv.as_mut() {
+                    csv.write_all(&rows).map_err(write_error)?;
+                }
+                table.add(&mut stdout, pin_lines).map_err(write_error)?;
+                run.timed += 1;
+                nodes += net_report.rows.len();
+                if net_report.exact() {
+                    exact.0 += 1;
+                    exact.1 += net_report.rows.len();
+                }
+                for row in &net_report.rows {
+                    if let Some(fit) = &row.fit {
+                        range.add(fit);
+                    }
+                    for point in &row.points {
+                        *routes.entry(point.outcome.label()).or_default() += 1;
+                    }
+                    for (alpha, reason) in row.failures() {
+                        run.failed += 1;
+                        eprintln!(
+                            "olva net: {file}: net {}, node {}, threshold {alpha}: {reason}",
+                            net_report.net, row.node
+                        );
+                    }
+                }
+            }
+            Err(refusals) => {
+                run.refused += 1;
+                for refusal in refusals {
+                    eprintln!("olva net: {refusal}");
+                }
+            }
+        }
+        Ok(())
+    };
+
     for path in &args.spef {
         let file = path.display().to_string();
-        let mut reader = match olva::spef::Reader::open(path) {
+        let reader = match olva::spef::Reader::open(path) {
             Ok(reader) => reader,
             Err(refusal) => {
                 eprintln!("olva net: {refusal}");
@@ -666,117 +763,35 @@ fn net_command(args: NetArgs) -> Result<NetRun, String> {
                 .filter(|(_, direction)| *direction != olva::net::Direction::Input)
                 .map(|(name, _)| name.clone()),
         );
-        loop {
-            let chunk: Vec<_> = reader.by_ref().take(CHUNK).collect();
-            if chunk.is_empty() {
-                break;
-            }
 
-            // Keep the nets asked for, and note every port that a net reaches
-            let chunk: Vec<_> = chunk
-                .into_iter()
-                .filter(|read| {
-                    let name = match read {
-                        Ok(net) => {
-                            known_ports.extend(
-                                net.sinks()
-                                    .filter(|pin| pin.port)
-                                    .map(|pin| pin.name.clone()),
-                            );
-                            Some(net.name.as_str())
-                        }
-                        Err(refusals) => refusals.first().and_then(|r| r.net.as_deref()),
-                    };
-                    match name {
-                        _ if wanted.is_empty() => true,
-                        Some(name) if wanted.contains(name) => {
-                            found.insert(name.to_string());
-                            true
-                        }
-                        _ => false,
-                    }
-                })
-                .collect();
-
-            let results: Vec<Timed> = chunk
-                .into_par_iter()
-                .map(|read| {
-                    let net = match read {
-                        Ok(net) => net,
-                        Err(refusals) => return (None, Err(refusals)),
-                    };
-                    let warning = olva::spef::total_warning(&net)
-                        .map(|text| format!("{file}:{}: warning: {text}", net.line));
-                    let timed = olva::spef::pin_loads(&net, delimiter, &library, &ports, &file)
-                        .and_then(|loads| {
-                            let timed = match &driver {
-                                Some((model, edge)) => olva::timing::time_driven(
-                                    &net,
-                                    &loads,
-                                    &options,
-                                    args.model,
-                                    model,
-                                    *edge,
-                                    args.slew,
-                                    olva::timing::MATCH_ROUNDS,
-                                ),
-                                None => olva::timing::time(&net, &loads, &options, args.model),
-                            };
-                            timed.map_err(|reason| {
-                                vec![olva::spef::Refusal {
-                                    file: file.clone(),
-                                    line: net.line,
-                                    net: Some(net.name.clone()),
-                                    reason,
-                                }]
-                            })
-                        });
-                    (warning, timed)
-                })
-                .collect();
-            for (warning, result) in results {
-                if let Some(warning) = warning {
-                    eprintln!("olva net: {warning}");
+        // Keep the nets asked for, and note every port that a net reaches
+        let nets = reader.filter(|read| {
+            let name = match read {
+                Ok(net) => {
+                    known_ports.extend(
+                        net.sinks()
+                            .filter(|pin| pin.port)
+                            .map(|pin| pin.name.clone()),
+                    );
+                    Some(net.name.as_str())
                 }
-                match result {
-                    Ok(net_report) => {
-                        if let Some(csv) = csv.as_mut() {
-                            report::write_rows(csv, &net_report, &options).map_err(write_error)?;
-                        }
-                        table
-                            .add(&mut stdout, report::pin_lines(&net_report, &options))
-                            .map_err(write_error)?;
-                        run.timed += 1;
-                        nodes += net_report.rows.len();
-                        if net_report.exact() {
-                            exact.0 += 1;
-                            exact.1 += net_report.rows.len();
-                        }
-                        for row in &net_report.rows {
-                            if let Some(fit) = &row.fit {
-                                range.add(fit);
-                            }
-                            for point in &row.points {
-                                *routes.entry(point.outcome.label()).or_default() += 1;
-                            }
-                            for (alpha, reason) in row.failures() {
-                                run.failed += 1;
-                                eprintln!(
-                                    "olva net: {file}: net {}, node {}, threshold {alpha}: {reason}",
-                                    net_report.net, row.node
-                                );
-                            }
-                        }
-                    }
-                    Err(refusals) => {
-                        run.refused += 1;
-                        for refusal in refusals {
-                            eprintln!("olva net: {refusal}");
-                        }
-                    }
+                Err(refusals) => refusals.first().and_then(|r| r.net.as_deref()),
+            };
+            match name {
+                _ if wanted.is_empty() => true,
+                Some(name) if wanted.contains(name) => {
+                    found.insert(name.to_string());
+                    true
                 }
+                _ => false,
             }
-        }
+        });
+
+        time_in_order(
+            nets,
+            |read| time(read, &file, delimiter),
+            |timed| write(&mut run, &file, timed),
+        )?;
     }
     table.finish(&mut stdout).map_err(write_error)?;
     stdout.flush().map_err(write_error)?;
@@ -847,6 +862,7 @@ fn net_command(args: NetArgs) -> Result<NetRun, String> {
             counted(exact.1, "node")
         ),
         olva::timing::Model::Hgamma => eprintln!("olva net: model hgamma on every net"),
+        olva::timing::Model::Exact => eprintln!("olva net: model exact on every net"),
     }
     let source = match (args.rd, &driver) {
         (Some(rd), _) => format!("an ideal ramp behind {rd} ohm"),
@@ -891,6 +907,77 @@ fn net_command(args: NetArgs) -> Result<NetRun, String> {
         );
     }
     Ok(run)
+}
+
+/// Time the nets on the rayon threads and write each as soon as every net before it is written,
+/// so a slow net holds up its own thread only and the report keeps the order read.
+fn time_in_order<N: Send, T: Send>(
+    nets: impl Iterator<Item = N>,
+    time: impl Fn(N) -> T + Sync,
+    mut write: impl FnMut(T) -> Result<(), String>,
+) -> Result<(), String> {
+    use std::panic::{self, AssertUnwindSafe};
+    use std::sync::atomic::{AtomicBool, Ordering};
+
+    // Hold at most 256 nets a thread between the reader and the report, so memory follows this
+    // window and not the design. An exact net takes about a hundred times as long as another,
+    // so the other threads keep busy behind it.
+    let window = 256 * rayon::current_num_threads();
+    let (done, finished) = std::sync::mpsc::channel();
+    let abandoned = AtomicBool::new(false);
+    let abandon = || abandoned.store(true, Ordering::Relaxed);
+    rayon::in_place_scope(|scope| {
+        let mut nets = nets.fuse();
+        let mut pending: std::collections::VecDeque<Option<T>> = Default::default();
+        let mut first = 0;
+        let mut reading = true;
+        loop {
+            // Read one net ahead while the window has room
+            if reading && pending.len() < window {
+                match nets.next() {
+                    Some(net) => {
+                        let index = first + pending.len();
+                        pending.push_back(None);
+                        let (done, time, abandoned) = (done.clone(), &time, &abandoned);
+                        scope.spawn(move |_| {
+                            if !abandoned.load(Ordering::Relaxed) {
+                                let timed = panic::catch_unwind(AssertUnwindSafe(|| time(net)));
+                                let _ = done.send((index, timed));
+                            }
+                        });
+                    }
+                    None => reading = false,
+                }
+            }
+
+            // Take the nets that are done, and wait for one when no more can be read
+            let stalled = (!reading || pending.len() >= window)
+                && pending.front().is_some_and(Option::is_none);
+            let waited = stalled.then(|| finished.recv().expect("a net in flight"));
+            for (index, timed) in waited.into_iter().chain(finished.try_iter()) {
+                match timed {
+                    Ok(timed) => pending[index - first] = Some(timed),
+                    Err(panic) => {
+                        abandon();
+                        panic::resume_unwind(panic);
+                    }
+                }
+            }
+
+            // Write the nets at the front that are done
+            while let Some(timed) = pending.front_mut().and_then(Option::take) {
+                pending.pop_front();
+                first += 1;
+                if let Err(error) = write(timed) {
+                    abandon();
+                    return Err(error);
+                }
+            }
+            if !reading && pending.is_empty() {
+                return Ok(());
+            }
+        }
+    })
 }
 
 /// The output port loads of `--port-load`: one bare value for every port, and `PORT=CAP` each.

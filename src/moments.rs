@@ -1,17 +1,17 @@
 // Moment engines
 
-use nalgebra::{DMatrix, DVector};
-use nalgebra_sparse::factorization::CscCholesky;
+use nalgebra::{DMatrix, DVectorViewMut};
+use nalgebra_sparse::factorization::{CscCholesky, CscSymbolicCholesky};
 use nalgebra_sparse::{CooMatrix, CscMatrix};
 
 use crate::net::{Names, Network};
 
 /// Systems of up to this many unknowns are solved by dense LU, larger ones by sparse Cholesky.
 ///
-/// This is the crossover of 50 nodes that `cargo bench --bench crossover` printed, the
+/// This is the crossover of 10 nodes that `cargo bench --bench crossover` printed, the
 /// smallest of the sizes from which sparse Cholesky beat dense LU on lines, trees and meshes,
-/// in the moments and in a transient run alike.
-pub const DENSE_LIMIT: usize = 50;
+/// in the moments or in a transient run.
+pub const DENSE_LIMIT: usize = 10;
 
 const REFINEMENT_STEPS: usize = 1;
 
@@ -324,6 +324,16 @@ pub(crate) struct System<'a> {
     /// Resistors between two unknowns, as (unknown, unknown, siemens)
     links: Vec<(usize, usize, f64)>,
     names: &'a Names,
+    /// G in compressed columns with its symbolic factorisation, formed at the first sparse factor
+    pattern: std::cell::OnceCell<Pattern>,
+}
+
+/// G in compressed columns, the place of each diagonal entry among its values, and the
+/// symbolic Cholesky factorisation that every G + shift C of the run shares.
+struct Pattern {
+    conductance: CscMatrix<f64>,
+    diagonal: Vec<usize>,
+    symbolic: CscSymbolicCholesky,
 }
 
 /// When a solve is refined against its residual.
@@ -337,26 +347,99 @@ pub(crate) enum Refine {
 pub(crate) enum Factor {
     Empty,
     Dense(nalgebra::LU<f64, nalgebra::Dyn, nalgebra::Dyn>),
-    Sparse(CscCholesky<f64>),
+    Sparse(Sparse),
+}
+
+/// Sparse Cholesky factor L with the reciprocals of its diagonal.
+///
+/// The substitutions run over the factor's own compressed columns rather than through
+/// `CscCholesky::solve_mut`, because a transient run solves with one factor thousands of
+/// times and the crate's generic loop cost 15 us a solve on `bus50` (492 unknowns) against
+/// 6.5 us for these loops over the same arrays (a probe program, not part of the project).
+/// Multiplying by the reciprocal keeps the division out of the chain from one column to the
+/// next.
+pub(crate) struct Sparse {
+    cholesky: CscCholesky<f64>,
+    reciprocal: Vec<f64>,
+}
+
+impl Sparse {
+    fn new(cholesky: CscCholesky<f64>) -> Result<Sparse, String> {
+        let (offsets, rows, values) = cholesky.l().csc_data();
+        let mut reciprocal = Vec::with_capacity(offsets.len().saturating_sub(1));
+        for column in 0..offsets.len().saturating_sub(1) {
+            let first = offsets[column];
+            if first == offsets[column + 1] || rows[first] != column {
+                return Err(format!(
+                    "column {column} of the sparse Cholesky factor does not start on the diagonal"
+                ));
+            }
+            reciprocal.push(1.0 / values[first]);
+        }
+        Ok(Sparse {
+            cholesky,
+            reciprocal,
+        })
+    }
+
+    /// Solve L L^T x = b in place.
+    fn solve_in_place(&self, x: &mut [f64]) {
+        let (offsets, rows, values) = self.cholesky.l().csc_data();
+
+        // Forward, L y = b, column by column
+        for (column, &reciprocal) in self.reciprocal.iter().enumerate() {
+            let value = x[column] * reciprocal;
+            x[column] = value;
+            for entry in offsets[column] + 1..offsets[column + 1] {
+                x[rows[entry]] -= values[entry] * value;
+            }
+        }
+
+        // Backward, L^T x = y, row by row of L^T
+        for (column, &reciprocal) in self.reciprocal.iter().enumerate().rev() {
+            let mut value = x[column];
+            for entry in offsets[column] + 1..offsets[column + 1] {
+                value -= values[entry] * x[rows[entry]];
+            }
+            x[column] = value * reciprocal;
+        }
+    }
 }
 
 impl Factor {
-    pub(crate) fn solve(&self, rhs: &[f64]) -> Result<Vec<f64>, String> {
+    /// Solve in place: `x` holds the right-hand side on entry and the solution on return.
+    pub(crate) fn solve_in_place(&self, x: &mut [f64]) -> Result<(), String> {
+        let size = x.len();
         match self {
-            Factor::Empty => Ok(Vec::new()),
-            Factor::Dense(lu) => lu
-                .solve(&DVector::from_column_slice(rhs))
-                .map(|x| x.as_slice().to_vec())
-                .ok_or_else(|| {
-                    format!(
-                        "dense LU found the matrix of {} unknowns singular",
-                        rhs.len()
-                    )
-                }),
-            Factor::Sparse(cholesky) => {
-                let x = cholesky.solve(&DMatrix::from_column_slice(rhs.len(), 1, rhs));
-                Ok(x.as_slice().to_vec())
+            Factor::Empty => Ok(()),
+            Factor::Dense(lu) => {
+                if lu.solve_mut(&mut DVectorViewMut::from_slice(x, size)) {
+                    Ok(())
+                } else {
+                    Err(format!(
+                        "dense LU found the matrix of {size} unknowns singular"
+                    ))
+                }
             }
+            Factor::Sparse(sparse) => {
+                sparse.solve_in_place(x);
+                Ok(())
+            }
+        }
+    }
+}
+
+/// Work vectors of a refined solve, kept from one solve to the next.
+pub(crate) struct Scratch {
+    residual: Vec<f64>,
+    scale: Vec<f64>,
+}
+
+impl Scratch {
+    pub(crate) fn new(size: usize) -> Scratch {
+        Scratch {
+            residual: vec![0.0; size],
+            scale: vec![0.0; size],
         }
     }
 }
@@ -399,6 +482,7 @@ impl<'a> System<'a> {
             source,
             links,
             names: &network.names,
+            pattern: std::cell::OnceCell::new(),
         })
     }
 
@@ -431,20 +515,22 @@ impl<'a> System<'a> {
         }
         match engine {
             Engine::Sparse => {
-                // Parallel resistors are summed by the conversion
-                let mut triplets = CooMatrix::new(size, size);
-                for (i, siemens) in self.diagonal(shift).into_iter().enumerate() {
-                    triplets.push(i, i, siemens);
+                let pattern = match self.pattern.get() {
+                    Some(pattern) => pattern,
+                    None => {
+                        let pattern = self.pattern()?;
+                        self.pattern.get_or_init(|| pattern)
+                    }
+                };
+                let mut values = pattern.conductance.values().to_vec();
+                for (&place, farads) in pattern.diagonal.iter().zip(&self.cap) {
+                    values[place] += shift * farads;
                 }
-                for &(i, j, siemens) in &self.links {
-                    triplets.push(i, j, -siemens);
-                    triplets.push(j, i, -siemens);
-                }
-                let matrix = CscMatrix::from(&triplets);
-                let cholesky = CscCholesky::factor(&matrix).map_err(|error| {
-                    format!("sparse Cholesky of the matrix of {size} unknowns failed: {error}")
-                })?;
-                Ok(Factor::Sparse(cholesky))
+                let cholesky = CscCholesky::factor_numerical(pattern.symbolic.clone(), &values)
+                    .map_err(|error| {
+                        format!("sparse Cholesky of the matrix of {size} unknowns failed: {error}")
+                    })?;
+                Ok(Factor::Sparse(Sparse::new(cholesky)?))
             }
             _ => {
                 let mut matrix = DMatrix::<f64>::zeros(size, size);
@@ -458,6 +544,37 @@ impl<'a> System<'a> {
                 Ok(Factor::Dense(matrix.lu()))
             }
         }
+    }
+
+    /// G in compressed columns and its symbolic factorisation.
+    fn pattern(&self) -> Result<Pattern, String> {
+        // Sum parallel resistors in the conversion
+        let size = self.nodes.len();
+        let mut triplets = CooMatrix::new(size, size);
+        for (i, siemens) in self.diagonal(0.0).into_iter().enumerate() {
+            triplets.push(i, i, siemens);
+        }
+        for &(i, j, siemens) in &self.links {
+            triplets.push(i, j, -siemens);
+            triplets.push(j, i, -siemens);
+        }
+        let conductance = CscMatrix::from(&triplets);
+
+        // Find each diagonal entry among the values
+        let (offsets, rows, _) = conductance.csc_data();
+        let diagonal = (0..size)
+            .map(|column| {
+                (offsets[column]..offsets[column + 1])
+                    .find(|&entry| rows[entry] == column)
+                    .ok_or_else(|| format!("column {column} of G has no diagonal entry"))
+            })
+            .collect::<Result<Vec<_>, String>>()?;
+        let symbolic = CscSymbolicCholesky::factor(conductance.pattern().clone());
+        Ok(Pattern {
+            conductance,
+            diagonal,
+            symbolic,
+        })
     }
 
     /// Run the three orders through one factorisation of G.
@@ -507,46 +624,52 @@ impl<'a> System<'a> {
         what: &str,
         refine: Refine,
     ) -> Result<Vec<f64>, String> {
-        let mut x = factor.solve(rhs)?;
-        self.finite(what, &x)?;
-        let needed = match refine {
-            Refine::Always => true,
-            Refine::WhereNeeded => !(self.residual(&x, shift, rhs).1 <= BACKWARD_ERROR_LIMIT),
-        };
-        if needed {
-            for _ in 0..REFINEMENT_STEPS {
-                self.refine(factor, shift, rhs, &mut x)?;
-            }
-        }
-        self.accept(shift, rhs, what, x)
+        let mut x = vec![0.0; rhs.len()];
+        let mut scratch = Scratch::new(rhs.len());
+        self.solve_into(factor, shift, rhs, &mut x, &mut scratch, what, refine)?;
+        Ok(x)
     }
 
-    fn refine(
+    /// The same solve into `x`, with one residual for a result that needs no refinement.
+    ///
+    /// The residual that judges the plain solve is the one that refinement starts from, so a
+    /// solve is checked at the cost of one residual, and of two only where it is refined.
+    #[allow(clippy::too_many_arguments)]
+    pub(crate) fn solve_into(
         &self,
         factor: &Factor,
         shift: f64,
         rhs: &[f64],
         x: &mut [f64],
+        scratch: &mut Scratch,
+        what: &str,
+        refine: Refine,
     ) -> Result<(), String> {
-        let (residual, _) = self.residual(x, shift, rhs);
-        let step = factor.solve(&residual)?;
-        for (value, delta) in x.iter_mut().zip(&step) {
-            *value += delta;
+        x.copy_from_slice(rhs);
+        factor.solve_in_place(x)?;
+        let mut backward = self.residual_into(x, shift, rhs, scratch);
+        let needed = match refine {
+            Refine::Always => true,
+            Refine::WhereNeeded => !(backward <= BACKWARD_ERROR_LIMIT),
+        };
+        if needed {
+            self.finite(what, x)?;
+            for _ in 0..REFINEMENT_STEPS {
+                factor.solve_in_place(&mut scratch.residual)?;
+                for (value, delta) in x.iter_mut().zip(&scratch.residual) {
+                    *value += delta;
+                }
+                backward = self.residual_into(x, shift, rhs, scratch);
+            }
         }
-        Ok(())
-    }
-
-    /// Refuse a result that is not finite or whose backward error is above the limit.
-    fn accept(&self, shift: f64, rhs: &[f64], what: &str, x: Vec<f64>) -> Result<Vec<f64>, String> {
-        self.finite(what, &x)?;
-        let (_, backward) = self.residual(&x, shift, rhs);
-        if backward.is_nan() || backward > BACKWARD_ERROR_LIMIT {
+        if !(backward <= BACKWARD_ERROR_LIMIT) {
+            self.finite(what, x)?;
             return Err(format!(
                 "matrix solve of {what} over {} unknowns failed, with backward error {backward:.3e}",
                 self.nodes.len()
             ));
         }
-        Ok(x)
+        Ok(())
     }
 
     /// Refuse the first value that is not finite, named by its node.
@@ -561,7 +684,15 @@ impl<'a> System<'a> {
         }
     }
 
-    /// Residual b - (G + shift C) x and the componentwise backward error max |r| / (|G + shift C| |x| + |b|).
+    #[cfg(test)]
+    fn residual(&self, x: &[f64], shift: f64, rhs: &[f64]) -> (Vec<f64>, f64) {
+        let mut scratch = Scratch::new(x.len());
+        let backward = self.residual_into(x, shift, rhs, &mut scratch);
+        (scratch.residual, backward)
+    }
+
+    /// Residual b - (G + shift C) x into `scratch`, and the componentwise backward error
+    /// max |r| / (|G + shift C| |x| + |b|), which is NaN where x is not finite.
     ///
     /// A row whose scale is near the subnormal range, as on a far node that the step has barely
     /// reached, is divided by no less than the smallest normal number over the machine epsilon.
@@ -571,13 +702,12 @@ impl<'a> System<'a> {
     /// G x is summed as resistor currents g (x_i - x_j) rather than along the rows of G.
     /// Across a via the two node values nearly cancel, and the row form would bury the
     /// residual in the rounding of the large diagonal terms.
-    fn residual(&self, x: &[f64], shift: f64, rhs: &[f64]) -> (Vec<f64>, f64) {
-        let mut residual = rhs.to_vec();
-        let mut scale: Vec<f64> = rhs.iter().map(|value| value.abs()).collect();
+    fn residual_into(&self, x: &[f64], shift: f64, rhs: &[f64], scratch: &mut Scratch) -> f64 {
+        let Scratch { residual, scale } = scratch;
         for (i, (&siemens, &farads)) in self.source.iter().zip(&self.cap).enumerate() {
             let own = siemens + shift * farads;
-            residual[i] -= own * x[i];
-            scale[i] += own * x[i].abs();
+            residual[i] = rhs[i] - own * x[i];
+            scale[i] = rhs[i].abs() + own * x[i].abs();
         }
         for &(i, j, siemens) in &self.links {
             let current = siemens * (x[i] - x[j]);
@@ -587,10 +717,11 @@ impl<'a> System<'a> {
             scale[i] += size;
             scale[j] += size;
         }
+
         // Hold subnormal rows to the precision that their format keeps
         let floor = f64::MIN_POSITIVE / f64::EPSILON;
         let mut backward: f64 = 0.0;
-        for (r, s) in residual.iter().zip(&scale) {
+        for (r, s) in residual.iter().zip(scale.iter()) {
             let error = if *s > 0.0 {
                 r.abs() / s.max(floor)
             } else if *r == 0.0 {
@@ -599,11 +730,11 @@ impl<'a> System<'a> {
                 f64::INFINITY
             };
             if error.is_nan() {
-                return (residual, f64::NAN);
+                return f64::NAN;
             }
             backward = backward.max(error);
         }
-        (residual, backward)
+        backward
     }
 }
 

@@ -675,16 +675,20 @@ pub fn solver(
 /// Time of the own solver and of ngspice on one net, one after the other on one thread.
 pub struct Timing {
     pub net: String,
+    pub nodes: usize,
     pub own: std::time::Duration,
     pub ngspice: std::time::Duration,
     pub compared: Vec<Compared>,
 }
 
-/// Time both simulators on the unscaled net, each finding the same crossings.
+/// Time both simulators on the unscaled net, each finding the same crossings and each with
+/// its set-up: the own solver reads the SPEF and forms the system, and ngspice's side writes
+/// the deck, starts ngspice and reads its log.
 pub fn timed(spef: &Path, template: &Template, dir: &Path) -> Result<Timing, String> {
+    let start = std::time::Instant::now();
     let net = read_net(spef)?;
     let name = net.name.clone();
-    let start = std::time::Instant::now();
+    let nodes = net.nodes.len();
     let planned = plan(net)?;
     let own = start.elapsed();
 
@@ -697,6 +701,7 @@ pub fn timed(spef: &Path, template: &Template, dir: &Path) -> Result<Timing, Str
     let compared = compare(&planned, 1.0, &crossings).map_err(|reason| named(&name, reason))?;
     Ok(Timing {
         net: name,
+        nodes,
         own,
         ngspice,
         compared,

@@ -2,6 +2,8 @@
 
 use crate::validity;
 
+pub use crate::validity::Bin;
+
 /// Edges of the k axis; one more bin lies above the last edge.
 pub const K_EDGES: [f64; 14] = [
     0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.25, 1.5, 2.0,
@@ -18,18 +20,6 @@ pub const LIMIT: f64 = 0.04;
 
 pub const K_BINS: usize = K_EDGES.len();
 pub const L_BINS: usize = L_EDGES.len();
-
-/// One (k, l) bin with the study's figures and its verdict.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Bin {
-    pub k: (f64, f64),
-    pub l: (f64, f64),
-    pub points: usize,
-    /// Signed relative error of the largest magnitude, 0 for an empty bin
-    pub delay: f64,
-    pub slew: f64,
-    pub inside: bool,
-}
 
 /// Bins of one axis that hold a value; a value on an edge lies in both bins beside it.
 pub fn bins_of(edges: &[f64], value: f64) -> Vec<usize> {

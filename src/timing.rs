@@ -17,6 +17,8 @@ pub enum Model {
     Auto,
     /// h-gamma at every node
     Hgamma,
+    /// The own solver at every node
+    Exact,
 }
 
 /// Which moment engine a net takes.
@@ -412,7 +414,11 @@ pub fn time(
         .collect::<Result<Vec<_>, String>>()?;
 
     // Choose the route of the whole net
-    let exact = model == Model::Auto && !in_region(net, &fits);
+    let exact = match model {
+        Model::Auto => !in_region(net, &fits),
+        Model::Hgamma => false,
+        Model::Exact => true,
+    };
     let mut rows = Vec::with_capacity(net.nodes.len());
     for (node, (name, fit)) in net.nodes.iter().zip(fits).enumerate() {
         let m1 = moments.m1[node];

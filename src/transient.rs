@@ -4,14 +4,24 @@ use std::collections::HashMap;
 use std::sync::OnceLock;
 
 use crate::gamma;
-use crate::moments::{Engine, Factor, Refine, System};
+use crate::moments::{Engine, Factor, Refine, Scratch, System};
 use crate::net::{Names, Net, Network};
 
 /// A net that needs more steps than this, accepted and rejected together, is an error.
 pub const STEP_LIMIT: usize = 2_000_000;
 
 /// Largest local truncation estimate accepted for one step, as a share of the swing.
-pub const TOLERANCE: f64 = 1e-10;
+pub const TOLERANCE: f64 = 1e-9;
+
+/// Steps run in ratios of 2^(1 / NOTCHES), each size with its own factorisation.
+///
+/// A step can only take one of these sizes, so it runs on average below the size that the
+/// tolerance allows; halving the ratio from 2 took 18% of the steps off `fork_li1`.
+const NOTCHES: i32 = 2;
+
+/// A step grows only while its estimate, times the cube of the growth, stays below this
+/// share of the tolerance, so that the larger step is seldom rejected.
+const GROWTH_MARGIN: f64 = 0.9;
 
 /// The run ends once every node is this close to its final value.
 pub const SETTLED: f64 = 1e-4;
@@ -27,6 +37,12 @@ const START_STEPS: usize = 2;
 
 const NONE: usize = usize::MAX;
 
+/// Time points moved from the run's store to the node series at a time.
+const BLOCK: usize = 64;
+
+/// Room reserved for a run's time points, about what the named nets take.
+const TYPICAL_POINTS: usize = 4096;
+
 /// Step response of every node of a net, from one trapezoidal run.
 ///
 /// A unit step is applied at the source at t = 0 with every node at 0. Between the stored
@@ -38,6 +54,13 @@ pub struct StepResponse {
     unknown: Vec<usize>,
     /// Voltage of each unknown at each time point
     values: Vec<Vec<f64>>,
+    /// Highest stored voltage of each unknown from which the next point falls, or minus
+    /// infinity where none does; rounding makes such falls of 1e-16 V near 0 V common
+    falls_from: Vec<f64>,
+    /// Least voltage of each unknown from each time point on, formed when first asked for
+    floors: Vec<OnceLock<Vec<f64>>>,
+    /// Integral over each interval of the cubic through each of its four points
+    weights: Vec<Weights>,
     /// Integral of each unknown's voltage from 0 to each time point, formed when first asked for
     integrals: Vec<OnceLock<Vec<f64>>>,
     /// Charge of the whole network per volt of step, at each time point, and its integral
@@ -49,6 +72,14 @@ pub struct StepResponse {
     pub steps: usize,
     pub rejected: usize,
     pub factorisations: usize,
+}
+
+/// Integral over one interval as weights of the stored points from `first` on.
+#[derive(Clone, Copy, Debug)]
+struct Weights {
+    first: usize,
+    count: usize,
+    of: [f64; 4],
 }
 
 /// How long a run goes on, and how it factors its matrices.
@@ -130,40 +161,48 @@ pub fn step_response(
         engine,
         base,
         factors: HashMap::new(),
+        scratch: Scratch::new(size),
         steps: 0,
         limit: settings.step_limit,
     };
 
-    // Unknowns hold w = 1 - v, which decays from 1 to 0 with no input term
+    // Unknowns hold w = 1 - v, which decays from 1 to 0 with no input term. The points lie
+    // one after the other in one vector, and each step is solved straight into its place.
     let mut time = 0.0;
-    let mut w = vec![1.0; size];
+    let mut rhs = vec![0.0; size];
     let mut times = vec![0.0];
-    let mut stored = vec![w.clone()];
+    let mut stored = Vec::with_capacity(size * TYPICAL_POINTS);
+    stored.resize(size, 1.0);
 
-    // Cross the input corner by backward Euler, (G + C / h) w' = C w / h
+    // Cross the input corner by backward Euler, (G + C / h) w' = C w / h, whose matrix is the
+    // trapezoidal one of a step 2 h
     for _ in 0..START_STEPS {
-        let rhs: Vec<f64> = (0..size).map(|i| system.cap[i] * w[i] / base).collect();
-        w = run.solve(1, &rhs)?;
+        let (held, next) = grow(&mut stored, size);
+        for ((value, farads), old) in rhs.iter_mut().zip(&system.cap).zip(held) {
+            *value = farads * old / base;
+        }
+        run.solve(NOTCHES, &rhs, next)?;
         time += base;
         times.push(time);
-        stored.push(w.clone());
     }
 
     // Trapezoidal steps, (G + 2 C / h) (w' + w) = 4 C w / h
     let mut exponent = 0;
     let mut rejected = 0;
     while size > 0 {
-        let step = base * 2f64.powi(exponent);
-        let rhs: Vec<f64> = (0..size)
-            .map(|i| 4.0 * system.cap[i] * w[i] / step)
-            .collect();
-        let mut next = run.solve(exponent, &rhs)?;
-        for (value, old) in next.iter_mut().zip(&w) {
+        let step = run.step(exponent);
+        let scale = 4.0 / step;
+        let count = times.len();
+        let (held, next) = grow(&mut stored, size);
+        for ((value, farads), old) in rhs.iter_mut().zip(&system.cap).zip(held) {
+            *value = scale * farads * old;
+        }
+        run.solve(exponent, &rhs, next)?;
+        for (value, old) in next.iter_mut().zip(held) {
             *value -= old;
         }
 
         // Estimate the local truncation error, h^3 w''' / 12, from the last four points
-        let count = times.len();
         let estimate = if count >= START_STEPS + 2 {
             let points = [
                 times[count - 3],
@@ -171,13 +210,9 @@ pub fn step_response(
                 times[count - 1],
                 time + step,
             ];
-            let values = [
-                &stored[count - 3],
-                &stored[count - 2],
-                &stored[count - 1],
-                &next,
-            ];
-            step.powi(3) / 2.0 * third_difference(&points, &values)
+            let point = |back: usize| &stored[(count - back) * size..(count - back + 1) * size];
+            let latest = &stored[count * size..];
+            step.powi(3) / 2.0 * third_difference(&points, [point(3), point(2), point(1), latest])
         } else {
             0.0
         };
@@ -185,11 +220,12 @@ pub fn step_response(
             return Err(format!("the solution is not a number at t = {time:e} s"));
         }
 
-        // Reject and halve above the tolerance
+        // Reject above the tolerance, and shrink to the size that should meet it
         if estimate > TOLERANCE {
+            stored.truncate(count * size);
             rejected += 1;
-            exponent -= 1;
-            if time + base * 2f64.powi(exponent) == time {
+            exponent -= notches(estimate / TOLERANCE).ceil().max(1.0) as i32;
+            if time + run.step(exponent) == time {
                 return Err(format!(
                     "the step fell below the resolution of t = {time:e} s"
                 ));
@@ -197,83 +233,112 @@ pub fn step_response(
             continue;
         }
 
-        // Accept, and double while the estimate stays below an eighth of the tolerance
+        // Accept, and grow by as many notches as the estimate leaves room for, up to a doubling
         time += step;
-        w = next;
         times.push(time);
-        stored.push(w.clone());
-        if estimate < TOLERANCE / 8.0 {
-            exponent += 1;
-        }
-        if time >= end && w.iter().all(|value| value.abs() <= SETTLED) {
+        exponent += match estimate > 0.0 {
+            true => {
+                (notches(GROWTH_MARGIN * TOLERANCE / estimate).floor() as i32).clamp(0, NOTCHES)
+            }
+            false => NOTCHES,
+        };
+        let settled = || {
+            stored[count * size..]
+                .iter()
+                .all(|value| value.abs() <= SETTLED)
+        };
+        if time >= end && settled() {
             break;
         }
     }
 
-    // Store each node's voltage over time, with its running integral
-    let mut values = vec![Vec::with_capacity(times.len()); size];
-    for point in &stored {
-        for (series, value) in values.iter_mut().zip(point) {
-            series.push(1.0 - value);
-        }
-    }
-    drop(stored);
-    let integrals = values.iter().map(|_| OnceLock::new()).collect();
-
     // Sum the charge of every capacitor, the source's own at 1 V
-    let mut charge = vec![0.0; times.len()];
-    for (node, cap) in network.cap.iter().enumerate() {
-        match unknown.get(node) {
-            Some(&NONE) | None => charge.iter_mut().for_each(|q| *q += cap),
-            Some(&index) => {
-                for (q, value) in charge.iter_mut().zip(&values[index]) {
-                    *q += cap * value;
-                }
+    let source: f64 = network
+        .cap
+        .iter()
+        .enumerate()
+        .filter(|&(node, _)| unknown.get(node).is_none_or(|&index| index == NONE))
+        .map(|(_, cap)| cap)
+        .sum();
+    let charge: Vec<f64> = (0..times.len())
+        .map(|point| {
+            let held = &stored[point * size..(point + 1) * size];
+            let unknowns: f64 = system
+                .cap
+                .iter()
+                .zip(held)
+                .map(|(cap, w)| cap * (1.0 - w))
+                .sum();
+            source + unknowns
+        })
+        .collect();
+
+    // Store each node's voltage over time, a block of points at a time to keep them in cache
+    let mut values = vec![vec![0.0; times.len()]; size];
+    for first in (0..times.len()).step_by(BLOCK) {
+        let last = (first + BLOCK).min(times.len());
+        for (index, series) in values.iter_mut().enumerate() {
+            for (point, value) in series[first..last].iter_mut().enumerate() {
+                *value = 1.0 - stored[(first + point) * size + index];
             }
         }
     }
-    let charge_integral = running_integral(&times, &charge);
+    drop(stored);
 
-    Ok(StepResponse {
-        times,
-        unknown,
-        values,
-        integrals,
-        charge,
-        charge_integral,
-        names: network.names.clone(),
-        engine,
-        steps: run.steps,
-        rejected,
-        factorisations: run.factors.len() + 1,
-    })
+    let mut response = StepResponse::new(times, unknown, values, charge, network.names.clone());
+    response.engine = engine;
+    response.steps = run.steps;
+    response.rejected = rejected;
+    response.factorisations = run.factors.len() + 1;
+    Ok(response)
 }
 
-/// Factorisations of G + 2 C / h, one for each step h = base 2^exponent.
+/// Append room for one more point, and return the last point with the new room.
+fn grow(stored: &mut Vec<f64>, size: usize) -> (&[f64], &mut [f64]) {
+    let length = stored.len();
+    stored.resize(length + size, 0.0);
+    let (before, after) = stored.split_at_mut(length);
+    (&before[length - size..], after)
+}
+
+/// Notches of step size that change the truncation estimate by `ratio`, which goes with the
+/// cube of the step.
+fn notches(ratio: f64) -> f64 {
+    ratio.log2() / 3.0 * f64::from(NOTCHES)
+}
+
+/// Factorisations of G + 2 C / h, one for each step h = base 2^(exponent / NOTCHES).
 struct Run<'a> {
     system: &'a System<'a>,
     engine: Engine,
     base: f64,
     factors: HashMap<i32, Factor>,
+    scratch: Scratch,
     steps: usize,
     limit: usize,
 }
 
 impl Run<'_> {
-    fn solve(&mut self, exponent: i32, rhs: &[f64]) -> Result<Vec<f64>, String> {
+    fn step(&self, exponent: i32) -> f64 {
+        self.base * (f64::from(exponent) / f64::from(NOTCHES)).exp2()
+    }
+
+    fn solve(&mut self, exponent: i32, rhs: &[f64], x: &mut [f64]) -> Result<(), String> {
         self.steps += 1;
         if self.steps > self.limit {
             return Err(format!("the run needs more than {} steps", self.limit));
         }
-        let shift = 2.0 / (self.base * 2f64.powi(exponent));
+        let shift = 2.0 / self.step(exponent);
         if !self.factors.contains_key(&exponent) {
             let factor = self.system.factor(shift, self.engine)?;
             self.factors.insert(exponent, factor);
         }
-        self.system.solve(
+        self.system.solve_into(
             &self.factors[&exponent],
             shift,
             rhs,
+            x,
+            &mut self.scratch,
             "the step",
             Refine::WhereNeeded,
         )
@@ -281,17 +346,19 @@ impl Run<'_> {
 }
 
 /// Largest third divided difference over the unknowns.
-fn third_difference(times: &[f64; 4], values: &[&Vec<f64>; 4]) -> f64 {
+fn third_difference(times: &[f64; 4], values: [&[f64]; 4]) -> f64 {
     let [t0, t1, t2, t3] = *times;
+    let (r01, r12, r23) = (1.0 / (t1 - t0), 1.0 / (t2 - t1), 1.0 / (t3 - t2));
+    let (r02, r13, r03) = (1.0 / (t2 - t0), 1.0 / (t3 - t1), 1.0 / (t3 - t0));
     let mut largest: f64 = 0.0;
     for i in 0..values[0].len() {
         let [v0, v1, v2, v3] = [values[0][i], values[1][i], values[2][i], values[3][i]];
-        let d01 = (v1 - v0) / (t1 - t0);
-        let d12 = (v2 - v1) / (t2 - t1);
-        let d23 = (v3 - v2) / (t3 - t2);
-        let d012 = (d12 - d01) / (t2 - t0);
-        let d123 = (d23 - d12) / (t3 - t1);
-        let d = ((d123 - d012) / (t3 - t0)).abs();
+        let d01 = (v1 - v0) * r01;
+        let d12 = (v2 - v1) * r12;
+        let d23 = (v3 - v2) * r23;
+        let d012 = (d12 - d01) * r02;
+        let d123 = (d23 - d12) * r13;
+        let d = ((d123 - d012) * r03).abs();
         if d.is_nan() {
             return f64::NAN;
         }
@@ -355,18 +422,112 @@ fn partial_integral(times: &[f64], series: &[f64], interval: usize, t: f64) -> f
     half * (at(middle - offset) + at(middle + offset))
 }
 
-fn running_integral(times: &[f64], series: &[f64]) -> Vec<f64> {
-    let mut integral = Vec::with_capacity(times.len());
+/// Weights of every interval's integral, the same for every node of a run.
+fn interval_weights(times: &[f64]) -> Vec<Weights> {
+    (0..times.len().saturating_sub(1))
+        .map(|interval| {
+            let (start, stop) = (times[interval], times[interval + 1]);
+            let half = 0.5 * (stop - start);
+            let Some(first) = window(interval, times.len()) else {
+                return Weights {
+                    first: interval,
+                    count: 2,
+                    of: [half, half, 0.0, 0.0],
+                };
+            };
+
+            // Take two-point Gauss, which is exact on a cubic
+            let middle = start + half;
+            let offset = half / 3f64.sqrt();
+            let window = &times[first..first + 4];
+            let mut of = [0.0; 4];
+            for (j, weight) in of.iter_mut().enumerate() {
+                let mut unit = [0.0; 4];
+                unit[j] = 1.0;
+                let at = |x: f64| cubic(window, &unit, x).0;
+                *weight = half * (at(middle - offset) + at(middle + offset));
+            }
+            Weights {
+                first,
+                count: 4,
+                of,
+            }
+        })
+        .collect()
+}
+
+fn running_integral(weights: &[Weights], series: &[f64]) -> Vec<f64> {
+    let mut integral = Vec::with_capacity(weights.len() + 1);
     let mut total = 0.0;
     integral.push(total);
-    for interval in 0..times.len() - 1 {
-        total += partial_integral(times, series, interval, times[interval + 1]);
+    for weight in weights {
+        let part = match series.get(weight.first..weight.first + 4) {
+            Some(&[v0, v1, v2, v3]) => {
+                let [w0, w1, w2, w3] = weight.of;
+                v0 * w0 + v1 * w1 + v2 * w2 + v3 * w3
+            }
+            _ => {
+                let points = &series[weight.first..weight.first + weight.count];
+                points.iter().zip(&weight.of).map(|(v, of)| v * of).sum()
+            }
+        };
+        total += part;
         integral.push(total);
     }
     integral
 }
 
+/// Least value from each point on.
+fn suffix_minimum(series: &[f64]) -> Vec<f64> {
+    let mut floor = series.to_vec();
+    for index in (0..floor.len().saturating_sub(1)).rev() {
+        floor[index] = floor[index].min(floor[index + 1]);
+    }
+    floor
+}
+
 impl StepResponse {
+    /// A response from its stored points, each unknown's series and the network's charge at
+    /// every time point.
+    fn new(
+        times: Vec<f64>,
+        unknown: Vec<usize>,
+        values: Vec<Vec<f64>>,
+        charge: Vec<f64>,
+        names: Names,
+    ) -> StepResponse {
+        let weights = interval_weights(&times);
+        let charge_integral = running_integral(&weights, &charge);
+
+        // Note the highest voltage from which each series falls
+        let falls_from = values
+            .iter()
+            .map(|series| {
+                series
+                    .windows(2)
+                    .filter(|pair| pair[1] < pair[0])
+                    .map(|pair| pair[0])
+                    .fold(f64::NEG_INFINITY, f64::max)
+            })
+            .collect();
+        StepResponse {
+            times,
+            unknown,
+            floors: values.iter().map(|_| OnceLock::new()).collect(),
+            integrals: values.iter().map(|_| OnceLock::new()).collect(),
+            values,
+            falls_from,
+            weights,
+            charge,
+            charge_integral,
+            names,
+            engine: Engine::Dense,
+            steps: 0,
+            rejected: 0,
+            factorisations: 0,
+        }
+    }
+
     /// Time of the last stored point.
     pub fn end(&self) -> f64 {
         *self.times.last().unwrap_or(&0.0)
@@ -415,10 +576,29 @@ impl StepResponse {
             return Ok(0.0);
         }
         self.within(t)?;
+        Ok(self.integral_of(index, t))
+    }
+
+    /// Integral of one unknown's voltage from 0 to `t`, which lies within the run.
+    fn integral_of(&self, index: usize, t: f64) -> f64 {
+        if t <= 0.0 {
+            return 0.0;
+        }
         let interval = self.interval(t);
         let series = &self.values[index];
-        let running = self.integrals[index].get_or_init(|| running_integral(&self.times, series));
-        Ok(running[interval] + partial_integral(&self.times, series, interval, t))
+        self.running(index)[interval] + partial_integral(&self.times, series, interval, t)
+    }
+
+    /// Voltage of one unknown at `t`, which lies within the run.
+    fn value_of(&self, index: usize, t: f64) -> f64 {
+        if t <= 0.0 {
+            return 0.0;
+        }
+        interpolate(&self.times, &self.values[index], self.interval(t), t).0
+    }
+
+    fn running(&self, index: usize) -> &[f64] {
+        self.integrals[index].get_or_init(|| running_integral(&self.weights, &self.values[index]))
     }
 
     /// Integral from 0 to `t` of the network's charge per volt under a unit step, which is the
@@ -456,7 +636,7 @@ impl StepResponse {
             return Ok(0.0);
         };
         let series = &self.values[index];
-        let Some(below) = series.iter().rposition(|&value| value < alpha) else {
+        let Some(below) = self.last_below(index, alpha) else {
             return Ok(0.0);
         };
         if below + 1 == series.len() {
@@ -474,8 +654,32 @@ impl StepResponse {
             .map_err(|reason| format!("{} at {alpha}: {reason}", self.names.node(node)))
     }
 
+    /// Last stored point of an unknown below `alpha`, by bisection over the points.
+    ///
+    /// Points that never fall from `alpha` or above cross it once, and are searched as they
+    /// are. Otherwise the search runs on the least value from each point on, which never
+    /// falls, and whose last point below `alpha` is the waveform's own, so a waveform that
+    /// crosses more than once gives its last crossing.
+    fn last_below(&self, index: usize, alpha: f64) -> Option<usize> {
+        let floor = match self.crosses_once(index, alpha) {
+            true => &self.values[index],
+            false => self.floors[index].get_or_init(|| suffix_minimum(&self.values[index])),
+        };
+        floor.partition_point(|&value| value < alpha).checked_sub(1)
+    }
+
+    /// Whether an unknown's stored points never fall from `alpha` or above.
+    fn crosses_once(&self, index: usize, alpha: f64) -> bool {
+        self.falls_from[index] < alpha
+    }
+
     /// Crossing of `alpha` at a node under a ramp of full time `tr`, by superposition:
     /// r(t) = (S(t) - S(t - tr)) / tr, with S the integral of the step response.
+    ///
+    /// The crossing is the last one between the stored points. Where the step response never
+    /// falls from `alpha` or above, the ramp response departs from a rising one by no more
+    /// than the step response's falls below `alpha`, a few units of rounding, and its crossing
+    /// is found by bisection; otherwise the points are searched from the end.
     pub fn ramp_crossing(&self, node: usize, alpha: f64, tr: f64) -> Result<f64, String> {
         if tr == 0.0 {
             return self.step_crossing(node, alpha);
@@ -484,25 +688,61 @@ impl StepResponse {
         if !(tr.is_finite() && tr > 0.0) {
             return Err(format!("ramp time {tr:e} s is not a time"));
         }
-        let f = |t: f64| match (
-            self.integral(node, t),
-            self.integral(node, t - tr),
-            self.value(node, t),
-            self.value(node, t - tr),
-        ) {
-            (Ok(now), Ok(before), Ok((v_now, _)), Ok((v_before, _))) => {
-                ((now - before) / tr - alpha, (v_now - v_before) / tr)
-            }
-            _ => (f64::NAN, f64::NAN),
+        let unreached = || {
+            format!(
+                "{} does not reach {alpha} under a ramp of {tr:e} s before the end of the run at {:e} s",
+                self.names.node(node),
+                self.end()
+            )
         };
-        let end = self.end();
-        if !(f(end).0 >= 0.0) {
-            return Err(format!(
-                "{} does not reach {alpha} under a ramp of {tr:e} s before the end of the run at {end:e} s",
-                self.names.node(node)
-            ));
+        let Some(index) = self.series(node)? else {
+            return match alpha * tr <= self.end() {
+                true => Ok(alpha * tr),
+                false => Err(unreached()),
+            };
+        };
+
+        // Ramp response at each stored point
+        let running = self.running(index);
+        let ramp = |point: usize| {
+            let t = self.times[point];
+            (running[point] - self.integral_of(index, t - tr)) / tr
+        };
+        let last = self.times.len() - 1;
+        if !(ramp(last) >= alpha) {
+            return Err(unreached());
         }
-        gamma::solve_increasing(f, 0.0, end).map_err(|reason| {
+        let below = match self.crosses_once(index, alpha) {
+            true => {
+                let (mut low, mut high) = (0, last);
+                while high - low > 1 {
+                    let middle = (low + high) / 2;
+                    if ramp(middle) < alpha {
+                        low = middle;
+                    } else {
+                        high = middle;
+                    }
+                }
+                low
+            }
+            false => (0..last)
+                .rev()
+                .find(|&point| ramp(point) < alpha)
+                .unwrap_or(0),
+        };
+
+        let f = |t: f64| {
+            let (now, value) = (self.integral_of(index, t), self.value_of(index, t));
+            let (before, earlier) = match t > tr {
+                true => (
+                    self.integral_of(index, t - tr),
+                    self.value_of(index, t - tr),
+                ),
+                false => (0.0, 0.0),
+            };
+            ((now - before) / tr - alpha, (value - earlier) / tr)
+        };
+        gamma::solve_increasing(f, self.times[below], self.times[below + 1]).map_err(|reason| {
             format!(
                 "{} at {alpha} under a ramp of {tr:e} s: {reason}",
                 self.names.node(node)
@@ -602,6 +842,104 @@ mod tests {
             cap: vec![0.0, farads],
             resistors: vec![(0, 1, ohms)],
             ..Default::default()
+        }
+    }
+
+    /// One sink, node 1, behind the source, node 0, with its step response given point by point.
+    fn stored(times: &[f64], series: &[f64]) -> StepResponse {
+        let names = Names {
+            nodes: vec!["drv:Y".into(), "s1:A".into()],
+            resistors: Vec::new(),
+        };
+        let charge = vec![0.0; times.len()];
+        StepResponse::new(
+            times.to_vec(),
+            vec![NONE, 0],
+            vec![series.to_vec()],
+            charge,
+            names,
+        )
+    }
+
+    /// Last time on a fine grid at which the ramp response lies below `alpha`.
+    fn scanned(response: &StepResponse, alpha: f64, tr: f64) -> f64 {
+        let points = 200_000;
+        let end = response.end();
+        (0..points)
+            .rev()
+            .map(|i| end * i as f64 / points as f64)
+            .find(|&t| {
+                let now = response.integral(1, t).unwrap();
+                let before = response.integral(1, t - tr).unwrap();
+                (now - before) / tr < alpha
+            })
+            .unwrap()
+    }
+
+    const TIMES: [f64; 9] = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0];
+
+    #[test]
+    fn a_waveform_that_crosses_twice_gives_its_last_crossing() {
+        // Rise through 0.5, fall back below it and rise again
+        let response = stored(&TIMES, &[0.0, 0.3, 0.6, 0.7, 0.4, 0.45, 0.8, 0.9, 0.95]);
+        let step = response.step_crossing(1, 0.5).unwrap();
+        println!("step crossing of 0.5 at {step}");
+        assert!(step > 5.0 && step < 6.0, "{step}");
+        let once = response.step_crossing(1, 0.2).unwrap();
+        assert!(once > 0.0 && once < 1.0, "{once}");
+
+        // The ramp response crosses 0.5 three times, the last after the second rise
+        let tr = 0.5;
+        let ramp = response.ramp_crossing(1, 0.5, tr).unwrap();
+        let scan = scanned(&response, 0.5, tr);
+        println!("ramp crossing of 0.5 at {ramp}, fine scan {scan}");
+        assert!(
+            ramp > 5.0 && (ramp - scan).abs() < 1e-4,
+            "{ramp} against {scan}"
+        );
+    }
+
+    #[test]
+    fn bisection_on_a_rising_waveform_meets_a_fine_scan() {
+        let series: Vec<f64> = TIMES.iter().map(|t| 1.0 - (-t / 2.0).exp()).collect();
+        let response = stored(&TIMES, &series);
+        for (alpha, tr) in [(0.2, 0.3), (0.5, 1.5), (0.8, 2.0)] {
+            let ramp = response.ramp_crossing(1, alpha, tr).unwrap();
+            let scan = scanned(&response, alpha, tr);
+            println!("{alpha} under {tr}: {ramp} by bisection, {scan} by a fine scan");
+            assert!((ramp - scan).abs() < 1e-4, "{ramp} against {scan}");
+        }
+    }
+
+    #[test]
+    fn a_crossing_on_the_first_or_last_stored_point_is_found() {
+        // Start on the threshold
+        let response = stored(&TIMES, &[0.5, 0.55, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95]);
+        assert_eq!(response.step_crossing(1, 0.5).unwrap(), 0.0);
+
+        // End on it, under a step and under a ramp
+        let series = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8];
+        let response = stored(&TIMES, &series);
+        let last = response.step_crossing(1, 0.8).unwrap();
+        assert!((last - 8.0).abs() < 1e-12, "{last}");
+        let tr = 2.0;
+        let reached =
+            (response.integral(1, 8.0).unwrap() - response.integral(1, 8.0 - tr).unwrap()) / tr;
+        let ramp = response.ramp_crossing(1, reached, tr).unwrap();
+        println!("step {last}, ramp {ramp} at {reached}");
+        assert!((ramp - 8.0).abs() < 1e-9, "{ramp}");
+    }
+
+    #[test]
+    fn a_waveform_that_never_reaches_the_threshold_fails_naming_its_node() {
+        let response = stored(&TIMES, &[0.0, 0.3, 0.5, 0.6, 0.65, 0.68, 0.69, 0.7, 0.7]);
+        for error in [
+            response.step_crossing(1, 0.8).unwrap_err(),
+            response.ramp_crossing(1, 0.8, 1.0).unwrap_err(),
+        ] {
+            println!("{error}");
+            assert!(error.contains("node s1:A"), "{error}");
+            assert!(error.contains("0.8"), "{error}");
         }
     }
 

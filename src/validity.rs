@@ -6,7 +6,17 @@
 // A bin is inside with at least 20 points and worst delay and slew errors within 4%.
 // 25 of 126 bins are inside.
 
-use crate::region::Bin;
+/// One (k, l) bin with the study's figures and its verdict.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bin {
+    pub k: (f64, f64),
+    pub l: (f64, f64),
+    pub points: usize,
+    /// Signed relative error of the largest magnitude, 0 for an empty bin
+    pub delay: f64,
+    pub slew: f64,
+    pub inside: bool,
+}
 
 /// Bins k-major: k, l, points, worst signed delay and slew errors, verdict.
 #[rustfmt::skip]

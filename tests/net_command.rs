@@ -20,8 +20,14 @@ fn scratch(name: &str, text: &str) -> PathBuf {
 }
 
 fn olva(args: &[&str]) -> Output {
+    olva_with(&[], args)
+}
+
+/// Run olva with the environment variables given.
+fn olva_with(env: &[(&str, &str)], args: &[&str]) -> Output {
     let output = Command::new(env!("CARGO_BIN_EXE_olva"))
         .args(args)
+        .envs(env.iter().copied())
         .current_dir(root())
         .output()
         .expect("olva runs");
@@ -493,6 +499,17 @@ fn a_sink_just_outside_the_region_sends_the_net_to_the_exact_route() {
     assert!(
         text(&output.stderr).contains("h-gamma on 1 net and 3 nodes, exact on 0 nets and 0 nodes")
     );
+
+    // The exact model takes it there too
+    let spef = scratch("ladder_inside_exact.spef", LADDER);
+    let (output, report) = net(&spef, "36.1ps", &["--model", "exact"]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    for node in ["ladder:1", "s1:A"] {
+        for threshold in ["0.2", "0.5", "0.8"] {
+            assert_eq!(row(&report, node, threshold)[15], "exact", "{node}");
+        }
+    }
+    assert!(text(&output.stderr).contains("model exact on every net"));
 }
 
 #[test]
@@ -554,6 +571,11 @@ fn kit_liberty() -> String {
 
 /// olva net on OpenROAD's SPEF of gcd, as written, with the kit's Liberty.
 fn routed(extra: &[&str]) -> (Output, String) {
+    routed_with(&[], extra)
+}
+
+/// olva net on gcd with the environment variables given.
+fn routed_with(env: &[(&str, &str)], extra: &[&str]) -> (Output, String) {
     let liberty = kit_liberty();
     let mut args = vec![
         "net",
@@ -564,7 +586,7 @@ fn routed(extra: &[&str]) -> (Output, String) {
         "50ps",
     ];
     args.extend_from_slice(extra);
-    let output = olva(&args);
+    let output = olva_with(env, &args);
     let stderr = text(&output.stderr);
     let summary: Vec<&str> = stderr
         .lines()
@@ -619,6 +641,62 @@ fn a_routed_design_is_timed_with_port_loads() {
         stderr.contains("--port-load nokit_port: no such output port in the SPEF files"),
         "{stderr}"
     );
+}
+
+/// Nets timed by h-gamma and by the exact route, from the summary of a run.
+fn nets_by_model(stderr: &str) -> (usize, usize) {
+    let line = stderr
+        .lines()
+        .find(|line| line.starts_with("olva net: model auto;"))
+        .unwrap_or_else(|| panic!("no model line in {stderr}"));
+    let count = |model: &str| -> usize {
+        line.split(&format!("{model} on "))
+            .nth(1)
+            .and_then(|rest| rest.split(' ').next())
+            .and_then(|count| count.parse().ok())
+            .unwrap_or_else(|| panic!("no count of {model} nets in {line}"))
+    };
+    (count("h-gamma"), count("exact"))
+}
+
+#[test]
+fn eight_threads_write_the_same_report_as_one() {
+    // Time gcd with every port loaded as text, then with its port nets refused as CSV
+    let runs: [&[&str]; 2] = [&["--port-load", "10fF"], &["--format", "csv"]];
+    for extra in runs {
+        let on_threads = |threads: &str| {
+            let csv = scratch(&format!("gcd_{threads}_threads.csv"), "");
+            let mut args = vec!["--out", csv.to_str().unwrap()];
+            args.extend_from_slice(extra);
+            let (output, _) = routed_with(&[("RAYON_NUM_THREADS", threads)], &args);
+            let report = std::fs::read_to_string(&csv).expect("a report");
+            (output, report)
+        };
+        let (one, one_report) = on_threads("1");
+        let (eight, eight_report) = on_threads("8");
+
+        // Check that both routes occur, so a reordering would show
+        let stderr = text(&one.stderr);
+        let (hgamma, exact) = nets_by_model(&stderr);
+        println!(
+            "{}: {hgamma} h-gamma nets, {exact} exact nets",
+            extra.join(" ")
+        );
+        assert!(hgamma > 0 && exact > 0, "{stderr}");
+        assert!(one_report.contains(",exact,"), "no exact crossing");
+
+        // Compare byte for byte
+        assert_eq!(one.status.code(), eight.status.code());
+        assert!(one_report == eight_report, "the --out reports differ");
+        assert!(one.stdout == eight.stdout, "the pin tables differ");
+        assert_eq!(stderr, text(&eight.stderr));
+        println!(
+            "1 and 8 threads alike: {} report bytes, {} table bytes, {} stderr lines",
+            one_report.len(),
+            one.stdout.len(),
+            stderr.lines().count()
+        );
+    }
 }
 
 /// A single pole of 1 kohm whose only sink is the output port `out`, with no wire capacitance.

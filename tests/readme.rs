@@ -2,6 +2,7 @@
 
 use std::path::PathBuf;
 use std::process::Command;
+use std::sync::Mutex;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -86,21 +87,20 @@ fn words(command: &str) -> Result<Vec<String>, String> {
         .collect())
 }
 
-#[test]
-fn every_command_example_prints_what_the_readme_shows() {
-    let readme = std::fs::read_to_string(root().join("README.md")).expect("README.md");
-    let examples = examples(&readme).expect("the README's blocks read");
-    assert!(examples.len() >= 4, "only {} examples", examples.len());
+/// Examples write into the work tree, so runs of the README take turns.
+static TURN: Mutex<()> = Mutex::new(());
 
+/// Run every command example of a README text and compare what it prints with its block.
+fn compare(readme: &str) -> Result<usize, String> {
+    let _turn = TURN.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let examples = examples(readme)?;
     for example in &examples {
         println!("README line {}: $ {}", example.line, example.command);
-        let words = words(&example.command).unwrap();
+        let fail = |reason: String| format!("README line {}: {reason}", example.line);
+        let words = words(&example.command).map_err(fail)?;
         let program = match words[0].as_str() {
             "olva" | "target/release/olva" => env!("CARGO_BIN_EXE_olva"),
-            other => panic!(
-                "README line {}: this test runs olva only, not {other}",
-                example.line
-            ),
+            other => return Err(fail(format!("this test runs olva only, not {other}"))),
         };
 
         // Remove what the example writes, so the work tree stays clean
@@ -113,28 +113,76 @@ fn every_command_example_prints_what_the_readme_shows() {
             .args(&words[1..])
             .current_dir(root())
             .output()
-            .expect("olva runs");
+            .map_err(|e| fail(format!("olva does not run: {e}")))?;
         for path in &written {
             std::fs::remove_file(path)
-                .unwrap_or_else(|e| panic!("{} was not written: {e}", path.display()));
+                .map_err(|e| fail(format!("{} was not written: {e}", path.display())))?;
         }
 
+        // Compare the printed lines with the block
         let stdout = String::from_utf8_lossy(&output.stdout);
-        assert!(
-            output.status.success(),
-            "README line {}: {}\n{}",
-            example.line,
-            output.status,
-            String::from_utf8_lossy(&output.stderr)
-        );
+        if !output.status.success() {
+            return Err(fail(format!(
+                "{}\n{}",
+                output.status,
+                String::from_utf8_lossy(&output.stderr)
+            )));
+        }
         let printed: Vec<&str> = stdout.lines().map(str::trim_end).collect();
         let shown: Vec<&str> = example.output.iter().map(|line| line.trim_end()).collect();
-        assert_eq!(
-            printed, shown,
-            "README line {}: the command prints\n{stdout}",
-            example.line
-        );
+        if printed != shown {
+            let first = (0..printed.len().max(shown.len()))
+                .find(|&row| printed.get(row) != shown.get(row))
+                .unwrap_or(0);
+            return Err(fail(format!(
+                "line {} shows {:?}, and the command prints\n{stdout}",
+                example.line + 1 + first,
+                shown.get(first).copied().unwrap_or("nothing")
+            )));
+        }
     }
+    Ok(examples.len())
+}
+
+#[test]
+fn every_command_example_prints_what_the_readme_shows() {
+    let readme = std::fs::read_to_string(root().join("README.md")).expect("README.md");
+    let count = compare(&readme).unwrap_or_else(|error| panic!("{error}"));
+    assert!(count >= 4, "only {count} examples");
+}
+
+#[test]
+fn a_changed_digit_in_an_example_output_fails_naming_its_example() {
+    let readme = std::fs::read_to_string(root().join("README.md")).expect("README.md");
+    let examples = examples(&readme).expect("the README's blocks read");
+
+    // Change the first digit of the first number in an example output
+    let (example, row, column) = examples
+        .iter()
+        .find_map(|example| {
+            example.output.iter().enumerate().find_map(|(row, line)| {
+                let column = line
+                    .as_bytes()
+                    .windows(2)
+                    .position(|pair| pair[0] == b' ' && pair[1].is_ascii_digit())?
+                    + 1;
+                Some((example, row, column))
+            })
+        })
+        .expect("an example output with a number");
+    let changed_line = example.line + 1 + row;
+    let mut lines: Vec<String> = readme.lines().map(String::from).collect();
+    let line = &mut lines[changed_line - 1];
+    let digit = line.as_bytes()[column] - b'0';
+    let other = char::from(b'0' + (digit + 1) % 10);
+    line.replace_range(column..column + 1, &other.to_string());
+    println!("README line {changed_line}: {line}");
+    let copy = lines.join("\n") + "\n";
+
+    let error = compare(&copy).expect_err("the changed copy passes");
+    println!("{error}");
+    let named = format!("README line {}: line {changed_line} shows", example.line);
+    assert!(error.starts_with(&named), "{error}");
 }
 
 #[test]

@@ -28,7 +28,7 @@ You need Rust (cargo), ngspice, the sky130A kit under `$PDK_ROOT`, Debian's `pyt
 | `make study` | runs the h-gamma study with its dense sweep of l (see h-gamma accuracy) |
 | `make region` | runs the study's dense sweep and writes the validated region to `src/validity.rs` (see Validated region and default mode) |
 | `make histograms` | draws the delay error histograms of `doc/figures/` from the study's error file and prints their statistics |
-| `make bench` | prints the throughput of the moment engines, how memory grows with the design, where sparse Cholesky starts to beat dense LU, the time of the own solver over ngspice's, the time per node of h-gamma over Elmore, and the time per net of the default mode over h-gamma |
+| `make bench` | prints the throughput of the moment engines, how memory grows with the design, where sparse Cholesky starts to beat dense LU, the time of the own solver over ngspice's, the time per node of h-gamma over Elmore, and the time per node of the exact route over h-gamma |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -193,7 +193,7 @@ fork_li1  s1:A   olva_inv_svt  exact       21.205     61.732       43.613       
 fork_li1  s2:A   olva_inv_svt  exact      175.778    260.050      229.411             160.275
 ```
 
-The near sink `s1:A` has k = 0.20 at l = 1.9, far outside the region, where h-gamma gives a slew 6.4% long. The summary on stderr gives the nets and nodes that took each model (`model auto; h-gamma on 0 nets and 0 nodes, exact on 1 net and 24 nodes`).
+The near sink `s1:A` has k = 0.20 at l = 1.9, far outside the region, where h-gamma gives a slew 6.4% long. The summary on stderr gives the nets and nodes that took each model (`model auto; h-gamma on 0 nets and 0 nodes, exact on 1 net and 24 nodes`). `--model exact` solves every net with the own solver, as the default mode does outside the region.
 
 The text table is printed once every net is timed, so that each column is as wide as its longest entry, and a pin without a cell (a port) shows `-`. `--format csv` prints the same table as CSV net by net, with the columns `net`, `pin`, `cell`, `route`, `delay_ps`, `slew_ps`, `elmore_ps` and `dominant_pole_ps` (and `reference_delay_ps`, `reference_slew_ps`, `matched_load_ff` and `match_rounds` where they apply), so that its memory does not grow with the design. `--net NAME` (repeatable) times only the nets of that SPEF name, and a name that no file holds fails the run.
 
@@ -274,7 +274,7 @@ Interpolation is bilinear on the step table (k, n) and trilinear on the ramp tab
 
 The step table's flagged cells lie where the dip of the step model just reaches the threshold, and where n is just below 1 and the crossing is vanishingly small. The ramp table's l axis is too coarse for 0.05% at ten points to a decade, so about half of its cells are flagged, and those nodes take the direct route, which is exact and only slower. The tables take 5,978,304 bytes in the binary.
 
-The moments of a tree come from path tracing, two passes per order in linear time. A mesh takes the matrix solve G m_j = -C m_(j-1), with one dense LU factorisation up to 50 unknowns and a sparse Cholesky factorisation above, each followed by one step of iterative refinement. The limit of 50 is the crossover that `cargo bench --bench crossover` measured on lines, trees and meshes of 10 to 2,000 nodes: sparse Cholesky was faster from 50 nodes on lines and from 100 on trees and meshes, in the moments and in transient runs alike, and dense LU of 2,000 nodes took 4.4 s against 1.2 ms sparse. `--engine path` or `--engine matrix` forces one engine. Nets are read one at a time and solved in parallel chunks, so memory follows the largest net.
+The moments of a tree come from path tracing, two passes per order in linear time. A mesh takes the matrix solve G m_j = -C m_(j-1), with one dense LU factorisation up to 10 unknowns and a sparse Cholesky factorisation above, each followed by one step of iterative refinement. The limit of 10 is the crossover that `cargo bench --bench crossover` measured on lines, trees and meshes of 10 to 2,000 nodes, the smallest size from which sparse Cholesky was faster on a shape: in transient runs from 10 nodes on lines and trees and from 50 on meshes, and in the moments from 50 nodes on lines and trees and from 100 on meshes. Meshes of 10 and 20 nodes run 4% and 7% slower sparse, and trees of 20 nodes 46% faster. Dense LU of 2,000 nodes took 3.3 s against 1.2 ms sparse on a tree (`taskset -c 5 cargo bench --bench crossover`, 2026-12-21). `--engine path` or `--engine matrix` forces one engine. Nets are read one at a time and timed in parallel, at most 256 per thread ahead of the report, so a net on the exact route holds up only its own thread. The report keeps the order of the SPEF on any number of threads (`RAYON_NUM_THREADS` sets it).
 
 The reader accepts IEEE 1481 SPEF with `*NAME_MAP`, `*PORTS`, `*CONN` (`*P`, `*I`, `*D`, `*L`), `*CAP` and `*RES`, as OpenROAD and `olva cases` write it. Coupling capacitors are grounded and counted. It refuses, with file, line and reason, a net with no driver or two, a resistance that is zero, negative or not finite, a negative capacitance, a node that no resistor reaches from the driver, a loop of zero resistance, inductors, reduced nets, min:typ:max triplets, an unknown unit, and a `*D_NET` whose name an earlier net of the same file has, naming both lines. A `*D_NET` total more than 1% away from the sum of its `*CAP` entries, coupling capacitors included, is warned of with the net and both values, and the net is timed. A fit quantity that is not finite and positive refuses the net, and every message names the SPEF's own nodes and `*RES` ids (`resistor 2 (node ladder:1 to node s1:A) closes a loop, so the network is not a tree`, from `--engine path` on the two-section ladder with a third resistor). Nothing is written for a refused net, and `olva net` exits with status 2. A file that cannot be read is named without a line. When no net is timed, `olva net` says so in one line, with the reason, writes no report and exits with status 2.
 
@@ -282,22 +282,37 @@ On the 615 committed cases, wire-only under a step, 369 of the 2,417 sinks have 
 
 ## Reference solver
 
-`src/transient.rs` integrates the MNA equations C dv/dt + G v = g u(t) of a net with the trapezoidal rule. The source is ideal (with `--rd` the resistance joins it to the driver pin), so it is eliminated and G + 2C/h is symmetric positive definite. Each factorisation is the moment engines' own, dense LU up to 50 unknowns and sparse Cholesky above, and it is kept for every step size, which is always the base step times a power of two. A solve whose backward error is above 1e-12 is refined once against its residual, and refused if that does not bring it under the limit. A row whose scale is in the subnormal range, where a unit in the last place is more than 1e-12 of the value, is divided by no less than the smallest normal number over the machine epsilon. Without that, the seed-2 check refused the C-scaled copy of `random_mesh_s2_031`, whose far nodes held values near 1e-313 early in the step.
+`src/transient.rs` integrates the MNA equations C dv/dt + G v = g u(t) of a net with the trapezoidal rule. The source is ideal (with `--rd` the resistance joins it to the driver pin), so it is eliminated and G + 2C/h is symmetric positive definite. Each factorisation is the moment engines' own, dense LU up to 10 unknowns and sparse Cholesky above, and it is kept for every step size, which is always the base step times a power of the square root of 2. The sparse factorisations of one run share the symbolic factorisation of G, and their forward and backward substitutions run over the factor's own compressed columns, because the crate's generic substitution cost more than twice as much on `bus50`. Each solve is checked by one residual, which is also the start of its refinement: a solve whose backward error is above 1e-12 is refined once against that residual, and refused if that does not bring it under the limit. A row whose scale is in the subnormal range, where a unit in the last place is more than 1e-12 of the value, is divided by no less than the smallest normal number over the machine epsilon. Without that, the seed-2 check refused the C-scaled copy of `random_mesh_s2_031`, whose far nodes held values near 1e-313 early in the step.
 
-Each net is simulated once, with a unit step at t = 0 and every node at 0. The first step is the smallest Elmore delay over 200. The two steps across the step are backward Euler at a thousandth of that, so that the trapezoidal rule does not ring on the stiff via nodes and the first-order steps leave no error floor. A step whose local truncation estimate (h^3/12 times the third divided difference of the last four points, largest over the nodes) is above 1e-10 of the swing is rejected and halved, and the step is doubled only while the estimate stays below an eighth of that. The run ends once every node is within 0.01% of its final value and the latest crossing asked for has passed. More than 2,000,000 steps for one net is an error that names the net.
+Each net is simulated once, with a unit step at t = 0 and every node at 0. The first step is the smallest Elmore delay over 200. The two steps across the step are backward Euler at a thousandth of that, so that the trapezoidal rule does not ring on the stiff via nodes and the first-order steps leave no error floor. A step whose local truncation estimate (h^3/12 times the third divided difference of the last four points, largest over the nodes) is above 1e-9 of the swing is rejected and shrunk by as many notches of the square root of 2 as its estimate calls for. After an accepted step the step grows by as many notches, up to a doubling, as keep the estimate times the cube of the growth below 0.9 of the tolerance. A trapezoidal run of these nets takes about 1,000 steps for each decade of time between the fastest node's response and the slowest node's, so the step count sets the solver's speed. At 1e-10 with steps in powers of two, `fork_li1` took 11,778 steps, and at 1e-9 in notches of the square root of 2 it takes 4,238. Notches of 2 would take 5,165 (a probe program, not part of the project). The tolerance stops at 1e-9 because 2e-9 broke the 1e-6 bound of the two-section ladder's hand values. The run ends once every node is within 0.01% of its final value and the latest crossing asked for has passed. More than 2,000,000 steps for one net is an error that names the net.
 
-Between time points a node's voltage is the cubic through the four nearest points, and a crossing is the last one, solved on that cubic. A ramp of full time tr is formed by superposition, r(t) = (S(t) - S(t - tr)) / tr, where S is the integral of the step response taken on the same cubics. On `single_pole` every crossing of the step and of ramps of 0.2, 1 and 5 RC is within 9.4e-8 of the closed form, and on the two-section ladder (1 kohm and 10 fF a section) the far node crosses 50% at 22.2492 ps under a step, against 22.2491916 ps from mpmath (`cargo test --release --test transient`).
+Between time points a node's voltage is the cubic through the four nearest points, and a crossing is the last one, solved on that cubic. The interval that holds it is found by bisection over the stored points. A node whose stored points never fall from the threshold or above crosses it once and is searched as stored. Any other node is searched on the least value from each point on, which never falls and whose last point below the threshold is the node's own. Rounding makes falls of about 1e-16 V near 0 V common, and those lie below every threshold. A ramp of full time tr is formed by superposition, r(t) = (S(t) - S(t - tr)) / tr, where S is the integral of the step response taken on the same cubics. The integral over an interval is a weighting of its four points that is the same for every node, so S at every stored point costs four products a point, once for each node. Where the step response never falls from the threshold or above, the ramp response departs from a rising one by no more than rounding, and its crossing is bisected too. Otherwise the stored points are searched from the end. On `single_pole` every crossing of the step and of ramps of 0.2, 1 and 5 RC is within 5.1e-7 of the closed form (9.4e-8 at the tolerance of 1e-10), and on the two-section ladder (1 kohm and 10 fF a section) the far node crosses 50% at 22.2492 ps under a step, against 22.2491916 ps from mpmath (`cargo test --release --test transient`).
 
 `decks/rc_net.sp` is the RC-only deck that holds the solver against ngspice. `olva prove solver` fills it with each net's resistors and capacitors as read, and one ideal source for each input: the step (a 1 V DC source under `.tran uic`, which starts every node at 0 V) and ramps of 0.2, 1 and 5 times the slowest sink's Elmore delay, so that the superposition is checked by a second simulation. It measures the 20%, 50% and 80% crossings at every sink, and runs every net again with every capacitance scaled by a power of two until its fastest pin crossing is above 100 ps, where 0.1% and not the 0.1 ps floor governs. The deck's comments give its ngspice options and the runs that chose them. ngspice is the larger error of the two. Its run 10 times tighter moved crossings by up to 3.6e-6 of their time, while the own solver's crossings moved by up to 1.3e-7 at a hundredth of its tolerance (a probe program, not part of the project, on the nets of `tests/cases/nets` and every twentieth random case).
 
-Each crossing must agree within 0.1% or 0.1 ps, whichever is larger. On all 615 cases (`OLVA_JOBS=2 taskset -c 0,1 target/release/olva prove solver`, 2 min 34 s):
+Each crossing must agree within 0.1% or 0.1 ps, whichever is larger. On all 615 cases (`OLVA_JOBS=2 taskset -c 0,1 target/release/olva prove solver`, 4 min 15 s with other work on the machine, 3 min 36 s of it in ngspice):
 
 | Set | Crossings | Mean error | Standard deviation | Worst error | Worst share of the bound | Passing by the floor only |
 |---|---|---|---|---|---|---|
-| nets as read | 29,004 | +0.000004% | 0.000038% | +0.000147% (+0.41 fs) | 0.0015 | 0 |
-| copies with C scaled | 29,004 | +0.000004% | 0.000038% | +0.000394% | 0.0039 | 0 |
+| nets as read | 29,004 | -0.000006% | 0.000030% | +0.000118% (+0.33 fs) | 0.0012 | 0 |
+| copies with C scaled | 29,004 | -0.000006% | 0.000030% | +0.000308% | 0.0031 | 0 |
 
-The worst crossing of the nets as read is `random_tree_s2_014` `s5:A` at 80% under a 132.7 ps ramp, and the worst of the copies `random_mesh_s1_078` `s2:A` at 80% under a step, with C scaled by 8,192. `make bench` runs the own solver and ngspice one after the other on one thread on the nets of `tests/cases/nets`, each finding the same crossings at the same agreement, and prints the time of the one over the other. With dense LU up to 2,000 unknowns it was 0.84 (14.8 s over 17.7 s on one core), and the solver was slower than ngspice on `bus50` and `clock188`, where dense LU of 493 and 678 unknowns dominated. With the measured limit of 50 it is 0.24 (3.7 s over 15.8 s, `taskset -c 7 cargo bench --bench solver`), with `bus50` at 0.33 and `clock188` at 0.16 of ngspice's time.
+At the tolerance of 1e-10 the worst shares were 0.0015 and 0.0039, so the looser tolerance moved no crossing nearer ngspice's bound.
+
+The worst crossing of the nets as read is `random_tree_s2_014` `s5:A` at 80% under a 132.7 ps ramp, and the worst of the copies `random_mesh_s1_078` `s2:A` at 80% under a step, with C scaled by 8,192.
+
+`make bench` runs the own solver and ngspice one after the other on one thread on the named families and every tenth seed-1 random net (55 nets), each finding the same crossings at the same agreement, and prints the time of the one over the other. The own solver's time runs from reading the SPEF to the last crossing, and ngspice's from writing the deck to reading its log. ngspice's deck loads no device models, so the ratio compares the two solvers alone. The solver takes 0.043 of ngspice's time (1.27 s over 29.8 s, `taskset -c 4 cargo bench --bench solver` on 2026-12-21). The solver as it was before this repair took 0.205 (6.93 s over 33.8 s) on the same nets in the same minute, pinned to another core.
+
+The same bench times the default mode's exact route against h-gamma, per node of the study's 415 nets as read, with every node's three crossings, under a step and under ramps of 0.2, 1 and 5 times each net's slowest sink's Elmore delay. Each figure is the best of three passes, because one pass moves by up to a third with the machine's load (`taskset -c 4 cargo bench --bench hgamma`, 2026-12-21). The last column is the same ratio for the solver before this repair, from one pass of the same bench in the same session:
+
+| Input | h-gamma (us a node) | exact route (us a node) | Exact over h-gamma | Exact over h-gamma before this repair |
+|---|---|---|---|---|
+| step | 5.34 | 239 | 44.9 | 218 |
+| ramp of 0.2 | 16.4 | 294 | 17.9 | 114 |
+| ramp of 1 | 23.2 | 325 | 14.1 | 79.1 |
+| ramp of 5 | 21.2 | 328 | 15.5 | 105 |
+
+The exact route stays within 20 times h-gamma under the ramps, but not under a step, where h-gamma looks its crossing up in the step table. A net of about 47 nodes costs the exact route 11 to 15 ms. Its time is the run's steps, and each step costs a substitution, its residual and the truncation estimate over every node. The substitutions are a chain from leaf to root in which each node waits for the one before it.
 
 ## h-gamma accuracy
 
@@ -374,8 +389,8 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `routes.rs` | bilinear and trilinear interpolation off the grid in every axis and in the last interval, on tables whose corners all differ; the single pole's x = ln 2 at 50% through the table and the direct solve to 1e-12; the named route at l = 0, just under 0.1, exactly 0.1 and 10, just over 10, k and n just outside the tables, in a flagged cell and where the step model stays above; the last crossing of both models; Equations 29 and 33 and the single pole against mpmath; the kit header's thresholds all have tables; garbled shapes are refused |
 | `moments.rs` | the engines against hand values of a two- and a three-section ladder and a single pole, against each other on random stiff trees and meshes and above the dense limit, the Elmore delay alone against -m1 of both engines, and their refusals, which name the SPEF's nodes and `*RES` ids of a loop, a capacitance that is not finite and a moment that overflows |
 | `cases_index.rs` | every case in the index is tracked by git and every case file is listed; `olva cases` repeats the committed files byte for byte; the check passes, and fails on planted edits |
-| `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), the `--reference` columns against the exact response in mpmath, l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments; the ladder at l just below 2 (outside the region) takes the exact route at every node and just above it stays on h-gamma, `--model hgamma` never takes it, the exact crossings equal the `--reference` columns, and the near sink of `fork_li1` under a step comes within 0.1% of the own solver in the default mode while h-gamma misses it by more than 30%; on OpenROAD's SPEF of gcd, 18 nets refused without `--port-load` and naming the option, every net timed with one value, two ports loaded by name and a port that the design lacks named; a single pole into an output port of 10 fF gives RC ln 2 in four forms of the value; `--slew` reads `5e-11s`, `50 ps`, `0.05ns` alike and refuses `50`, `-50ps` and a unit of F; a duplicated `*D_NET` refused naming both lines; a total 2% off warned and 0.5% off not; a missing, an empty and a net-less file each said in one line with no report left; `--net` on a two-net file; the driver first and the columns aligned for a long escaped name, and `--format csv`; a mesh refused by path tracing names its SPEF nodes; `olva cases check` on an unknown case; a `PDK_ROOT` without the kit names the Liberty header; `olva tables` prints the build's figures |
-| `transient.rs` | the own solver against the single pole's closed form (step and ramps, 1e-6) and mpmath hand values of a ramp of RC and of the two-section ladder; the step limit just at and one short of the steps taken; dense and sparse factorisations on two meshes to 1e-9, and each node's area above the step response against its Elmore delay; 2,500 single poles by sparse Cholesky; the source, the driver resistance and crossings past the run, named by the SPEF node |
+| `net_command.rs` | `olva net` on a two-section ladder against its hand moments, its delays and slews against a second calculation in mpmath (step and a 30 ps ramp), the `--reference` columns against the exact response in mpmath, l through the kit thresholds, an extra threshold, refused nets with status 2, and misspelt or missing arguments; the ladder at l just below 2 (outside the region) takes the exact route at every node and just above it stays on h-gamma, `--model hgamma` never takes it and `--model exact` always does, the exact crossings equal the `--reference` columns, and the near sink of `fork_li1` under a step comes within 0.1% of the own solver in the default mode while h-gamma misses it by more than 30%; on OpenROAD's SPEF of gcd, 18 nets refused without `--port-load` and naming the option, every net timed with one value, two ports loaded by name and a port that the design lacks named; a single pole into an output port of 10 fF gives RC ln 2 in four forms of the value; `--slew` reads `5e-11s`, `50 ps`, `0.05ns` alike and refuses `50`, `-50ps` and a unit of F; a duplicated `*D_NET` refused naming both lines; a total 2% off warned and 0.5% off not; a missing, an empty and a net-less file each said in one line with no report left; `--net` on a two-net file; the driver first and the columns aligned for a long escaped name, and `--format csv`; a mesh refused by path tracing names its SPEF nodes; `olva cases check` on an unknown case; a `PDK_ROOT` without the kit names the Liberty header; `olva tables` prints the build's figures |
+| `transient.rs` | the own solver against the single pole's closed form (step and ramps, 1e-6) and mpmath hand values of a ramp of RC and of the two-section ladder (1e-6); the step limit just at and one short of the steps taken; dense and sparse factorisations on two meshes to 1e-9, and each node's area above the step response against its Elmore delay; 2,500 single poles by sparse Cholesky; the source, the driver resistance and crossings past the run, named by the SPEF node |
 | `prove_solver.rs` | `olva prove solver` on `single_pole` prints its figures, and fails naming the net on a missing measurement, a garbled log, a missing ngspice and a SPEF that does not parse; its default-mode figures meet ngspice, the dominant pole (the single pole's closed form) never misses and Elmore does |
 | unit tests of `src/moments.rs` | a subnormal row a few units in the last place off is accepted, and the same relative slip in normal numbers is refused |
 | unit tests of `src/region.rs`, `src/prove/region.rs`, `src/prove/unseen.rs` | a point on an l edge counts in both bins beside it; 19 points are outside and 20 judged; 4.00% is inside and 4.01% outside, in delay and in slew; worst errors do not depend on order; an empty bin is outside; a point is inside only when every bin that holds it is; the generator refuses a missing column, a garbled number, a row without k or l and an empty CSV, naming the line; the unseen l values miss every swept value, and the index holds 100 trees and 100 meshes of seed 2 |
@@ -385,10 +400,10 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `char_command.rs` | `olva char` on a cell whose operating point fails and on one whose transient aborts, each failing with the deck named and no Liberty written; a misspelt flag and a missing flag value each fail naming the flag; every subcommand prints its `--help`; the run line of a Liberty written for one corner and one cell names `--corner` and `--cell` |
 | `driver_model.rs` | the committed model files name their run and units and hold every cell of their Liberty; one grid point's t0, tr and Rd, put into the test's own single-pole ramp response, give that point's Liberty delay and transition within 0.1%; the 80 fF point of olva_inv_svt at 1.8 V with a 0.01 ns input has a negative t0; every case but `clock188` fits under the load axis with its own sink loads, and `olva net --driver` refuses `clock188` as a max-capacitance violation; 9.99 ps and 901 ps are refused and 10 ps and 900 ps timed; a lumped 20 fF load gives the Liberty's delay and slew in one round; the shielded case of the second review refuses a round limit of 1, settles between 8 and 16 fF, agrees with its pi model's closed form to 0.1%, and is held against the transistor driver in ngspice, its misses by value against `signoff/pending`; its committed SPEF in `tests/cases/driver` is its writer's output; a driver missing from the model file and a missing model file fail the run, naming them |
 | `driver_playback.rs` | the playback deck of a two-section ladder with its load cell, for the transistor and for sources with and without Rd, every element value, node name and `.meas` line; two windows, fall then rise, their input, times and switches, and two edges of one kind refused; crossings read back, a missing or garbled one and a pin not settled before the next window named with instance, net and pin; `olva prove driver` without ngspice fails naming the cell, corner and nets of every run; the better source and the worst point in both orders; the interval centres and the three slews; the source that `olva net --driver --reference` uses on the shielded case, played in ngspice on the same linear loads, gives the pin's and the far node's arrival of the own solver within 0.1% |
-| `readme.rs` | every `$` command example of this README prints what the README shows below it |
+| `readme.rs` | every `$` command example of this README prints what the README shows below it, and a copy of the README with one digit of an example's output changed fails, naming that example's line |
 | unit tests of `src/spef.rs`, `src/units.rs`, `src/tables.rs` | port loads for every port, for one port and from `*L` in their order, port names with and without escapes, a `*D_NET` total just inside and just past 1% either way, a duplicated net, whole-file refusals without a line; values with exponents, spaces and either case, a bare number, negative values and garbled units; the build's table figures read, and a missing size line, a garbled number, a missing header and a second size line fail |
 | unit tests of `src/driver.rs` and `src/prove/driver.rs` | the fit reproduces the three crossings of a single pole to 1e-6, a bare ramp below ratio 1, a negative t0 and the step at ratio 1; ratios beyond a single pole's reach, crossings out of order, NaN and a load of 0 are refused; the lookup off the grid in both axes and in the last interval on tables whose corners all differ gives the weighted corners' crossings, and bare ramps between points whose Rd is 0, end points within rounding, and values just outside refused; the charge match's search from one side, from both in either order, and the Illinois step; the model file reads back what it writes and refuses ragged, missing and garbled tables; the pi model's closed form against a Runge-Kutta integration; the charge-matched load on a pi model's closed form, of a lumped load in one round, of 8 fF behind 15 kohm between 8 and 16 fF, refused at a round limit of 1 and above the grid; driver-plus-net figures at 5.01% and 4.99% both ways, the 2 ps floor, and listed misses held by value |
-| unit tests of `src/transient.rs` and `src/timing.rs` | a two-point PWL input gives the ramp's crossings, shifted or not; the network's charge equals the sum over its capacitors with and without Rd, and reaches the whole capacitance; an input that does not rise from 0 to 1 is refused; a lumped load is its own late-half load in one round |
+| unit tests of `src/transient.rs` and `src/timing.rs` | on stored waveforms, a step and a ramp crossing of a waveform that crosses twice give the last crossing, bisection on a rising waveform meets a fine scan, a threshold crossed exactly at the first or the last stored point is found, and one never reached fails naming the node; a two-point PWL input gives the ramp's crossings, shifted or not; the network's charge equals the sum over its capacitors with and without Rd, and reaches the whole capacitance; an input that does not rise from 0 to 1 is refused; a lumped load is its own late-half load in one round |
 | unit tests of `src/char/` and `src/kit.rs` | named deck blocks repeat their own points, and a block left unnamed or a name that is no block is refused; points split by settle time and by device-points just past the run limit, every point in one run and the pin point and leakage in the first; heavy loads settle longer; a missing or garbled crossing and a point that no single pole follows fail naming the point; the kit header comes from the library group only, and a garbled one fails with its line; a subcircuit's devices are counted without comments, continuations and dot lines, and an unclosed one is refused; a library with no table axes is refused; a model from two runs' logs keeps slew rows and load columns; energy less load and leakage; output just past the settle limit; a non-positive transition, a missing measurement and a truncated log fail naming the deck and point |
 
 `tests/libraries.rs` reads the committed libraries of both configurations and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80` and for `olva_inv_5v` at `tt_025C_5v00`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2. It also runs the pin capacitance and the leakage of `olva_inv_svt` at `tt_025C_1v80` each alone in a run of `decks/char.sp`, and requires the characterisation's one run to give the same four figures within 0.1%.
@@ -426,7 +441,7 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `signoff/` | the sign-off configurations of both libraries, their locked limits and the pending list |
 | `tests/cases/` | test inputs that the project writes, the generated nets among them, and in `driver/` the driver playback's own named cases |
 | `tests/fixtures/` | files from elsewhere: OpenROAD's SPEF of the flow's gcd design on sky130hd, with the flow configuration that made it |
-| `benches/moments.rs`, `benches/crossover.rs`, `benches/solver.rs`, `benches/hgamma.rs` | the moment engines' throughput, the dense and sparse crossover, the own solver over ngspice, and h-gamma over Elmore per node with the default mode over h-gamma per net, run by `make bench` |
+| `benches/moments.rs`, `benches/crossover.rs`, `benches/solver.rs`, `benches/hgamma.rs` | the moment engines' throughput, the dense and sparse crossover, the own solver over ngspice, and h-gamma over Elmore and the exact route over h-gamma per node, run by `make bench` |
 | `tests/faults/` | planted faults, each applied to a copy by the sign-off faults check |
 | `doc/design_review.rst` | the design review table |
 | `doc/accuracy.md`, `doc/figures/` | the h-gamma study's figures and histograms |
