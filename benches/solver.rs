@@ -5,26 +5,22 @@ use std::process::ExitCode;
 use std::time::Duration;
 
 use olva::char::deck::Template;
+use olva::prove::playback::{self, Set};
 use olva::prove::{self, summarise};
 
-/// The named families and every tenth seed-1 random net of the index.
+/// The named families and every tenth seed-1 random net of the index, as the playback takes
+/// them, without the driver's own cases.
 fn nets(index: &Path) -> Result<Vec<PathBuf>, String> {
-    let mut chosen = Vec::new();
-    for path in prove::indexed(index)? {
-        let name = path.file_stem().and_then(|s| s.to_str()).unwrap_or("");
-        let tenth = name
-            .strip_prefix("random_tree_s1_")
-            .or_else(|| name.strip_prefix("random_mesh_s1_"))
-            .and_then(|number| number.parse::<u32>().ok())
-            .map(|number| number % 10 == 0);
-        match tenth {
-            Some(true) => chosen.push(path),
-            Some(false) => {}
-            None if name.starts_with("random_") => {}
-            None => chosen.push(path),
-        }
-    }
-    Ok(chosen)
+    let driver = index.with_file_name(playback::DRIVER_CASES);
+    Ok(playback::cases(index)?
+        .into_iter()
+        .filter(|(path, set)| match set {
+            Set::Named => !path.starts_with(&driver),
+            Set::SeedOne => true,
+            Set::SeedTwo => false,
+        })
+        .map(|(path, _)| path)
+        .collect())
 }
 
 /// Time the own solver and ngspice on each net, one net after the other on one thread.

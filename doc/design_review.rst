@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed four times as the work went on, each time by working
-concrete cases through it. Each review has a section of its own below, and its
-rows are numbered from 1 within that section.
+The plan was reviewed seven times as the work went on, each time by working
+concrete cases through it. Four of those reviews have rows here, each in a
+section of its own with its rows numbered from 1.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ rows are numbered from 1 within that section.
      - Before any design work
    * - Second review of the plan, rows 1 to 4
      - The plan, read again
-     - Before the wire side was built
+     - After the first review
    * - Review of the solver and study work, rows 1 to 5
      - The plans of the reference solver and the h-gamma study
      - Before the solver and study were filed
@@ -27,9 +27,9 @@ rows are numbered from 1 within that section.
 
 The other sections hold cases that the work itself found, each under the part
 whose building or trial found it, and the last holds what a review of the code
-found. The later reviews of the current-source
-stage model, of the whole-path plan and of the stage sample and transistor
-pass have no rows here.
+found. The three later reviews, of the current-source stage model, of the
+whole-path plan and of the stage sample and transistor pass, have no rows here
+yet.
 
 Each table gives the failing case with its severity, the fix, and the test or
 run that covers it. Where that test comes with a part that is not built yet,

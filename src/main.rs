@@ -920,8 +920,8 @@ fn time_in_order<N: Send, T: Send>(
     use std::sync::atomic::{AtomicBool, Ordering};
 
     // Hold at most 256 nets a thread between the reader and the report, so memory follows this
-    // window and not the design. An exact net takes about a hundred times as long as another,
-    // so the other threads keep busy behind it.
+    // window and not the design. An exact net takes tens of times as long as another, so the
+    // other threads keep busy behind it.
     let window = 256 * rayon::current_num_threads();
     let (done, finished) = std::sync::mpsc::channel();
     let abandoned = AtomicBool::new(false);

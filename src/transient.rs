@@ -40,9 +40,6 @@ const NONE: usize = usize::MAX;
 /// Time points moved from the run's store to the node series at a time.
 const BLOCK: usize = 64;
 
-/// Room reserved for a run's time points, about what the named nets take.
-const TYPICAL_POINTS: usize = 4096;
-
 /// Step response of every node of a net, from one trapezoidal run.
 ///
 /// A unit step is applied at the source at t = 0 with every node at 0. Between the stored
@@ -171,8 +168,7 @@ pub fn step_response(
     let mut time = 0.0;
     let mut rhs = vec![0.0; size];
     let mut times = vec![0.0];
-    let mut stored = Vec::with_capacity(size * TYPICAL_POINTS);
-    stored.resize(size, 1.0);
+    let mut stored = vec![1.0; size];
 
     // Cross the input corner by backward Euler, (G + C / h) w' = C w / h, whose matrix is the
     // trapezoidal one of a step 2 h
@@ -677,9 +673,10 @@ impl StepResponse {
     /// r(t) = (S(t) - S(t - tr)) / tr, with S the integral of the step response.
     ///
     /// The crossing is the last one between the stored points. Where the step response never
-    /// falls from `alpha` or above, the ramp response departs from a rising one by no more
-    /// than the step response's falls below `alpha`, a few units of rounding, and its crossing
-    /// is found by bisection; otherwise the points are searched from the end.
+    /// falls from `alpha` or above, it stays below `alpha` until it crosses and never falls
+    /// after, so the ramp response, its running mean over tr, stays below `alpha` until then
+    /// and never falls after: it crosses once, and is bisected. Otherwise the points are
+    /// searched from the end.
     pub fn ramp_crossing(&self, node: usize, alpha: f64, tr: f64) -> Result<f64, String> {
         if tr == 0.0 {
             return self.step_crossing(node, alpha);

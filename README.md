@@ -286,7 +286,7 @@ On the 615 committed cases, wire-only under a step, 369 of the 2,417 sinks have 
 
 Each net is simulated once, with a unit step at t = 0 and every node at 0. The first step is the smallest Elmore delay over 200. The two steps across the step are backward Euler at a thousandth of that, so that the trapezoidal rule does not ring on the stiff via nodes and the first-order steps leave no error floor. A step whose local truncation estimate (h^3/12 times the third divided difference of the last four points, largest over the nodes) is above 1e-9 of the swing is rejected and shrunk by as many notches of the square root of 2 as its estimate calls for. After an accepted step the step grows by as many notches, up to a doubling, as keep the estimate times the cube of the growth below 0.9 of the tolerance. A trapezoidal run of these nets takes about 1,000 steps for each decade of time between the fastest node's response and the slowest node's, so the step count sets the solver's speed. At 1e-10 with steps in powers of two, `fork_li1` took 11,778 steps, and at 1e-9 in notches of the square root of 2 it takes 4,238. Notches of 2 would take 5,165 (a probe program, not part of the project). The tolerance stops at 1e-9 because 2e-9 broke the 1e-6 bound of the two-section ladder's hand values. The run ends once every node is within 0.01% of its final value and the latest crossing asked for has passed. More than 2,000,000 steps for one net is an error that names the net.
 
-Between time points a node's voltage is the cubic through the four nearest points, and a crossing is the last one, solved on that cubic. The interval that holds it is found by bisection over the stored points. A node whose stored points never fall from the threshold or above crosses it once and is searched as stored. Any other node is searched on the least value from each point on, which never falls and whose last point below the threshold is the node's own. Rounding makes falls of about 1e-16 V near 0 V common, and those lie below every threshold. A ramp of full time tr is formed by superposition, r(t) = (S(t) - S(t - tr)) / tr, where S is the integral of the step response taken on the same cubics. The integral over an interval is a weighting of its four points that is the same for every node, so S at every stored point costs four products a point, once for each node. Where the step response never falls from the threshold or above, the ramp response departs from a rising one by no more than rounding, and its crossing is bisected too. Otherwise the stored points are searched from the end. On `single_pole` every crossing of the step and of ramps of 0.2, 1 and 5 RC is within 5.1e-7 of the closed form (9.4e-8 at the tolerance of 1e-10), and on the two-section ladder (1 kohm and 10 fF a section) the far node crosses 50% at 22.2492 ps under a step, against 22.2491916 ps from mpmath (`cargo test --release --test transient`).
+Between time points a node's voltage is the cubic through the four nearest points, and a crossing is the last one, solved on that cubic. The interval that holds it is found by bisection over the stored points. A node whose stored points never fall from the threshold or above crosses it once and is searched as stored. Any other node is searched on the least value from each point on, which never falls and whose last point below the threshold is the node's own. Rounding makes falls of about 1e-16 V near 0 V common, and those lie below every threshold. A ramp of full time tr is formed by superposition, r(t) = (S(t) - S(t - tr)) / tr, where S is the integral of the step response taken on the same cubics. The integral over an interval is a weighting of its four points that is the same for every node, so S at every stored point costs four products a point, once for each node. Where the step response never falls from the threshold or above, it stays below the threshold until it crosses and never falls after, so the ramp response, its running mean over tr, crosses once and is bisected too. Otherwise the stored points are searched from the end. On `single_pole` every crossing of the step and of ramps of 0.2, 1 and 5 RC is within 5.1e-7 of the closed form (9.4e-8 at the tolerance of 1e-10), and on the two-section ladder (1 kohm and 10 fF a section) the far node crosses 50% at 22.2492 ps under a step, against 22.2491916 ps from mpmath (`cargo test --release --test transient`).
 
 `decks/rc_net.sp` is the RC-only deck that holds the solver against ngspice. `olva prove solver` fills it with each net's resistors and capacitors as read, and one ideal source for each input: the step (a 1 V DC source under `.tran uic`, which starts every node at 0 V) and ramps of 0.2, 1 and 5 times the slowest sink's Elmore delay, so that the superposition is checked by a second simulation. It measures the 20%, 50% and 80% crossings at every sink, and runs every net again with every capacitance scaled by a power of two until its fastest pin crossing is above 100 ps, where 0.1% and not the 0.1 ps floor governs. The deck's comments give its ngspice options and the runs that chose them. ngspice is the larger error of the two. Its run 10 times tighter moved crossings by up to 3.6e-6 of their time, while the own solver's crossings moved by up to 1.3e-7 at a hundredth of its tolerance (a probe program, not part of the project, on the nets of `tests/cases/nets` and every twentieth random case).
 
