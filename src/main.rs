@@ -104,6 +104,22 @@ enum ProvePart {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+    /// Every cell's slowest output slew within max_capacitance against the slews that the
+    /// tables cover, and the Liberty's extrapolated lookup against ngspice at those slews
+    Slews {
+        /// Corner (default: $SIGNOFF_CORNER)
+        #[arg(long)]
+        corner: Option<String>,
+        /// Sign-off configuration of the library
+        #[arg(long, default_value = "signoff/olva_1v8.toml")]
+        config: PathBuf,
+        /// Folder of the built Liberty files
+        #[arg(long, default_value = "build/lib")]
+        lib: PathBuf,
+        /// Folder of the runs, emptied first (default: build/prove/slews/CORNER)
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
     /// h-gamma at the in-region sinks of the seed-2 nets and their R and C copies, at l values the study did not sweep
     Unseen {
         /// SPEF files of one net each (default: the seed-2 random nets of tests/cases/index.toml)
@@ -436,6 +452,50 @@ fn prove_command(part: ProvePart) -> Result<(), String> {
                 workers: char::run::workers(),
             };
             print_figures("driver", olva::prove::playback::run(&bench))
+        }
+        ProvePart::Slews {
+            corner,
+            config,
+            lib,
+            out,
+        } => {
+            let corner = match corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()) {
+                Some(corner) => corner,
+                None => {
+                    return Err(
+                        "give --corner, or run under signoff, which sets $SIGNOFF_CORNER".into(),
+                    )
+                }
+            };
+            let kit = Kit::from_env()?;
+            let library = config::load(&config, Path::new("."), &kit)?;
+            let corner_entry = library
+                .corners
+                .iter()
+                .find(|c| c.name == corner)
+                .ok_or_else(|| format!("{}: no corner {corner}", config.display()))?;
+
+            // Take signoff's model header when it runs the bench
+            let models = match std::env::var_os("SIGNOFF_HEADER") {
+                Some(header) => olva::prove::driver::Models::Header(
+                    std::fs::canonicalize(&header)
+                        .map_err(|e| format!("{}: {e}", Path::new(&header).display()))?,
+                ),
+                None => olva::prove::driver::Models::Library {
+                    path: kit.models(),
+                    section: corner_entry.process.clone(),
+                },
+            };
+            let bench = olva::prove::slews::Bench {
+                library: &library,
+                corner: corner_entry,
+                models,
+                liberty: lib.join(format!("{}__{corner}.lib", library.name)),
+                template: PathBuf::from("decks").join(olva::prove::driver::DECK),
+                out: out.unwrap_or_else(|| PathBuf::from("build/prove/slews").join(&corner)),
+                workers: char::run::workers(),
+            };
+            print_figures("slews", olva::prove::slews::run(&bench))
         }
         ProvePart::Region { csv, out } => region_command(&csv, &out),
         ProvePart::Unseen { spef, lib } => {

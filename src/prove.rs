@@ -16,6 +16,7 @@ use crate::transient::{self, Settings};
 pub mod driver;
 pub mod playback;
 pub mod region;
+pub mod slews;
 pub mod study;
 pub mod unseen;
 
