@@ -891,8 +891,8 @@ the same model files).
        fell 1e-20 s apart (olva_inv_svt and the kit's inv_1 at 1.2 V,
        lumped loads).
      - Medium
-     - Every time in a deck is rounded to a 0.01 ps grid, and ngspice merges
-       breakpoints closer than half of it (``minbreak``).
+     - Every time in a deck is rounded to a 0.1 ps grid, and ngspice merges
+       breakpoints closer than 0.005 ps (``minbreak``).
      - The ``driver_lumped_*`` runs of every cell and corner.
    * - 5
      - The two-slope source, the richer of the two candidates, was worse
@@ -973,3 +973,22 @@ Found by a review of the code, with the solver's speed repair
        block.
      - ``readme::every_command_example_prints_what_the_readme_shows`` and
        ``readme::a_changed_digit_in_an_example_output_fails_naming_its_example``.
+
+Found by direct runs past the 1.8 V slew axis
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Inputs slower than the 0.9 ns axis, given by the library's own cells
+       within 0.64 pF, were extrapolated up to 530 times 5% or 2 ps.
+     - High
+     - Axes to 7 and 24 ns, per cell; input ``max_transition``.
+     - ``slew_range`` and ``driver_lumped_*`` rows.

@@ -105,7 +105,8 @@ enum ProvePart {
         out: Option<PathBuf>,
     },
     /// Every cell's slowest output slew within max_capacitance against the slews that the
-    /// tables cover, and the Liberty's extrapolated lookup against ngspice at those slews
+    /// tables cover, and the Liberty's extrapolated lookup against ngspice at the library's
+    /// slowest output slew and 1.5 ns, on the tables' lightest load and 5 fF
     Slews {
         /// Corner (default: $SIGNOFF_CORNER)
         #[arg(long)]

@@ -23,7 +23,17 @@ fn scratch(name: &str, text: &str) -> PathBuf {
     let dir = root().join("target/test-driver-model");
     std::fs::create_dir_all(&dir).unwrap();
     let path = dir.join(name);
-    std::fs::write(&path, text).unwrap();
+
+    // Write beside it and rename, because tests running at once share a case's file, and a
+    // reader must never find it cut short
+    let thread = format!("{:?}", std::thread::current().id());
+    let partial = dir.join(format!(
+        "{name}.{}.{}",
+        std::process::id(),
+        thread.trim_start_matches("ThreadId(").trim_end_matches(')')
+    ));
+    std::fs::write(&partial, text).unwrap();
+    std::fs::rename(&partial, &path).unwrap();
     path
 }
 
@@ -146,7 +156,12 @@ fn a_grid_point_gives_its_liberty_delay_and_transition_by_hand() {
         (Edge::Rise, "cell_rise", "rise_transition"),
     ] {
         let table = svt.edge(edge);
-        let (i, j) = (2, 5);
+        let i = 2;
+        let j = table
+            .loads
+            .iter()
+            .position(|&load| (load / 20e-15 - 1.0).abs() < 1e-9)
+            .expect("a 20 fF point");
         let (slew, load) = (table.slews[i], table.loads[j]);
         let (t0, tr, rd) = (table.t0[i][j], table.tr[i][j], table.rd[i][j]);
         println!(
@@ -283,8 +298,8 @@ fn a_slew_outside_the_grid_refuses_the_net() {
     for (slew, refused) in [
         ("9.99ps", true),
         ("10ps", false),
-        ("900ps", false),
-        ("901ps", true),
+        ("7000ps", false),
+        ("7010ps", true),
     ] {
         let output = driven(path.to_str().unwrap(), &lib, slew, "fall", &[]);
         let stderr = text(&output.stderr);
@@ -316,7 +331,12 @@ fn a_lumped_load_at_a_grid_point_gives_the_liberty_delay_and_slew() {
     let library = read::parse(&std::fs::read_to_string(root().join(&lib)).unwrap(), &lib).unwrap();
     let delay = read::timing_table(&library, &lib, "olva_inv_svt", "cell_fall").unwrap();
     let slew = read::timing_table(&library, &lib, "olva_inv_svt", "fall_transition").unwrap();
-    let (i, j) = (2, 5);
+    let i = 2;
+    let j = delay
+        .loads
+        .iter()
+        .position(|&load| (load / 20e-15 - 1.0).abs() < 1e-9)
+        .expect("a 20 fF point");
     assert!((delay.slews[i] / 70e-12 - 1.0).abs() < 1e-9);
     assert!((delay.loads[j] / 20e-15 - 1.0).abs() < 1e-9);
     println!(

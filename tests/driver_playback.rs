@@ -14,7 +14,7 @@ use olva::net::Net;
 use olva::prove::driver::{
     self as playback, Instance, Load, Models, Pwl, Setting, Sinks, Window, SETTLED, T_IN,
 };
-use olva::prove::playback::{better, cases, centres, net_slews, Candidate};
+use olva::prove::playback::{better, cases, centres, Candidate};
 use olva::prove::{summarise, Compared};
 
 mod common;
@@ -121,9 +121,9 @@ fn window(edge: Edge, source: Option<Pwl>) -> Window {
     }
 }
 
-/// A time on the 10 fs grid that the deck writes.
+/// A time on the 0.1 ps grid that the deck writes.
 fn grid(time: f64) -> f64 {
-    (time / 1e-14).round() * 1e-14
+    (time / 1e-13).round() * 1e-13
 }
 
 /// Words of a line, with PWL's parentheses taken as spaces.
@@ -768,19 +768,12 @@ fn better_and_the_worst_point_ignore_order() {
 }
 
 #[test]
-fn centres_and_net_slews() {
+fn centres_of_a_grid() {
     let found = centres(&[0.01e-9, 0.04e-9, 0.16e-9]);
     println!("centres {found:?}");
     assert_eq!(found.len(), 2);
     assert!((found[0] / 0.02e-9 - 1.0).abs() < 1e-12);
     assert!((found[1] / 0.08e-9 - 1.0).abs() < 1e-12);
-
-    let grid = [
-        10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 60e-12, 70e-12, 80e-12,
-    ];
-    let chosen = net_slews(&grid);
-    println!("net slews {chosen:?}");
-    assert_eq!(chosen, vec![10e-12, 50e-12, 80e-12]);
 }
 
 /// A SPEF of one net from the driver pin drv:Y to the output port `far`, in fF and ohms.

@@ -851,10 +851,10 @@ fn a_net_given_twice_is_refused_and_a_wrong_total_warned() {
         "the first is timed once"
     );
 
-    // The *CAP entries add up to 16.21904 fF: 2% off warns, 0.5% off does not
-    for (total, warned) in [("16.543421", true), ("16.300135", false)] {
+    // The *CAP entries add up to 16.21903 fF: 2% off warns, 0.5% off does not
+    for (total, warned) in [("16.543411", true), ("16.300125", false)] {
         let text_of_net =
-            LADDER.replace("*D_NET ladder 16.21904", &format!("*D_NET ladder {total}"));
+            LADDER.replace("*D_NET ladder 16.21903", &format!("*D_NET ladder {total}"));
         let (output, _) = net_result(
             &scratch("ladder_total.spef", &text_of_net),
             &["--slew", "0"],
@@ -863,7 +863,7 @@ fn a_net_given_twice_is_refused_and_a_wrong_total_warned() {
         println!("total {total}: {}", stderr.lines().next().unwrap_or(""));
         assert!(output.status.success(), "a warning does not fail the run");
         assert_eq!(
-            stderr.contains("ladder_total.spef:16: warning: net ladder has a *D_NET total of 16.54342 fF, but its *CAP entries add up to 16.21904 fF, 2.00% apart (more than 1%)"),
+            stderr.contains("ladder_total.spef:16: warning: net ladder has a *D_NET total of 16.54341 fF, but its *CAP entries add up to 16.21903 fF, 2.00% apart (more than 1%)"),
             warned,
             "{stderr}"
         );

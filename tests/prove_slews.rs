@@ -114,7 +114,49 @@ fn missing_inputs_fail() {
 }
 
 #[test]
-fn ngspice_agrees_with_the_table_at_its_last_slew() {
+fn tables_whose_lightest_load_is_past_5_ff_fail() {
+    let lib = scratch("light-loads");
+    let out = scratch("light-loads-runs");
+    let name = "olva_1v8__tt_025C_1v80.lib";
+    let text = std::fs::read_to_string(root().join("lib").join(name)).unwrap();
+
+    // Scale every load index so that the lightest, 0.5 fF, becomes 5.001 fF
+    let moved: String = text
+        .lines()
+        .map(|line| match line.split_once("index_2 (\"") {
+            Some((indent, rest)) => {
+                let list = rest.trim_end_matches("\");");
+                let scaled: Vec<String> = list
+                    .split(',')
+                    .map(|value| format!("{}", value.trim().parse::<f64>().unwrap() * 10.002))
+                    .collect();
+                format!("{indent}index_2 (\"{}\");\n", scaled.join(", "))
+            }
+            None => format!("{line}\n"),
+        })
+        .collect();
+    assert_ne!(moved, text);
+    std::fs::write(lib.join(name), moved).unwrap();
+    let output = bench(
+        &[
+            "--corner",
+            "tt_025C_1v80",
+            "--lib",
+            lib.to_str().unwrap(),
+            "--out",
+            out.to_str().unwrap(),
+        ],
+        None,
+    );
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stdout).is_empty());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("lightest load 5.0010 fF"), "{stderr}");
+    assert!(!stderr.contains("ngspice runs"), "{stderr}");
+}
+
+#[test]
+fn ngspice_agrees_with_the_table_at_its_last_slew_on_the_run_loads() {
     let kit = Kit::from_env().expect("kit");
     let library = config::load(&root().join("signoff/olva_1v8.toml"), &root(), &kit).unwrap();
     let corner = library
@@ -140,16 +182,24 @@ fn ngspice_agrees_with_the_table_at_its_last_slew() {
         },
         template: &template,
         out: scratch("last-slew"),
-        settle: library.axes.settle,
+        settle: library.axes_at(&corner.name, &cell.name).unwrap().settle,
         workers: 2,
     };
 
-    // The table's last slew on 5 fF, both edges, in one run
-    println!("simulating {} at {} ns and 5 fF", cell.name, last * 1e9);
-    let measured = slews::simulate(&runs, &[cell], &[last], &[5e-15]).unwrap();
-    assert_eq!(measured.len(), 2);
+    // Run the table's last slew on the tables' lightest load and 5 fF, both edges, in one run
+    let loads = slews::run_loads(&cells).unwrap();
+    println!(
+        "simulating {} at {} ns on {:?} F",
+        cell.name,
+        last * 1e9,
+        loads
+    );
+    assert_eq!(loads.len(), 2);
+    assert!((loads[0] / 0.5e-15 - 1.0).abs() < 1e-9, "{loads:?}");
+    let measured = slews::simulate(&runs, &[cell], &[last], &loads).unwrap();
+    assert_eq!(measured.len(), 4);
     let points = slews::compare(&cells, &measured).unwrap();
-    assert_eq!(points.len(), 4);
+    assert_eq!(points.len(), 8);
     for point in &points {
         println!("{}", point.describe());
         assert!(point.compared.share() <= 1.0, "{}", point.describe());

@@ -304,16 +304,19 @@ fn merged_run_matches_separate_runs() {
     let (setup, library) = setup(subject, "separate");
     let corner = corner(subject, &library);
     let cell = cell(subject, &library);
-    let deck = |part: &Part| char::render(&setup, &library.axes, &cell, &corner, part).unwrap();
+    let axes = library.axes_at(&corner.name, &cell.name).unwrap();
+    let deck = |part: &Part| char::render(&setup, axes, &cell, &corner, part).unwrap();
     let pincap = Part {
         delay: Vec::new(),
-        settle: library.axes.settle,
+        band: 0,
+        settle: axes.settle,
         pincap: true,
         leakage: false,
     };
     let leakage = Part {
         delay: Vec::new(),
-        settle: library.axes.settle,
+        band: 0,
+        settle: axes.settle,
         pincap: false,
         leakage: true,
     };

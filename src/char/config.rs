@@ -34,7 +34,22 @@ pub struct Library {
     pub name: String,
     pub corners: Vec<Corner>,
     pub cells: Vec<Cell>,
-    pub axes: super::Axes,
+    /// Table axes of each corner and cell, cells within corners in the order of `corners` and
+    /// `cells`
+    pub axes: Vec<super::Axes>,
+}
+
+impl Library {
+    /// Table axes of a cell at a corner of the library.
+    pub fn axes_at(&self, corner: &str, cell: &str) -> Result<&super::Axes, String> {
+        let row = self.corners.iter().position(|c| c.name == corner);
+        let column = self.cells.iter().position(|c| c.name == cell);
+        match (row, column) {
+            (Some(row), Some(column)) => Ok(&self.axes[row * self.cells.len() + column]),
+            (None, _) => Err(format!("library {} has no corner {corner}", self.name)),
+            (_, None) => Err(format!("library {} has no cell {cell}", self.name)),
+        }
+    }
 }
 
 #[derive(Deserialize, Default)]
@@ -145,7 +160,15 @@ pub fn load(config: &Path, root: &Path, kit: &Kit) -> Result<Library, String> {
             .map(|s| s.to_string_lossy().into_owned())
             .ok_or_else(|| format!("{}: no library name", config.display()))?,
     };
-    let axes = super::axes(&name).map_err(|e| format!("{}: {e}", config.display()))?;
+    let axes = merged
+        .iter()
+        .flat_map(|corner| {
+            cells
+                .iter()
+                .map(|cell| super::axes(&name, &corner.name, &cell.name))
+        })
+        .collect::<Result<Vec<_>, _>>()
+        .map_err(|e| format!("{}: {e}", config.display()))?;
     Ok(Library {
         name,
         corners: merged,
@@ -234,6 +257,22 @@ mod tests {
         )
         .unwrap_err();
         assert!(error.contains("library nokit has no table axes"), "{error}");
+
+        // A corner that the library has no axes for fails too
+        let root = project(
+            "corner-axes",
+            &CONFIG.replace("name = \"tt_025C_1v20\"", "name = \"tt_100C_1v20\""),
+        );
+        std::fs::write(
+            root.join("signoff/lib.limits.toml"),
+            LIMITS.replace("tt_025C_1v20", "tt_100C_1v20"),
+        )
+        .unwrap();
+        let error = load_in(&root).unwrap_err();
+        assert!(
+            error.contains("olva_1v8 has no table axes for olva_inv_svt at corner tt_100C_1v20"),
+            "{error}"
+        );
     }
 
     #[test]

@@ -14,7 +14,7 @@ use config::{Cell, Corner, Library};
 
 use deck::{Template, Values};
 
-/// Table axes and edge timing of one library, chosen for its own delays and loads.
+/// Table axes and edge timing of one cell of a library at one corner.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Axes {
     /// Input slews, in seconds (table slew, between the kit's slew thresholds).
@@ -23,10 +23,16 @@ pub struct Axes {
     pub loads: Vec<f64>,
     /// Table point at which pin capacitance is measured (slew and load indices).
     pub pin_point: (usize, usize),
+    /// Time from the pin point's input edges to the next edge and to the end, over which its
+    /// input charge is taken.
+    pub pin_settle: f64,
     /// Time from an input edge's end to the next edge, and from the second edge to the end.
     pub settle: f64,
     /// Heavy loads, which run in decks of their own with longer settle times, lightest first
     pub heavy: Vec<Heavy>,
+    /// First slew index of each slew band after the first. A band runs in decks of its own,
+    /// whose windows are set by its own longest ramp.
+    pub bands: Vec<usize>,
 }
 
 /// Loads from index `from` of the load axis on, and their settle time.
@@ -59,57 +65,217 @@ impl Axes {
             .map_or(self.settle, |heavy| heavy.settle)
     }
 
+    /// Slew band of point `index`, counted from the fastest.
+    pub fn band_of(&self, index: usize) -> usize {
+        let slew = index / self.loads.len();
+        self.bands.iter().filter(|&&from| slew >= from).count()
+    }
+
+    /// Fastest and longest slew of a band.
+    pub fn band_slews(&self, band: usize) -> (f64, f64) {
+        let first = if band == 0 { 0 } else { self.bands[band - 1] };
+        let end = self.bands.get(band).copied().unwrap_or(self.slews.len());
+        (self.slews[first], self.slews[end - 1])
+    }
+
     /// The name of point `index` in messages.
     pub fn point_name(&self, index: usize) -> String {
+        // Round off the binary fraction that the unit scaling leaves (0.0017000000000000001)
         let (slew, load) = self.point(index);
+        let tidy = |value: f64| (value * 1e9).round() / 1e9;
         format!(
             "point {index} (slew {} ns, load {} pF)",
-            slew * 1e9,
-            load * 1e12
+            tidy(slew * 1e9),
+            tidy(load * 1e12)
         )
     }
 }
 
-/// The axes of a library, by its name.
+/// Slews up to 0.9 ns, shared by both corners of the 1.8 V library.
+const SLEWS_1V8: [f64; 8] = [
+    0.01e-9, 0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9,
+];
+
+/// Heavy loads of the 1.8 V library, which settle in decks of their own.
+const HEAVY_1V8: [f64; 3] = [160e-15, 320e-15, 640e-15];
+
+/// Input slews past 0.9 ns and light loads up to 80 fF of a cell of the 1.8 V library.
+type SlowGrid = (&'static [f64], &'static [f64]);
+
+/// The slow grid of each cell of the 1.8 V library at each corner. Each was chosen on a dense
+/// characterisation past 0.9 ns (slews a fourth of an octave apart, 30 loads to 80 fF) by
+/// adding, one at a time, the slew or load that most reduced the interpolation error at the
+/// dense points between, until none was above 0.7 of 5% or 2 ps. olva_inv_lvt at 1.2 V has
+/// three slews and three loads more, which the lumped playback needed between neighbouring
+/// dense points, where the search had nothing to check.
+fn slow_grid_1v8(corner: &str, cell: &str) -> Option<SlowGrid> {
+    Some(match (corner, cell) {
+        ("tt_025C_1v80", "olva_inv_svt") => (
+            &[1.51e-9, 2.55e-9, 3.03e-9, 4.28e-9, 5.09e-9, 6.05e-9, 7e-9],
+            &[
+                0.5e-15, 1.2e-15, 2.5e-15, 3.5e-15, 5e-15, 7.1e-15, 10e-15, 12e-15, 20e-15, 40e-15,
+                80e-15,
+            ],
+        ),
+        ("tt_025C_1v80", "olva_inv_lvt") => (
+            &[
+                1.07e-9, 1.51e-9, 1.8e-9, 2.14e-9, 2.55e-9, 3.03e-9, 3.6e-9, 4.28e-9, 5.09e-9,
+                6.05e-9, 7e-9,
+            ],
+            &[
+                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 7.1e-15, 10e-15, 14e-15, 20e-15, 24e-15, 28e-15,
+                34e-15, 40e-15, 48e-15, 57e-15, 80e-15,
+            ],
+        ),
+        ("tt_025C_1v80", "olva_inv_hvt") => (
+            &[
+                1.07e-9, 1.51e-9, 1.8e-9, 2.14e-9, 2.55e-9, 3.03e-9, 3.6e-9, 4.28e-9, 5.09e-9,
+                6.05e-9, 7e-9,
+            ],
+            &[
+                0.5e-15, 1.2e-15, 2.5e-15, 3.5e-15, 5e-15, 7.1e-15, 10e-15, 12e-15, 14e-15, 17e-15,
+                20e-15, 28e-15, 40e-15, 48e-15, 80e-15,
+            ],
+        ),
+        ("tt_025C_1v80", "sky130_fd_sc_hd__inv_1") => (
+            &[
+                1.27e-9, 1.51e-9, 1.8e-9, 2.14e-9, 2.55e-9, 3.03e-9, 3.6e-9, 4.28e-9, 5.09e-9,
+                6.05e-9, 7e-9,
+            ],
+            &[
+                0.5e-15, 1.2e-15, 1.7e-15, 2.5e-15, 3.5e-15, 5e-15, 6e-15, 7.1e-15, 8.4e-15,
+                10e-15, 12e-15, 14e-15, 20e-15, 24e-15, 40e-15, 80e-15,
+            ],
+        ),
+        ("tt_025C_1v80", "sky130_fd_sc_hd__inv_2") => (
+            &[
+                1.07e-9, 1.51e-9, 1.8e-9, 2.14e-9, 2.55e-9, 3.03e-9, 3.6e-9, 4.28e-9, 5.09e-9,
+                6.05e-9, 7e-9,
+            ],
+            &[
+                0.5e-15, 1.2e-15, 2.5e-15, 3.5e-15, 5e-15, 7.1e-15, 10e-15, 12e-15, 14e-15, 17e-15,
+                20e-15, 24e-15, 28e-15, 40e-15, 48e-15, 80e-15,
+            ],
+        ),
+        ("tt_025C_1v80", "sky130_fd_sc_hd__inv_4") => (
+            &[
+                1.07e-9, 1.51e-9, 1.8e-9, 2.14e-9, 2.55e-9, 3.03e-9, 3.6e-9, 4.28e-9, 5.09e-9,
+                6.05e-9, 7e-9,
+            ],
+            &[
+                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 7.1e-15, 10e-15, 14e-15, 20e-15, 24e-15, 28e-15,
+                34e-15, 40e-15, 48e-15, 57e-15, 80e-15,
+            ],
+        ),
+        ("tt_025C_1v20", "olva_inv_svt") => (
+            &[
+                1.27e-9, 2.14e-9, 2.55e-9, 5.09e-9, 7.2e-9, 12.1e-9, 14.4e-9, 24e-9,
+            ],
+            &[
+                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 40e-15, 80e-15,
+            ],
+        ),
+        ("tt_025C_1v20", "olva_inv_lvt") => (
+            &[
+                1.51e-9, 2.55e-9, 4.28e-9, 6.05e-9, 8.56e-9, 10.2e-9, 12.1e-9, 13.2e-9, 14.4e-9,
+                17.1e-9, 18.7e-9, 20.4e-9, 22.1e-9, 24e-9,
+            ],
+            &[
+                0.5e-15, 0.6e-15, 0.71e-15, 0.85e-15, 1e-15, 1.2e-15, 1.4e-15, 1.55e-15, 1.7e-15,
+                1.85e-15, 2e-15, 2.5e-15, 3e-15, 5e-15, 6e-15, 10e-15, 20e-15, 40e-15, 80e-15,
+            ],
+        ),
+        ("tt_025C_1v20", "olva_inv_hvt") => (
+            &[
+                1.27e-9, 2.14e-9, 3.03e-9, 5.09e-9, 7.2e-9, 12.1e-9, 14.4e-9, 24e-9,
+            ],
+            &[
+                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 40e-15, 80e-15,
+            ],
+        ),
+        ("tt_025C_1v20", "sky130_fd_sc_hd__inv_1") => (
+            &[
+                1.27e-9, 2.14e-9, 3.03e-9, 5.09e-9, 7.2e-9, 12.1e-9, 17.1e-9, 24e-9,
+            ],
+            &[
+                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 40e-15, 80e-15,
+            ],
+        ),
+        ("tt_025C_1v20", "sky130_fd_sc_hd__inv_2") => (
+            &[
+                1.27e-9, 2.14e-9, 3.03e-9, 5.09e-9, 7.2e-9, 12.1e-9, 17.1e-9, 24e-9,
+            ],
+            &[
+                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 40e-15, 80e-15,
+            ],
+        ),
+        ("tt_025C_1v20", "sky130_fd_sc_hd__inv_4") => (
+            &[
+                1.07e-9, 2.14e-9, 2.55e-9, 5.09e-9, 7.2e-9, 12.1e-9, 17.1e-9, 24e-9,
+            ],
+            &[
+                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 40e-15, 80e-15,
+            ],
+        ),
+
+        _ => return None,
+    })
+}
+
+/// The axes of a cell of a library at a corner, by their names.
 ///
-/// The 1.8 V library's slews are eight because the check between grid points needs them (the
-/// README's Characterisation section), and its loads run on to 0.64 pF. The 5 V library's are
-/// chosen for its own delays and loads, as the README gives.
-pub fn axes(library: &str) -> Result<Axes, String> {
+/// Each slew axis of the 1.8 V library ends at the slowest output slew that a cell of the
+/// library gives within its max_capacitance at that corner (the kit's inv_1, rising into
+/// 0.64 pF). Its points up to 0.9 ns, and each cell's slews past it and light loads, are as
+/// many as the check between grid points needs. The 5 V library's axes are chosen for its own
+/// delays and loads. The README's Characterisation section gives both choices.
+pub fn axes(library: &str, corner: &str, cell: &str) -> Result<Axes, String> {
+    let missing = || format!("library {library} has no table axes for {cell} at corner {corner}");
     match library {
-        "olva_1v8" => Ok(Axes {
-            slews: vec![
-                0.01e-9, 0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9,
-            ],
-            loads: vec![
-                0.5e-15, 1.2e-15, 2.5e-15, 5e-15, 10e-15, 20e-15, 40e-15, 80e-15, 160e-15, 320e-15,
-                640e-15,
-            ],
-            pin_point: (2, 2),
-            settle: 8e-9,
-            heavy: vec![
-                Heavy {
-                    from: 8,
-                    settle: HEAVY_SETTLE,
-                },
-                Heavy {
-                    from: 10,
-                    settle: HEAVIEST_SETTLE,
-                },
-            ],
-        }),
-        "olva_5v0" => Ok(Axes {
-            slews: vec![
-                0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9, 0.6e-9, 1.0e-9, 1.4e-9, 1.9e-9, 2.5e-9,
-            ],
-            loads: vec![
-                1e-15, 2.5e-15, 5e-15, 7.5e-15, 10e-15, 20e-15, 40e-15, 80e-15, 160e-15, 320e-15,
-                640e-15,
-            ],
-            pin_point: (1, 2),
-            settle: 16e-9,
-            heavy: Vec::new(),
-        }),
+        "olva_1v8" => {
+            let (slower, light) = slow_grid_1v8(corner, cell).ok_or_else(missing)?;
+            let loads: Vec<f64> = light.iter().chain(&HEAVY_1V8).copied().collect();
+            Ok(Axes {
+                slews: SLEWS_1V8.iter().chain(slower).copied().collect(),
+                pin_point: (2, loads.iter().position(|&c| c == 2.5e-15).unwrap()),
+                pin_settle: LIGHT_SETTLE,
+                settle: LIGHTEST_SETTLE,
+                heavy: vec![
+                    Heavy {
+                        from: light.iter().position(|&c| c > LIGHTEST).unwrap(),
+                        settle: LIGHT_SETTLE,
+                    },
+                    Heavy {
+                        from: light.len(),
+                        settle: HEAVY_SETTLE,
+                    },
+                    Heavy {
+                        from: loads.len() - 1,
+                        settle: HEAVIEST_SETTLE,
+                    },
+                ],
+                loads,
+                bands: vec![SLEWS_1V8.len()],
+            })
+        }
+        "olva_5v0" => match (corner, cell) {
+            ("tt_025C_5v00" | "tt_025C_3v30", "olva_inv_5v") => Ok(Axes {
+                slews: vec![
+                    0.03e-9, 0.07e-9, 0.15e-9, 0.3e-9, 0.6e-9, 1.0e-9, 1.4e-9, 1.9e-9, 2.5e-9,
+                    3.0e-9,
+                ],
+                loads: vec![
+                    1e-15, 2.5e-15, 5e-15, 7.5e-15, 10e-15, 14e-15, 20e-15, 40e-15, 80e-15,
+                    160e-15, 320e-15, 640e-15,
+                ],
+                pin_point: (1, 2),
+                pin_settle: 16e-9,
+                settle: 16e-9,
+                heavy: Vec::new(),
+                bands: Vec::new(),
+            }),
+            _ => Err(missing()),
+        },
         other => Err(format!(
             "library {other} has no table axes; olva char knows olva_1v8 and olva_5v0"
         )),
@@ -125,13 +291,25 @@ pub const RUN_DEVICE_POINTS: usize = 256;
 const HEAVY_SETTLE: f64 = 32e-9;
 const HEAVIEST_SETTLE: f64 = 64e-9;
 
+/// Settle times of the 1.8 V library's loads up to 20 fF and up to 80 fF. The slowest output
+/// into 20 fF (the kit's inv_1 rising at 1.2 V, 0.73 ns) is within 1% of the rail 2.1 ns after
+/// its 50% crossing.
+const LIGHTEST: f64 = 20e-15;
+const LIGHTEST_SETTLE: f64 = 3e-9;
+const LIGHT_SETTLE: f64 = 8e-9;
+
 /// Output within this share of the rail counts as settled before the next edge.
 const SETTLED: f64 = 0.01;
 
 const T_START: f64 = 0.1e-9;
 const OPTIONS: &str = "reltol=1e-4";
 const T_STEP: f64 = 1e-12;
+
+/// Largest time step of the fastest slew band. A slower band takes a 200th of its fastest input
+/// ramp: at 1.2 V, 10 ps against 2 ps moved no delay or slew by more than 0.03 of 5% or 2 ps,
+/// and took a third of the time.
 const T_MAX: f64 = 2e-12;
+const STEPS_PER_RAMP: f64 = 200.0;
 /// The transient runs this far past t_stop, the last time at which a value is found.
 const T_END: f64 = 0.1e-9;
 
@@ -259,6 +437,15 @@ pub struct Schedule {
     t_stop: f64,
 }
 
+/// Largest time step of a slew band.
+fn band_t_max(header: &Header, axes: &Axes, band: usize) -> f64 {
+    let fastest = axes.band_slews(band).0;
+    let ramp = header
+        .ramp_time(fastest, true)
+        .min(header.ramp_time(fastest, false));
+    (ramp / STEPS_PER_RAMP).max(T_MAX)
+}
+
 fn schedule(header: &Header, longest_slew: f64, settle: f64) -> Schedule {
     let ramp = header
         .ramp_time(longest_slew, true)
@@ -298,40 +485,53 @@ const PIN: &str = "pin";
 const LOW: &str = "low";
 const HIGH: &str = "high";
 
-/// What one ngspice run of a cell and corner measures: some of the table points, all with the
-/// same settle time, and in the first run also the pin capacitance and the leakage.
+/// What one ngspice run of a cell and corner measures: some of the table points, all in one
+/// slew band with the same settle time, and in the first run also the pin capacitance and the
+/// leakage.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Part {
     pub delay: Vec<usize>,
+    pub band: usize,
     pub settle: f64,
     pub pincap: bool,
     pub leakage: bool,
 }
 
-/// Split a cell's measurements by settle time, and each group over runs of at most
-/// `RUN_DEVICE_POINTS` device-points.
+/// Split a cell's measurements by slew band and settle time, and each group over runs of at
+/// most `RUN_DEVICE_POINTS` device-points.
 pub fn parts(axes: &Axes, devices: usize) -> Vec<Part> {
-    let mut groups: Vec<(f64, Vec<usize>)> = Vec::new();
+    let mut groups: Vec<((usize, f64), Vec<usize>)> = Vec::new();
     for index in 0..axes.points() {
-        let settle = axes.settle_of(index);
-        match groups.iter_mut().find(|(s, _)| *s == settle) {
+        let key = (axes.band_of(index), axes.settle_of(index));
+        match groups.iter_mut().find(|(k, _)| *k == key) {
             Some((_, points)) => points.push(index),
-            None => groups.push((settle, vec![index])),
+            None => groups.push((key, vec![index])),
         }
     }
     let mut parts = Vec::new();
-    for (settle, points) in groups {
+    for ((band, settle), points) in groups {
         let most = (RUN_DEVICE_POINTS / devices.max(1)).max(1);
         let runs = points.len().div_ceil(most);
         let size = points.len().div_ceil(runs);
         for chunk in points.chunks(size) {
             parts.push(Part {
                 delay: chunk.to_vec(),
+                band,
                 settle,
-                pincap: parts.is_empty(),
-                leakage: parts.is_empty(),
+                pincap: false,
+                leakage: false,
             });
         }
+    }
+
+    // The pin point and the leakage join the first run that lasts as long as the pin point
+    let host = parts
+        .iter()
+        .position(|part| part.band == 0 && part.settle >= axes.pin_settle)
+        .unwrap_or(0);
+    if let Some(part) = parts.get_mut(host) {
+        part.pincap = true;
+        part.leakage = true;
     }
     parts
 }
@@ -347,10 +547,10 @@ pub fn render(
     let header = &setup.header;
     let mut fields = globals(setup, cell, corner)?;
 
-    // Table points share one schedule, set by the longest slew and the part's settle time
-    let when = schedule(header, axes.slews[axes.slews.len() - 1], part.settle);
+    // Table points share one schedule, set by the band's longest slew and the part's settle time
+    let when = schedule(header, axes.band_slews(part.band).1, part.settle);
+    fields.insert("t_max".into(), num(band_t_max(header, axes, part.band)));
     fields.insert("t_stop".into(), num(when.t_stop));
-    fields.insert("t_end".into(), num(when.t_stop + T_END));
     let delay: Vec<Values> = part
         .delay
         .iter()
@@ -360,15 +560,18 @@ pub fn render(
         })
         .collect();
 
-    // The pin capacitance point has its own, shorter edges
+    // The pin capacitance point has its own edges, and the run lasts until both are done
     let mut pincap = Vec::new();
+    let mut last = when.t_stop;
     if part.pincap {
         let (si, li) = axes.pin_point;
-        let pin_when = schedule(header, axes.slews[si], axes.settle);
+        let pin_when = schedule(header, axes.slews[si], axes.pin_settle);
         let mut point = switching_point(header, &pin_when, PIN, axes.slews[si], axes.loads[li]);
         point.insert("t_stop".into(), num(pin_when.t_stop));
         pincap.push(point);
+        last = last.max(pin_when.t_stop);
     }
+    fields.insert("t_end".into(), num(last + T_END));
 
     let mut leakage = Vec::new();
     if part.leakage {
@@ -513,8 +716,8 @@ fn assemble(
         }
         Ok(value)
     };
-    let longest = axes.slews[axes.slews.len() - 1];
     let windows = |index: usize| {
+        let longest = axes.band_slews(axes.band_of(index)).1;
         let when = schedule(&setup.header, longest, axes.settle_of(index));
         (when.t_fall - when.t_rise, when.t_stop - when.t_fall)
     };
@@ -589,12 +792,12 @@ pub fn characterise(
     cells: &[Cell],
     corners: &[Corner],
 ) -> Result<Vec<(Corner, Vec<CellModel>)>, String> {
-    let axes = &library.axes;
     let mut jobs = Vec::new();
     let mut costs = Vec::new();
     let mut plans = Vec::new();
     for corner in corners {
         for cell in cells {
+            let axes = library.axes_at(&corner.name, &cell.name)?;
             let devices = kit::netlist_devices(&cell.netlist, &cell.name)?;
             let parts = parts(axes, devices);
             let dir = setup
@@ -605,9 +808,10 @@ pub fn characterise(
             let first = jobs.len();
             for (index, part) in parts.iter().enumerate() {
                 let span =
-                    schedule(&setup.header, axes.slews[axes.slews.len() - 1], part.settle).t_stop;
+                    schedule(&setup.header, axes.band_slews(part.band).1, part.settle).t_stop;
+                let steps = span / band_t_max(&setup.header, axes, part.band);
                 let points = part.delay.len() + usize::from(part.pincap);
-                costs.push(devices * points * (span / T_MAX) as usize);
+                costs.push(devices * points * steps as usize);
                 let label = if parts.len() == 1 {
                     format!("{} {} {DECK}", cell.name, corner.name)
                 } else {
@@ -645,6 +849,7 @@ pub fn characterise(
     let mut results: Vec<(Corner, Vec<CellModel>)> =
         corners.iter().map(|c| (c.clone(), Vec::new())).collect();
     for (corner, cell, range) in &plans {
+        let axes = library.axes_at(&corner.name, &cell.name)?;
         let deck = format!("{} {} {DECK}", cell.name, corner.name);
         let mut values = HashMap::new();
         let mut read = Ok(());
@@ -722,7 +927,7 @@ mod tests {
     }
 
     fn axes() -> Axes {
-        super::axes("olva_1v8").unwrap()
+        super::axes("olva_1v8", "tt_025C_1v20", "olva_inv_svt").unwrap()
     }
 
     /// A delay log in which each point's supply gives its load C V^2 plus 2 fC times VDD on a rising output.
@@ -779,18 +984,16 @@ mod tests {
     }
 
     #[test]
-    fn decks_split_by_settle_and_just_past_the_run_limit() {
-        // 64 light points: four devices fill one run exactly, five take two. The 16 points at
-        // 0.16 and 0.32 pF take one run up to 16 devices, and the 8 at 0.64 pF one up to 32.
+    fn decks_split_by_band_and_settle_and_just_past_the_run_limit() {
+        // olva_inv_svt at 1.2 V has 8 slews in each band, each with 6 loads up to 20 fF, 2 up
+        // to 80 fF, 2 heavy and 1 heaviest. Five devices hold the 48 lightest points of a band
+        // in one run, and six take two.
         let axes = axes();
-        assert_eq!(parts(&axes, 4).len(), 3);
+        assert_eq!(parts(&axes, 4).len(), 8);
         let split = parts(&axes, 5);
-        assert_eq!(split.len(), 4);
-        assert_eq!(parts(&axes, 8).len(), 4);
-        assert_eq!(parts(&axes, 9).len(), 5);
-        assert_eq!(parts(&axes, 16).len(), 4 + 1 + 1);
-        assert_eq!(parts(&axes, 17).len(), 5 + 2 + 1);
-        assert_eq!(parts(&axes, 33).len(), 10 + 3 + 2);
+        assert_eq!(split.len(), 8);
+        assert_eq!(parts(&axes, 6).len(), 10);
+        assert_eq!(parts(&axes, 9).len(), 10);
         for devices in [4, 5, 9, 17, 33] {
             for part in parts(&axes, devices) {
                 assert!(
@@ -800,32 +1003,112 @@ mod tests {
             }
         }
 
-        // Every point is in one run with its own settle time
+        // Sixteen devices fill the 16 heavy points of the first band in one run exactly, and
+        // seventeen take two
+        let heavy = |devices: usize| {
+            parts(&axes, devices)
+                .iter()
+                .filter(|part| part.band == 0 && part.settle == HEAVY_SETTLE)
+                .count()
+        };
+        assert_eq!(heavy(16), 1);
+        assert_eq!(heavy(17), 2);
+
+        // Every point is in one run with its own band and settle time
         let mut points: Vec<usize> = split.iter().flat_map(|p| p.delay.clone()).collect();
         points.sort();
         assert_eq!(points, (0..axes.points()).collect::<Vec<_>>());
         for part in &split {
             for &index in &part.delay {
                 assert_eq!(axes.settle_of(index), part.settle);
+                assert_eq!(axes.band_of(index), part.band);
             }
         }
 
-        // Only the first run holds the pin point and the leakage
-        assert!(split[0].pincap && split[0].leakage);
-        assert!(split[1..].iter().all(|p| !p.pincap && !p.leakage));
+        // One run holds the pin point and the leakage: the first that lasts as long as the pin
+        // point, not the first of the lightest loads
+        let hosts: Vec<&Part> = split.iter().filter(|p| p.pincap).collect();
+        assert_eq!(hosts.len(), 1);
+        assert!(hosts[0].leakage && hosts[0].band == 0 && hosts[0].settle == LIGHT_SETTLE);
+        assert_eq!(split.iter().filter(|p| p.leakage).count(), 1);
+        assert!(!split[0].pincap && split[0].settle == LIGHTEST_SETTLE);
+        let five = super::axes("olva_5v0", "tt_025C_3v30", "olva_inv_5v").unwrap();
+        assert!(parts(&five, 2)[0].pincap && parts(&five, 2)[0].leakage);
+    }
+
+    #[test]
+    fn slew_bands_take_their_own_windows() {
+        let setup = setup();
+        let axes = axes();
+        assert_eq!(axes.band_of(0), 0);
+        assert_eq!(axes.band_of(87), 0);
+        assert_eq!(axes.band_of(88), 1);
+        assert_eq!(axes.band_of(175), 1);
+        assert_eq!(axes.band_slews(0), (0.01e-9, 0.9e-9));
+        assert_eq!(axes.band_slews(1), (1.27e-9, 24e-9));
+
+        // The fastest band keeps 2 ps, and the slow band takes a 200th of a 1.27 ns ramp
+        assert_eq!(band_t_max(&setup.header, &axes, 0), T_MAX);
+        let slow = band_t_max(&setup.header, &axes, 1);
+        assert!((slow - 1.27e-9 / 0.6 / 200.0).abs() < 1e-18, "{slow}");
+
+        // A deck of the slowest band spans its own ramps, not those of the whole axis
+        let slow = parts(&axes, 2)
+            .into_iter()
+            .find(|part| part.band == 1 && part.settle == 8e-9)
+            .unwrap();
+        let fast = parts(&axes, 2)
+            .into_iter()
+            .find(|part| part.band == 0 && part.settle == 8e-9)
+            .unwrap();
+        let span = |part: &Part| schedule(&setup.header, axes.band_slews(part.band).1, part.settle);
+        assert!((span(&fast).t_stop - (T_START + 2.0 * (1.5e-9 + 8e-9))).abs() < 1e-18);
+        assert!((span(&slow).t_stop - (T_START + 2.0 * (40e-9 + 8e-9))).abs() < 1e-18);
+    }
+
+    #[test]
+    fn each_corner_has_its_axes_and_the_net_playback_slews_are_on_both() {
+        let nominal = super::axes("olva_1v8", "tt_025C_1v80", "olva_inv_svt").unwrap();
+        let reduced = axes();
+        let lvt = super::axes("olva_1v8", "tt_025C_1v20", "olva_inv_lvt").unwrap();
+        assert_eq!((nominal.slews.len(), nominal.loads.len()), (15, 14));
+        assert_eq!((reduced.slews.len(), reduced.loads.len()), (16, 11));
+        assert_eq!((lvt.slews.len(), lvt.loads.len()), (22, 22));
+        assert_eq!(nominal.slews[14], 7e-9);
+        assert_eq!(reduced.slews[15], 24e-9);
+        assert_eq!(lvt.slews[21], 24e-9);
+        for axes in [&nominal, &reduced, &lvt] {
+            assert_eq!(axes.loads[axes.loads.len() - 1], 640e-15);
+            assert_eq!(axes.loads[axes.heavy[0].from], 40e-15);
+            assert_eq!(axes.loads[axes.heavy[1].from], 160e-15);
+            assert_eq!(
+                axes.point(axes.pin_point.0 * axes.loads.len() + axes.pin_point.1),
+                (0.07e-9, 2.5e-15)
+            );
+        }
+        for slew in crate::prove::playback::NET_SLEWS {
+            assert!(nominal.slews.contains(&slew) && reduced.slews.contains(&slew));
+        }
+        let error = super::axes("olva_1v8", "tt_100C_1v80", "olva_inv_svt").unwrap_err();
+        assert!(error.contains("at corner tt_100C_1v80"), "{error}");
+        let error = super::axes("olva_1v8", "tt_025C_1v80", "olva_inv_5v").unwrap_err();
+        assert!(error.contains("for olva_inv_5v"), "{error}");
+        assert!(super::axes("olva_5v0", "tt_025C_1v20", "olva_inv_5v").is_err());
     }
 
     #[test]
     fn heavy_points_settle_longer() {
         let axes = axes();
-        assert_eq!(axes.settle_of(7), 8e-9);
+        assert_eq!(axes.settle_of(5), LIGHTEST_SETTLE);
+        assert_eq!(axes.settle_of(6), LIGHT_SETTLE);
+        assert_eq!(axes.settle_of(7), LIGHT_SETTLE);
         assert_eq!(axes.settle_of(8), HEAVY_SETTLE);
         assert_eq!(axes.settle_of(9), HEAVY_SETTLE);
         assert_eq!(axes.settle_of(10), HEAVIEST_SETTLE);
-        assert_eq!(axes.settle_of(11), 8e-9);
-        assert_eq!(axes.settle_of(86), HEAVY_SETTLE);
-        assert_eq!(axes.settle_of(87), HEAVIEST_SETTLE);
-        let five = super::axes("olva_5v0").unwrap();
+        assert_eq!(axes.settle_of(11), LIGHTEST_SETTLE);
+        assert_eq!(axes.settle_of(174), HEAVY_SETTLE);
+        assert_eq!(axes.settle_of(175), HEAVIEST_SETTLE);
+        let five = super::axes("olva_5v0", "tt_025C_5v00", "olva_inv_5v").unwrap();
         assert!((0..five.points()).all(|k| five.settle_of(k) == 16e-9));
     }
 
@@ -841,16 +1124,24 @@ mod tests {
             "pin capacitance point"
         );
         assert_eq!(point_of(&axes, "leakage_high"), "input high");
-        assert_eq!(point_of(&axes, "cell_rise_88"), "measurement cell_rise_88");
+        assert_eq!(
+            point_of(&axes, "cell_rise_175"),
+            "point 175 (slew 24 ns, load 0.64 pF)"
+        );
+        assert_eq!(
+            point_of(&axes, "cell_rise_176"),
+            "measurement cell_rise_176"
+        );
     }
 
     #[test]
     fn energy_less_load_and_leakage() {
         let setup = setup();
-        let when = schedule(&setup.header, 0.9e-9, 8e-9);
+        let when = schedule(&setup.header, 0.9e-9, LIGHT_SETTLE);
+        let lightest = schedule(&setup.header, 0.9e-9, LIGHTEST_SETTLE);
         let model = model(&delay_log(&|_, _, v| Some(v)), &pincap_log(-4e-15, 4.2e-15)).unwrap();
         let rise = 2e-15 * VDD - LEAKAGE * (when.t_stop - when.t_fall);
-        let fall = 1e-15 * VDD - 3.0 * LEAKAGE * (when.t_fall - when.t_rise);
+        let fall = 1e-15 * VDD - 3.0 * LEAKAGE * (lightest.t_fall - lightest.t_rise);
         assert!(
             (model.rise_energy[3][6] - rise).abs() < 1e-21,
             "{} against {rise}",

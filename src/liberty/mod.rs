@@ -154,25 +154,29 @@ pub fn write(
         let _ = writeln!(out, "    voltage_map (\"{supply}\", {level});");
     }
 
-    // Table templates
-    let first = models
-        .first()
-        .ok_or_else(|| format!("{name}: no cell to write"))?;
-    let size = format!("{}x{}", first.slews.len(), first.loads.len());
-    let templates = Templates {
-        delay: format!("olva_delay_{size}"),
-        energy: format!("olva_energy_{size}"),
-    };
-    let _ = writeln!(out, "    lu_table_template (\"{}\") {{", templates.delay);
-    let _ = writeln!(out, "        variable_1 : input_net_transition;");
-    let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
-    indices(&mut out, "        ", first, &scales);
-    let _ = writeln!(out, "    }}");
-    let _ = writeln!(out, "    power_lut_template (\"{}\") {{", templates.energy);
-    let _ = writeln!(out, "        variable_1 : input_transition_time;");
-    let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
-    indices(&mut out, "        ", first, &scales);
-    let _ = writeln!(out, "    }}");
+    // Table templates, one for each size of grid; every table gives its cell's own index
+    if models.is_empty() {
+        return Err(format!("{name}: no cell to write"));
+    }
+    let mut sizes: Vec<(usize, usize)> = Vec::new();
+    for model in models {
+        let size = (model.slews.len(), model.loads.len());
+        if !sizes.contains(&size) {
+            sizes.push(size);
+            let first = model;
+            let size = format!("{}x{}", size.0, size.1);
+            let _ = writeln!(out, "    lu_table_template (\"olva_delay_{size}\") {{");
+            let _ = writeln!(out, "        variable_1 : input_net_transition;");
+            let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
+            indices(&mut out, "        ", first, &scales);
+            let _ = writeln!(out, "    }}");
+            let _ = writeln!(out, "    power_lut_template (\"olva_energy_{size}\") {{");
+            let _ = writeln!(out, "        variable_1 : input_transition_time;");
+            let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
+            indices(&mut out, "        ", first, &scales);
+            let _ = writeln!(out, "    }}");
+        }
+    }
 
     for model in models {
         for (axis, values) in [("slew", &model.slews), ("load", &model.loads)] {
@@ -183,12 +187,11 @@ pub fn write(
                 ));
             }
         }
-        if model.slews != first.slews || model.loads != first.loads {
-            return Err(format!(
-                "{name}: {} has another grid than {}",
-                model.name, first.name
-            ));
-        }
+        let size = format!("{}x{}", model.slews.len(), model.loads.len());
+        let templates = Templates {
+            delay: format!("olva_delay_{size}"),
+            energy: format!("olva_energy_{size}"),
+        };
 
         // Refuse a value that is not finite, which the number format would print as 0
         let tables = [
@@ -281,6 +284,14 @@ fn write_cell(out: &mut String, model: &CellModel, scales: &Scales, templates: &
         out,
         "            fall_capacitance : {};",
         number(model.fall_capacitance / scales.capacitance)
+    );
+
+    // A slower input is past the tables, so the timer must flag it rather than extrapolate
+    let slowest = model.slews[model.slews.len() - 1];
+    let _ = writeln!(
+        out,
+        "            max_transition : {};",
+        number(slowest / scales.time)
     );
     let _ = writeln!(out, "        }}");
 
@@ -556,5 +567,60 @@ mod tests {
         )
         .unwrap();
         assert_eq!(attribute(&text, "max_capacitance"), "0.0100000");
+    }
+
+    #[test]
+    fn cells_of_other_grids_take_their_own_template_and_index() {
+        let mut wider = model();
+        wider.name = "olva_inv_lvt".into();
+        wider.loads = vec![1e-15, 5e-15, 1e-14];
+        for table in [
+            &mut wider.cell_rise,
+            &mut wider.cell_fall,
+            &mut wider.rise_transition,
+            &mut wider.fall_transition,
+            &mut wider.rise_energy,
+            &mut wider.fall_energy,
+        ] {
+            for row in table.iter_mut() {
+                row.insert(1, row[0]);
+            }
+        }
+        let mut shifted = model();
+        shifted.name = "olva_inv_hvt".into();
+        shifted.loads = vec![2e-15, 1e-14];
+        let text = write(
+            "olva_1v8__tt_025C_1v20",
+            &header(),
+            &reduced(),
+            &[model(), wider, shifted],
+            &[],
+        )
+        .unwrap();
+        assert_eq!(text.matches("lu_table_template (").count(), 2);
+        assert!(text.contains("lu_table_template (\"olva_delay_2x2\")"));
+        assert!(text.contains("lu_table_template (\"olva_delay_2x3\")"));
+        let cell = |name: &str| {
+            let start = text.find(&format!("cell (\"{name}\")")).unwrap();
+            let end = text[start + 1..]
+                .find("\n    cell (")
+                .map_or(text.len(), |i| start + 1 + i);
+            text[start..end].to_string()
+        };
+        let lvt = cell("olva_inv_lvt");
+        assert!(lvt.contains("cell_fall (\"olva_delay_2x3\")"));
+        assert!(lvt.contains("index_2 (\"0.00100000, 0.00500000, 0.0100000\");"));
+        let hvt = cell("olva_inv_hvt");
+        assert!(hvt.contains("cell_fall (\"olva_delay_2x2\")"));
+        assert!(hvt.contains("index_2 (\"0.00200000, 0.0100000\");"));
+    }
+
+    #[test]
+    fn input_max_transition_is_the_last_slew() {
+        let text = written();
+        let input = &text[text.find("pin (\"A\")").unwrap()..text.find("pin (\"Y\")").unwrap()];
+        assert_eq!(attribute(input, "max_transition"), "0.100000");
+        let output = &text[text.find("pin (\"Y\")").unwrap()..];
+        assert!(!output.contains("max_transition"));
     }
 }

@@ -712,9 +712,9 @@ library ("nokit_tt") {
         let text = std::fs::read_to_string(&path).unwrap();
         let group = parse(&text, "committed").unwrap();
         let table = timing_table(&group, "committed", "olva_inv_svt", "cell_fall").unwrap();
-        assert_eq!((table.slews.len(), table.loads.len()), (8, 11));
+        assert_eq!((table.slews.len(), table.loads.len()), (15, 14));
         assert!((table.slews[0] - 0.01e-9).abs() < 1e-21);
-        assert!((table.loads[10] - 0.64e-12).abs() < 1e-24);
-        assert!(table.values[0][10] > table.values[0][0]);
+        assert!((table.loads[13] - 0.64e-12).abs() < 1e-24);
+        assert!(table.values[0][13] > table.values[0][0]);
     }
 }

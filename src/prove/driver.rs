@@ -21,9 +21,9 @@ pub const T_IN: f64 = 0.1e-9;
 /// Output within this share of the supply of its rail counts as settled at a window's end.
 pub const SETTLED: f64 = 0.002;
 
-/// ngspice options of every playback run. The characterisation's tolerance, and breakpoints
-/// closer than half the time grid merged: without that, ngspice stopped with its time step too
-/// small at a source's corner in a deck of 48 instances (kit inv_1 at 1.2 V, lumped loads).
+/// ngspice options of every playback run: the characterisation's tolerance, and breakpoints
+/// closer than 0.005 ps merged. Merging those closer than 0.1 ps stopped a net run of
+/// olva_inv_hvt at 1.2 V with its time step too small.
 const OPTIONS: &str = "reltol=1e-4 trtol=1 minbreak=5e-15";
 
 /// The transient runs this far past the last window's end, at which a level is found.
@@ -203,10 +203,11 @@ fn num(value: f64) -> String {
     format!("{value:e}")
 }
 
-/// Grid of every time written into a deck. ngspice stopped with its time step too small where
-/// two instances' PWL corners fell 1e-20 s apart, so corners either meet or lie a grid apart.
-/// OPTIONS merges breakpoints closer than half of it.
-const TIME_GRID: f64 = 1e-14;
+/// Grid of every time written into a deck, so that two instances' PWL corners either meet or
+/// lie a grid step apart. ngspice stopped with its time step too small where two corners lay
+/// 1e-20 s apart (kit inv_1 at 1.2 V, lumped loads), and on a grid of 0.01 ps where they lay
+/// 0.02 ps apart (olva_inv_5v at 5 V, lumped loads).
+const TIME_GRID: f64 = 1e-13;
 
 /// A time on the deck's grid, formatted for SPICE.
 fn at(value: f64) -> String {

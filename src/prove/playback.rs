@@ -153,12 +153,9 @@ pub fn centres(axis: &[f64]) -> Vec<f64> {
         .collect()
 }
 
-/// The smallest, middle and largest slew of a grid.
-pub fn net_slews(slews: &[f64]) -> Vec<f64> {
-    let mut chosen = vec![slews[0], slews[slews.len() / 2], slews[slews.len() - 1]];
-    chosen.dedup();
-    chosen
-}
+/// Input slews of the net playback: the fastest point of the 1.8 V grid and two points that
+/// both of its corners share, so that each listed miss keeps its stage when a slew axis grows.
+pub const NET_SLEWS: [f64; 3] = [0.01e-9, 0.3e-9, 0.9e-9];
 
 /// One net's stage of the playback: a slew, an edge and the sources of each candidate.
 struct NetStage {
@@ -844,8 +841,7 @@ fn plan_net(
 
     let named = |what: &str| format!("net {} ({file}): {what}", net.name);
     let mut stages = Vec::new();
-    let slews = net_slews(&inputs.driver.edge(Edge::Fall).slews);
-    for slew in slews {
+    for slew in NET_SLEWS {
         for edge in [Edge::Fall, Edge::Rise] {
             let table: &EdgeModel = inputs.driver.edge(edge);
             let matched = driver::matched_load(total, table, slew, MATCH_ROUNDS, |source| {

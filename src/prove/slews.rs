@@ -12,14 +12,14 @@ use crate::liberty::read::{self as liberty, Group, Lookup};
 use crate::prove::driver::{self as deck, Instance, Load, Models, Setting, Window, BOUND, T_IN};
 use crate::prove::{figures, summarise, Compared};
 
-/// Loads of the direct runs.
-pub const LOADS: [f64; 2] = [0.5e-15, 5e-15];
+/// The heavier load of the direct runs, beside the tables' lightest load.
+pub const HEAVY_LOAD: f64 = 5e-15;
 
-/// A fixed input slew of the direct runs, beside the cells' slowest output slews.
+/// A fixed input slew of the direct runs, beside the library's slowest output slew.
 pub const EXTRA_SLEW: f64 = 1.5e-9;
 
 /// The point whose Liberty and ngspice values are always printed.
-pub const EXAMPLE: (&str, &str, f64, f64) = ("olva_inv_hvt", "cell_fall", EXTRA_SLEW, 5e-15);
+pub const EXAMPLE: (&str, &str, f64, f64) = ("olva_inv_hvt", "cell_fall", EXTRA_SLEW, HEAVY_LOAD);
 
 /// Largest time step of a run, the characterisation's.
 const STEP: f64 = 2e-12;
@@ -62,6 +62,14 @@ impl CellTables {
         self.tables
             .iter()
             .filter_map(|(_, table)| table.slews.last().copied())
+            .fold(f64::INFINITY, f64::min)
+    }
+
+    /// The lightest load that any of its tables holds.
+    pub fn first_load(&self) -> f64 {
+        self.tables
+            .iter()
+            .filter_map(|(_, table)| table.loads.first().copied())
             .fold(f64::INFINITY, f64::min)
     }
 }
@@ -352,16 +360,48 @@ pub fn coverage(cells: &[CellTables]) -> Result<Coverage, String> {
     })
 }
 
-/// Input slews of the direct runs: every cell's slowest output slew and the extra slew, in
-/// rising order. Slews that round to the same picosecond are run once, at the largest, so
-/// that each run's folder, named by its slew in picoseconds, is its own.
-pub fn run_slews(coverage: &Coverage) -> Vec<f64> {
-    let mut slews: Vec<f64> = coverage.slowest.iter().map(|(_, s)| s.value).collect();
-    slews.push(EXTRA_SLEW);
+/// Input slews of the direct runs: the library's slowest output slew and the extra slew, in
+/// rising order. Slews that round to the same picosecond are run once, at the larger, so that
+/// each run's folder, named by its slew in picoseconds, is its own.
+pub fn run_slews(coverage: &Coverage) -> Result<Vec<f64>, String> {
+    let slowest = coverage
+        .slowest
+        .iter()
+        .map(|(_, s)| s.value)
+        .reduce(f64::max)
+        .ok_or("no cell's slowest output slew to run")?;
+    let mut slews = vec![slowest, EXTRA_SLEW];
     slews.sort_by(|a, b| b.total_cmp(a));
     slews.dedup_by_key(|slew| (*slew * 1e12).round() as i64);
     slews.reverse();
-    slews
+    Ok(slews)
+}
+
+/// Loads of the direct runs: the least first load of the library's tables, so that no load is
+/// extrapolated, and the heavy load. A lightest load that rounds to the heavy load's
+/// attofarad is run once, as the heavy load.
+pub fn run_loads(cells: &[CellTables]) -> Result<Vec<f64>, String> {
+    let lightest = cells
+        .iter()
+        .map(CellTables::first_load)
+        .reduce(f64::min)
+        .ok_or("no cell's tables to take loads from")?;
+    if lightest <= 0.0 {
+        return Err(format!(
+            "the tables' lightest load {:.4} fF is not a positive load",
+            lightest * 1e15
+        ));
+    }
+    let attofarads = |load: f64| (load * 1e18).round() as i64;
+    match attofarads(lightest).cmp(&attofarads(HEAVY_LOAD)) {
+        Ordering::Less => Ok(vec![lightest, HEAVY_LOAD]),
+        Ordering::Equal => Ok(vec![HEAVY_LOAD]),
+        Ordering::Greater => Err(format!(
+            "the tables' lightest load {:.4} fF lies above the {:.4} fF run",
+            lightest * 1e15,
+            HEAVY_LOAD * 1e15
+        )),
+    }
 }
 
 /// ngspice's delay and transition of one cell, edge, input slew and load.
@@ -617,6 +657,15 @@ fn check_thresholds(header: &Header) -> Result<(), String> {
     Ok(())
 }
 
+/// The longest light-load settle time of the library's cells at a corner.
+fn longest_settle(library: &Library, corner: &str) -> Result<f64, String> {
+    let mut longest: f64 = 0.0;
+    for cell in &library.cells {
+        longest = longest.max(library.axes_at(corner, &cell.name)?.settle);
+    }
+    Ok(longest)
+}
+
 /// Run the bench and return its figure lines, or every failure.
 pub fn run(bench: &Bench) -> Result<Vec<String>, Vec<String>> {
     let one = |reason: String| vec![reason];
@@ -638,13 +687,18 @@ pub fn run(bench: &Bench) -> Result<Vec<String>, Vec<String>> {
     ];
     lines.extend(coverage.lines.iter().cloned());
 
-    // Run the slews that the cells give
-    let slews = run_slews(&coverage);
-    let listed: Vec<String> = slews.iter().map(|s| format!("{:.4}", s * 1e9)).collect();
+    // Run the library's slowest slew and the extra slew
+    let slews = run_slews(&coverage).map_err(one)?;
+    let loads = run_loads(&cells).map_err(one)?;
+    let listed = |values: &[f64], scale: f64| {
+        let texts: Vec<String> = values.iter().map(|v| format!("{:.4}", v * scale)).collect();
+        texts.join(", ")
+    };
     eprintln!(
-        "olva prove slews: {} cells at {corner}, input slews {} ns, loads 0.5 and 5 fF, {} ngspice runs on {} workers",
+        "olva prove slews: {} cells at {corner}, input slews {} ns, loads {} fF, {} ngspice runs on {} workers",
         cells.len(),
-        listed.join(", "),
+        listed(&slews, 1e9),
+        listed(&loads, 1e15),
         cells.len() * slews.len(),
         bench.workers
     );
@@ -658,11 +712,11 @@ pub fn run(bench: &Bench) -> Result<Vec<String>, Vec<String>> {
         models: bench.models.clone(),
         template: &template,
         out: bench.out.clone(),
-        settle: bench.library.axes.settle,
+        settle: longest_settle(bench.library, corner).map_err(one)?,
         workers: bench.workers,
     };
     let members: Vec<&Cell> = bench.library.cells.iter().collect();
-    let measured = simulate(&runs, &members, &slews, &LOADS)?;
+    let measured = simulate(&runs, &members, &slews, &loads)?;
     let points = compare(&cells, &measured).map_err(one)?;
     lines.extend(point_figures(&points).map_err(one)?);
     Ok(lines)
@@ -996,33 +1050,95 @@ mod tests {
         assert!(point_figures(&[]).is_err());
     }
 
-    #[test]
-    fn run_slews_are_each_slowest_once_to_the_picosecond_with_the_extra_slew() {
+    fn coverage_of(values: &[f64]) -> Coverage {
         let slowest = |value: f64| Slowest {
             value,
             edge: Edge::Rise,
             slew: 0.9e-9,
             load: 0.64e-12,
         };
-        let mut found = Coverage {
+        Coverage {
             share: 1.0,
             faults: 0,
-            slowest: vec![
-                ("a".into(), slowest(3e-9)),
-                ("b".into(), slowest(2e-9)),
-                ("c".into(), slowest(3e-9)),
-                ("d".into(), slowest(2.5728e-9)),
-                ("e".into(), slowest(2.57304e-9)),
-                ("f".into(), slowest(2.5736e-9)),
-            ],
+            slowest: values
+                .iter()
+                .enumerate()
+                .map(|(index, &value)| (format!("nokit_{index}"), slowest(value)))
+                .collect(),
             lines: Vec::new(),
-        };
+        }
+    }
 
-        // 2572.80 and 2573.04 ps round to 2573 ps, and 2573.60 ps to 2574 ps
-        let wanted = vec![EXTRA_SLEW, 2e-9, 2.57304e-9, 2.5736e-9, 3e-9];
-        assert_eq!(run_slews(&found), wanted);
-        found.slowest.reverse();
-        assert_eq!(run_slews(&found), wanted);
+    #[test]
+    fn run_slews_are_the_library_slowest_and_the_extra_slew() {
+        // (slowest of each cell, wanted slews)
+        let cases = [
+            (vec![2e-9, 3e-9, 2.5e-9], vec![EXTRA_SLEW, 3e-9]),
+            (vec![0.4e-9, 1.2e-9], vec![1.2e-9, EXTRA_SLEW]),
+            // 1500.4 ps rounds to the extra slew's picosecond, and 1500.6 ps does not
+            (vec![1.5004e-9, 0.7e-9], vec![1.5004e-9]),
+            (vec![1.5006e-9, 0.7e-9], vec![EXTRA_SLEW, 1.5006e-9]),
+            (vec![1.4996e-9], vec![EXTRA_SLEW]),
+        ];
+        for (values, wanted) in cases {
+            let mut found = coverage_of(&values);
+            println!("slowest {values:?}: run slews {:?}", run_slews(&found));
+            assert_eq!(run_slews(&found).unwrap(), wanted);
+            found.slowest.reverse();
+            assert_eq!(run_slews(&found).unwrap(), wanted);
+        }
+        assert!(run_slews(&coverage_of(&[])).is_err());
+    }
+
+    /// One cell whose four tables take `loads`, in pF, as their load axis.
+    fn loaded(name: &str, loads: &str) -> String {
+        cell(name, 0.8, 0.6, LIMIT, TRANSITION)
+            .replace("index_2 (\"0.01, 0.1\")", &format!("index_2 (\"{loads}\")"))
+    }
+
+    #[test]
+    fn run_loads_are_the_least_first_load_and_5_ff() {
+        // The lighter cell sets the load, whichever comes first
+        let light = loaded("nokit_light", "0.0005, 0.1");
+        let heavy = loaded("nokit_heavy", "0.001, 0.1");
+        for order in [[&light, &heavy], [&heavy, &light]] {
+            let text = library(&[order[0].clone(), order[1].clone()]);
+            let cells = read(&text, &["nokit_heavy", "nokit_light"]).unwrap();
+            let loads = run_loads(&cells).unwrap();
+            println!("run loads {loads:?}");
+            assert_eq!(loads.len(), 2);
+            assert!(close(loads[0], 0.5e-15), "{loads:?}");
+            assert_eq!(loads[1], HEAVY_LOAD);
+        }
+
+        // One table lighter than the cell's others sets it too
+        let text = library(&[heavy.clone()]);
+        let mut cells = read(&text, &["nokit_heavy"]).unwrap();
+        for index in 0..cells[0].tables.len() {
+            let mut moved = cells.clone();
+            moved[0].tables[index].1.loads[0] = 0.2e-15;
+            let loads = run_loads(&moved).unwrap();
+            println!("table {index} at 0.2 fF: run loads {loads:?}");
+            assert_eq!(loads, vec![0.2e-15, HEAVY_LOAD]);
+        }
+
+        // At 5 fF one load is run, and just past it the library fails
+        for (first, wanted) in [("0.004999", 2), ("0.005", 1)] {
+            let text = library(&[loaded("nokit_inv", &format!("{first}, 0.1"))]);
+            let loads = run_loads(&read(&text, &["nokit_inv"]).unwrap()).unwrap();
+            println!("first load {first} pF: run loads {loads:?}");
+            assert_eq!(loads.len(), wanted);
+            assert_eq!(loads.last(), Some(&HEAVY_LOAD));
+        }
+        let text = library(&[loaded("nokit_inv", "0.005001, 0.1")]);
+        let error = run_loads(&read(&text, &["nokit_inv"]).unwrap()).unwrap_err();
+        println!("first load 0.005001 pF: {error}");
+        assert!(error.contains("5.0010 fF lies above"), "{error}");
+
+        // A load that is not positive, or no cell at all, fails
+        cells[0].tables[0].1.loads[0] = 0.0;
+        assert!(run_loads(&cells).unwrap_err().contains("not a positive"));
+        assert!(run_loads(&[]).is_err());
     }
 
     #[test]

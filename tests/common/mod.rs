@@ -3,7 +3,7 @@
 // Each test crate takes only some of these
 #![allow(dead_code)]
 
-/// Two sections of 1 kohm and 10 fF; the far sink's 10 fF holds olva_inv_svt's 3.78096 fF pin.
+/// Two sections of 1 kohm and 10 fF; the far sink's 10 fF holds olva_inv_svt's 3.78097 fF pin.
 pub const LADDER: &str = "\
 *SPEF \"IEEE 1481-1998\"
 *DESIGN \"ladder\"
@@ -20,13 +20,13 @@ pub const LADDER: &str = "\
 *R_UNIT 1 KOHM
 *L_UNIT 1 HENRY
 
-*D_NET ladder 16.21904
+*D_NET ladder 16.21903
 *CONN
 *I drv:Y O *D olva_inv_svt
 *I s1:A I *D olva_inv_svt
 *CAP
 1 ladder:1 10
-2 s1:A 6.21904
+2 s1:A 6.21903
 *RES
 1 drv:Y ladder:1 1
 2 ladder:1 s1:A 1

@@ -11,7 +11,7 @@ $ target/release/olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_
 net       pin    cell          route   delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)
 fork_li1  drv:Y  olva_inv_svt  source       0.000     50.000        0.000               0.000
 fork_li1  s1:A   olva_inv_svt  exact       21.205     61.732       43.613              36.317
-fork_li1  s2:A   olva_inv_svt  exact      175.778    260.050      229.411             160.275
+fork_li1  s2:A   olva_inv_svt  exact      175.778    260.051      229.411             160.276
 ```
 
 Wire delays below explains the columns and the options.
@@ -65,24 +65,45 @@ The reduced supplies are those of the low-voltage sensor chips. The kit ships no
 
 `decks/pincap_ac.sp` measures the small-signal input capacitance over the input swing, and the tests use it as a second simulation.
 
-Every instance in the deck is independent, with its own input, supply and load. The table points are grouped by their settling time (see below), and a group with more than 256 device-points (devices in the cell times table points) is split over several runs, so that no run holds the worker pool up. The first run also holds the pin capacitance and the leakage. In `olva_1v8` a two-device cell takes three runs (the loads up to 80 fF, the loads of 0.16 and 0.32 pF, and 0.64 pF) and the kit's inv_4 (8 devices) four. The runs start longest first. Every run has its own folder under `build/runs/`, with a `.spiceinit` that sets one thread and a fixed seed, and the runs share the machine's cores through one worker pool (`OLVA_JOBS` sets its size). `olva char` prints each finished run as its count out of the runs planned, with the time it took, and on a terminal a bar shows the same count.
+Every instance in the deck is independent, with its own input, supply and load. The table points are grouped by slew band and by settling time (see below), and a group with more than 256 device-points (devices in the cell times table points) is split over several runs, so that no run holds the worker pool up. The first run that settles for as long as the pin capacitance point also holds that point and the leakage. In `olva_1v8` the input slews up to 0.9 ns form one band and the slower ones another, because a window long enough for a 40 ns input ramp would hold every fast point as long. The fast band keeps a largest time step of 2 ps, and the slow band takes a 200th of its fastest input ramp (9 to 13 ps). At 1.2 V, 10 ps moved no delay or slew of `olva_inv_svt` by more than 0.03 of 5% or 2 ps against 2 ps, and the run took a third of the time. A two-device cell of `olva_1v8` takes eight to ten runs at each corner (two bands, each with loads up to 20 fF, up to 80 fF, 0.16 and 0.32 pF, and 0.64 pF), and the kit's inv_4 (8 devices) ten and fourteen. The runs start longest first. Every run has its own folder under `build/runs/`, with a `.spiceinit` that sets one thread and a fixed seed, and the runs share the machine's cores through one worker pool (`OLVA_JOBS` sets its size). `olva char` prints each finished run as its count out of the runs planned, with the time it took, and on a terminal a bar shows the same count.
 
 A run whose log reports an error (a failed operating point, an aborted transient, a failed measurement), or whose measurement is missing or not finite, fails the characterisation with the deck and point named. No value is substituted. An output that has not settled to within 1% of the rail before the next edge fails in the same way.
 
 Thresholds, slew derate and units are read at run time from the header of the sky130_fd_sc_hd `tt_025C_1v80` Liberty file and written back unchanged. A table slew s is a straight input ramp whose full swing takes s times the derate divided by the share of the swing between the slew thresholds, so 0.06 ns becomes a 0.1 ns ramp with the kit's 20% and 80% thresholds. The nominal point, `operating_conditions` and `voltage_map` are the corner's. Internal energy is the supply charge times VDD over the edge, less leakage over the window, and less the load's C V^2 on a rising output, so `rise_power` plus `fall_power` is the energy that the cell itself dissipates in one cycle.
 
-The grids are (`src/char/mod.rs`, `axes`):
+The grids belong to each library, corner and cell (`src/char/mod.rs`, `axes`), and every Liberty table carries its cell's own `index_1` and `index_2`. Every cell of `olva_1v8` has these points at both corners:
 
 | Library | Axis | Points |
 |---|---|---|
-| `olva_1v8` | input slew (ns) | 0.01, 0.03, 0.07, 0.15, 0.3, 0.5, 0.7, 0.9 |
-| `olva_1v8` | load (pF) | 0.0005, 0.0012, 0.0025, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64 |
-| `olva_5v0` | input slew (ns) | 0.03, 0.07, 0.15, 0.3, 0.6, 1.0, 1.4, 1.9, 2.5 |
-| `olva_5v0` | load (pF) | 0.001, 0.0025, 0.005, 0.0075, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64 |
+| `olva_1v8` | input slew (ns) | 0.01, 0.03, 0.07, 0.15, 0.3, 0.5, 0.7, 0.9, then the cell's slow points below |
+| `olva_1v8` | load (pF) | 0.0005, 0.0012, 0.0025, 0.005, 0.01, 0.02, 0.04, 0.08, the cell's added light loads below, then 0.16, 0.32, 0.64 |
+| `olva_5v0` | input slew (ns) | 0.03, 0.07, 0.15, 0.3, 0.6, 1.0, 1.4, 1.9, 2.5, 3.0 |
+| `olva_5v0` | load (pF) | 0.001, 0.0025, 0.005, 0.0075, 0.01, 0.014, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64 |
 
-The tables are read between grid points, so each axis has points added where the check between points needs them. In `olva_1v8` the slew axis has eight points rather than seven, and the first eight loads were chosen the same way. With seven, the fall delay of the kit's inv_1, inv_4 and of `olva_inv_hvt` at 1.8 V missed 5% or 2 ps at the centre of grid cells with slow inputs (0.55 to 0.9 ns), where the fall delay bends most. These centres were simulated in a separate ngspice run for this choice, which is not part of the project.
+The slow points and added light loads of `olva_1v8` are:
 
-The `olva_5v0` grid is chosen for the 5 V cell's own delays and loads. Its load axis runs from 1 fF, a tenth of the cell's input capacitance (10.4 fF at 5 V), to 0.64 pF, the heaviest load that the project's drivers serve. Its slew axis runs to 2.5 ns, the cell's own output slew into 0.64 pF at 3.3 V (2.53 ns, rising), and starts at 0.03 ns, just under the fastest edge that the cell gives into one input of its own kind (32 ps, falling, at 5 V with a 0.03 ns input and 10 fF). Below 0.03 ns the tables are extrapolated.
+| Corner | Cell | Slews past 0.9 ns (ns) | Added light loads (fF) | Grid |
+|---|---|---|---|---|
+| `tt_025C_1v80` | `olva_inv_svt` | 1.51, 2.55, 3.03, 4.28, 5.09, 6.05, 7 | 3.5, 7.1, 12 | 15 by 14 |
+| `tt_025C_1v80` | `olva_inv_lvt` | 1.07, 1.51, 1.8, 2.14, 2.55, 3.03, 3.6, 4.28, 5.09, 6.05, 7 | 7.1, 14, 24, 28, 34, 48, 57 | 19 by 18 |
+| `tt_025C_1v80` | `olva_inv_hvt` | 1.07, 1.51, 1.8, 2.14, 2.55, 3.03, 3.6, 4.28, 5.09, 6.05, 7 | 3.5, 7.1, 12, 14, 17, 28, 48 | 19 by 18 |
+| `tt_025C_1v80` | `sky130_fd_sc_hd__inv_1` | 1.27, 1.51, 1.8, 2.14, 2.55, 3.03, 3.6, 4.28, 5.09, 6.05, 7 | 1.7, 3.5, 6, 7.1, 8.4, 12, 14, 24 | 19 by 19 |
+| `tt_025C_1v80` | `sky130_fd_sc_hd__inv_2` | 1.07, 1.51, 1.8, 2.14, 2.55, 3.03, 3.6, 4.28, 5.09, 6.05, 7 | 3.5, 7.1, 12, 14, 17, 24, 28, 48 | 19 by 19 |
+| `tt_025C_1v80` | `sky130_fd_sc_hd__inv_4` | 1.07, 1.51, 1.8, 2.14, 2.55, 3.03, 3.6, 4.28, 5.09, 6.05, 7 | 7.1, 14, 24, 28, 34, 48, 57 | 19 by 18 |
+| `tt_025C_1v20` | `olva_inv_svt` | 1.27, 2.14, 2.55, 5.09, 7.2, 12.1, 14.4, 24 | none | 16 by 11 |
+| `tt_025C_1v20` | `olva_inv_lvt` | 1.51, 2.55, 4.28, 6.05, 8.56, 10.2, 12.1, 13.2, 14.4, 17.1, 18.7, 20.4, 22.1, 24 | 0.6, 0.71, 0.85, 1, 1.4, 1.55, 1.7, 1.85, 2, 3, 6 | 22 by 22 |
+| `tt_025C_1v20` | `olva_inv_hvt` | 1.27, 2.14, 3.03, 5.09, 7.2, 12.1, 14.4, 24 | none | 16 by 11 |
+| `tt_025C_1v20` | `sky130_fd_sc_hd__inv_1` | 1.27, 2.14, 3.03, 5.09, 7.2, 12.1, 17.1, 24 | none | 16 by 11 |
+| `tt_025C_1v20` | `sky130_fd_sc_hd__inv_2` | 1.27, 2.14, 3.03, 5.09, 7.2, 12.1, 17.1, 24 | none | 16 by 11 |
+| `tt_025C_1v20` | `sky130_fd_sc_hd__inv_4` | 1.07, 2.14, 2.55, 5.09, 7.2, 12.1, 17.1, 24 | none | 16 by 11 |
+
+Each slew axis of `olva_1v8` ends at the slowest output slew that a cell of the library gives within its `max_capacitance`, so that the next cell on such a net is timed inside its tables. The slowest is the kit's inv_1, rising into 0.64 pF: 6.79 ns with a 7 ns input at `tt_025C_1v80`, and 22.86 ns at `tt_025C_1v20`. The axes therefore end at 7 ns and 24 ns. Each input pin's `max_transition` is its cell's last slew, so OpenSTA reports a slower input as a slew violation instead of extrapolating the tables. The `slew_range` bench of sign-off holds both (see Sign-off).
+
+The tables are read between grid points, so each axis has points added where the check between points needs them. Up to 0.9 ns the slew axis has eight points rather than seven, and the first eight loads were chosen the same way. With seven, the fall delay of the kit's inv_1, inv_4 and of `olva_inv_hvt` at 1.8 V missed 5% or 2 ps at the centre of grid cells with slow inputs (0.55 to 0.9 ns), where the fall delay bends most. These centres were simulated in a separate ngspice run for this choice, which is not part of the project.
+
+Past 0.9 ns the falling delay of every cell crosses zero at light loads, because the output starts to fall before the input's 50% crossing. There the 2 ps floor governs while the delay moves by tens of picoseconds from one load point to the next, so the grid needs many more points than at fast inputs. Each cell's slow points were chosen on a dense characterisation of the slow band, with slews a fourth of an octave apart from 0.9 ns to the axis end and 30 loads from 0.5 to 80 fF besides the heavy ones (a run of `olva char` with those axes on 2026-12-21, not part of the project). Starting from the last slew and the eight light loads, the slew or load that most reduced the interpolation error at the dense points between grid points was added, one at a time, until no such point was above 0.7 of 5% or 2 ps. Between two neighbouring points of the dense run there was nothing to check, so the lumped playback at every interval centre decides. It found `olva_inv_lvt` at 1.2 V at 1.23 of the bound (a falling delay of 12.85 ps against 15.30 ps at 18.7 ns and 1.54 fF), and the slews 13.2, 18.7 and 22.1 ns and the loads 0.71, 1.55 and 1.85 fF were added there. The same search over every cell at once gave 18 slews by 25 loads at 1.8 V and 20 by 18 at 1.2 V, so the grids per cell have 32% fewer points, because the delay crosses zero at a load that scales with each cell's strength.
+
+The `olva_5v0` grid is chosen for the 5 V cell's own delays and loads. Its load axis runs from 1 fF, a tenth of the cell's input capacitance (10.4 fF at 5 V), to 0.64 pF, the heaviest load that the project's drivers serve. Its slew axis runs to 3.0 ns, past the cell's own slowest output slew into 0.64 pF (2.68 ns, rising, at 3.3 V with a 3.0 ns input), and starts at 0.03 ns, just under the fastest edge that the cell gives into one input of its own kind (32 ps, falling, at 5 V with a 0.03 ns input and 10 fF). Below 0.03 ns the tables are extrapolated.
 
 Candidate grids were checked at the centre of every grid cell, where bilinear interpolation of the grid's tables was compared with a run of `olva char` whose axes were the centres, as the sign-off check between points compares (a separate ngspice run of both corners on 2026-12-20, not part of the project). The candidates started at 0.01 ns:
 
@@ -93,13 +114,13 @@ Candidate grids were checked at the centre of every grid cell, where bilinear in
 | 10 slews from 0.01 to 2.5 ns, 11 loads | 0.78 | `rise_transition` at 3.3 V, 0.11 ns and 3.75 fF |
 | the grid above: the last candidate without 0.01 ns, from the same run | 0.78 | the same centre |
 
-At slow inputs and light loads the falling delay bends most, because the output starts to fall before the input's 50% crossing (down to -99 ps at 2.5 ns and 1 fF at 3.3 V), so the load point at 7.5 fF is added there.
+At slow inputs and light loads the falling delay bends most, because the output starts to fall before the input's 50% crossing (down to -99 ps at 2.5 ns and 1 fF at 3.3 V), so the load point at 7.5 fF is added there. The 14 fF point came with the 3.0 ns slew: without it the lumped playback at 3.3 V missed at the centre of 2.5 to 3.0 ns and 10 to 20 fF (1.04 of the bound, a falling delay of 62.4 ps against 65.8 ps).
 
 The slew axis first started at 0.01 ns, as in `olva_1v8`. At that slew the sign-off arcs check could not simulate the 5 V pair: one of its decks at 5 V (a rising input of 0.01 ns into 1 fF) ran for more than six minutes, and one at 3.3 V (a falling input of 0.01 ns into 1 fF) stopped with "Timestep too small" at the pull-down's body node, where a fast falling input pulls the output 0.46 V below ground through the gate-drain capacitance. A separate ngspice run of decks built like the sign-off's, with its models, options and straight input ramp (2026-12-20, not part of the project), found 10 of 32 points at 0.01 and 0.02 ns with loads from 1 to 10 fF that did not finish within 90 s (8 at 0.01 ns at both corners, 2 at 0.02 ns at 5 V, 9 of them with a falling input), and found that the one it tried further (5 V, 0.02 ns, 2.5 fF, falling input) finishes when the sign-off's options (`method=gear chgtol=1e-16 trtol=0.15`) are changed in any one of these: trapezoidal integration, or ngspice's default `chgtol` or `trtol`. The configuration's `[spice] options` are written before the sign-off's own `.option` line, so they cannot change these. Every point from 0.03 to 0.07 ns with loads from 1 to 7.5 fF (84 points, both edges and both corners) finished in the same run, so the grid starts at 0.03 ns, which still covers every edge that the cell gives into a gate of its own kind.
 
 The load axis of both libraries runs to 0.64 pF, the heaviest net that the drivers must serve (`bus50` presents 0.50 pF with its sinks, and the kit rates its inv_4 to 0.56 pF at `tt_025C_1v80`). In `olva_1v8` the points 0.16, 0.32 and 0.64 pF are added above the grid chosen for the check between points, and each cell's `max_capacitance` is the last point.
 
-Each input edge is followed by a settling time before the next edge and before the end of the run: 8 ns in `olva_1v8` up to 80 fF and 16 ns in `olva_5v0`, whose heaviest load takes up to 2.5 ns to slew. The heavy loads of `olva_1v8` settle in decks of their own, 32 ns for 0.16 and 0.32 pF and 64 ns for 0.64 pF, so that their long transients do not hold up the light points. The kit's inv_1 at 1.2 V is the slowest case. Its rising output into 0.64 pF crosses 80% of the swing 29 ns after the input and had reached only 1.053 V at the end of a 32 ns settle, which the settle check refuses. With 100 ns it was within 6 uV of the rail, and at 0.32 pF it reaches 1.1989 V in 32 ns (`olva char --corner tt_025C_1v20 --cell sky130_fd_sc_hd__inv_1 --cell olva_inv_hvt`, 2026-12-20).
+Each input edge is followed by a settling time before the next edge and before the end of the run: in `olva_1v8` 3 ns for loads up to 20 fF and 8 ns up to 80 fF, and 16 ns in `olva_5v0`, whose heaviest load takes up to 2.7 ns to slew. The slowest output into 20 fF, the kit's inv_1 rising at 1.2 V (0.73 ns), is within 1% of the rail 2.1 ns after its 50% crossing. The pin capacitance point of `olva_1v8` settles for 8 ns, the window over which its input charge is taken. The heavy loads of `olva_1v8` settle in decks of their own, 32 ns for 0.16 and 0.32 pF and 64 ns for 0.64 pF, so that their long transients do not hold up the light points. The kit's inv_1 at 1.2 V is the slowest case. Its rising output into 0.64 pF crosses 80% of the swing 29 ns after the input and had reached only 1.053 V at the end of a 32 ns settle, which the settle check refuses. With 100 ns it was within 6 uV of the rail, and at 0.32 pF it reaches 1.1989 V in 32 ns (`olva char --corner tt_025C_1v20 --cell sky130_fd_sc_hd__inv_1 --cell olva_inv_hvt`, 2026-12-20).
 
 Characterisation time on two cores (`OLVA_JOBS=2 taskset -c 0,1 olva char CONFIG`, on this machine on 2026-12-20):
 
@@ -138,7 +159,7 @@ The single pole's ratio is not monotonic in Rd C / tr. It falls from 1 to 0.93 a
 
 Between grid points the source is not interpolated parameter by parameter. The four points around the slew and load each give their 20%, 50% and 80% crossings on their own load, the three crossings are interpolated bilinearly, as a Liberty table is, and the source is fitted to them at the load by the same rules. So the source's delay and slew on a lumped load are the bilinear interpolation of the grid's. A ratio within rounding of 1 is taken as a bare ramp's, so that the source between points whose Rd is 0 stays a bare ramp. Interpolating t0, tr and Rd themselves put the slew 12.6% short of the transistor's between a point with Rd of 0 and one without (olva_inv_svt at `tt_025C_1v80`, rising output, 0.79 ns and 113 fF). The fit still steps where the interpolated ratio passes 1, so the charge match (see Wire delays) brackets its load: it steps towards the charge-matched load, further each round that it stays on one side, and once it has loads on both sides it takes their false position, until the load moves by less than 0.1% or the two sides are within 0.1% of each other.
 
-The file is TOML, in the Liberty's units, with the Liberty's index names (`index_1` is the input slew, `index_2` the load) and one table each of `t0`, `tr` and `rd` for the `rise` and `fall` output edges of every cell. Its first lines name the generator and the run. In the committed files Rd is 0 at 13% to 73% of the points of a cell and edge, t0 is negative at 22% to 70%, and the non-zero Rd runs from 0.57 kohm (inv_4, falling, 1.8 V) to 46 kohm (inv_1, rising, 1.2 V). `cargo test --release --test driver_model -- --nocapture every_model_file` prints these counts for each cell.
+The file is TOML, in the Liberty's units, with the Liberty's index names (`index_1` is the input slew, `index_2` the load) and one table each of `t0`, `tr` and `rd` for the `rise` and `fall` output edges of every cell. Its first lines name the generator and the run. In the committed files Rd is 0 at 39% to 87% of the points of a cell and edge, t0 is negative at 11% to 75%, and the non-zero Rd runs from 0.57 kohm (inv_4, falling, 1.8 V) to 629 kohm (`olva_inv_svt`, falling, 1.8 V), where a ratio just above 1 at a slow input into a light load gives Rd C / tr of 0.357. `cargo test --release --test driver_model -- --nocapture every_model_file` prints these counts for each cell.
 
 ## Driver playback
 
@@ -147,7 +168,7 @@ The model is read by no other tool, so `olva prove driver --cell CELL` plays it 
 | Part | Loads | Judged | Bound |
 |---|---|---|---|
 | lumped (`--part lumped`) | a capacitor at the geometric centre of every slew and load interval of the grid, both output edges | 50% delay and slew of the driver pin | 5% or 2 ps, a gate in `signoff run` at both corners |
-| nets (`--part nets`) | the named families, the driver's own cases in `tests/cases/driver/`, every tenth random net of seeds 1 and 2, each sink's `*D` cell as a transistor instance | 50% arrival and slew of the driver pin and every sink, at the smallest, middle and largest input slew and both edges | 5% or 2 ps, each miss listed in `signoff/pending` |
+| nets (`--part nets`) | the named families, the driver's own cases in `tests/cases/driver/`, every tenth random net of seeds 1 and 2, each sink's `*D` cell as a transistor instance | 50% arrival and slew of the driver pin and every sink, at input slews of 0.01, 0.3 and 0.9 ns and both edges | 5% or 2 ps, each miss listed in `signoff/pending` |
 
 The net part plays two sources back side by side on the named families and the seed-1 nets: the single ramp at the charge-matched load, and a two-slope ramp that takes the slope of the model's ramp at the load that draws the net's charge between the pin's 50% and 80% crossings for the second half of the swing. The one with the smaller worst error ships in `olva net --driver`, which is the single ramp, and the seed-2 nets give its figures. Each pin that it misses stands in `signoff/pending` as `olva:miss:driver/CELL/CORNER/NET/PIN/SLEWns/EDGE`, and the bench counts a list fault for every miss that is not listed, every listed error that has grown by more than 0.5 points or changed sign, every listed pin that passes and every row that names no pin of the playback. It writes its rows to `misses.txt` in its folder. `make playback` runs the net part for every cell and corner of `olva_1v8` and writes `doc/driver.md` with both sources' figures. The net part is not yet run by `signoff run`, because it takes longer than CI has (see `signoff/pending`).
 
@@ -180,7 +201,7 @@ $ olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib -
 net       pin    cell          route       delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)
 fork_li1  drv:Y  olva_inv_svt  source           0.000     50.000        0.000               0.000
 fork_li1  s1:A   olva_inv_svt  direct          20.107     65.700       43.613              36.317
-fork_li1  s2:A   olva_inv_svt  ramp_table     174.509    265.708      229.411             160.275
+fork_li1  s2:A   olva_inv_svt  ramp_table     174.509    265.708      229.411             160.276
 ```
 
 `--model hgamma` applies h-gamma at every node, as above. The default, `--model auto`, applies it only where the study has shown that it meets the bound (see Validated region and default mode). A net with any sink outside that region is solved by the own transient solver at every node, and every row of the net names the route `exact`:
@@ -190,7 +211,7 @@ $ olva net tests/cases/nets/fork_li1.spef --lib lib/olva_1v8__tt_025C_1v80.lib -
 net       pin    cell          route   delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)
 fork_li1  drv:Y  olva_inv_svt  source       0.000     50.000        0.000               0.000
 fork_li1  s1:A   olva_inv_svt  exact       21.205     61.732       43.613              36.317
-fork_li1  s2:A   olva_inv_svt  exact      175.778    260.050      229.411             160.275
+fork_li1  s2:A   olva_inv_svt  exact      175.778    260.051      229.411             160.276
 ```
 
 The near sink `s1:A` has k = 0.20 at l = 1.9, far outside the region, where h-gamma gives a slew 6.4% long. The summary on stderr gives the nets and nodes that took each model (`model auto; h-gamma on 0 nets and 0 nodes, exact on 1 net and 24 nodes`). `--model exact` solves every net with the own solver, as the default mode does outside the region.
@@ -219,7 +240,7 @@ Each sink's load is the input capacitance of its `*D` cell in the Liberty given 
 ```
 $ olva net tests/cases/nets/fork_met1.spef --lib lib/olva_1v8__tt_025C_1v80.lib --slew 50ps --driver olva_inv_svt --edge fall
 net        pin    cell          route  delay (ps)  slew (ps)  Elmore (ps)  dominant pole (ps)  matched load (fF)  rounds
-fork_met1  drv:Y  olva_inv_svt  exact      77.532     73.691       84.093              78.154            26.0784       2
+fork_met1  drv:Y  olva_inv_svt  exact      77.532     73.691       84.093              78.154            26.0785       2
 fork_met1  s1:A   olva_inv_svt  exact       0.787     73.732        0.792               0.529                  -       -
 fork_met1  s2:A   olva_inv_svt  exact       2.931     73.795        2.943               1.946                  -       -
 ```
@@ -361,7 +382,7 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 
 ## Sign-off
 
-`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build, the driver models included. In the run of 2026-12-20 (`signoff run signoff/olva_1v8.toml`, SIGNOFF PASS) the arcs check judged 26 delay and slew items at loads above 80 fF, on and between grid points, and the worst was 0.27 of 5% or 2 ps (the kit's inv_4 at 1.8 V, rising slew between grid points at 400 ps and 120 fF: 334.5 ps in the table, 330.1 ps in ngspice). Over all 96 delay and slew items the worst was 0.64, between grid points at a light load (inv_4 falling delay at 600 ps and 7.5 fF: 39.76 ps against 41.06 ps). The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. The same bench times every case in the default mode from those ngspice runs, and the row `shipped_mode` holds its worst share of 5% or 2 ps to at most 1, while `shipped_elmore_control` and `shipped_dominant_pole_control` require the Elmore delay and the dominant pole to miss somewhere. The `unseen` bench runs `olva prove unseen`, and the row `region_unseen` holds its worst share to at most 1. Both are accuracy rows, so a miss fails the run and no pending row may stand for it. The `lumped_*` benches run `olva prove driver --part lumped` for each cell at each corner (see Driver playback), and the rows `driver_lumped_*` hold the worst share of 5% or 2 ps to at most 1, an accuracy gate too. The `study` bench runs `olva prove study`, and its rows hold each class's list faults at 0, the study's stray pending rows at 0, and the Elmore and dominant-pole misses of each class at 1 or more. Each planted fault is applied to a copy of the project and must make its check fail:
+`signoff/olva_1v8.toml` configures the sign-off of kind `models`. It includes the locked `signoff/olva_1v8.limits.toml`, which is copied from the project's lock folder and never edited. The run checks that OpenSTA and Yosys read the libraries, that each cell does in ngspice what its function says, that the tables agree with fresh ngspice runs on and between grid points (5% or 2 ps), that the kit cells' median error against the kit's tables is within the specification's limit, and that `lib/` equals the fresh build, the driver models included. In the run of 2026-12-21 on the committed libraries (`signoff run signoff/olva_1v8.toml` on eight cores), the arcs check judged 84 delay and slew items on and between grid points, and the worst was 0.39 of 5% or 2 ps (the kit's inv_2 at 1.8 V, falling delay between grid points at 1.29 ns and 3 fF: -4.23 ps in the table, -3.45 ps in ngspice). The `slew_range` bench runs `olva prove slews` at each corner. For each cell it finds the slowest output slew that the transition tables give within the output's `max_capacitance`, and holds it against the last input slew of the library's tables (`slew_range_cover`, at most 1) together with each input pin's `max_transition` (`slew_range_max_transition`, none missing or past the tables). It then runs every cell in ngspice through the driver playback deck at the library's slowest output slew and at 1.5 ns, on the tables' lightest load and 5 fF, and compares the 50% delay and the slew with the Liberty looked up as OpenSTA does, extrapolated linearly outside the tables (`slew_range_lookup`, 5% or 2 ps). In the same run the cover was 0.970 at `tt_025C_1v80` (6.79 ns against 7 ns) and 0.953 at `tt_025C_1v20` (22.86 ns against 24 ns), and the worst lookup 0.39 of the bound. `signoff/olva_5v0.toml` runs the same bench. The `solver` bench runs `olva prove solver`, and the rows `own_solver` and `own_solver_scaled` hold its worst share of the bound to at most 1 on the nets and on the scaled copies. RC-only nets have no devices, so the bench runs at the first corner only. The same bench times every case in the default mode from those ngspice runs, and the row `shipped_mode` holds its worst share of 5% or 2 ps to at most 1, while `shipped_elmore_control` and `shipped_dominant_pole_control` require the Elmore delay and the dominant pole to miss somewhere. The `unseen` bench runs `olva prove unseen`, and the row `region_unseen` holds its worst share to at most 1. Both are accuracy rows, so a miss fails the run and no pending row may stand for it. The `lumped_*` benches run `olva prove driver --part lumped` for each cell at each corner (see Driver playback), and the rows `driver_lumped_*` hold the worst share of 5% or 2 ps to at most 1, an accuracy gate too. The `study` bench runs `olva prove study`, and its rows hold each class's list faults at 0, the study's stray pending rows at 0, and the Elmore and dominant-pole misses of each class at 1 or more. Each planted fault is applied to a copy of the project and must make its check fail:
 
 | Fault | Bug | Caught by |
 |---|---|---|
@@ -395,16 +416,18 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | unit tests of `src/moments.rs` | a subnormal row a few units in the last place off is accepted, and the same relative slip in normal numbers is refused |
 | unit tests of `src/region.rs`, `src/prove/region.rs`, `src/prove/unseen.rs` | a point on an l edge counts in both bins beside it; 19 points are outside and 20 judged; 4.00% is inside and 4.01% outside, in delay and in slew; worst errors do not depend on order; an empty bin is outside; a point is inside only when every bin that holds it is; the generator refuses a missing column, a garbled number, a row without k or l and an empty CSV, naming the line; the unseen l values miss every swept value, and the index holds 100 trees and 100 meshes of seed 2 |
 | `prove_study.rs` | on `single_pole` the dominant pole's 50% step delay is RC ln 2 and Elmore's error +44.27%; on the two-section ladder 22.25 ps exact, 20.79 ps dominant pole and 30.00 ps Elmore; the ramp class holds on `single_pole`; the `fork_li1` rows are judged by value (0.4 points grown passes, 0.6 fails, the other sign, a dropped row, a passing sink and a stray row fail); a missing or garbled pending list, SPEF or Liberty fails |
+| `prove_slews.rs`, unit tests of `src/prove/slews.rs` | the lookup that extrapolates as OpenSTA does, against hand values inside a table whose corners all differ, off the grid in both axes, in the last interval and outside it on every side, and tables it cannot extrapolate refused; a slowest output slew just past the last slew fails the cover; max_capacitance between and past the loads; the slowest edge, cell, first load and worst point in either order; a max_transition just past the last slew, or none, is a fault; missing or garbled libraries, thresholds other than the deck's, a lightest load past 5 fF, a missing ngspice, corner or model header each fail; ngspice gives olva_inv_hvt's table at its last slew within 0.0005 of the bound |
+| unit tests of `src/liberty/` | the header's units, thresholds and derate and the corner's nominal point; six significant digits; values that are not finite and axes that do not rise are refused; cells of other grids take their own template and every table its cell's index; each input pin's `max_transition` is the last slew |
 | `histograms.rs` | `plots/hist.py` draws both selections, prints Table 2 figures that match a hand case, and fails on a missing column, an empty file, a short row and a number that does not parse, naming the line |
 | `libraries.rs`, `second_simulation.rs` | the committed libraries and the second simulations of the drivers |
 | `char_command.rs` | `olva char` on a cell whose operating point fails and on one whose transient aborts, each failing with the deck named and no Liberty written; a misspelt flag and a missing flag value each fail naming the flag; every subcommand prints its `--help`; the run line of a Liberty written for one corner and one cell names `--corner` and `--cell` |
-| `driver_model.rs` | the committed model files name their run and units and hold every cell of their Liberty; one grid point's t0, tr and Rd, put into the test's own single-pole ramp response, give that point's Liberty delay and transition within 0.1%; the 80 fF point of olva_inv_svt at 1.8 V with a 0.01 ns input has a negative t0; every case but `clock188` fits under the load axis with its own sink loads, and `olva net --driver` refuses `clock188` as a max-capacitance violation; 9.99 ps and 901 ps are refused and 10 ps and 900 ps timed; a lumped 20 fF load gives the Liberty's delay and slew in one round; the shielded case of the second review refuses a round limit of 1, settles between 8 and 16 fF, agrees with its pi model's closed form to 0.1%, and is held against the transistor driver in ngspice, its misses by value against `signoff/pending`; its committed SPEF in `tests/cases/driver` is its writer's output; a driver missing from the model file and a missing model file fail the run, naming them |
-| `driver_playback.rs` | the playback deck of a two-section ladder with its load cell, for the transistor and for sources with and without Rd, every element value, node name and `.meas` line; two windows, fall then rise, their input, times and switches, and two edges of one kind refused; crossings read back, a missing or garbled one and a pin not settled before the next window named with instance, net and pin; `olva prove driver` without ngspice fails naming the cell, corner and nets of every run; the better source and the worst point in both orders; the interval centres and the three slews; the source that `olva net --driver --reference` uses on the shielded case, played in ngspice on the same linear loads, gives the pin's and the far node's arrival of the own solver within 0.1% |
+| `driver_model.rs` | the committed model files name their run and units and hold every cell of their Liberty; one grid point's t0, tr and Rd, put into the test's own single-pole ramp response, give that point's Liberty delay and transition within 0.1%; the 80 fF point of olva_inv_svt at 1.8 V with a 0.01 ns input has a negative t0; every case but `clock188` fits under the load axis with its own sink loads, and `olva net --driver` refuses `clock188` as a max-capacitance violation; 9.99 ps and 7,010 ps are refused and 10 ps and 7,000 ps timed; a lumped 20 fF load gives the Liberty's delay and slew in one round; the shielded case of the second review refuses a round limit of 1, settles between 8 and 16 fF, agrees with its pi model's closed form to 0.1%, and is held against the transistor driver in ngspice, its misses by value against `signoff/pending`; its committed SPEF in `tests/cases/driver` is its writer's output; a driver missing from the model file and a missing model file fail the run, naming them |
+| `driver_playback.rs` | the playback deck of a two-section ladder with its load cell, for the transistor and for sources with and without Rd, every element value, node name and `.meas` line; two windows, fall then rise, their input, times and switches, and two edges of one kind refused; crossings read back, a missing or garbled one and a pin not settled before the next window named with instance, net and pin; `olva prove driver` without ngspice fails naming the cell, corner and nets of every run; the better source and the worst point in both orders; the interval centres; the source that `olva net --driver --reference` uses on the shielded case, played in ngspice on the same linear loads, gives the pin's and the far node's arrival of the own solver within 0.1% |
 | `readme.rs` | every `$` command example of this README prints what the README shows below it, and a copy of the README with one digit of an example's output changed fails, naming that example's line |
 | unit tests of `src/spef.rs`, `src/units.rs`, `src/tables.rs` | port loads for every port, for one port and from `*L` in their order, port names with and without escapes, a `*D_NET` total just inside and just past 1% either way, a duplicated net, whole-file refusals without a line; values with exponents, spaces and either case, a bare number, negative values and garbled units; the build's table figures read, and a missing size line, a garbled number, a missing header and a second size line fail |
 | unit tests of `src/driver.rs` and `src/prove/driver.rs` | the fit reproduces the three crossings of a single pole to 1e-6, a bare ramp below ratio 1, a negative t0 and the step at ratio 1; ratios beyond a single pole's reach, crossings out of order, NaN and a load of 0 are refused; the lookup off the grid in both axes and in the last interval on tables whose corners all differ gives the weighted corners' crossings, and bare ramps between points whose Rd is 0, end points within rounding, and values just outside refused; the charge match's search from one side, from both in either order, and the Illinois step; the model file reads back what it writes and refuses ragged, missing and garbled tables; the pi model's closed form against a Runge-Kutta integration; the charge-matched load on a pi model's closed form, of a lumped load in one round, of 8 fF behind 15 kohm between 8 and 16 fF, refused at a round limit of 1 and above the grid; driver-plus-net figures at 5.01% and 4.99% both ways, the 2 ps floor, and listed misses held by value |
 | unit tests of `src/transient.rs` and `src/timing.rs` | on stored waveforms, a step and a ramp crossing of a waveform that crosses twice give the last crossing, bisection on a rising waveform meets a fine scan, a threshold crossed exactly at the first or the last stored point is found, and one never reached fails naming the node; a two-point PWL input gives the ramp's crossings, shifted or not; the network's charge equals the sum over its capacitors with and without Rd, and reaches the whole capacitance; an input that does not rise from 0 to 1 is refused; a lumped load is its own late-half load in one round |
-| unit tests of `src/char/` and `src/kit.rs` | named deck blocks repeat their own points, and a block left unnamed or a name that is no block is refused; points split by settle time and by device-points just past the run limit, every point in one run and the pin point and leakage in the first; heavy loads settle longer; a missing or garbled crossing and a point that no single pole follows fail naming the point; the kit header comes from the library group only, and a garbled one fails with its line; a subcircuit's devices are counted without comments, continuations and dot lines, and an unclosed one is refused; a library with no table axes is refused; a model from two runs' logs keeps slew rows and load columns; energy less load and leakage; output just past the settle limit; a non-positive transition, a missing measurement and a truncated log fail naming the deck and point |
+| unit tests of `src/char/` and `src/kit.rs` | named deck blocks repeat their own points, and a block left unnamed or a name that is no block is refused; points split by slew band, by settle time and by device-points just past the run limit, every point in one run and the pin point and leakage in the first; a slow band's decks span its own longest ramp and take a 200th of its fastest as their largest step; loads past 20 fF and heavy loads settle longer; each corner and cell has its axes, ending at 7 ns and 24 ns, and a corner or cell without axes is refused; a missing or garbled crossing and a point that no single pole follows fail naming the point; the kit header comes from the library group only, and a garbled one fails with its line; a subcircuit's devices are counted without comments, continuations and dot lines, and an unclosed one is refused; a library with no table axes is refused; a model from two runs' logs keeps slew rows and load columns; energy less load and leakage; output just past the settle limit; a non-positive transition, a missing measurement and a truncated log fail naming the deck and point |
 
 `tests/libraries.rs` reads the committed libraries of both configurations and compares their thresholds, derate and units with the kit header and their nominal point with the corner. `tests/second_simulation.rs` compares, for `olva_inv_svt` at `tt_025C_1v80` and for `olva_inv_5v` at `tt_025C_5v00`, the input capacitance with the integral of the small-signal input capacitance over the swing, the leakage of each input state with the off-current of the lone off device, and the internal energy at the largest load with the load's C V^2. It also runs the pin capacitance and the leakage of `olva_inv_svt` at `tt_025C_1v80` each alone in a run of `decks/char.sp`, and requires the characterisation's one run to give the same four figures within 0.1%.
 
@@ -434,6 +457,7 @@ The exact route costs what the solver costs. `cargo bench --bench hgamma` times 
 | `src/driver.rs` | the driver model: the fit, the model file, its lookup, and the charge-matched load |
 | `src/prove/driver.rs` | the playback deck's instances, loads and crossings, and the nets' figures held against `signoff/pending` |
 | `src/prove/playback.rs` | `olva prove driver`: the lumped and net playback, the two candidate sources and their figures |
+| `src/prove/slews.rs` | `olva prove slews`: the slews that each library's tables cover, and its tables against ngspice at the slowest of them |
 | `src/pending.rs` | the check of `signoff/pending` |
 | `cells/` | transistor netlists of the own drivers |
 | `decks/` | SPICE deck templates: `char.sp` for characterisation, `pincap_ac.sp` for the second simulation of pin capacitance, `rc_net.sp` for the RC-only nets, `driver_net.sp` for the driver playback, transistor or fitted source on a lumped load or an RC net |
