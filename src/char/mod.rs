@@ -292,8 +292,8 @@ const HEAVY_SETTLE: f64 = 32e-9;
 const HEAVIEST_SETTLE: f64 = 64e-9;
 
 /// Settle times of the 1.8 V library's loads up to 20 fF and up to 80 fF. The slowest output
-/// into 20 fF (the kit's inv_1 rising at 1.2 V, 0.73 ns) is within 1% of the rail 2.1 ns after
-/// its 50% crossing.
+/// into 20 fF, the kit's inv_1 rising at 1.2 V with a 0.73 ns transition, passes the settle
+/// check with 3 ns.
 const LIGHTEST: f64 = 20e-15;
 const LIGHTEST_SETTLE: f64 = 3e-9;
 const LIGHT_SETTLE: f64 = 8e-9;

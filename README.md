@@ -101,7 +101,7 @@ Each slew axis of `olva_1v8` ends at the slowest output slew that a cell of the 
 
 The tables are read between grid points, so each axis has points added where the check between points needs them. Up to 0.9 ns the slew axis has eight points rather than seven, and the first eight loads were chosen the same way. With seven, the fall delay of the kit's inv_1, inv_4 and of `olva_inv_hvt` at 1.8 V missed 5% or 2 ps at the centre of grid cells with slow inputs (0.55 to 0.9 ns), where the fall delay bends most. These centres were simulated in a separate ngspice run for this choice, which is not part of the project.
 
-Past 0.9 ns the falling delay of every cell crosses zero at light loads, because the output starts to fall before the input's 50% crossing. There the 2 ps floor governs while the delay moves by tens of picoseconds from one load point to the next, so the grid needs many more points than at fast inputs. Each cell's slow points were chosen on a dense characterisation of the slow band, with slews a fourth of an octave apart from 0.9 ns to the axis end and 30 loads from 0.5 to 80 fF besides the heavy ones (a run of `olva char` with those axes on 2026-12-21, not part of the project). Starting from the last slew and the eight light loads, the slew or load that most reduced the interpolation error at the dense points between grid points was added, one at a time, until no such point was above 0.7 of 5% or 2 ps. Between two neighbouring points of the dense run there was nothing to check, so the lumped playback at every interval centre decides. It found `olva_inv_lvt` at 1.2 V at 1.23 of the bound (a falling delay of 12.85 ps against 15.30 ps at 18.7 ns and 1.54 fF), and the slews 13.2, 18.7 and 22.1 ns and the loads 0.71, 1.55 and 1.85 fF were added there. The same search over every cell at once gave 18 slews by 25 loads at 1.8 V and 20 by 18 at 1.2 V, so the grids per cell have 32% fewer points, because the delay crosses zero at a load that scales with each cell's strength.
+Past 0.9 ns the falling delay of every cell crosses zero at light loads, because the output starts to fall before the input's 50% crossing. There the 2 ps floor governs while the delay moves by tens of picoseconds from one load point to the next, so the grid needs many more points than at fast inputs. Each cell's slow points were chosen on a dense characterisation of the slow band, with slews a fourth of an octave apart from 0.9 ns to the axis end and 30 loads from 0.5 to 80 fF besides the heavy ones (a run of `olva char` with those axes on 2026-12-21, not part of the project). Starting from the last slew and the eight light loads, the slew or load that most reduced the interpolation error at the dense points between grid points was added, one at a time, until no such point was above 0.7 of 5% or 2 ps. Between two neighbouring points of the dense run there was nothing to check, so the lumped playback at every interval centre decides. It found `olva_inv_lvt` at 1.2 V at 1.23 of the bound (a falling delay of 12.85 ps against 15.30 ps at 18.7 ns and 1.54 fF), and the slews 13.2, 18.7 and 22.1 ns and the loads 0.71, 1.55 and 1.85 fF were added there. The same search over all six cells at once, on an earlier dense run that took the kit's inv_2 and inv_4 as its inv_1 at half and a quarter of the load, gave 18 slews by 25 loads at 1.8 V and 20 by 18 at 1.2 V. The grids per cell have 32% fewer points, because the delay crosses zero at a load that scales with each cell's strength.
 
 The `olva_5v0` grid is chosen for the 5 V cell's own delays and loads. Its load axis runs from 1 fF, a tenth of the cell's input capacitance (10.4 fF at 5 V), to 0.64 pF, the heaviest load that the project's drivers serve. Its slew axis runs to 3.0 ns, past the cell's own slowest output slew into 0.64 pF (2.68 ns, rising, at 3.3 V with a 3.0 ns input), and starts at 0.03 ns, just under the fastest edge that the cell gives into one input of its own kind (32 ps, falling, at 5 V with a 0.03 ns input and 10 fF). Below 0.03 ns the tables are extrapolated.
 
@@ -120,7 +120,7 @@ The slew axis first started at 0.01 ns, as in `olva_1v8`. At that slew the sign-
 
 The load axis of both libraries runs to 0.64 pF, the heaviest net that the drivers must serve (`bus50` presents 0.50 pF with its sinks, and the kit rates its inv_4 to 0.56 pF at `tt_025C_1v80`). In `olva_1v8` the points 0.16, 0.32 and 0.64 pF are added above the grid chosen for the check between points, and each cell's `max_capacitance` is the last point.
 
-Each input edge is followed by a settling time before the next edge and before the end of the run: in `olva_1v8` 3 ns for loads up to 20 fF and 8 ns up to 80 fF, and 16 ns in `olva_5v0`, whose heaviest load takes up to 2.7 ns to slew. The slowest output into 20 fF, the kit's inv_1 rising at 1.2 V (0.73 ns), is within 1% of the rail 2.1 ns after its 50% crossing. The pin capacitance point of `olva_1v8` settles for 8 ns, the window over which its input charge is taken. The heavy loads of `olva_1v8` settle in decks of their own, 32 ns for 0.16 and 0.32 pF and 64 ns for 0.64 pF, so that their long transients do not hold up the light points. The kit's inv_1 at 1.2 V is the slowest case. Its rising output into 0.64 pF crosses 80% of the swing 29 ns after the input and had reached only 1.053 V at the end of a 32 ns settle, which the settle check refuses. With 100 ns it was within 6 uV of the rail, and at 0.32 pF it reaches 1.1989 V in 32 ns (`olva char --corner tt_025C_1v20 --cell sky130_fd_sc_hd__inv_1 --cell olva_inv_hvt`, 2026-12-20).
+Each input edge is followed by a settling time before the next edge and before the end of the run: in `olva_1v8` 3 ns for loads up to 20 fF and 8 ns up to 80 fF, and 16 ns in `olva_5v0`, whose heaviest load takes up to 2.7 ns to slew. The slowest output into 20 fF is the kit's inv_1 rising at 1.2 V (0.73 ns), and every point up to 20 fF passes the settle check with 3 ns. The pin capacitance point of `olva_1v8` settles for 8 ns, the window over which its input charge is taken. The heavy loads of `olva_1v8` settle in decks of their own, 32 ns for 0.16 and 0.32 pF and 64 ns for 0.64 pF, so that their long transients do not hold up the light points. The kit's inv_1 at 1.2 V is the slowest case. Its rising output into 0.64 pF crosses 80% of the swing 29 ns after the input and had reached only 1.053 V at the end of a 32 ns settle, which the settle check refuses. With 100 ns it was within 6 uV of the rail, and at 0.32 pF it reaches 1.1989 V in 32 ns (`olva char --corner tt_025C_1v20 --cell sky130_fd_sc_hd__inv_1 --cell olva_inv_hvt`, 2026-12-20).
 
 Characterisation time on two cores (`OLVA_JOBS=2 taskset -c 0,1 olva char CONFIG`, on this machine on 2026-12-20):
 
