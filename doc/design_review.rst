@@ -26,7 +26,7 @@ section of its own with its rows numbered from 1.
      - Before the driver model was filed
 
 The other sections hold cases that the work itself found, each under the part
-whose building or trial found it, and the last holds what a review of the code
+whose building or trial found it, and one holds what a review of the code
 found. The three later reviews, of the current-source stage model, of the
 whole-path plan and of the stage sample and transistor pass, have no rows here
 yet.
@@ -992,3 +992,22 @@ Found by direct runs past the 1.8 V slew axis
      - High
      - Axes to 7 and 24 ns, per cell; input ``max_transition``.
      - ``slew_range`` and ``driver_lumped_*`` rows.
+
+Found by a whole-path run with OpenSTA
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pending row called whole paths unbuilt, while the Liberty with
+       the SPEF, all shipped, missed 10% on ``fork_li1``.
+     - Low
+     - The row states the misses.
+     - ``olva:todo:proof:whole-paths``, and the run it names.
