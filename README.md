@@ -122,22 +122,14 @@ The load axis of both libraries runs to 0.64 pF, the heaviest net that the drive
 
 Each input edge is followed by a settling time before the next edge and before the end of the run: in `olva_1v8` 3 ns for loads up to 20 fF and 8 ns up to 80 fF, and 16 ns in `olva_5v0`, whose heaviest load takes up to 2.7 ns to slew. The slowest output into 20 fF is the kit's inv_1 rising at 1.2 V (0.73 ns), and every point up to 20 fF passes the settle check with 3 ns. The pin capacitance point of `olva_1v8` settles for 8 ns, the window over which its input charge is taken. The heavy loads of `olva_1v8` settle in decks of their own, 32 ns for 0.16 and 0.32 pF and 64 ns for 0.64 pF, so that their long transients do not hold up the light points. The kit's inv_1 at 1.2 V is the slowest case. Its rising output into 0.64 pF crosses 80% of the swing 29 ns after the input and had reached only 1.053 V at the end of a 32 ns settle, which the settle check refuses. With 100 ns it was within 6 uV of the rail, and at 0.32 pF it reaches 1.1989 V in 32 ns (`olva char --corner tt_025C_1v20 --cell sky130_fd_sc_hd__inv_1 --cell olva_inv_hvt`, 2026-12-20).
 
-Characterisation time on two cores (`OLVA_JOBS=2 taskset -c 0,1 olva char CONFIG`, on this machine on 2026-12-20):
+Characterisation time on two cores (the `characterise` step of `.ci/run`, which runs `olva char` for both configurations with `OLVA_JOBS` unset, under `taskset -c 0,1` on this machine on 2026-12-21 at 3c68550):
 
 | Library | Runs | Time |
 |---|---|---|
-| `olva_1v8`, three decks for each cell and corner (delay, pin capacitance, leakage), before the merge | 36 | 292 s |
-| `olva_1v8`, one deck for each cell and corner, the kit's inv_4 in two | 14 | 219 s |
-| `olva_5v0`, one deck for each corner | 2 | 58 s |
+| `olva_1v8`, decks split by slew band and settle time, for 6 cells at 2 corners | 109 | 742 s |
+| `olva_5v0`, one deck for each corner | 2 | 47 s |
 
-In the merged run of `olva_1v8` the runs' own times add up to 98% of twice the whole, so both cores were busy throughout: the transients, not the model loads, now set the time.
-
-The longer load axis was timed in one session, with other work on the machine's other cores, which is why the first run is slower than the 219 s above:
-
-| `olva_1v8` load axis | Runs | Time |
-|---|---|---|
-| 8 loads to 80 fF | 14 | 371 s |
-| 11 loads to 0.64 pF, heavy loads in decks of their own | 38 | 566 s |
+In the `olva_1v8` run the runs' own times add up to 99.7% of twice the whole, so both cores were busy throughout.
 
 ## Libraries
 
