@@ -19,6 +19,14 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
+/// Index of the 20 fF point of a load axis.
+fn point_at_20ff(loads: &[f64]) -> usize {
+    loads
+        .iter()
+        .position(|&load| (load / 20e-15 - 1.0).abs() < 1e-9)
+        .expect("a 20 fF point")
+}
+
 fn scratch(name: &str, text: &str) -> PathBuf {
     let dir = root().join("target/test-driver-model");
     std::fs::create_dir_all(&dir).unwrap();
@@ -157,11 +165,7 @@ fn a_grid_point_gives_its_liberty_delay_and_transition_by_hand() {
     ] {
         let table = svt.edge(edge);
         let i = 2;
-        let j = table
-            .loads
-            .iter()
-            .position(|&load| (load / 20e-15 - 1.0).abs() < 1e-9)
-            .expect("a 20 fF point");
+        let j = point_at_20ff(&table.loads);
         let (slew, load) = (table.slews[i], table.loads[j]);
         let (t0, tr, rd) = (table.t0[i][j], table.tr[i][j], table.rd[i][j]);
         println!(
@@ -332,11 +336,7 @@ fn a_lumped_load_at_a_grid_point_gives_the_liberty_delay_and_slew() {
     let delay = read::timing_table(&library, &lib, "olva_inv_svt", "cell_fall").unwrap();
     let slew = read::timing_table(&library, &lib, "olva_inv_svt", "fall_transition").unwrap();
     let i = 2;
-    let j = delay
-        .loads
-        .iter()
-        .position(|&load| (load / 20e-15 - 1.0).abs() < 1e-9)
-        .expect("a 20 fF point");
+    let j = point_at_20ff(&delay.loads);
     assert!((delay.slews[i] / 70e-12 - 1.0).abs() < 1e-9);
     assert!((delay.loads[j] / 20e-15 - 1.0).abs() < 1e-9);
     println!(
